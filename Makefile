@@ -1,0 +1,66 @@
+# ==============================================================================
+# Makefile    Build, test and sign-off of jolt-bias
+# ==============================================================================
+
+PYTHON  ?= python3
+VENV     = .venv
+BIN      = $(VENV)/bin
+
+BLOCK    = dvbe_bias
+SPEC     = designs/$(BLOCK)/spec.toml
+CIRCUIT  = build/$(BLOCK)/circuit.json
+GDS      = build/gds/$(BLOCK).gds
+SIGNOFF  = signoff/$(BLOCK).toml
+TABLES   = tables/
+WORKERS  = 3
+
+.PHONY: all install test signoff characterise clean lock
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+all: install
+	$(BIN)/jolt-bias size $(SPEC)
+	$(BIN)/jolt-bias views $(CIRCUIT)
+	$(BIN)/jolt-bias layout $(CIRCUIT) --gds $(GDS)
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(BIN)/python:
+	$(PYTHON) -m venv $(VENV)
+
+$(VENV)/installed.stamp: pyproject.toml | $(BIN)/python
+	$(BIN)/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+install: $(VENV)/installed.stamp
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: install
+	$(BIN)/python -m pytest -q tests
+	$(MAKE) all
+	$(MAKE) signoff
+
+signoff:
+	signoff run $(SIGNOFF)
+
+characterise: install
+	$(BIN)/jolt-bias characterise --out $(TABLES) --workers $(WORKERS)
+
+clean:
+	rm -rf build .pytest_cache src/*.egg-info
+
+# ------------------------------------------------------------------------------
+# Maintainers only
+# ------------------------------------------------------------------------------
+
+# Copies the locked specification from the shared folder beside the repository.
+# It is meant for maintainers and is never called by CI.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,3 @@
+# ==============================================================================
+# spec_empty.toml    No section at all
+# ==============================================================================

@@ -1,0 +1,65 @@
+# jolt-bias
+
+jolt-bias is a Python tool that sizes current references and their bias distribution on the IHP SG13G2 process. It characterises the kit's devices in ngspice, sizes the reference with its mirrors, start-up and output legs over corners, and writes the SPICE netlist and a layout drawn with the kit's SG13_dev PCells in KLayout. Nothing in the tool is tied to one block, so that a second bias tree can be sized from its own specification.
+
+## 1 The dvbe_bias block
+
+The first block is `dvbe_bias`, a ΔVbe current reference. A self-biased PTAT loop of npn13G2 unit arrays sets the current, a start-up circuit leaves the loop's zero-current state, and a cascoded PMOS leg sources 2 µA into the load. Every MOS device is a sg13_hv device, and the block runs from a 3.3 V supply. The sizing input is `designs/dvbe_bias/spec.toml`, and the locked specification is `signoff/dvbe_bias.limits.toml`.
+
+## 2 Use on a fresh machine
+
+Two commands build and check the project from the repository's root.
+
+| Command | Action |
+|---|---|
+| `make` | Creates the virtual environment `.venv` if it is missing, installs the package, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, netlist and layout). |
+| `make test` | Runs the unit tests, rebuilds every view and layout from source, and runs `signoff run signoff/dvbe_bias.toml` whole. |
+
+`make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
+
+The steps of `make` call the command line of the package, which is listed below.
+
+| Command | Result |
+|---|---|
+| `jolt-bias size SPEC` | Sized result `sized.toml` beside SPEC and the circuit `build/BLOCK/circuit.json` |
+| `jolt-bias views CIRCUIT` | SPICE netlist `netlist/BLOCK.spice` |
+| `jolt-bias layout CIRCUIT --gds PATH` | GDS drawn by KLayout, with KLayout's exit status on failure |
+| `jolt-bias characterise` | Device tables in `tables/`, from at most three ngspice runs at a time |
+
+Every error is printed as one line starting with `jolt-bias:`, and the command exits with status 1.
+
+## 3 Tools
+
+The following tools must be installed on the machine:
+
+- ngspice 45
+- KLayout 0.30
+- Magic and Netgen
+- the IHP SG13G2 kit under `PDK_ROOT` (kit folder `ihp-sg13g2`)
+- `signoff`, the machine's sign-off command
+- Python 3.11 or newer and GNU Make
+
+The tool sets `PDK` to the kit's name for its own ngspice and KLayout runs, whatever value the shell holds.
+
+## 4 Sign-off
+
+The block is judged by the machine's `signoff` command, which the project configures and never wraps. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and each row there gives the reason why that item is still open. CI runs `.ci/run`, which calls `make test`, prints `signoff/pending`, and fails unless sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
+
+## 5 Repository
+
+The repository is laid out as follows. A folder appears once the part that fills it is added.
+
+| Path | Content |
+|---|---|
+| `src/jolt_bias/` | The tool |
+| `designs/dvbe_bias/` | `spec.toml` (the sizing input) and `sized.toml` (generated) |
+| `netlist/dvbe_bias.spice` | Generated LVS schematic |
+| `xschem/` | Generated schematics, symbols and testbenches |
+| `benches/` | ngspice control scripts shared by the sign-off decks and the CACE testbenches |
+| `cace/dvbe_bias.yaml` | Generated CACE datasheet |
+| `tables/` | Device tables from `make characterise` |
+| `signoff/` | `dvbe_bias.toml`, the locked limits copy and `pending` |
+| `doc/` | Datasheet and design review record |
+| `tests/` | Unit tests, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and deliberate-bug patches in `tests/faults/` |
+| `.ci/run` | CI entry |
+| `build/` | Every built file (GDS, extraction output, logs), never committed |
