@@ -79,7 +79,10 @@ MIN_TRACK     = 1000    # shortest track, for the minimum metal area
 REGION_GAP    = 4000    # between the outer edges of two guard rings
 SPINE_GAP     = 3000    # guard ring to the first spine
 ROW_WIDTH     = 100000  # target row width of the core and leg regions
-HBT_GAP       = 1000    # between HBT unit outlines
+HBT_GAP       = 400     # between HBT unit outlines
+SLACK         = 20      # added to a minimum space, or overlap of joined shapes
+LONG_LENGTH   = 40      # um, a single-finger MOS at least this long ...
+LONG_RATIO    = 10      # ... and this many times its width is drawn turned
 
 DBU = 0.001
 INNER = TAP + CLEAR     # ring's outer edge to the first device outline
@@ -119,13 +122,14 @@ def check_choices(rules):
     pad = rules["via_size"] + 2 * rules["via_end"]
     needs = [
         ("WIRE",       WIRE,       max(pad, rules["metal_width"])),
-        ("PITCH",      PITCH,      WIRE + rules["metal_space"]),
+        ("PITCH",      PITCH,      max(WIRE + rules["metal_space"], rules["via_size"] + rules["via_space"])),
         ("GATE_PAD",   GATE_PAD,   max(pad, math.ceil(math.sqrt(rules["metal1_area"])))),
         ("STACK_PAD",  STACK_PAD,  max(pad, math.ceil(math.sqrt(rules["metal_area"])))),
         ("TAP",        TAP,        rules["cont_size"] + 2 * rules["activ_over_cont"]),
-        ("TAP_METAL",  TAP_METAL,  rules["cont_size"] + 2 * rules["metal1_cont_end"]),
+        ("TAP_METAL",  TAP_METAL,  max(rules["metal1_width"], rules["cont_size"] + 2 * rules["metal1_cont_end"])),
+        ("CONT_PITCH", CONT_PITCH, rules["cont_size"] + rules["cont_space"]),
         ("CLEAR",      CLEAR,      rules["thick_oxide_to_activ"] + rules["psd_over_activ"] + rules["psd_space"]),
-        ("DEVICE_GAP", DEVICE_GAP, rules["thick_oxide_space"]),
+        ("DEVICE_GAP", DEVICE_GAP, max(rules["thick_oxide_space"], rules["activ_space"])),
         ("HBT_GAP",    HBT_GAP,    rules["psd_space"]),
     ]
     for name, value, least in needs:
@@ -209,9 +213,7 @@ def supply_nets(circuit, path):
         raise LayoutError(f"{path}: PMOS devices name more than one NWell net ({', '.join(sorted(nwell))})")
     substrate = substrate.pop() if substrate else None
     nwell = nwell.pop() if nwell else None
-    if substrate is None:
-        raise LayoutError(f"{path}: no device names the substrate net")
-    if nwell == substrate:
+    if nwell is not None and nwell == substrate:
         raise LayoutError(f"{path}: the NWell net is the substrate net {substrate}")
     return substrate, nwell
 
@@ -242,9 +244,11 @@ def hbt_slots(instances):
 
     centre = ((columns - 1) / 2, (rows - 1) / 2)
 
+    # point-symmetric pairs follow each other, so an even group keeps its centroid at the centre
     def rank(slot):
         dx, dy = slot[0] - centre[0], slot[1] - centre[1]
-        return (round(dx * dx + dy * dy, 6), round(math.atan2(dy, dx), 6))
+        angle = math.atan2(dy, dx)
+        return (round(dx * dx + dy * dy, 6), round(angle % math.pi, 6), round(angle, 6))
 
     core_slots = sorted(((c + 1, r + 1) for r in range(rows) for c in range(columns)), key=lambda s: rank((s[0] - 1, s[1] - 1)))
     groups = {}
@@ -280,16 +284,50 @@ def hbt_slots(instances):
 class Terminal:
     """One wire out of a device: a via at (x, y) to a stub going up or down."""
 
-    def __init__(self, net, x, y, side, level):
+    def __init__(self, net, x, y, side, level, pin=""):
         self.net = net
+        self.pin = pin
         self.x = x
         self.y = y
         self.side = side      # "down" or "up"
         self.level = level    # "Metal1": needs a Via1, "Metal2": the stub starts on the device's own Metal2
 
 
+# KLayout's fixed transformation codes (rotation + 4 when mirrored first) and their matrices
+TURNS = {
+    0: ((1, 0), (0, 1)),      # R0
+    1: ((0, -1), (1, 0)),     # R90
+    2: ((-1, 0), (0, -1)),    # R180
+    3: ((0, 1), (-1, 0)),     # R270
+    4: ((1, 0), (0, -1)),     # M0
+    5: ((0, 1), (1, 0)),      # M45
+    6: ((-1, 0), (0, 1)),     # M90
+    7: ((0, -1), (-1, 0)),    # M135
+}
+R90, M0 = 1, 4
+
+
+def apply(turn, x, y):
+    (a, b), (c, d) = TURNS[turn]
+    return a * x + b * y, c * x + d * y
+
+
+def compose(outer, inner):
+    """The code of turning by inner, then by outer."""
+    (a, b), (c, d) = TURNS[outer]
+    (e, f), (g, h) = TURNS[inner]
+    product = ((a * e + b * g, a * f + b * h), (c * e + d * g, c * f + d * h))
+    return next(code for code, matrix in TURNS.items() if matrix == product)
+
+
+def turned_box(turn, box):
+    x1, y1 = apply(turn, box[0], box[1])
+    x2, y2 = apply(turn, box[2], box[3])
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
 class Device:
-    """A placed kit cell with its extra shapes, outline and terminals, relative to its origin."""
+    """A kit cell with its extra shapes, outline and terminals, relative to its origin."""
 
     def __init__(self, instance, cell, outline, shapes, terminals, kind):
         self.instance = instance
@@ -298,8 +336,24 @@ class Device:
         self.shapes = shapes        # [(layer, (x1, y1, x2, y2))]
         self.terminals = terminals
         self.kind = kind
-        self.x = 0
-        self.y = 0
+        self.turn = 0
+
+    def transform(self, turn):
+        """Turns or mirrors the device about its origin by a KLayout code."""
+        self.outline = turned_box(turn, self.outline)
+        self.shapes = [(layer, turned_box(turn, box)) for layer, box in self.shapes]
+        for terminal in self.terminals:
+            terminal.x, terminal.y = apply(turn, terminal.x, terminal.y)
+        self.turn = compose(turn, self.turn)
+
+    def mirror(self):
+        """Mirrors the device about the x axis, so its terminals change sides."""
+        self.transform(M0)
+        for terminal in self.terminals:
+            terminal.side = "up" if terminal.side == "down" else "down"
+
+    def side_of(self, net):
+        return {terminal.side for terminal in self.terminals if terminal.net == net}
 
     @property
     def width(self):
@@ -308,6 +362,13 @@ class Device:
     @property
     def height(self):
         return self.outline[3] - self.outline[1]
+
+
+def is_long(instance):
+    """A single-finger MOS long enough to be drawn turned, its channel upright."""
+    params = instance["params"]
+    return (instance["device"].startswith("sg13_hv_") and params.get("ng", 1) == 1
+            and params["l_um"] >= LONG_LENGTH and params["l_um"] >= LONG_RATIO * params["w_um"])
 
 
 def um(value):
@@ -371,7 +432,7 @@ class Builder:
         params, pins = instance["params"], instance["pins"]
         name = "nmosHV" if instance["device"] == "sg13_hv_nmos" else "pmosHV"
         cell = self.pcell(name, {"w": um(params["w_um"]), "l": um(params["l_um"]), "ng": str(params.get("ng", 1))})
-        columns = [box for box in self.boxes(cell, "Metal1")]
+        columns = self.boxes(cell, "Metal1")
         fingers = self.boxes(cell, "GatPoly")
         activ_top = max(box[3] for box in self.boxes(cell, "Activ"))
         if len(columns) != len(fingers) + 1:
@@ -385,19 +446,26 @@ class Builder:
             shapes.append(("Metal1", centred(x, y, WIRE)))
             terminals.append(Terminal(pins["s"] if index % 2 == 0 else pins["d"], x, y, "down", "Metal1"))
 
-        # gate contacts above the channel, out at the top
+        # gate contacts above the channel, out at the top, their vias clear of the source and drain vias
         cont_bottom = activ_top + max(rules["poly_cont_to_activ"], rules["metal1_space"] + (GATE_PAD - rules["cont_size"]) // 2)
+        lowest = min(column[1] for column in columns) + WIRE + rules["metal_space"] + WIRE // 2
         for finger in fingers:
             x = (finger[0] + finger[2]) // 2
-            y = cont_bottom + rules["cont_size"] // 2
+            y = max(cont_bottom + rules["cont_size"] // 2, lowest)
             reach = rules["cont_size"] // 2 + rules["poly_over_cont"]
-            shapes.append(("GatPoly", (min(finger[0], x - reach), finger[3] - 10, max(finger[2], x + reach), y + reach)))
+            shapes.append(("GatPoly", (min(finger[0], x - reach), finger[3] - SLACK, max(finger[2], x + reach), y + reach)))
             shapes.append(("Cont", centred(x, y, rules["cont_size"])))
             shapes.append(("Metal1", centred(x, y, GATE_PAD)))
-            terminals.append(Terminal(pins["g"], x, y, "up", "Metal1"))
+            terminals.append(Terminal(pins["g"], x, y, "up", "Metal1", "g"))
 
         outline = union(self.outline(cell), *[box for _, box in shapes])
-        return Device(instance, cell, outline, shapes, terminals, instance["device"])
+        device = Device(instance, cell, outline, shapes, terminals, instance["device"])
+        if is_long(instance):
+            device.transform(R90)
+            middle = (device.outline[1] + device.outline[3]) // 2
+            for terminal in device.terminals:
+                terminal.side = "up" if terminal.pin != "g" and terminal.y > middle else "down"
+        return device
 
     def npn(self, instance):
         rules = self.rules
@@ -410,17 +478,15 @@ class Builder:
         shapes, terminals = [], []
 
         # collector strap down the right side, below the base bar
-        strap_left = max(collector[2], base[2]) + rules["metal1_space"] + 20
-        strap = (strap_left, 0, strap_left + WIRE, 0)
-        via_y = base[1] - rules["metal1_space"] - 20 - WIRE // 2
-        strap = (strap[0], via_y - WIRE // 2, strap[2], collector[3])
-        shapes.append(("Metal1", strap))
-        shapes.append(("Metal1", (collector[2] - WIRE, collector[1], strap[2], collector[3])))
-        terminals.append(Terminal(pins["c"], (strap[0] + strap[2]) // 2, via_y, "down", "Metal1"))
+        left = max(collector[2], base[2]) + rules["metal1_space"] + SLACK
+        via_y = base[1] - rules["metal1_space"] - SLACK - WIRE // 2
+        shapes.append(("Metal1", (left, via_y - WIRE // 2, left + WIRE, collector[3])))
+        shapes.append(("Metal1", (collector[2] - WIRE, collector[1], left + WIRE, collector[3])))
+        terminals.append(Terminal(pins["c"], left + WIRE // 2, via_y, "down", "Metal1"))
 
         # base via left of the emitter stub, emitter stub from its Metal2
-        base_x = emitter[0] + WIRE // 2 + 20
-        base_y = (base[1] + base[3]) // 2 - 20
+        base_x = emitter[0] + WIRE // 2 + SLACK
+        base_y = (base[1] + base[3]) // 2 - SLACK
         if emitter[1] - (base_y + WIRE // 2) < rules["metal_space"]:
             base_y = emitter[1] - rules["metal_space"] - WIRE // 2
         shapes.append(("Metal1", centred(base_x, base_y, WIRE)))
@@ -513,7 +579,7 @@ def matched_blocks(devices):
     for name, members in groups.items():
         if name in owners:
             continue
-        members = sorted(members, key=lambda device: (device.instance.get("order", 0), device.instance["name"]))
+        members = sorted(members, key=lambda device: device.instance.get("order", 0))
         dummies = [device for other, owner in owners.items() if owner == name for device in groups[other]]
         half = len(dummies) // 2
         sequence += dummies[:half] + members + dummies[half:]
@@ -521,6 +587,36 @@ def matched_blocks(devices):
         if owner not in groups:
             sequence += groups[name]
     return sequence
+
+
+def chain(sequence):
+    """Mirrors devices so that nets shared with the left neighbour are reached from the same channel.
+
+    A net counts less the more terminals it has, so a chain's links outweigh a supply.
+    """
+    counts = {}
+    for device in sequence:
+        for terminal in device.terminals:
+            counts[terminal.net] = counts.get(terminal.net, 0) + 1
+
+    def agreement(left, right):
+        shared = {t.net for t in left.terminals} & {t.net for t in right.terminals}
+        return sum(1 / counts[net] for net in shared if left.side_of(net) & right.side_of(net))
+
+    for left, right in zip(sequence, sequence[1:]):
+        kept = agreement(left, right)
+        right.mirror()
+        if agreement(left, right) <= kept:
+            right.mirror()
+    return sequence
+
+
+def upright_rows(resistors, mos, width):
+    """Rows of resistor strips and turned long MOS, chained by their shared nets, then rows of flat MOS."""
+    flat = [device for device in mos if not is_long(device.instance)]
+    long = [device for device in mos if is_long(device.instance)]
+    upright = chain(matched_blocks(resistors) + matched_blocks(long))
+    return pack(upright, width) + pack(matched_blocks(flat), width)
 
 
 def hbt_rows(devices):
@@ -562,8 +658,11 @@ class Drawing:
         self.box(cut, centred(x, y, size))
         self.box(upper, centred(x, y, pad))
 
-    def tap(self, x1, y1, x2, y2, well):
-        """A tap strip, Activ with contacts under Metal1, implanted for its well."""
+    def tap(self, x1, y1, x2, y2, well, reach=0):
+        """A tap strip, Activ with contacts under Metal1, implanted for its well.
+
+        reach lengthens a vertical strip's Metal1 at both ends, into the strips it abuts.
+        """
         rules = self.builder.rules
         self.box("Activ", (x1, y1, x2, y2))
         if well == "pwell":
@@ -578,7 +677,7 @@ class Drawing:
                 self.box("Cont", centred(x, middle, size))
         else:
             middle = (x1 + x2) // 2
-            self.box("Metal1", (middle - TAP_METAL // 2, y1, middle + TAP_METAL // 2, y2))
+            self.box("Metal1", (middle - TAP_METAL // 2, y1 - reach, middle + TAP_METAL // 2, y2 + reach))
             for y in contact_positions(y1, y2, rules):
                 self.box("Cont", centred(middle, y, size))
 
@@ -633,6 +732,10 @@ def build(circuit_path, gds_path):
     """Draws the circuit of circuit_path and writes the GDS to gds_path."""
     import klayout.db as db
 
+    # a failed run leaves no GDS behind
+    if os.path.exists(gds_path):
+        os.remove(gds_path)
+
     circuit = read_circuit(circuit_path)
     substrate, nwell = supply_nets(circuit, circuit_path)
     rules = load_rules()
@@ -656,11 +759,11 @@ def build(circuit_path, gds_path):
     regions = []
     if array:
         regions.append(Region("hbt", array, substrate, "pwell"))
-    core = pack(matched_blocks(resistors), width) + pack(matched_blocks(nmos), width)
+    core = upright_rows(resistors, nmos, width)
     if core:
         regions.append(Region("core", core, substrate, "pwell"))
     if pmos:
-        regions.append(Region("leg", pack(matched_blocks(pmos), width), nwell, "nwell"))
+        regions.append(Region("leg", upright_rows([], pmos, width), nwell, "nwell"))
 
     # channels and the nets that need a spine
     seen = {}
@@ -674,8 +777,7 @@ def build(circuit_path, gds_path):
                 for net, *_ in stubs:
                     seen.setdefault(net, set()).add((region.name, number, side))
     nwell_edge = rules["nwell_over_tap"]
-    ring_width = max(region.width for region in regions) + 2 * INNER
-    spine_left = ring_width + nwell_edge + SPINE_GAP
+    spine_left = max(region.width for region in regions) + 2 * INNER + nwell_edge + SPINE_GAP
     spine_nets = []
     for net in [substrate, nwell] + list(circuit["ports"]):
         if net and net not in spine_nets:
@@ -691,7 +793,7 @@ def build(circuit_path, gds_path):
     spine_points = {net: [] for net in spine_nets}
     y = 0
     for region in regions:
-        y = draw_region(drawing, region, y, ring_width, spine_x, spine_points, rules) + REGION_GAP
+        y = draw_region(drawing, region, y, region.width + 2 * INNER, spine_x, spine_points, rules) + REGION_GAP
 
     # spines and port labels
     for net in spine_nets:
@@ -736,8 +838,8 @@ def draw_region(drawing, region, y0, ring_width, spine_x, spine_points, rules):
     for strip in strips:
         drawing.tap(0, strip, ring_width, strip + TAP, region.well)
     for low, high in zip(strips, strips[1:]):
-        drawing.tap(0, low + TAP, TAP, high, region.well)
-        drawing.tap(ring_width - TAP, low + TAP, ring_width, high, region.well)
+        drawing.tap(0, low + TAP, TAP, high, region.well, TAP // 2)
+        drawing.tap(ring_width - TAP, low + TAP, ring_width, high, region.well, TAP // 2)
     if region.well == "nwell":
         edge = rules["nwell_over_tap"]
         drawing.box("NWell", (-edge, y0 - edge, ring_width + edge, ring_top + edge))
@@ -761,7 +863,7 @@ def draw_row(drawing, row, base, spine_x, spine_points):
     for device, x in row.placed:
         ox, oy = INNER + x - device.outline[0], base - device.outline[1]
         origins[device.instance["name"]] = (ox, oy)
-        drawing.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(ox, oy)))
+        drawing.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(device.turn % 4, device.turn >= 4, ox, oy)))
         for layer, (x1, y1, x2, y2) in device.shapes:
             drawing.box(layer, (x1 + ox, y1 + oy, x2 + ox, y2 + oy))
 

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run.py    Bench runner for signoff's command benches
+# ==============================================================================
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from jolt_bias import JoltError                 # noqa: E402
+from jolt_bias import measure                   # noqa: E402
+
+BENCHES = {
+    "dc":      {"dc": "dc.sp"},
+    "startup": {"ramp_1u":   "startup_ramp_1u.sp",
+                "ramp_100u": "startup_ramp_100u.sp",
+                "zero":      "startup_zero.sp"},
+}
+
+# time at which the supply of each start case is valid
+VALID = {"ramp_1u": 1e-6, "ramp_100u": 100e-6, "zero": 0.0}
+
+# Integration settings tried in this order when a run does not converge, each an
+# options line and a largest time step. Gear is used throughout, because
+# trapezoidal ringing after the released .ic shows as false leg-current steps of
+# 10 uA and more; the npn13G2 thermal node stops some runs at the default step.
+SETTINGS = (
+    (".options method=gear reltol=1e-4", None),
+    (".options method=gear reltol=1e-4", "1n"),
+    (".options method=gear reltol=1e-4", "0.2n"),
+)
+_TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(\s+uic)?\s*$", re.MULTILINE)
+
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|iteration limit"
+                      r"|no such vector|unknown subckt|unknown model|could not find|can't open",
+                      re.IGNORECASE)
+_CONVERGENCE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed"
+                          r"|iteration limit", re.IGNORECASE)
+
+
+class ConvergenceError(JoltError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+
+def spiceinit_text() -> str:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise JoltError("PDK_ROOT is not set")
+    source = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise JoltError(f"{source}: cannot be read ({error.strerror})") from None
+    return text.rstrip("\n") + "\n\nset num_threads=1\n"
+
+
+def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
+    """Block instance, leg ammeters, saved vectors and injector replicas."""
+    ports = block["ports"]
+    nodes = {"VDD": "vdd", "VSS": "0"}
+    legs = measure.leg_ports(block)
+    missing = [port for port in ports if port not in nodes and port not in legs]
+    if missing:
+        raise JoltError(f"bench cannot drive ports {', '.join(missing)}")
+    lines = ["* written by benches/run.py from the block's netlist",
+             f"XDUT {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}"]
+    saves = ["i(vdd)"]
+    for port in legs:
+        lines.append(f"V{port} {port.lower()} vleg 0")
+        saves.append(f"i(v{port.lower()})")
+    for collector, emitter in measure.hbt_terminals(block):
+        for net in (collector, emitter):
+            probe = measure.voltage(net, ports)
+            if probe != "0" and probe not in saves:
+                saves.append(probe)
+
+    if bench == "dc":
+        detector = measure.voltage(measure.DETECTOR_NET, ports)
+        saves.append(detector)
+        for device in measure.injectors(block):
+            tag = device["name"].lower()
+            drain = measure.probe(device["nets"][0], ports)
+            params = " ".join(f"{key}={value}" for key, value in device["params"].items())
+            lines += [
+                f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 {device['model']} {params}",
+                f"EREPG_{tag} rep_g_{tag} 0 {measure.probe(measure.DETECTOR_NET, ports)} 0 1",
+                f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0",
+                f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1",
+            ]
+            saves.append(f"i(vrep_{tag})")
+    lines.append(".save " + " ".join(saves))
+    return lines
+
+
+def simulate(folder: Path, deck: Path, environment: dict, step: str | None = None) -> None:
+    text = deck.read_text()
+    if step is not None:
+        text, count = _TRAN.subn(lambda m: f"tran {m.group(1)} {m.group(2)} 0 {step}"
+                                 + (m.group(3) or ""), text)
+        if count != 1:
+            raise JoltError(f"{deck.name}: expected one tran line, found {count}")
+    (folder / deck.name).write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise JoltError("ngspice is not on PATH") from None
+    output = result.stdout + result.stderr
+    (folder / (deck.stem + ".out")).write_text(output)
+    if result.returncode != 0:
+        raise JoltError(f"{deck.name}: ngspice ended with status {result.returncode}")
+    for line in output.splitlines():
+        if _FAILURE.search(line):
+            kind = ConvergenceError if _CONVERGENCE.search(output) else JoltError
+            raise kind(f"{deck.name}: {line.strip()}")
+
+
+def simulate_with_fallback(folder: Path, deck: Path, environment: dict) -> str:
+    """Runs a deck under each integration setting in turn until one converges."""
+    failures = []
+    for setting in SETTINGS:
+        options, step = setting
+        (folder / "options.inc").write_text(options + "\n")
+        try:
+            simulate(folder, deck, environment, step if "\ntran " in deck.read_text() else None)
+            return setting
+        except ConvergenceError as error:
+            failures.append(f"[{options}, step {step}] {error}")
+    raise JoltError("no integration setting converged: " + " | ".join(failures))
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Runs one bench for signoff.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    args = parser.parse_args(argv)
+
+    try:
+        for name in ("dir", "header", "netlist"):
+            if not getattr(args, name):
+                raise JoltError(f"no --{name} given and no SIGNOFF_{name.upper()} set")
+        folder = Path(args.dir)
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = Path(args.netlist).read_text()
+        block = measure.read_subckt(netlist, args.cell)
+
+        # run folder
+        if Path(args.header).resolve() != (folder / "header.spice").resolve():
+            shutil.copyfile(args.header, folder / "header.spice")
+        if Path(args.netlist).resolve() != (folder / "cells.spice").resolve():
+            shutil.copyfile(args.netlist, folder / "cells.spice")
+        (folder / ".spiceinit").write_text(spiceinit_text())
+        (folder / "dut.inc").write_text("\n".join(dut_lines(block, args.cell, args.bench)) + "\n")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+
+        results, settings = {}, {}
+        for case, deck in BENCHES[args.bench].items():
+            raw = folder / (Path(deck).stem + ".raw")
+            raw.unlink(missing_ok=True)
+            settings[case] = SETTINGS.index(
+                simulate_with_fallback(folder, ROOT / "benches" / deck, environment))
+            results[case] = measure.read_raw(raw)
+
+        if args.bench == "dc":
+            figures = measure.dc_figures(results["dc"], block)
+        else:
+            cases = {case: measure.startup_case(data, block, VALID[case])
+                     for case, data in results.items()}
+            figures = measure.startup_figures(cases)
+            for case, result in cases.items():
+                for leg, (at_10, _) in result["legs"].items():
+                    figures[f"{case}_{leg.lower()}_ua"] = at_10
+    except (JoltError, OSError) as error:
+        print(f"run.py: {error}", file=sys.stderr)
+        return 1
+
+    for case, index in settings.items():
+        figures[f"{case}_setting"] = index
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,276 @@
+# ==============================================================================
+# circuit.py    Sized block as instances and nets
+# ==============================================================================
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jolt_bias import JoltError
+
+
+class CircuitError(JoltError):
+    pass
+
+
+PINS = {
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "npn13G2":      ("c", "b", "e", "s"),
+    "rppd":         ("p1", "p2", "s"),
+}
+
+REGIONS = ("hbt", "core", "leg")
+
+
+# ------------------------------------------------------------------------------
+# Instances and nets
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Instance:
+    name:   str
+    device: str
+    params: dict
+    pins:   dict
+    region: str
+    group:  str
+    extra:  dict = field(default_factory=dict)
+
+    def as_dict(self) -> dict:
+        item = {"name": self.name, "device": self.device, "params": self.params,
+                "pins": self.pins, "region": self.region, "group": self.group}
+        item.update(self.extra)
+        return item
+
+
+@dataclass
+class Circuit:
+    name:      str
+    ports:     list
+    instances: list = field(default_factory=list)
+
+    def add(self, name, device, params, pins, region, group, **extra):
+        if device not in PINS:
+            raise CircuitError(f"{name}: unknown device {device}")
+        if tuple(pins) != PINS[device]:
+            raise CircuitError(f"{name}: pins {tuple(pins)} are not {PINS[device]}")
+        if region not in REGIONS:
+            raise CircuitError(f"{name}: unknown region {region}")
+        if any(item.name == name for item in self.instances):
+            raise CircuitError(f"{name}: instance name used twice")
+        self.instances.append(Instance(name, device, params, dict(pins), region, group, extra))
+
+    def nets(self) -> set:
+        return {net for item in self.instances for net in item.pins.values()}
+
+    def group(self, name) -> list:
+        return [item for item in self.instances if item.group == name]
+
+    def check(self):
+        nets = self.nets()
+        missing = [port for port in self.ports if port not in nets]
+        if missing:
+            raise CircuitError(f"ports not on any instance: {', '.join(missing)}")
+        counts = {}
+        for item in self.instances:
+            for net in item.pins.values():
+                counts[net] = counts.get(net, 0) + 1
+        floating = sorted(net for net, count in counts.items()
+                          if count < 2 and net not in self.ports)
+        if floating:
+            raise CircuitError(f"nets with a single connection: {', '.join(floating)}")
+
+    def as_dict(self) -> dict:
+        return {"name": self.name, "ports": list(self.ports),
+                "instances": [item.as_dict() for item in self.instances]}
+
+    def write_json(self, path) -> Path:
+        self.check()
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        data = {"generator": "jolt_bias.circuit (jolt-bias size)"}
+        data.update(self.as_dict())
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        return path
+
+
+def read_json(path) -> dict:
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise CircuitError(f"{path}: cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise CircuitError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    for key in ("name", "ports", "instances"):
+        if key not in data:
+            raise CircuitError(f"{path}: no field {key}")
+    for index, item in enumerate(data["instances"]):
+        for key in ("name", "device", "params", "pins"):
+            if key not in item:
+                raise CircuitError(f"{path}: instance {index} has no field {key}")
+        if item["device"] not in PINS:
+            raise CircuitError(f"{path}: {item['name']} has unknown device {item['device']}")
+        if tuple(item["pins"]) != PINS[item["device"]]:
+            raise CircuitError(f"{path}: {item['name']} pins are not {PINS[item['device']]}")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# HBT array in common-centroid order
+# ------------------------------------------------------------------------------
+
+def hbt_grid(groups: list[tuple[str, int]], ring: int = 1) -> dict:
+    """Assigns grid positions to unit HBTs by rotation orbits about the centre.
+
+    groups lists (name, count) from the centre outwards; every count but a
+    single centre unit must be a multiple of four. Returns {name: [(row, col)]}
+    with 'dummy' for the unused inner positions and the outer dummy rings.
+    """
+    total = sum(count for _, count in groups)
+    side = math.ceil(math.sqrt(total))
+    if side % 2 == 0:
+        side += 1
+    centre = side // 2
+
+    # orbits of the 90 degree rotation, nearest first
+    seen, orbits = set(), []
+    cells = sorted(((row, col) for row in range(side) for col in range(side)),
+                   key=lambda rc: ((rc[0] - centre) ** 2 + (rc[1] - centre) ** 2, rc))
+    for row, col in cells:
+        if (row, col) in seen:
+            continue
+        orbit = []
+        r, c = row - centre, col - centre
+        for _ in range(4):
+            position = (r + centre, c + centre)
+            if position not in orbit:
+                orbit.append(position)
+            r, c = c, -r
+        seen.update(orbit)
+        orbits.append(orbit)
+
+    placed = {}
+    queue = list(orbits)
+    for name, count in groups:
+        taken = []
+        while len(taken) < count:
+            if not queue:
+                raise CircuitError(f"HBT grid {side}x{side} is too small for {name}")
+            orbit = queue[0]
+            if len(taken) + len(orbit) > count:
+                raise CircuitError(f"HBT group {name} of {count} units does not fill whole orbits")
+            taken.extend(queue.pop(0))
+        placed[name] = taken
+    placed["dummy"] = [position for orbit in queue for position in orbit]
+
+    # outer rings of dummies, positions shifted inwards by the ring width
+    shifted = {name: [(row + ring, col + ring) for row, col in positions]
+               for name, positions in placed.items()}
+    full = side + 2 * ring
+    for row in range(full):
+        for col in range(full):
+            if not (ring <= row < full - ring and ring <= col < full - ring):
+                shifted["dummy"].append((row, col))
+    return shifted
+
+
+# ------------------------------------------------------------------------------
+# dvbe_bias v0
+# ------------------------------------------------------------------------------
+
+def _mos(width, length):
+    return {"w_um": float(width), "l_um": float(length), "ng": 1}
+
+
+def build(sized) -> Circuit:
+    from jolt_bias import sizing as rules
+
+    legs = [f"OUT{index + 1}" for index in range(sized.leg_count)]
+    circuit = Circuit(sized.name, ["VDD", "VSS", *legs])
+    add = circuit.add
+    unit = _mos(sized.mirror_w_um, sized.mirror_l_um)
+    cascode = _mos(sized.cascode_w_um, sized.cascode_l_um)
+    pmos, nmos = "sg13_hv_pmos", "sg13_hv_nmos"
+
+    def pmos_pair(name, drain):
+        add(f"XM{name}", pmos, unit, {"d": f"{name}_S", "g": "PGP", "s": "VDD", "b": "VDD"},
+            "leg", "pmir")
+        add(f"XM{name}C", pmos, cascode, {"d": drain, "g": "PC", "s": f"{name}_S", "b": "VDD"},
+            "leg", "pcas")
+
+    # PTAT loop, PMOS mirror with cascodes
+    pmos_pair("P1", "X1")
+    pmos_pair("P2", "PGP")
+
+    # forcing pair, MN2 cascoded
+    forcing = _mos(sized.forcing_w_um, sized.forcing_l_um)
+    add("XMN1", nmos, forcing, {"d": "X1", "g": "X1", "s": "A", "b": "VSS"}, "core", "nfp")
+    add("XMN2", nmos, forcing, {"d": "Y2", "g": "X1", "s": "B", "b": "VSS"}, "core", "nfp")
+    add("XMN2C", nmos, _mos(rules.FORCING_CASC_W_UM, rules.FORCING_CASC_L_UM),
+        {"d": "PGP", "g": "NC", "s": "Y2", "b": "VSS"}, "core", "ncas")
+
+    # R1 strips with a dummy strip at each end
+    strip = {"w_um": sized.r1_strip_w_um, "l_um": sized.r1_strip_l_um, "b": 0}
+    nodes = ["B"] + [f"R1_{index}" for index in range(1, sized.r1_strips)] + ["C"]
+    add("XR1D0", "rppd", strip, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy", order=0)
+    for index in range(sized.r1_strips):
+        add(f"XR1_{index + 1}", "rppd", strip,
+            {"p1": nodes[index], "p2": nodes[index + 1], "s": "VSS"}, "core", "r1",
+            order=index + 1)
+    add("XR1D1", "rppd", strip, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy",
+        order=sized.r1_strips + 1)
+
+    # HBT array
+    grid = hbt_grid([("q4", 1), ("q1", sized.q1_units), ("q2", sized.q2_units)])
+    hbt_nets = {"q1": "A", "q2": "C", "q4": "Q4", "dummy": "VSS"}
+    for group in ("q1", "q2", "q4", "dummy"):
+        net = hbt_nets[group]
+        for index, (row, col) in enumerate(sorted(grid[group])):
+            add(f"XQ{group[1:].upper() if group != 'dummy' else 'D'}_{index + 1}", "npn13G2",
+                {"Nx": 1}, {"c": net, "b": net, "e": "VSS", "s": "VSS"}, "hbt", group,
+                pos=[row, col])
+
+    # cascode gate NC for the forcing cascode
+    pmos_pair("P3", "NC")
+    add("XMNB", nmos, _mos(rules.NC_DIODE_W_UM, rules.NC_DIODE_L_UM),
+        {"d": "NC", "g": "NC", "s": "Q4", "b": "VSS"}, "core", "nbias")
+
+    # detector copy of I_P, PC bias
+    pmos_pair("P5", "MD")
+    detector = _mos(rules.DETECTOR_W_UM, rules.DETECTOR_L_UM)
+    add("XMD", nmos, detector, {"d": "MD", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
+    add("XMS", nmos, detector, {"d": "D", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
+    add("XMB", nmos, detector, {"d": "PC", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
+    add("XMPB", pmos, _mos(rules.PC_DIODE_W_UM, rules.PC_DIODE_L_UM),
+        {"d": "PC", "g": "PC", "s": "VDD", "b": "VDD"}, "leg", "pbias")
+
+    # weak pull-up of the detector node and the injectors
+    weak = _mos(sized.weak_w_um, sized.weak_l_um)
+    stack = ["VDD"] + [f"W{index}" for index in range(1, sized.weak_count)] + ["D"]
+    for index in range(sized.weak_count):
+        add(f"XMW{index + 1}", nmos, weak,
+            {"d": stack[index], "g": "VDD", "s": stack[index + 1], "b": "VSS"}, "core", "weak",
+            order=index + 1)
+    injector = _mos(rules.INJECTOR_W_UM, rules.INJECTOR_L_UM)
+    add("XMI1", nmos, injector, {"d": "PGP", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
+    add("XMI2", nmos, injector, {"d": "PC", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
+
+    # output legs
+    for leg_index, port in enumerate(legs, start=1):
+        for unit_index in range(1, sized.leg_units + 1):
+            pmos_pair(f"L{leg_index}_{unit_index}", port)
+
+    # matched-group dummies
+    for index in (1, 2):
+        add(f"XDP{index}", pmos, unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
+            "leg", "pmir_dummy")
+        add(f"XDPC{index}", pmos, cascode, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
+            "leg", "pcas_dummy")
+        add(f"XDN{index}", nmos, forcing, {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"},
+            "core", "nfp_dummy")
+
+    circuit.check()
+    return circuit
