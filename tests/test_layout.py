@@ -216,6 +216,14 @@ def test_hbt_dummies_one_short_fails_and_exact_passes():
     assert len(layout.hbt_slots(core + units("dummy", needed, "d"))) == 73 + needed
 
 
+def test_hbt_dummies_past_the_ring_go_above_it():
+    core = units("q1", 4, "a")
+    needed = layout.hbt_plan(4)[2]
+    slots = layout.hbt_slots(core + units("dummy", needed + 3, "d"))
+    assert len(set(slots.values())) == len(slots)
+    assert max(row for _, row in slots.values()) == 4
+
+
 # ==============================================================================
 # Rows
 # ==============================================================================

@@ -83,17 +83,17 @@ def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
     """NMOS devices whose gate is the detector node."""
     found = [device for device in block["devices"]
              if device["model"].lower() == "sg13_hv_nmos" and len(device["nets"]) == 4
-             and device["nets"][1] == detector]
+             and device["nets"][1].lower() == detector.lower()]
     if not found:
         raise MeasureError(f"no sg13_hv_nmos has its gate on {detector}")
     return found
 
 
 def probe(net: str, ports: list[str], instance: str = "xdut") -> str:
-    """ngspice name of a block net seen from the bench."""
-    if net == GROUND_PORT:
+    """ngspice name of a block net seen from the bench (extraction lower-cases inner nets)."""
+    if net.upper() == GROUND_PORT:
         return "0"
-    if net in ports:
+    if net.upper() in (port.upper() for port in ports):
         return net.lower()
     return f"{instance}.{net}".lower()
 
@@ -118,15 +118,20 @@ def read_raw(path) -> dict[str, list[float]]:
     variables, points, index = None, None, 0
     while index < len(lines):
         line = lines[index]
-        if line.startswith("No. Variables:"):
-            variables = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            break
+        try:
+            if line.startswith("No. Variables:"):
+                variables = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                break
+        except ValueError:
+            raise MeasureError(f"{path}: garbled header line {line!r}") from None
         index += 1
     if variables is None or points is None or index == len(lines):
         raise MeasureError(f"{path}: no raw-file header")
+    if variables < 1 or index + variables >= len(lines):
+        raise MeasureError(f"{path}: variable list is empty or cut short")
 
     names = []
     for offset in range(1, variables + 1):
@@ -143,8 +148,14 @@ def read_raw(path) -> dict[str, list[float]]:
         words = line.split()
         if not words:
             continue
+        # A point opens with its index and first value, then one value a line. A
+        # lost value line would otherwise shift every later vector unnoticed.
         if len(numbers) % variables == 0:
+            if len(words) != 2 or words[0] != str(len(numbers) // variables):
+                raise MeasureError(f"{path}: garbled point line {line!r}")
             words = words[1:]
+        elif len(words) != 1:
+            raise MeasureError(f"{path}: garbled value line {line!r}")
         for word in words:
             try:
                 numbers.append(float(word.split(",")[0]))
