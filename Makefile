@@ -13,8 +13,9 @@ GDS      = build/gds/$(BLOCK).gds
 SIGNOFF  = signoff/$(BLOCK).toml
 TABLES   = tables/
 WORKERS  = 3
+REBUILT  = build/rebuilt
 
-.PHONY: all install test signoff characterise clean lock
+.PHONY: all install rebuild test signoff characterise clean lock
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -42,9 +43,16 @@ install: $(VENV)/installed.stamp
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The committed views stay as they are, and signoff's rebuilt check compares
+# them with the copies written here.
+rebuild: install
+	$(BIN)/jolt-bias size $(SPEC) --out $(REBUILT)/sized.toml --circuit $(CIRCUIT)
+	$(BIN)/jolt-bias views $(CIRCUIT) --spice $(REBUILT)/$(BLOCK).spice
+	$(BIN)/jolt-bias layout $(CIRCUIT) --gds $(GDS)
+
 test: install
 	$(BIN)/python -m pytest -q tests
-	$(MAKE) all
+	$(MAKE) rebuild
 	$(MAKE) signoff
 
 signoff:

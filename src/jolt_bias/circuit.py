@@ -73,14 +73,15 @@ class Circuit:
         missing = [port for port in self.ports if port not in nets]
         if missing:
             raise CircuitError(f"ports not on any instance: {', '.join(missing)}")
+        # instances per net, so a net on two pins of one device still counts once
         counts = {}
         for item in self.instances:
-            for net in item.pins.values():
+            for net in set(item.pins.values()):
                 counts[net] = counts.get(net, 0) + 1
         floating = sorted(net for net, count in counts.items()
                           if count < 2 and net not in self.ports)
         if floating:
-            raise CircuitError(f"nets with a single connection: {', '.join(floating)}")
+            raise CircuitError(f"nets on a single instance: {', '.join(floating)}")
 
     def as_dict(self) -> dict:
         return {"name": self.name, "ports": list(self.ports),

@@ -174,6 +174,9 @@ def r1_strips(tables, r1_ohm: float, t_c: float,
     r_long  = tables.rppd_r(w_um, long, t_c, "typ")
     target  = r1_ohm / count
     length  = short + (target - r_short) * (long - short) / (r_long - r_short)
+    if length < short:
+        raise SizingError(f"R1 of {r1_ohm:g} ohm needs a strip of {length:.2f} um, "
+                          f"shorter than the {short:g} um the tables start at")
     return count, round(length, 2)
 
 

@@ -1,0 +1,3 @@
++ VDD VSS OUT1
+.subckt blk VDD VSS OUT1
+.ends

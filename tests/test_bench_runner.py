@@ -1,0 +1,219 @@
+# ==============================================================================
+# test_bench_runner.py    Bench runner lines, failure paths and one DC run
+# ==============================================================================
+
+import importlib.util
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jolt_bias import JoltError, measure
+
+ROOT    = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
+CASES   = Path(__file__).parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("bench_run", ROOT / "benches" / "run.py")
+run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(run)
+
+
+@pytest.fixture
+def block():
+    return measure.read_subckt(NETLIST.read_text(), "dvbe_bias")
+
+
+@pytest.fixture
+def no_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+
+
+def _header(path: Path) -> Path:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    path.write_text("\n".join([
+        "* tt 27 C, written by tests/test_bench_runner.py",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt",
+        f".lib {models / 'cornerHBT.lib'} hbt_typ",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        ".temp 27",
+        ".param vdd=3.3",
+    ]) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Block instance lines
+# ------------------------------------------------------------------------------
+
+def test_dc_lines_of_dvbe_bias(block):
+    lines = run.dut_lines(block, "dvbe_bias", "dc")
+    assert lines[0].startswith("* written by benches/run.py")
+    assert lines[1] == "XDUT vdd 0 out1 dvbe_bias"
+    assert "VOUT1 out1 vleg 0" in lines
+
+    for tag, drain in (("xmi1", "xdut.pgp"), ("xmi2", "xdut.pc")):
+        assert (f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
+                in lines)
+        assert f"EREPG_{tag} rep_g_{tag} 0 xdut.d 0 1" in lines
+        assert f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0" in lines
+        assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
+
+    assert lines[-1] == (".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.q4) v(xdut.d) "
+                         "i(vrep_xmi1) i(vrep_xmi2)")
+    assert sum(line.startswith(".save") for line in lines) == 1
+
+
+def test_startup_lines_have_no_replicas(block):
+    lines = run.dut_lines(block, "dvbe_bias", "startup")
+    assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
+    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.q4)"
+
+
+def test_lines_map_every_leg_port():
+    block = measure.read_subckt((CASES / "bench_block.spice").read_text(), "blk")
+    lines = run.dut_lines(block, "blk", "startup")
+    assert lines[1] == "XDUT vdd 0 out1 out2 blk"
+    assert "VOUT1 out1 vleg 0" in lines and "VOUT2 out2 vleg 0" in lines
+    assert lines[-1] == ".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c)"
+
+
+def test_port_without_a_driver_fails(block):
+    block["ports"] = ["VDD", "VSS", "OUT1", "BIAS"]
+    with pytest.raises(JoltError, match="cannot drive ports BIAS"):
+        run.dut_lines(block, "dvbe_bias", "dc")
+
+
+# ------------------------------------------------------------------------------
+# Failure paths of main
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drop", ["--dir", "--header", "--netlist"])
+def test_main_without_a_path_fails(tmp_path, capsys, no_signoff_environment, drop):
+    given = {"--dir": str(tmp_path / "run"), "--header": str(_header(tmp_path / "h.spice")),
+             "--netlist": str(NETLIST)}
+    del given[drop]
+    argv = ["dc", "--cell", "dvbe_bias"] + [word for pair in given.items() for word in pair]
+    assert run.main(argv) == 1
+    assert f"no {drop} given" in capsys.readouterr().err
+
+
+def test_main_missing_netlist_file_fails(tmp_path, capsys, no_signoff_environment):
+    argv = ["dc", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+            "--header", str(_header(tmp_path / "h.spice")),
+            "--netlist", str(tmp_path / "absent.spice")]
+    assert run.main(argv) == 1
+    assert "run.py:" in capsys.readouterr().err
+
+
+def test_main_missing_header_file_fails(tmp_path, capsys, no_signoff_environment):
+    argv = ["dc", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+            "--header", str(tmp_path / "absent.spice"), "--netlist", str(NETLIST)]
+    assert run.main(argv) == 1
+    assert "run.py:" in capsys.readouterr().err
+
+
+def test_main_unknown_cell_fails(tmp_path, capsys, no_signoff_environment):
+    argv = ["dc", "--cell", "nocell", "--dir", str(tmp_path / "run"),
+            "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(NETLIST)]
+    assert run.main(argv) == 1
+    assert "no subcircuit nocell" in capsys.readouterr().err
+
+
+def test_main_without_pdk_root_fails(tmp_path, capsys, monkeypatch, no_signoff_environment):
+    header = _header(tmp_path / "h.spice")
+    monkeypatch.delenv("PDK_ROOT")
+    argv = ["dc", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+            "--header", str(header), "--netlist", str(NETLIST)]
+    assert run.main(argv) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Integration fallback
+# ------------------------------------------------------------------------------
+
+def _fake_deck(tmp_path):
+    deck = tmp_path / "fake.sp"
+    deck.write_text("fake\n.control\ntran 1n 1u\nquit\n.endc\n.end\n")
+    return deck
+
+
+def test_fallback_fails_when_no_setting_converges(tmp_path, monkeypatch):
+    calls = []
+
+    def never(folder, deck, environment, step=None):
+        calls.append((folder / "options.inc").read_text().strip() + f" step {step}")
+        raise run.ConvergenceError(f"{deck.name}: timestep too small")
+
+    monkeypatch.setattr(run, "simulate", never)
+    with pytest.raises(JoltError, match="no integration setting converged"):
+        run.simulate_with_fallback(tmp_path, _fake_deck(tmp_path), {})
+    assert calls == [f"{options} step {step}" for options, step in run.SETTINGS]
+
+
+def test_fallback_returns_the_first_setting_that_converges(tmp_path, monkeypatch):
+    calls = []
+
+    def second(folder, deck, environment, step=None):
+        calls.append(step)
+        if len(calls) < 2:
+            raise run.ConvergenceError(f"{deck.name}: timestep too small")
+
+    monkeypatch.setattr(run, "simulate", second)
+    assert run.simulate_with_fallback(tmp_path, _fake_deck(tmp_path), {}) == run.SETTINGS[1]
+    assert calls == [run.SETTINGS[0][1], run.SETTINGS[1][1]]
+
+
+def test_fallback_does_not_retry_other_failures(tmp_path, monkeypatch):
+    calls = []
+
+    def broken(folder, deck, environment, step=None):
+        calls.append(step)
+        raise JoltError(f"{deck.name}: unknown subckt")
+
+    monkeypatch.setattr(run, "simulate", broken)
+    with pytest.raises(JoltError, match="unknown subckt"):
+        run.simulate_with_fallback(tmp_path, _fake_deck(tmp_path), {})
+    assert len(calls) == 1
+
+
+def test_simulate_needs_exactly_one_tran_line(tmp_path):
+    deck = tmp_path / "two.sp"
+    deck.write_text("two\n.control\ntran 1n 1u\ntran 1n 2u\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(JoltError, match="expected one tran line, found 2"):
+        run.simulate(folder, deck, {}, step="1n")
+
+
+# ------------------------------------------------------------------------------
+# DC bench end to end
+# ------------------------------------------------------------------------------
+
+def test_dc_bench_of_dvbe_bias(tmp_path):
+    python = shutil.which("python3")
+    if python is None:
+        pytest.fail("python3 is not on PATH")
+    header = _header(tmp_path / "header_tt.spice")
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [python, "benches/run.py", "dc", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+         "--header", str(header), "--netlist", "netlist/dvbe_bias.spice"],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    assert 1.8 <= figures["leg_min_ua"] <= 2.2
+    assert figures["leg_min_ua"] == figures["leg_max_ua"]
+    assert figures["dc_setting"] == 0

@@ -1,0 +1,155 @@
+# ==============================================================================
+# test_sizing.py    Sizing rules against hand values and the tables
+# ==============================================================================
+
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from jolt_bias import devices, kit, sizing
+from jolt_bias.sizing import SizingError
+
+SIZED = Path(__file__).resolve().parents[1] / "designs" / "dvbe_bias" / "sized.toml"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return devices.Tables(devices.TABLE_DIR)
+
+
+# ------------------------------------------------------------------------------
+# dVbe spread and HBT count
+# ------------------------------------------------------------------------------
+
+def test_dvbe_sigma_of_eight_and_sixty_four_units():
+    hand = math.sqrt(0.1 ** 2 / 8 + 0.1 ** 2 / 64) / math.log(8)
+    assert sizing.dvbe_sigma(8, 8) == pytest.approx(hand, rel=1e-12)
+    assert round(sizing.dvbe_sigma(8, 8) * 100, 2) == 1.80
+
+
+def test_choose_hbt_units_for_two_percent():
+    assert sizing.choose_hbt_units(0.02, 8, 64) == 8
+
+
+def test_limit_just_below_eight_units_gives_twelve():
+    limit = sizing.dvbe_sigma(8, 8) * (1 - 1e-9)
+    assert sizing.choose_hbt_units(limit, 8, 64) == 12
+
+
+def test_limit_exactly_at_eight_units_gives_eight():
+    assert sizing.choose_hbt_units(sizing.dvbe_sigma(8, 8), 8, 64) == 8
+
+
+def test_impossible_limit_fails():
+    with pytest.raises(SizingError, match="no Q1 count up to 64"):
+        sizing.choose_hbt_units(0.001, 8, 64)
+
+
+# ------------------------------------------------------------------------------
+# Forcing pair
+# ------------------------------------------------------------------------------
+
+def test_forcing_pair_of_the_design_area():
+    assert sizing.forcing_pair(108) == (6.0, 18.0)
+
+
+def test_forcing_pair_rounds_to_a_tenth():
+    width, length = sizing.forcing_pair(100)
+    assert width == 5.8
+    assert length == 17.4
+
+
+def test_forcing_sigma_by_hand():
+    # sqrt(2) * 7 mV / sqrt(108 um2) / 55.045 mV
+    hand = 1.41421356 * 7e-3 / 10.3923048 / 55.045e-3
+    assert sizing.forcing_sigma(6.0, 18.0, 55.045e-3) == pytest.approx(hand, rel=1e-6)
+    assert sizing.forcing_sigma(6.0, 18.0, 55.045e-3) == pytest.approx(0.01731, abs=5e-6)
+
+
+# ------------------------------------------------------------------------------
+# Start-up trip margin
+# ------------------------------------------------------------------------------
+
+def test_trip_just_inside_the_margin_passes():
+    assert sizing.check_trip(3.001e-7, 1e-7, 3.0) == pytest.approx(3.001)
+
+
+def test_trip_exactly_at_the_margin_passes():
+    assert sizing.check_trip(3e-7, 1e-7, 3.0) == pytest.approx(3.0)
+
+
+def test_trip_just_past_the_margin_fails():
+    with pytest.raises(SizingError, match="below the margin 3"):
+        sizing.check_trip(2.999e-7, 1e-7, 3.0)
+
+
+@pytest.mark.parametrize("ip_min, weak_max", [
+    (0.0, 1e-7), (3e-7, 0.0), (-3e-7, 1e-7), (3e-7, -1e-7),
+    (math.nan, 1e-7), (3e-7, math.nan), (math.inf, 1e-7), (None, 1e-7),
+], ids=["ip_zero", "weak_zero", "ip_negative", "weak_negative", "ip_nan", "weak_nan",
+        "ip_inf", "ip_none"])
+def test_trip_of_bad_currents_fails(ip_min, weak_max):
+    with pytest.raises(SizingError, match="not a positive current"):
+        sizing.check_trip(ip_min, weak_max, 3.0)
+
+
+# ------------------------------------------------------------------------------
+# R1 strips
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", [5e3, 50e3, 110091.0, 300e3])
+def test_r1_strips_meet_the_target(tables, target):
+    count, length = sizing.r1_strips(tables, target, 27)
+    assert 5.0 <= length <= sizing.STRIP_L_MAX_UM
+    resistance = count * tables.rppd_r(sizing.STRIP_W_UM, length, 27, "typ")
+    assert resistance == pytest.approx(target, rel=0.005)
+
+
+def test_r1_strips_of_the_design(tables):
+    sized = tomllib.loads(SIZED.read_text())["sized"]
+    count, length = sizing.r1_strips(tables, sized["r1_ohm"], 27)
+    assert (count, length) == (sized["r1_strips"], sized["r1_strip_l_um"])
+
+
+def test_r1_of_the_shortest_strip_passes(tables):
+    shortest = tables.rppd_r(sizing.STRIP_W_UM, 5.0, 27, "typ")
+    assert sizing.r1_strips(tables, shortest, 27) == (1, 5.0)
+
+
+def test_r1_just_below_the_shortest_strip_fails(tables):
+    shortest = tables.rppd_r(sizing.STRIP_W_UM, 5.0, 27, "typ")
+    with pytest.raises(SizingError, match="shorter than the 5 um"):
+        sizing.r1_strips(tables, shortest * 0.999, 27)
+
+
+# ------------------------------------------------------------------------------
+# Weak stack
+# ------------------------------------------------------------------------------
+
+def test_weak_stack_lines_chain_the_devices():
+    assert sizing.weak_stack_lines(3).splitlines() == [
+        "XW0 vdd vdd s1 0 sg13_hv_nmos w=0.3u l=100u ng=1 m=1",
+        "XW1 s1 vdd s2 0 sg13_hv_nmos w=0.3u l=100u ng=1 m=1",
+        "XW2 s2 vdd d 0 sg13_hv_nmos w=0.3u l=100u ng=1 m=1",
+    ]
+
+
+def test_weak_stack_of_one_device():
+    assert sizing.weak_stack_lines(1, w_um=0.5, l_um=20) == (
+        "XW0 vdd vdd d 0 sg13_hv_nmos w=0.5u l=20u ng=1 m=1")
+
+
+def test_weak_stack_current_matches_the_sized_record(tmp_path):
+    sized = tomllib.loads(SIZED.read_text())["sized"]
+    process_kit = kit.find()
+    run = devices.Run(
+        "weak_tt", "weak_stack.sp",
+        {"libraries": process_kit.mos_hv.line("tt"), "temperatures": "27", "supplies": "3.3",
+         "v_detector": f"{sizing.DETECTOR_HOLD_V:g}",
+         "stack": sizing.weak_stack_lines(sized["weak_count"])},
+        ("t_c", "vdd_v", "weak_a"))
+    rows, _ = devices.run_deck(process_kit, run, tmp_path)
+    assert len(rows) == 1
+    assert abs(rows[0]["weak_a"]) * 1e9 == pytest.approx(sized["weak_typ_na"], rel=0.01)
