@@ -128,12 +128,17 @@ def simulate(folder: Path, deck: Path, environment: dict, step: str | None = Non
 
 def simulate_with_fallback(folder: Path, deck: Path, environment: dict) -> str:
     """Runs a deck under each integration setting in turn until one converges."""
-    failures = []
+    failures, tried = [], set()
+    transient = "\ntran " in deck.read_text()
     for setting in SETTINGS:
         options, step = setting
+        step = step if transient else None
+        if (options, step) in tried:
+            continue
+        tried.add((options, step))
         (folder / "options.inc").write_text(options + "\n")
         try:
-            simulate(folder, deck, environment, step if "\ntran " in deck.read_text() else None)
+            simulate(folder, deck, environment, step)
             return setting
         except ConvergenceError as error:
             failures.append(f"[{options}, step {step}] {error}")

@@ -217,3 +217,18 @@ def test_dc_bench_of_dvbe_bias(tmp_path):
     assert 1.8 <= figures["leg_min_ua"] <= 2.2
     assert figures["leg_min_ua"] == figures["leg_max_ua"]
     assert figures["dc_setting"] == 0
+
+
+def test_fallback_runs_an_operating_point_deck_once_per_options_line(tmp_path, monkeypatch):
+    calls = []
+
+    def never(folder, deck, environment, step=None):
+        calls.append(step)
+        raise run.ConvergenceError(f"{deck.name}: gmin stepping failed")
+
+    deck = tmp_path / "op.sp"
+    deck.write_text("op deck\n.control\nop\nquit\n.endc\n.end\n")
+    monkeypatch.setattr(run, "simulate", never)
+    with pytest.raises(JoltError, match="no integration setting converged"):
+        run.simulate_with_fallback(tmp_path, deck, {})
+    assert calls == [None] * len({options for options, _ in run.SETTINGS})

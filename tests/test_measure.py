@@ -179,22 +179,31 @@ def _fewer_points(lines):
             if line.startswith("No. Points:") else line for line in lines]
 
 
+def _no_values(lines):
+    return [line for line in lines if not line.startswith("Values:")]
+
+
+def _no_points(lines):
+    return [line for line in lines if not line.startswith("No. Points:")]
+
+
+def _points_word(lines):
+    return ["No. Points: many" if line.startswith("No. Points:") else line for line in lines]
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[:-2],                                  "values, expected"),
-    (lambda lines: lines[:9],                                   "cut short"),
-    (lambda lines: lines[:5],                                   "no raw-file header"),
-    (lambda lines: [line for line in lines if not line.startswith("Values:")],
-                                                                "Values section"),
-    (lambda lines: [line for line in lines if not line.startswith("No. Points:")],
-                                                                "no raw-file header"),
-    (lambda lines: ["No. Points: many" if line.startswith("No. Points:") else line
-                    for line in lines],                         "garbled header"),
-    (_drop_value_line,                                          "garbled"),
-    (_garble_value,                                             "garbled value"),
-    (_fewer_points,                                             "values, expected"),
-    (lambda lines: [],                                          "no raw-file header"),
-], ids=["tail_cut", "variables_cut", "header_cut", "no_values", "no_points",
-        "points_word", "value_line_lost", "value_word", "points_too_few", "empty"])
+    (lambda lines: lines[:-2], "values, expected"),
+    (lambda lines: lines[:9],  "cut short"),
+    (lambda lines: lines[:5],  "no raw-file header"),
+    (lambda lines: [],         "no raw-file header"),
+    (_no_values,               "Values section"),
+    (_no_points,               "no raw-file header"),
+    (_points_word,             "garbled header"),
+    (_drop_value_line,         "garbled value line"),
+    (_garble_value,            "garbled value 'x1"),
+    (_fewer_points,            "values, expected"),
+], ids=["tail_cut", "variables_cut", "header_cut", "empty", "no_values", "no_points",
+        "points_word", "value_line_lost", "value_word", "points_too_few"])
 def test_read_raw_damaged_copy_fails(raw_file, tmp_path, edit, message):
     with pytest.raises(MeasureError, match=message):
         measure.read_raw(_copy(raw_file, tmp_path, edit))
@@ -286,14 +295,14 @@ def test_largest_change_of_bad_pairs_fails(pairs):
 
 def _dc_data(leg_1=1.9e-6, leg_2=2.1e-6, v_a=0.70, v_c=0.65, rep_1=-1e-9, rep_2=-3e-9):
     return {
-        "i(vout1)":    [leg_1],
-        "i(vout2)":    [leg_2],
-        "i(vdd)":      [-5e-6],
-        "v(xdut.a)":   [v_a],
-        "v(xdut.c)":   [v_c],
+        "i(vout1)":     [leg_1],
+        "i(vout2)":     [leg_2],
+        "i(vdd)":       [-5e-6],
+        "v(xdut.a)":    [v_a],
+        "v(xdut.c)":    [v_c],
         "i(vrep_xmi1)": [rep_1],
         "i(vrep_xmi2)": [rep_2],
-        "v(xdut.d)":   [0.01],
+        "v(xdut.d)":    [0.01],
     }
 
 
@@ -387,3 +396,8 @@ def test_startup_figures_pick_worst_in_both_orders(cases):
 def test_startup_figures_of_bad_cases_fail(cases):
     with pytest.raises(MeasureError):
         measure.startup_figures(cases)
+
+
+def test_value_at_nan_time_fails():
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], float("nan"))

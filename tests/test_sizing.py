@@ -87,9 +87,9 @@ def test_trip_just_past_the_margin_fails():
 
 @pytest.mark.parametrize("ip_min, weak_max", [
     (0.0, 1e-7), (3e-7, 0.0), (-3e-7, 1e-7), (3e-7, -1e-7),
-    (math.nan, 1e-7), (3e-7, math.nan), (math.inf, 1e-7), (None, 1e-7),
+    (math.nan, 1e-7), (3e-7, math.nan), (math.inf, 1e-7), (None, 1e-7), (True, 1e-7),
 ], ids=["ip_zero", "weak_zero", "ip_negative", "weak_negative", "ip_nan", "weak_nan",
-        "ip_inf", "ip_none"])
+        "ip_inf", "ip_none", "ip_bool"])
 def test_trip_of_bad_currents_fails(ip_min, weak_max):
     with pytest.raises(SizingError, match="not a positive current"):
         sizing.check_trip(ip_min, weak_max, 3.0)

@@ -187,7 +187,7 @@ def value_at(times: list[float], values: list[float], when: float) -> float:
     """Linear interpolation; fails outside the simulated span."""
     if not times or len(times) != len(values):
         raise MeasureError("empty or mismatched time vector")
-    if when < times[0] or when > times[-1]:
+    if not math.isfinite(when) or when < times[0] or when > times[-1]:
         raise MeasureError(f"time {when:g} s is outside the run ({times[0]:g} to {times[-1]:g} s)")
     for index in range(1, len(times)):
         if times[index] >= when:

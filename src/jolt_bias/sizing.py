@@ -183,7 +183,8 @@ def r1_strips(tables, r1_ohm: float, t_c: float,
 def check_trip(ip_min_a: float, weak_max_a: float, margin: float) -> float:
     """Ratio of the lowest I_P to the highest weak current; fails below the margin."""
     for name, value in (("lowest I_P", ip_min_a), ("highest weak current", weak_max_a)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value <= 0):
             raise SizingError(f"start-up check: {name} is {value!r}, not a positive current")
     ratio = ip_min_a / weak_max_a
     if ratio < margin:

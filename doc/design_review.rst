@@ -1,0 +1,172 @@
+==============================
+dvbe_bias design review record
+==============================
+
+1 Scope
+=======
+
+This record keeps the project's answer to each finding of the design review of the first plan
+(R1 to R10), to the cases of the second review of the plan (S1), and to the findings made while
+the blocks were built (B1 onwards). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A finding whose part is not built yet says
+so, and its rule stands in the plan and in the reason of its row in ``signoff/pending``.
+
+Figures quoted below come from the sign-off run of CI on the v0 block (``signoff run
+signoff/dvbe_bias.toml`` on the extracted netlist, five corners at -40, 27 and 85 °C) and from
+``designs/dvbe_bias/sized.toml``, which ``jolt-bias size`` writes.
+
+2 Findings of the first review
+==============================
+
+The first review's findings are answered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - The start-up detector released at the nominal I_P, so the injector stayed on at -40 °C.
+     - high
+     - The detector compares a 1:1 copy of I_P with the weak current. ``jolt_bias.sizing``
+       rejects a design whose lowest I_P is below three times the highest weak current. In v0
+       the lowest I_P from the tables is 0.353 µA (hbt bcs, res wcs, -40 °C) and the highest
+       weak current 86.8 nA (ff, -40 °C, 3.6 V), a ratio of 4.06. The weak source is a stack
+       of long NMOS devices, see B1.
+     - ``tests/test_sizing.py`` (cases just inside and just past the margin); dc bench figures
+       ``injector_max_na`` (at most 1.2 pA) and ``detector_v`` (at most 19 mV) at every corner.
+   * - R2
+     - A single-stage CTAT amplifier cannot drive the PMOS pass device.
+     - high
+     - Not built yet. The CTAT generator comes with the next version, with a two-stage
+       amplifier.
+     - Not covered yet. The leg current rows stay open in ``signoff/pending``.
+   * - R3
+     - Uncascoded NMOS devices whose drains follow VDD break line sensitivity.
+     - high
+     - In v0 the non-diode device of the forcing pair has its cascode (gate NC, set by an HBT
+       unit and a long NMOS diode on a copy of I_P) and every PMOS of the loop and the leg has
+       a cascode on PC. The line bench and the sizing report's line budget are not built yet.
+     - Not covered yet. ``line_sensitivity`` stays open in ``signoff/pending``.
+   * - R4
+     - No row held the random error common to all legs.
+     - high
+     - Q1 and Q2 are 8 and 64 unit instances, the smallest multiple of four that meets the
+       dVbe budget of 2 % (1.80 %). The forcing pair is 108 µm² per device instead of about
+       300 µm², see B2, which gives 1.73 % of I_P, about 0.7 % of the leg once the leg is 42 %
+       PTAT. The mismatch bench is not built yet.
+     - ``tests/test_sizing.py`` (dVbe and forcing sigma against hand values). The
+       ``leg_current_random`` row stays open until the mismatch bench exists.
+   * - R5
+     - The leg gate lines were left to the 2 µA reference during start-up.
+     - medium
+     - Not built yet in its final form. In v0 the single detector's injectors pull both PGP
+       and PC toward VSS, and the leg shares PGP with the loop.
+     - startup bench, three start cases at every corner. Worst change from 10 µs to 12 µs
+       0.020 % (slow_lowres, -40 °C).
+   * - R6
+     - Halving the mirror L does not reliably fail the mismatch row.
+     - medium
+     - Not built yet. The fault comes with the leg array.
+     - Not covered yet (``todo:fault:short_mirror_l``).
+   * - R7
+     - Switching a TAC unit off disturbs all legs.
+     - medium
+     - Not built yet. The TAC leg comes with the leg array.
+     - Not covered yet (TAC rows open).
+   * - R8
+     - The supply budget left out branches.
+     - medium
+     - v0 holds the PTAT loop, its bias copies, the start-up and one leg. Its highest supply
+       current is 5.98 µA (slow_lowres, 85 °C). The full budget is checked when the CTAT
+       generator and the legs exist.
+     - ``supply_current`` row at every corner and temperature (met in v0).
+   * - R9
+     - CI time under-counted the fault runs.
+     - medium
+     - No fault is planted yet. The v0 CI run took 0.8 minutes on a clean clone.
+     - CI run time in each issue's closing note.
+   * - R10
+     - The compliance worst case was placed at the wrong temperature.
+     - low
+     - Not built yet. The compliance bench comes with the leg array.
+     - Not covered yet (``output_compliance`` open).
+
+3 Cases of the second review
+============================
+
+The cases of the second review are answered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - TAC codes 1 and 2 are never measured, so a generator that swaps the code bits passes
+       every TAC row and LVS.
+     - medium
+     - Not built yet. Rule for the TAC leg: the dc bench also measures TAC_OUT at codes 1 and 2
+       at every corner and fails unless these currents are two and three times the code 0
+       current within 2 %.
+     - Not covered yet. The reason of ``dvbe_bias:spec:tac_range_ratio*`` in
+       ``signoff/pending`` names the rule.
+
+4 Findings while building v0
+============================
+
+The following findings were made while the v0 block was built and simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B1
+     - With the planned weak PMOS (a stack of 0.3/100 µm devices with gates at VSS), the
+       loop did not start within 10 µs of a 1 µs supply ramp. The stack's channel
+       capacitance (about 0.8 pF) sits on VSS, so the detector node rose over tens of
+       microseconds.
+     - high
+     - The weak source is a stack of long sg13_hv_nmos devices with their gates at VDD, so
+       the channel capacitance follows the supply and the detector node rises with the ramp.
+       The stack length is sized by ``jolt_bias.sizing`` for 50 nA at tt (20 devices of
+       0.3/100 µm, 49.3 nA).
+     - startup bench, 1 µs ramp case, at every corner.
+   * - B2
+     - With a forcing pair of about 300 µm² per device, the loop had not settled 10 µs after
+       a 1 µs supply ramp at slow_cold, because the pair's gate node carries about 2.7 pF and
+       is charged by a current near the detector's trip.
+     - medium
+     - The forcing pair is 6/18 µm (108 µm²), set in ``designs/dvbe_bias/spec.toml``. Its
+       share of the random error is listed under R4.
+     - startup bench at slow_cold; ``leg_current_random`` once the mismatch bench exists.
+   * - B3
+     - An npn13G2 with no forward bias (every dummy unit) makes the model print that its
+       temperature limiting function received NaN. The dc operating point then fails when
+       the deck also sets ``itl1``, ``gminsteps`` and ``srcsteps``.
+     - low
+     - The dc deck keeps ngspice's default iteration settings. The dummies stay, because the
+       layout needs them and LVS compares them.
+     - dc bench at every corner.
+   * - B4
+     - After the zero-state operating point is released, trapezoidal integration rings on the
+       leg current by 10 µA and more while every node voltage is settled.
+     - medium
+     - The start-up decks integrate with Gear. Where a run stops with a time step too small,
+       the bench runner repeats it with a largest step of 1 ns, then 0.2 ns, and prints which
+       setting was used (``*_setting`` figures). In the v0 sign-off run every case converged
+       with the first setting.
+     - startup bench; ``tests/test_bench_runner.py``.
