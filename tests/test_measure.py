@@ -401,3 +401,14 @@ def test_startup_figures_of_bad_cases_fail(cases):
 def test_value_at_nan_time_fails():
     with pytest.raises(MeasureError, match="outside the run"):
         measure.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], float("nan"))
+
+
+def test_injectors_skip_devices_whose_source_is_not_ground():
+    text = "\n".join([
+        ".subckt blk VDD VSS OUT1",
+        "XMND1 D D N1 VSS sg13_hv_nmos w=1u l=1u",
+        "XMW D VDD W1 VSS sg13_hv_nmos w=0.3u l=100u",
+        "XMI1 PGP D VSS VSS sg13_hv_nmos w=1u l=4u",
+        ".ends"])
+    found = measure.injectors(measure.read_subckt(text, "blk"))
+    assert [device["name"] for device in found] == ["XMI1"]

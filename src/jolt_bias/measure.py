@@ -80,12 +80,22 @@ def hbt_terminals(block: dict) -> list[tuple[str, str]]:
 
 
 def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
-    """NMOS devices whose gate is the detector node."""
-    found = [device for device in block["devices"]
-             if device["model"].lower() == "sg13_hv_nmos" and len(device["nets"]) == 4
-             and device["nets"][1].lower() == detector.lower()]
+    """NMOS devices with the gate on the detector node and the source on ground.
+
+    The bench replica of an injector holds its source and body at ground, so a
+    device of any other source is not taken for one.
+    """
+    found = []
+    for device in block["devices"]:
+        if device["model"].lower() != "sg13_hv_nmos" or len(device["nets"]) != 4:
+            continue
+        drain, gate, source, body = (net.upper() for net in device["nets"])
+        if (gate == detector.upper() and drain != detector.upper()
+                and source == GROUND_PORT and body == GROUND_PORT):
+            found.append(device)
     if not found:
-        raise MeasureError(f"no sg13_hv_nmos has its gate on {detector}")
+        raise MeasureError(f"no sg13_hv_nmos has its gate on {detector} and its source on "
+                           f"{GROUND_PORT}")
     return found
 
 

@@ -1,0 +1,130 @@
+# ==============================================================================
+# test_hand_checks.py    Reported figures against a second simulation
+# ==============================================================================
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from jolt_bias import kit as kit_module
+from jolt_bias import sizing
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+SIZED = ROOT / "designs" / "dvbe_bias" / "sized.toml"
+
+
+def _sized() -> dict:
+    return tomllib.loads(SIZED.read_text())["sized"]
+
+
+def _header(path: Path, process: str, res: str, hbt: str, temp: float, vdd: float) -> Path:
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    path.write_text("\n".join([
+        "* written by tests/test_hand_checks.py",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]) + "\n")
+    return path
+
+
+def _bench(tmp_path, bench, cell, netlist, header) -> dict:
+    python = shutil.which("python3")
+    if python is None:
+        pytest.fail("python3 is not on PATH")
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [python, "benches/run.py", bench, "--cell", cell, "--dir", str(tmp_path / "run"),
+         "--header", str(header), "--netlist", str(netlist)],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def _ngspice(folder: Path, deck: str) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    process_kit = kit_module.find()
+    process_kit.write_spiceinit(folder)
+    (folder / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder,
+                            env=process_kit.ngspice_env(), capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+def _value(output: str, name: str) -> float:
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+    assert match, f"no {name} in ngspice output"
+    return float(match.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Lowest I_P of the sizing report against the simulated block
+# ------------------------------------------------------------------------------
+
+def test_lowest_ip_matches_the_block_at_its_corner(tmp_path):
+    """sized.toml predicts the lowest I_P from the dVbe and rppd tables (hbt bcs, res wcs,
+    -40 C); the block simulated at that corner gives I_P as its leg current over its units."""
+    sized = _sized()
+    assert "hbt bcs, res wcs, -40 C" == sized["extras"]["ip_min_at"]
+    header = _header(tmp_path / "h.spice", "tt", "wcs", "bcs", -40, 3.3)
+    figures = _bench(tmp_path, "dc", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
+    simulated = figures["leg_min_ua"] / sized["leg_units"]
+    assert simulated == pytest.approx(sized["ip_min_ua"], rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Weak current of the sizing report against one equivalent long device
+# ------------------------------------------------------------------------------
+
+def test_weak_current_matches_one_device_of_the_whole_length(tmp_path):
+    """Series devices of equal W with a common gate act as one device of the summed L."""
+    sized = _sized()
+    length = sized["weak_count"] * sized["weak_l_um"]
+    process_kit = kit_module.find()
+    deck = "\n".join([
+        "one long weak device",
+        process_kit.mos_hv.line("tt"),
+        "VDD vdd 0 3.3",
+        f"VD d 0 {sizing.DETECTOR_HOLD_V:g}",
+        f"XW vdd vdd d 0 sg13_hv_nmos w={sized['weak_w_um']:g}u l={length:g}u ng=1 m=1",
+        ".control", "set num_threads=1", "option temp=27", "op",
+        "let weak_na = abs(i(VD)) * 1e9", "print weak_na", "quit", ".endc", ".end", ""])
+    single = _value(_ngspice(tmp_path, deck), "weak_na")
+    assert single == pytest.approx(sized["weak_typ_na"], rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Injector figure of the dc bench against the device's own current
+# ------------------------------------------------------------------------------
+
+def test_injector_replica_matches_the_device_current(tmp_path):
+    """The dc bench reports the injector current from a replica driven by copies of its
+    gate and drain voltages; the schematic device reports its own drain current."""
+    netlist = CASES / "bench_injector_block.spice"
+    header = _header(tmp_path / "h.spice", "tt", "typ", "typ", 27, 3.3)
+    figures = _bench(tmp_path, "dc", "injblk", netlist, header)
+    assert figures["detector_v"] > 1.0
+
+    deck = "\n".join([
+        "injector current of the schematic device",
+        f".include {header}", f".include {netlist}",
+        "VDD vdd 0 {vdd}", "VLEG vleg 0 1.0", "VOUT1 out1 vleg 0",
+        "XDUT vdd 0 out1 injblk",
+        ".control", "set num_threads=1", "op",
+        "let injector_na = @n.xdut.xmi1.nsg13_hv_nmos[ids] * 1e9",
+        "print injector_na", "quit", ".endc", ".end", ""])
+    direct = _value(_ngspice(tmp_path / "direct", deck), "injector_na")
+    assert direct > 100
+    assert figures["injector_max_na"] == pytest.approx(direct, rel=0.01)
