@@ -7,6 +7,7 @@ import math
 import os
 
 from jolt_bias import JoltError
+from jolt_bias.circuit import PINS, REGIONS
 
 
 class LayoutError(JoltError):
@@ -143,13 +144,6 @@ def check_choices(rules):
 # Circuit
 # ==============================================================================
 
-PINS = {
-    "sg13_hv_nmos": ("d", "g", "s", "b"),
-    "sg13_hv_pmos": ("d", "g", "s", "b"),
-    "npn13G2":      ("c", "b", "e", "s"),
-    "rppd":         ("p1", "p2", "s"),
-}
-REGIONS = ("hbt", "core", "leg")
 
 
 def read_circuit(path):
