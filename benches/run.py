@@ -20,12 +20,14 @@ from jolt_bias import measure                   # noqa: E402
 BENCHES = {
     "dc":      {"dc": "dc.sp"},
     "startup": {"ramp_1u":   "startup_ramp_1u.sp",
+                "ramp_5u":   "startup_ramp_5u.sp",
+                "ramp_10u":  "startup_ramp_10u.sp",
                 "ramp_100u": "startup_ramp_100u.sp",
                 "zero":      "startup_zero.sp"},
 }
 
 # time at which the supply of each start case is valid
-VALID = {"ramp_1u": 1e-6, "ramp_100u": 100e-6, "zero": 0.0}
+VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-6, "zero": 0.0}
 
 # Integration settings tried in this order when a run does not converge, each an
 # options line and a largest time step. Gear is used throughout, because
@@ -193,6 +195,7 @@ def main(argv=None) -> int:
             for case, result in cases.items():
                 for leg, (at_10, _) in result["legs"].items():
                     figures[f"{case}_{leg.lower()}_ua"] = at_10
+                figures[f"{case}_settle_us"] = result["settle_us"]
     except (JoltError, OSError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

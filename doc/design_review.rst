@@ -6,8 +6,9 @@ dvbe_bias design review record
 =======
 
 This record keeps the project's answer to each finding of the design review of the first plan
-(R1 to R10), to the cases of the second review of the plan (S1), and to the findings made while
-the blocks were built (B1 onwards). Each row gives the failing case, its severity, the fix or the
+(R1 to R10), to the cases of the second review of the plan (S1), to the findings made while
+the blocks were built (B1 onwards), and to the review of the v0 changes to the plan (V1
+onwards). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is not built yet says
 so, and its rule stands in the plan and in the reason of its row in ``signoff/pending``.
 
@@ -35,8 +36,8 @@ The first review's findings are answered as follows.
      - The detector compares a 1:1 copy of I_P with the weak current. ``jolt_bias.sizing``
        rejects a design whose lowest I_P is below three times the highest weak current. In v0
        the lowest I_P from the tables is 0.353 µA (hbt bcs, res wcs, -40 °C) and the highest
-       weak current 86.8 nA (ff, -40 °C, 3.6 V), a ratio of 4.06. The weak source is a stack
-       of long NMOS devices, see B1.
+       weak current 92.8 nA (ff, -40 °C, 3.6 V, see V2), a ratio of 3.80. The weak source is a
+       stack of long NMOS devices, see B1.
      - ``tests/test_sizing.py`` (cases just inside and just past the margin); dc bench figures
        ``injector_max_na`` (at most 1.2 pA) and ``detector_v`` (at most 19 mV) at every corner.
    * - R2
@@ -56,9 +57,9 @@ The first review's findings are answered as follows.
      - No row held the random error common to all legs.
      - high
      - Q1 and Q2 are 8 and 64 unit instances, the smallest multiple of four that meets the
-       dVbe budget of 2 % (1.80 %). The forcing pair is 108 µm² per device instead of about
-       300 µm², see B2, which gives 1.73 % of I_P, about 0.7 % of the leg once the leg is 42 %
-       PTAT. The mismatch bench is not built yet.
+       dVbe budget of 2 % (1.80 %). The forcing pair is 108 µm² per device (10.8/10 µm)
+       instead of about 300 µm², see B2, which gives 1.73 % of I_P, about 0.7 % of the leg
+       once the leg is 42 % PTAT. The mismatch bench is not built yet.
      - ``tests/test_sizing.py`` (dVbe and forcing sigma against hand values). The
        ``leg_current_random`` row stays open until the mismatch bench exists.
    * - R5
@@ -66,8 +67,8 @@ The first review's findings are answered as follows.
      - medium
      - Not built yet in its final form. In v0 the single detector's injectors pull both PGP
        and PC toward VSS, and the leg shares PGP with the loop.
-     - startup bench, three start cases at every corner. Worst change from 10 µs to 12 µs
-       0.020 % (slow_lowres, -40 °C).
+     - startup bench, five start cases at every corner (see V1). Worst 1 % settling time
+       3.6 µs after the supply is valid (slow_cold, 85 °C, 5 µs ramp).
    * - R6
      - Halving the mirror L does not reliably fail the mismatch row.
      - medium
@@ -150,8 +151,8 @@ The following findings were made while the v0 block was built and simulated.
        a 1 µs supply ramp at slow_cold, because the pair's gate node carries about 2.7 pF and
        is charged by a current near the detector's trip.
      - medium
-     - The forcing pair is 6/18 µm (108 µm²), set in ``designs/dvbe_bias/spec.toml``. Its
-       share of the random error is listed under R4.
+     - The forcing pair is 108 µm² per device, set in ``designs/dvbe_bias/spec.toml`` and
+       drawn as 10.8/10 µm (see V3). Its share of the random error is listed under R4.
      - startup bench at slow_cold; ``leg_current_random`` once the mismatch bench exists.
    * - B3
      - An npn13G2 with no forward bias (every dummy unit) makes the model print that its
@@ -170,3 +171,71 @@ The following findings were made while the v0 block was built and simulated.
        setting was used (``*_setting`` figures). In the v0 sign-off run every case converged
        with the first setting.
      - startup bench; ``tests/test_bench_runner.py``.
+
+5 Review of the v0 changes
+==========================
+
+The two changes to the plan made in v0 (B1 and B2) were put to a separate review that was given
+only the specification, the plan and a description of the changes. It worked by hand
+calculation and by ngspice runs of a stand-in circuit of its own, so its times and currents
+differ from the block's. Its failing cases and the project's answers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - V1
+     - Supply ramps between 3 µs and 20 µs settle more slowly than the 1 µs and 100 µs ramps
+       that the startup bench ran. In the stand-in a 5 µs ramp took 7.1 µs to reach 1 % at
+       slow_cold and -40 °C.
+     - medium
+     - The startup bench also runs ramps of 5 µs and 10 µs, so every row of the start-up
+       holds for five start cases, and it prints the 1 % settling time of each case
+       (``*_settle_us``, ``settle_time_us``).
+     - startup bench at every corner. Slowest case 3.6 µs (slow_cold, 85 °C, 5 µs ramp).
+   * - V2
+     - The weak stack uses L = 100 µm, ten times the longest length of the model's valid
+       range, so the trip ratio rests on an extrapolated model. The same channel as 200
+       devices of L = 10 µm gives 92.8 nA at ff, -40 °C and 3.6 V.
+     - medium
+     - The drawn stack stays, because 200 series devices would not fit the core region.
+       ``jolt_bias.sizing`` simulates both the drawn stack and the same channel split into
+       devices inside the valid range, and checks the trip margin against the higher current
+       (92.8 nA, ratio 3.80). ``sized.toml`` lists both currents.
+     - ``tests/test_sizing.py``; ``tests/test_hand_checks.py`` compares the typical weak
+       current with one device of the summed length.
+   * - V3
+     - The forcing pair's L of 18 µm is outside the model's valid range.
+     - low
+     - Sizing caps the forcing pair's L at 10 µm and keeps its area (10.8/10 µm). The NC
+       diode is 0.5/10 µm for the same reason.
+     - ``tests/test_sizing.py``; startup bench.
+   * - V4
+     - The weak stack does not fit the planned 70 × 90 µm core region.
+     - low
+     - No fix in v0. The stack is drawn turned by 90 degrees beside the R1 strips and the
+       block is 38,772 µm² against the 40,000 µm² stretch row. The floorplan is revisited
+       when the CTAT generator and the leg array are added.
+     - area stretch row of the sign-off run.
+   * - V5
+     - Releasing the zero state stopped with a time step too small at two corners.
+     - low
+     - The bench runner repeats a run that does not converge with a smaller largest step
+       (B4). A run that still fails makes the bench fail.
+     - startup bench; ``tests/test_bench_runner.py``.
+   * - V6
+     - With the leg entirely PTAT, leg_current_random reads about 2.7 % in the stand-in.
+     - low
+     - Expected in v0. The row stays open until the mismatch bench exists and the CTAT share
+       is added.
+     - ``leg_current_random`` in ``signoff/pending``.
+
+The review also found that supply dips to 1.5 V or lower make the injectors fire on the way
+back up, so the leg peaks at up to 30 µA for about 0.1 µs before it settles. No row of the
+specification covers a dip, and no change was made.
+

@@ -372,8 +372,8 @@ def test_startup_case_missing_time_fails():
         measure.startup_case(data, _block(), valid=0.0)
 
 
-_SLOW = {"legs": {"OUT1": (1.9, 1.91)}, "vce_max_v": 0.7}
-_FAST = {"legs": {"OUT1": (2.1, 2.0)},  "vce_max_v": 0.9}
+_SLOW = {"legs": {"OUT1": (1.9, 1.91)}, "settle_us": 7.5, "vce_max_v": 0.7}
+_FAST = {"legs": {"OUT1": (2.1, 2.0)},  "settle_us": 2.5, "vce_max_v": 0.9}
 
 
 @pytest.mark.parametrize("cases", [
@@ -386,13 +386,15 @@ def test_startup_figures_pick_worst_in_both_orders(cases):
     assert figures["ileg_max_ua"] == 2.1
     assert figures["settle_pct"] == pytest.approx(0.1 / 2.1 * 100)
     assert figures["vce_max_v"] == 0.9
+    assert figures["settle_time_us"] == 7.5
 
 
 @pytest.mark.parametrize("cases", [
     {},
-    {"zero": {"legs": {"OUT1": (None, 2.0)}, "vce_max_v": 0.9}},
-    {"zero": {"legs": {"OUT1": (2.0, 2.0)}, "vce_max_v": math.nan}},
-], ids=["empty", "none_leg", "nan_vce"])
+    {"zero": {"legs": {"OUT1": (None, 2.0)}, "settle_us": 1.0, "vce_max_v": 0.9}},
+    {"zero": {"legs": {"OUT1": (2.0, 2.0)}, "settle_us": 1.0, "vce_max_v": math.nan}},
+    {"zero": {"legs": {"OUT1": (2.0, 2.0)}, "settle_us": None, "vce_max_v": 0.9}},
+], ids=["empty", "none_leg", "nan_vce", "none_settle"])
 def test_startup_figures_of_bad_cases_fail(cases):
     with pytest.raises(MeasureError):
         measure.startup_figures(cases)
@@ -412,3 +414,41 @@ def test_injectors_skip_devices_whose_source_is_not_ground():
         ".ends"])
     found = measure.injectors(measure.read_subckt(text, "blk"))
     assert [device["name"] for device in found] == ["XMI1"]
+
+
+# ------------------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------------------
+
+_TIMES = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+
+
+def test_settling_time_is_the_last_time_outside_the_band():
+    # final 2.0 at 5 us; 1.97 at 2 us lies outside 1 %, 1.99 at 3 us inside
+    values = [0.0, 1.5, 1.97, 1.99, 2.01, 2.0]
+    assert measure.settling_time(_TIMES, values, 0.0, 5e-6) == pytest.approx(2e-6)
+
+
+def test_settling_time_of_a_late_excursion_counts():
+    values = [2.0, 2.0, 2.0, 2.05, 2.0, 2.0]
+    assert measure.settling_time(_TIMES, values, 0.0, 5e-6) == pytest.approx(3e-6)
+
+
+def test_settling_time_ignores_times_before_the_start():
+    values = [0.0, 0.0, 2.0, 2.0, 2.0, 2.0]
+    assert measure.settling_time(_TIMES, values, 2e-6, 5e-6) == 0.0
+
+
+def test_settling_time_of_a_negative_current_uses_its_magnitude():
+    values = [0.0, -1.5, -1.97, -1.99, -2.01, -2.0]
+    assert measure.settling_time(_TIMES, values, 0.0, 5e-6) == pytest.approx(2e-6)
+
+
+def test_settling_time_around_zero_fails():
+    with pytest.raises(MeasureError, match="final value of zero"):
+        measure.settling_time(_TIMES, [0.0] * 6, 0.0, 5e-6)
+
+
+def test_settling_time_of_an_empty_window_fails():
+    with pytest.raises(MeasureError, match="empty"):
+        measure.settling_time(_TIMES, [2.0] * 6, 5e-6, 5e-6)

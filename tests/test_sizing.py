@@ -51,14 +51,23 @@ def test_impossible_limit_fails():
 # Forcing pair
 # ------------------------------------------------------------------------------
 
-def test_forcing_pair_of_the_design_area():
-    assert sizing.forcing_pair(108) == (6.0, 18.0)
+def test_forcing_pair_of_the_design_area_keeps_l_in_the_model_range():
+    assert sizing.forcing_pair(108) == (10.8, 10.0)
+
+
+def test_forcing_pair_below_the_length_cap_keeps_its_aspect():
+    assert sizing.forcing_pair(27) == (3.0, 9.0)
+
+
+def test_forcing_pair_just_past_the_length_cap():
+    # sqrt(3 * 34) = 10.1 um is cut to 10 um
+    assert sizing.forcing_pair(34) == (3.4, 10.0)
 
 
 def test_forcing_pair_rounds_to_a_tenth():
-    width, length = sizing.forcing_pair(100)
-    assert width == 5.8
-    assert length == 17.4
+    width, length = sizing.forcing_pair(20)
+    assert length == 7.7
+    assert width == 2.6
 
 
 def test_forcing_sigma_by_hand():

@@ -18,6 +18,9 @@ DETECTOR_NET = "D"
 GROUND_PORT  = "VSS"
 SUPPLY_PORT  = "VDD"
 
+# Band of the start-up settling time, as a fraction of the final leg current
+SETTLE_BAND  = 0.01
+
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -277,21 +280,38 @@ def dc_figures(data: dict, block: dict) -> dict:
     return figures
 
 
+def settling_time(times: list[float], values: list[float], start: float, end: float,
+                  band: float = SETTLE_BAND) -> float:
+    """Time after start from which values stay within band of the value at end."""
+    final = value_at(times, values, end)
+    if final == 0:
+        raise MeasureError("settling band around a final value of zero")
+    if not start < end:
+        raise MeasureError(f"settling window {start:g} s to {end:g} s is empty")
+    last_outside = start
+    for time, value in zip(times, values):
+        if start <= time <= end and abs(value - final) > band * abs(final):
+            last_outside = time
+    return last_outside - start
+
+
 def startup_case(data: dict, block: dict, valid: float) -> dict:
-    """Leg currents 10 us and 12 us after the supply is valid, and the highest Vce."""
+    """Leg currents 10 us and 12 us after the supply is valid, the 1 % settling
+    time of the slowest leg and the highest Vce."""
     ports = block["ports"]
     times = vector(data, "time")
-    legs = {}
+    legs, settle = {}, {}
     for port in leg_ports(block):
         current = vector(data, f"i(v{port.lower()})")
         legs[port] = (value_at(times, current, valid + 10e-6) * 1e6,
                       value_at(times, current, valid + 12e-6) * 1e6)
+        settle[port] = settling_time(times, current, valid, valid + 12e-6) * 1e6
     vce = {}
     for collector, emitter in hbt_terminals(block):
         top = node_voltage(data, voltage(collector, ports))
         bottom = node_voltage(data, voltage(emitter, ports))
         vce[f"{collector}-{emitter}"] = max(a - b for a, b in zip(top, bottom))
-    return {"legs": legs, "vce_max_v": greatest(vce)[1]}
+    return {"legs": legs, "settle_us": greatest(settle)[1], "vce_max_v": greatest(vce)[1]}
 
 
 def startup_figures(cases: dict) -> dict:
@@ -307,4 +327,5 @@ def startup_figures(cases: dict) -> dict:
         "ileg_max_ua": greatest(at_10)[1],
         "settle_pct":  largest_change(changes)[1],
         "vce_max_v":   greatest({case: result["vce_max_v"] for case, result in cases.items()})[1],
+        "settle_time_us": greatest({case: result["settle_us"] for case, result in cases.items()})[1],
     }

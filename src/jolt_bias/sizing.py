@@ -26,8 +26,8 @@ CASCODE_W_UM      = 6.0
 CASCODE_L_UM      = 1.0
 FORCING_CASC_W_UM = 10.0
 FORCING_CASC_L_UM = 2.0
-NC_DIODE_W_UM     = 1.0
-NC_DIODE_L_UM     = 20.0
+NC_DIODE_W_UM     = 0.5
+NC_DIODE_L_UM     = 10.0
 DETECTOR_W_UM     = 2.0
 DETECTOR_L_UM     = 8.0
 PC_DIODE_W_UM     = 1.0
@@ -37,8 +37,10 @@ INJECTOR_L_UM     = 4.0
 WEAK_W_UM         = 0.3
 WEAK_L_UM         = 100.0
 
-# Forcing pair drawn at a 1:3 aspect ratio
+# Forcing pair drawn at a 1:3 aspect ratio, its length kept inside the model's
+# valid range for sg13_hv_nmos (L up to 10 um)
 FORCING_ASPECT    = 3.0
+MODEL_L_MAX_UM    = 10.0
 
 # R1 strips
 STRIP_W_UM        = 0.5
@@ -66,35 +68,37 @@ CORNERS_HBT       = ("typ", "bcs", "wcs")
 
 @dataclass
 class Sized:
-    name:               str
-    branch_current_ua:  float
-    dvbe_mv:            float
-    r1_ohm:             float
-    r1_strips:          int
-    r1_strip_w_um:      float
-    r1_strip_l_um:      float
-    q1_units:           int
-    q2_units:           int
-    dvbe_sigma:         float
-    forcing_w_um:       float
-    forcing_l_um:       float
-    forcing_sigma:      float
-    mirror_w_um:        float
-    mirror_l_um:        float
-    cascode_w_um:       float
-    cascode_l_um:       float
-    leg_count:          int
-    leg_units:          int
-    leg_current_ua:     float
-    weak_count:         int
-    weak_w_um:          float
-    weak_l_um:          float
-    weak_typ_na:        float
-    weak_max_na:        float
-    ip_min_ua:          float
-    trip_ratio:         float
-    trip_margin:        float
-    extras:             dict = field(default_factory=dict)
+    name:                  str
+    branch_current_ua:     float
+    dvbe_mv:               float
+    r1_ohm:                float
+    r1_strips:             int
+    r1_strip_w_um:         float
+    r1_strip_l_um:         float
+    q1_units:              int
+    q2_units:              int
+    dvbe_sigma:            float
+    forcing_w_um:          float
+    forcing_l_um:          float
+    forcing_sigma:         float
+    mirror_w_um:           float
+    mirror_l_um:           float
+    cascode_w_um:          float
+    cascode_l_um:          float
+    leg_count:             int
+    leg_units:             int
+    leg_current_ua:        float
+    weak_count:            int
+    weak_w_um:             float
+    weak_l_um:             float
+    weak_typ_na:           float
+    weak_max_na:           float
+    weak_drawn_max_na:     float
+    weak_segmented_max_na: float
+    ip_min_ua:             float
+    trip_ratio:            float
+    trip_margin:           float
+    extras:                dict = field(default_factory=dict)
 
     @property
     def circuit(self):
@@ -153,10 +157,11 @@ def choose_hbt_units(sigma_limit: float, ratio: int, max_units: int,
         f"(at {max_units} units it is {dvbe_sigma(max_units, ratio):.4f})")
 
 
-def forcing_pair(area_um2: float, aspect: float = FORCING_ASPECT) -> tuple[float, float]:
-    """W and L of one forcing device, rounded to 0.1 um."""
-    width = round(math.sqrt(area_um2 / aspect), 1)
-    return width, round(aspect * width, 1)
+def forcing_pair(area_um2: float, aspect: float = FORCING_ASPECT,
+                 l_max: float = MODEL_L_MAX_UM) -> tuple[float, float]:
+    """W and L of one forcing device, rounded to 0.1 um, L at most l_max."""
+    length = min(round(math.sqrt(area_um2 * aspect), 1), l_max)
+    return round(area_um2 / length, 1), length
 
 
 def forcing_sigma(w_um: float, l_um: float, dvbe_v: float, avt: float = NMOS_AVT) -> float:
@@ -220,17 +225,18 @@ def weak_stack_lines(count: int, w_um: float = WEAK_W_UM, l_um: float = WEAK_L_U
         for index in range(count))
 
 
-def weak_currents(kit, count: int, temperatures, supplies, build_dir, workers=3):
+def weak_currents(kit, count: int, temperatures, supplies, build_dir, workers=3,
+                  l_um: float = WEAK_L_UM):
     """Weak current at every MOS corner, temperature and supply, as {(corner, t, v): A}."""
     runs = []
     for corner in CORNERS_PROCESS:
         runs.append(devices.Run(
-            f"weak_{corner}_{count}", "weak_stack.sp",
+            f"weak_{corner}_{count}_{l_um:g}", "weak_stack.sp",
             {"libraries": kit.mos_hv.line(corner),
              "temperatures": " ".join(f"{t:g}" for t in temperatures),
              "supplies": " ".join(f"{v:g}" for v in supplies),
              "v_detector": f"{DETECTOR_HOLD_V:g}",
-             "stack": weak_stack_lines(count)},
+             "stack": weak_stack_lines(count, l_um=l_um)},
             ("t_c", "vdd_v", "weak_a")))
     results = devices._run_all(kit, runs, Path(build_dir), workers)
     currents = {}
@@ -292,10 +298,18 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
     # start-up
     weak_count, weak = size_weak_stack(kit, start.weak_current_na * 1e-9, temperatures,
                                        supplies, t_nom, spec.supply.vdd_nom, build_dir)
-    weak_max = max(weak.values())
+    # The drawn devices are longer than the model's valid range, so the trip is
+    # also checked on the same channel split into devices inside that range.
+    segments = math.ceil(WEAK_L_UM / MODEL_L_MAX_UM)
+    in_range = weak_currents(kit, weak_count * segments, temperatures, supplies, build_dir,
+                             l_um=WEAK_L_UM / segments)
+    weak_drawn_max = max(weak.values())
+    weak_range_max = max(in_range.values())
+    weak_max = max(weak_drawn_max, weak_range_max)
+    weak_where = max(in_range, key=in_range.get) if weak_range_max >= weak_drawn_max \
+        else max(weak, key=weak.get)
     ip_min, ip_where = lowest_ip(tables, strips, STRIP_W_UM, strip_l, q1, temperatures)
     ratio = check_trip(ip_min, weak_max, start.trip_margin)
-    weak_where = max(weak, key=weak.get)
 
     return Sized(
         name=spec.block.name,
@@ -323,6 +337,8 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         weak_l_um=WEAK_L_UM,
         weak_typ_na=round(weak[("tt", float(t_nom), float(spec.supply.vdd_nom))] * 1e9, 2),
         weak_max_na=round(weak_max * 1e9, 2),
+        weak_drawn_max_na=round(weak_drawn_max * 1e9, 2),
+        weak_segmented_max_na=round(weak_range_max * 1e9, 2),
         ip_min_ua=round(ip_min * 1e6, 4),
         trip_ratio=round(ratio, 3),
         trip_margin=start.trip_margin,
