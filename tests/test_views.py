@@ -7,10 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from jolt_bias import circuit, sizing, views
+from jolt_bias import circuit, cli, sizing, views
 
 ROOT    = Path(__file__).resolve().parents[1]
-CIRCUIT = ROOT / "build" / "dvbe_bias" / "circuit.json"
 NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
 SIZED   = ROOT / "designs" / "dvbe_bias" / "sized.toml"
 SOURCE  = "build/dvbe_bias/circuit.json"
@@ -48,10 +47,11 @@ def test_device_line_follows_pin_order_not_dict_order():
 # Committed netlist
 # ------------------------------------------------------------------------------
 
-def test_netlist_matches_the_built_circuit():
-    if not CIRCUIT.is_file():
-        pytest.fail(f"{CIRCUIT} is missing; run jolt-bias size designs/dvbe_bias/spec.toml")
-    text = views.spice_text(circuit.read_json(CIRCUIT), SOURCE)
+def test_netlist_matches_a_fresh_sizing_pass(tmp_path):
+    built = tmp_path / "dvbe_bias" / "circuit.json"
+    assert cli.main(["size", str(ROOT / "designs" / "dvbe_bias" / "spec.toml"),
+                     "--out", str(tmp_path / "sized.toml"), "--circuit", str(built)]) == 0
+    text = views.spice_text(circuit.read_json(built), SOURCE)
     assert text.encode() == NETLIST.read_bytes()
 
 
