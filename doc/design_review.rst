@@ -89,7 +89,7 @@ The first review's findings are answered as follows.
    * - R9
      - CI time under-counted the fault runs.
      - medium
-     - No fault is planted yet. The v0 CI run took 0.8 minutes on a clean clone.
+     - No fault is planted yet. The v0 CI run took 1.5 minutes on a clean clone.
      - CI run time in each issue's closing note.
    * - R10
      - The compliance worst case was placed at the wrong temperature.
