@@ -46,7 +46,8 @@ install: $(VENV)/installed.stamp
 # The committed views stay as they are, and signoff's rebuilt check compares
 # them with the copies written here.
 rebuild: install
-	$(BIN)/jolt-bias size $(SPEC) --out $(REBUILT)/sized.toml --circuit $(CIRCUIT)
+	$(BIN)/jolt-bias size $(SPEC) --out $(REBUILT)/sized.toml --circuit $(CIRCUIT) \
+		--report $(REBUILT)/sizing_report.md
 	$(BIN)/jolt-bias views $(CIRCUIT) --spice $(REBUILT)/$(BLOCK).spice
 	$(BIN)/jolt-bias layout $(CIRCUIT) --gds $(GDS)
 

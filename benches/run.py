@@ -24,20 +24,44 @@ BENCHES = {
                 "ramp_10u":  "startup_ramp_10u.sp",
                 "ramp_100u": "startup_ramp_100u.sp",
                 "zero":      "startup_zero.sp"},
+    "line":    {"line": "line.sp"},
+    "loop":    {"ctat": "loop_ctat.sp", "ptat": "loop_ptat.sp"},
+    "temp":    {"temp": "temp.sp"},
 }
+
+# loops broken for the loop bench, as (gate net, drain net) of the device whose
+# gate is moved to the injection port
+LOOPS = {"ctat": ("R2T", "O1"), "ptat": ("X1", "Y2")}
 
 # time at which the supply of each start case is valid
 VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-6, "zero": 0.0}
 
-# Integration settings tried in this order when a run does not converge, each an
-# options line and a largest time step. Gear is used throughout, because
-# trapezoidal ringing after the released .ic shows as false leg-current steps of
-# 10 uA and more; the npn13G2 thermal node stops some runs at the default step.
+# Solver settings tried in this order when a run does not converge, each an
+# options line, a largest time step and whether the HBT nets get a .nodeset.
+# Gear is used throughout, because trapezoidal ringing after the released .ic
+# shows as false leg-current steps of 10 uA and more. KLU and a lower gmin
+# converge operating points at corners where gmin stepping stops, and the
+# npn13G2 thermal node stops some transient runs at the default step. An npn13G2
+# at exactly zero dissipation gives the model NaN, which stops the zero-state
+# operating point at some corners: a .nodeset of 0.3 V on the HBT nets starts
+# Newton away from that point without changing the solution, and the last
+# settings shunt every node with 1e14 ohm (33 fA at 3.3 V).
 SETTINGS = (
-    (".options method=gear reltol=1e-4", None),
-    (".options method=gear reltol=1e-4", "1n"),
-    (".options method=gear reltol=1e-4", "0.2n"),
+    (".options method=gear reltol=1e-4", None, False),
+    (".options method=gear reltol=1e-4 klu", None, False),
+    (".options method=gear reltol=1e-4 klu gmin=1e-13", None, False),
+    (".options method=gear reltol=1e-4 klu", "1n", False),
+    (".options method=gear reltol=1e-4 klu", "0.2n", False),
+    (".options method=gear reltol=1e-4", None, True),
+    (".options method=gear reltol=1e-4 klu", None, True),
+    (".options method=gear reltol=1e-4", "1n", True),
+    (".options method=gear reltol=1e-4 rshunt=1e14", None, False),
+    (".options method=gear reltol=1e-4 klu rshunt=1e14", None, False),
+    (".options method=gear reltol=1e-4 klu rshunt=1e14", "1n", False),
+    (".options method=gear reltol=1e-4 rshunt=1e14", None, True),
+    (".options method=gear reltol=1e-4 klu rshunt=1e14", None, True),
 )
+NODESET_V = 0.3
 _TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(\s+uic)?\s*$", re.MULTILINE)
 
 _FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|iteration limit"
@@ -87,12 +111,15 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
             if probe != "0" and probe not in saves:
                 saves.append(probe)
 
+    if bench == "line":
+        saves += ["v(vdd)", "v(vnom)"]
+
     if bench == "dc":
         detector = measure.voltage(measure.DETECTOR_NET, ports)
         saves.append(detector)
         for device in measure.injectors(block):
             tag = device["name"].lower()
-            drain = measure.probe(device["nets"][0], ports)
+            drain = measure.probe(device["load"], ports)
             params = " ".join(f"{key}={value}" for key, value in device["params"].items())
             lines += [
                 f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 {device['model']} {params}",
@@ -103,6 +130,18 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
             saves.append(f"i(vrep_{tag})")
     lines.append(".save " + " ".join(saves))
     return lines
+
+
+def write_loop_files(folder: Path, netlist: str, block: dict, cell: str) -> None:
+    """A broken copy of the netlist and its instance line for each loop."""
+    dut = dut_lines(block, cell, "loop")
+    for case, (gate, drain) in LOOPS.items():
+        (folder / f"loop_{case}.spice").write_text(
+            measure.break_loop(netlist, cell, gate, drain))
+        instance = [line if not line.startswith("XDUT ") else
+                    line.replace(f" {cell}", f" brk brk_f {cell}") for line in dut]
+        (folder / f"dut_{case}.inc").write_text(
+            "\n".join(line for line in instance if not line.startswith(".save")) + "\n")
 
 
 def simulate(folder: Path, deck: Path, environment: dict, step: str | None = None) -> None:
@@ -128,23 +167,34 @@ def simulate(folder: Path, deck: Path, environment: dict, step: str | None = Non
             raise kind(f"{deck.name}: {line.strip()}")
 
 
-def simulate_with_fallback(folder: Path, deck: Path, environment: dict) -> str:
-    """Runs a deck under each integration setting in turn until one converges."""
+def simulate_with_fallback(folder: Path, deck: Path, environment: dict,
+                           nodeset: str = "") -> tuple:
+    """Runs a deck under each solver setting in turn until one converges."""
     failures, tried = [], set()
     transient = "\ntran " in deck.read_text()
     for setting in SETTINGS:
-        options, step = setting
+        options, step, guided = setting
         step = step if transient else None
-        if (options, step) in tried:
+        if (options, step, guided) in tried:
             continue
-        tried.add((options, step))
-        (folder / "options.inc").write_text(options + "\n")
+        tried.add((options, step, guided))
+        (folder / "options.inc").write_text(options + "\n" + (nodeset if guided else ""))
         try:
             simulate(folder, deck, environment, step)
             return setting
         except ConvergenceError as error:
-            failures.append(f"[{options}, step {step}] {error}")
-    raise JoltError("no integration setting converged: " + " | ".join(failures))
+            failures.append(f"[{options}, step {step}, nodeset {guided}] {error}")
+    raise JoltError("no solver setting converged: " + " | ".join(failures))
+
+
+def hbt_nodeset(block: dict) -> str:
+    """A .nodeset line that starts every HBT collector net at NODESET_V."""
+    nets = []
+    for collector, _ in measure.hbt_terminals(block):
+        probe = measure.voltage(collector, block["ports"])
+        if probe != "0" and probe not in nets:
+            nets.append(probe)
+    return ".nodeset " + " ".join(f"{net}={NODESET_V:g}" for net in nets) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -176,6 +226,8 @@ def main(argv=None) -> int:
             shutil.copyfile(args.netlist, folder / "cells.spice")
         (folder / ".spiceinit").write_text(spiceinit_text())
         (folder / "dut.inc").write_text("\n".join(dut_lines(block, args.cell, args.bench)) + "\n")
+        if args.bench == "loop":
+            write_loop_files(folder, netlist, block, args.cell)
         environment = dict(os.environ, PDK="ihp-sg13g2")
 
         results, settings = {}, {}
@@ -183,11 +235,20 @@ def main(argv=None) -> int:
             raw = folder / (Path(deck).stem + ".raw")
             raw.unlink(missing_ok=True)
             settings[case] = SETTINGS.index(
-                simulate_with_fallback(folder, ROOT / "benches" / deck, environment))
+                simulate_with_fallback(folder, ROOT / "benches" / deck, environment,
+                                       hbt_nodeset(block)))
             results[case] = measure.read_raw(raw)
 
         if args.bench == "dc":
             figures = measure.dc_figures(results["dc"], block)
+        elif args.bench == "loop":
+            figures = {}
+            for case, data in results.items():
+                figures.update(measure.loop_figures(data, case))
+        elif args.bench == "line":
+            figures = measure.line_figures(results["line"], block)
+        elif args.bench == "temp":
+            figures = measure.temp_figures(results["temp"], block)
         else:
             cases = {case: measure.startup_case(data, block, VALID[case])
                      for case, data in results.items()}

@@ -11,7 +11,7 @@ VDD   vdd   0  {vdd}
 BLEG  vleg  0  v=min(v(vdd), 1.0)
 
 * the operating point is solved with these nodes held, then they are released
-.ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd}
+.ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pg)={vdd}
 
 .include options.inc
 

@@ -12,9 +12,12 @@ onwards). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is not built yet says
 so, and its rule stands in the plan and in the reason of its row in ``signoff/pending``.
 
-Figures quoted below come from the sign-off run of CI on the v0 block (``signoff run
-signoff/dvbe_bias.toml`` on the extracted netlist, five corners at -40, 27 and 85 °C) and from
-``designs/dvbe_bias/sized.toml``, which ``jolt-bias size`` writes.
+Figures quoted below come from the sign-off runs of CI (``signoff run signoff/dvbe_bias.toml``
+on the extracted netlist, five corners at -40, 27 and 85 °C), from ``signoff sim`` runs of the
+schematic where a row says so, and from ``designs/dvbe_bias/sized.toml`` and
+``designs/dvbe_bias/sizing_report.md``, which ``jolt-bias size`` writes. The block is at v1: the
+PTAT loop and its start-up (v0), the CTAT generator, the summing node, the leg reference and one
+leg on OUT1.
 
 2 Findings of the first review
 ==============================
@@ -38,21 +41,30 @@ The first review's findings are answered as follows.
        the lowest I_P from the tables is 0.353 µA (hbt bcs, res wcs, -40 °C) and the highest
        weak current 92.8 nA (ff, -40 °C, 3.6 V, see V2), a ratio of 3.80. The weak source is a
        stack of long NMOS devices, see B1.
-     - ``tests/test_sizing.py`` (cases just inside and just past the margin); dc bench figures
-       ``injector_max_na`` (at most 1.2 pA) and ``detector_v`` (at most 19 mV) at every corner.
+     - ``tests/test_sizing.py`` (cases just inside and just past the margin); the project's
+       rows ``injector_off`` (at most 1 nA) and ``detector_low`` (at most 0.1 V) on the dc
+       bench at every corner and temperature. The sign-off run gives at most 1.2 pA and 19 mV.
    * - R2
      - A single-stage CTAT amplifier cannot drive the PMOS pass device.
      - high
-     - Not built yet. The CTAT generator comes with the next version, with a two-stage
-       amplifier.
-     - Not covered yet. The leg current rows stay open in ``signoff/pending``.
+     - Built in v1. The amplifier has a PMOS-input first stage with an NMOS mirror load, an
+       NMOS common-source second stage with a PMOS current-source load, and a 25 × 25 µm MIM
+       Miller capacitor, and drives a cascoded PMOS pass device into R2. The leg current holds
+       1.780 to 2.220 µA over the corners (schematic runs of the sizing check).
+     - dc bench at every corner; loop bench and the project's row ``ctat_phase_margin``
+       (at least 45°). The sign-off run gives 65° to 70° at 136 to 240 kHz over the five
+       corners.
    * - R3
      - Uncascoded NMOS devices whose drains follow VDD break line sensitivity.
      - high
-     - In v0 the non-diode device of the forcing pair has its cascode (gate NC, set by an HBT
-       unit and a long NMOS diode on a copy of I_P) and every PMOS of the loop and the leg has
-       a cascode on PC. The line bench and the sizing report's line budget are not built yet.
-     - Not covered yet. ``line_sensitivity`` stays open in ``signoff/pending``.
+     - The non-diode device of the forcing pair has its cascode (gate NC, set by an HBT unit
+       and a long NMOS diode on a copy of I_P), so has the summing mirror's output device, and
+       every PMOS of the loop, the CTAT generator, the copies, the reference and the leg has a
+       cascode on PC. The sizing report lists the line terms of every current-setting device
+       whose drain follows VDD.
+     - line bench at every corner and temperature (0.009 to 0.018 %/V in the sign-off run);
+       line budget in the sizing report; ``tests/test_hand_checks.py`` compares the
+       report's simulated line figure with the line bench.
    * - R4
      - No row held the random error common to all legs.
      - high
@@ -60,15 +72,18 @@ The first review's findings are answered as follows.
        dVbe budget of 2 % (1.80 %). The forcing pair is 108 µm² per device (10.8/10 µm)
        instead of about 300 µm², see B2, which gives 1.73 % of I_P, about 0.7 % of the leg
        once the leg is 42 % PTAT. The mismatch bench is not built yet.
-     - ``tests/test_sizing.py`` (dVbe and forcing sigma against hand values). The
+     - ``tests/test_sizing.py`` and ``tests/test_report.py`` (dVbe, forcing and mirror sigmas
+       against hand values). The sizing report's random budget is 1.54 % of the leg, with the
+       summing mirror (0.83 %) and the dVbe spread (0.78 %) the largest terms. The
        ``leg_current_random`` row stays open until the mismatch bench exists.
    * - R5
      - The leg gate lines were left to the 2 µA reference during start-up.
      - medium
      - Not built yet in its final form. In v0 the single detector's injectors pull both PGP
        and PC toward VSS, and the leg shares PGP with the loop.
-     - startup bench, five start cases at every corner (see V1). Worst 1 % settling time
-       3.6 µs after the supply is valid (slow_cold, 85 °C, 5 µs ramp).
+     - startup bench, five start cases at every corner (see V1), and the project's row
+       ``startup_time`` (1 % settling within 10 µs). The v1 sign-off run gives at most 6.6 µs
+       (fast_highres, 27 °C).
    * - R6
      - Halving the mirror L does not reliably fail the mismatch row.
      - medium
@@ -82,10 +97,11 @@ The first review's findings are answered as follows.
    * - R8
      - The supply budget left out branches.
      - medium
-     - v0 holds the PTAT loop, its bias copies, the start-up and one leg. Its highest supply
-       current is 5.98 µA (slow_lowres, 85 °C). The full budget is checked when the CTAT
-       generator and the legs exist.
-     - ``supply_current`` row at every corner and temperature (met in v0).
+     - v1 holds every branch but eleven legs and the TAC leg. Its highest supply current is
+       13.1 µA (fast_hot, 85 °C), and the sizing report lists the current of every branch at
+       that corner. Twelve legs add about 24.4 µA at that corner.
+     - ``supply_current`` row at every corner and temperature; ``tests/test_hand_checks.py``
+       compares the report's branch sum with the dc bench at that corner.
    * - R9
      - CI time under-counted the fault runs.
      - medium
@@ -239,3 +255,46 @@ The review also found that supply dips to 1.5 V or lower make the injectors fire
 back up, so the leg peaks at up to 30 µA for about 0.1 µs before it settles. No row of the
 specification covers a dip, and no change was made.
 
+6 Findings while building v1
+============================
+
+The following findings were made while the CTAT generator and the summing node were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B5
+     - An NMOS gate capacitor as the Miller capacitor loses its inversion layer at slow_cold,
+       where the second stage's output sits only 0.47 V above the first stage's output. The
+       CTAT loop then crossed unity gain near 2 MHz with a negative phase margin.
+     - high
+     - The Miller capacitor is a 25 × 25 µm cap_cmim, whose value does not depend on bias.
+     - loop bench at every corner.
+   * - B6
+     - Operating points of the v1 block stop in gmin stepping at some corners and
+       temperatures with ngspice's default solver.
+     - low
+     - The sizing runs and the benches retry a run that does not converge with KLU, then
+       with a lower gmin. Each bench prints the index of the setting it used.
+     - ``tests/test_bench_runner.py``; every bench prints ``*_setting``.
+   * - B7
+     - The operating point of the zero state, with the gate lines held at VDD, gives NaN in
+       the npn13G2 model at zero dissipation and does not converge at some corners.
+     - low
+     - As a last setting the bench shunts every node to ground with 1e14 ohm (33 fA at
+       3.3 V), far below every current of the block, and prints that setting's index.
+     - startup bench, ``zero_setting`` figure.
+   * - B8
+     - An early schematic run of v1, with the summing devices at 4/10 µm, gave a box-method
+       temperature coefficient of 121 ppm/K at fast_hot (hbt wcs, res bcs).
+     - low
+     - No fix was aimed at it. After the summing devices were widened to 10/10 µm for the
+       random budget, the sign-off run gives 17.7 to 40.5 ppm/K at the five corners. The
+       cause of the earlier figure was not isolated. The row is a stretch row.
+     - temp bench at every corner.

@@ -6,6 +6,7 @@ import importlib.util
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -42,6 +43,7 @@ def _header(path: Path) -> Path:
         f".lib {models / 'cornerMOShv.lib'} mos_tt",
         f".lib {models / 'cornerHBT.lib'} hbt_typ",
         f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
         ".temp 27",
         ".param vdd=3.3",
     ]) + "\n")
@@ -65,7 +67,7 @@ def test_dc_lines_of_dvbe_bias(block):
         assert f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0" in lines
         assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
 
-    assert lines[-1] == (".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.q4) v(xdut.d) "
+    assert lines[-1] == (".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4) v(xdut.d) "
                          "i(vrep_xmi1) i(vrep_xmi2)")
     assert sum(line.startswith(".save") for line in lines) == 1
 
@@ -73,7 +75,7 @@ def test_dc_lines_of_dvbe_bias(block):
 def test_startup_lines_have_no_replicas(block):
     lines = run.dut_lines(block, "dvbe_bias", "startup")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
-    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.q4)"
+    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4)"
 
 
 def test_lines_map_every_leg_port():
@@ -82,6 +84,33 @@ def test_lines_map_every_leg_port():
     assert lines[1] == "XDUT vdd 0 out1 out2 blk"
     assert "VOUT1 out1 vleg 0" in lines and "VOUT2 out2 vleg 0" in lines
     assert lines[-1] == ".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c)"
+
+
+def test_line_lines_save_the_supply_and_have_no_replicas(block):
+    lines = run.dut_lines(block, "dvbe_bias", "line")
+    assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
+    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4) v(vdd) v(vnom)"
+
+
+def test_temp_lines_have_no_replicas(block):
+    lines = run.dut_lines(block, "dvbe_bias", "temp")
+    assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
+    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4)"
+
+
+@pytest.mark.parametrize("bench", ["line", "temp"])
+def test_sweep_lines_map_twelve_legs(bench):
+    legs = [f"OUT{k}" for k in range(1, 13)]
+    text = "\n".join([f".subckt blk VDD VSS {' '.join(legs)}",
+                      "XQ1 A A VSS VSS npn13G2 Nx=1"]
+                     + [f"XL{k} {port} PG VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1"
+                        for k, port in enumerate(legs, 1)]
+                     + [".ends"])
+    lines = run.dut_lines(measure.read_subckt(text, "blk"), "blk", bench)
+    assert lines[1] == f"XDUT vdd 0 {' '.join(port.lower() for port in legs)} blk"
+    for port in legs:
+        assert f"V{port} {port.lower()} vleg 0" in lines
+        assert f" i(v{port.lower()}) " in lines[-1]
 
 
 def test_port_without_a_driver_fails(block):
@@ -153,9 +182,9 @@ def test_fallback_fails_when_no_setting_converges(tmp_path, monkeypatch):
         raise run.ConvergenceError(f"{deck.name}: timestep too small")
 
     monkeypatch.setattr(run, "simulate", never)
-    with pytest.raises(JoltError, match="no integration setting converged"):
+    with pytest.raises(JoltError, match="no solver setting converged"):
         run.simulate_with_fallback(tmp_path, _fake_deck(tmp_path), {})
-    assert calls == [f"{options} step {step}" for options, step in run.SETTINGS]
+    assert calls == [f"{options} step {step}" for options, step, _ in run.SETTINGS]
 
 
 def test_fallback_returns_the_first_setting_that_converges(tmp_path, monkeypatch):
@@ -229,6 +258,64 @@ def test_fallback_runs_an_operating_point_deck_once_per_options_line(tmp_path, m
     deck = tmp_path / "op.sp"
     deck.write_text("op deck\n.control\nop\nquit\n.endc\n.end\n")
     monkeypatch.setattr(run, "simulate", never)
-    with pytest.raises(JoltError, match="no integration setting converged"):
+    with pytest.raises(JoltError, match="no solver setting converged"):
         run.simulate_with_fallback(tmp_path, deck, {})
-    assert calls == [None] * len({options for options, _ in run.SETTINGS})
+    assert calls == [None] * len({(options, guided) for options, _, guided in run.SETTINGS})
+
+
+# ------------------------------------------------------------------------------
+# Line and temperature benches end to end
+# ------------------------------------------------------------------------------
+
+def _bench_figures(tmp_path, bench):
+    python = shutil.which("python3")
+    if python is None:
+        pytest.fail("python3 is not on PATH")
+    header = _header(tmp_path / "header_tt.spice")
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [python, "benches/run.py", bench, "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+         "--header", str(header), "--netlist", "netlist/dvbe_bias.spice"],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_line_bench_of_dvbe_bias(tmp_path):
+    figures = _bench_figures(tmp_path, "line")
+
+    # every device whose drain follows VDD is cascoded, so the leg moves far
+    # less than the 2.1 %/V of one plain hv NMOS
+    assert abs(figures["line_pct_per_v"]) <= 0.5
+    assert figures["line_pct_per_v"] == figures["out1_pct_per_v"]
+    assert figures["line_setting"] == 0
+
+
+def test_temp_bench_of_dvbe_bias(tmp_path):
+    figures = _bench_figures(tmp_path, "temp")
+
+    # The sizing pass simulated the leg at -40, 27 and 85 C only; its box TC
+    # from those three points is compared with the bench's 5 C sweep, which also
+    # sees the curvature between them.
+    sized = tomllib.loads((ROOT / "designs" / "dvbe_bias" / "sized.toml").read_text())["sized"]
+    points = sized["leg_tt_ua"].values()
+    three_point = (max(points) - min(points)) / sized["leg_tt_ua"]["27"] / 125 * 1e6
+    assert figures["tc_ppm_per_k"] == pytest.approx(three_point, rel=0.25, abs=3)
+    assert figures["tc_ppm_per_k"] < 100
+    assert figures["out1_27c_ua"] == pytest.approx(sized["leg_tt_ua"]["27"], rel=1e-3)
+    assert figures["out1_min_ua"] <= figures["out1_27c_ua"] <= figures["out1_max_ua"]
+    assert figures["temp_setting"] == 0
+
+
+def test_hbt_nodeset_starts_every_collector_net_once():
+    text = "\n".join([".subckt blk VDD VSS OUT1",
+                      "XQ1 A A VSS VSS npn13G2 Nx=1", "XQ2 A A VSS VSS npn13G2 Nx=1",
+                      "XQ3 C C VSS VSS npn13G2 Nx=1", "XQD VSS VSS VSS VSS npn13G2 Nx=1", ".ends"])
+    line = run.hbt_nodeset(measure.read_subckt(text, "blk"))
+    assert line == ".nodeset v(xdut.a)=0.3 v(xdut.c)=0.3\n"

@@ -173,10 +173,17 @@ def test_build_group_counts(built):
     assert counts["q1"] == sized.q1_units == 8
     assert counts["q2"] == sized.q2_units == 64
     assert counts["q4"] == 1
-    assert counts["dummy"] == 48
+    assert counts["dummy"] == 44
     assert counts["r1"] == sized.r1_strips
     assert counts["weak"] == sized.weak_count
-    assert counts["pmir"] == counts["pcas"] == 4 + sized.leg_count * sized.leg_units
+    assert counts["q3"] == sized.q3_units == 4
+    assert counts["r2"] == sized.r2_strips
+    assert counts["cc"] == 1
+    # PTAT mirror: P1, P2, P3, P5, P6, P7, P8 and the PTAT copy P9
+    assert counts["pmir"] == 8
+    # leg reference and legs, three units each
+    assert counts["pleg"] == (1 + sized.leg_count) * sized.leg_units
+    assert counts["pcas"] == counts["pmir"] + counts["pctat"] + counts["pleg"]
 
 
 def test_build_hbt_positions_are_distinct_and_centred(built):

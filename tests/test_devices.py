@@ -2,6 +2,7 @@
 # test_devices.py    Device tables, lookups and ngspice output parsing
 # ==============================================================================
 
+import itertools
 import math
 import re
 import shutil
@@ -85,9 +86,13 @@ def test_tables_name_their_generator():
                          f"from src/jolt_bias/decks/{layout.deck}")
 
 
+SIZE_LIMITS = {"vbe": 40_000, "dvbe": 40_000, "rppd": 40_000, "mos": 40_000, "gmid": 150_000}
+
+
 def test_tables_are_small():
-    for layout in devices.LAYOUTS.values():
-        assert (devices.TABLE_DIR / layout.file_name).stat().st_size < 40_000
+    assert SIZE_LIMITS.keys() == devices.LAYOUTS.keys()
+    for name, layout in devices.LAYOUTS.items():
+        assert (devices.TABLE_DIR / layout.file_name).stat().st_size < SIZE_LIMITS[name]
 
 
 # ------------------------------------------------------------------------------
@@ -123,6 +128,229 @@ def test_mos_leg_unit_lookup(tables):
 
 
 # ------------------------------------------------------------------------------
+# gm/ID table
+# ------------------------------------------------------------------------------
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+DIRECT_DECK = """direct operating point of one hv MOS device
+{{libraries}}
+VD  d  0  dc {{vd}}
+VG  g  0  dc {{vg}}
+XM  d  g  0  0  {{device}} w={{w_um}}u l={{l_um}}u ng=1 m=1
+.control
+set num_threads=1
+set numdgt=12
+option temp={{t_c}}
+op
+echo @row t_c={{t_c}}
+let id_a = abs(i(VD))
+let gm   = @n.xm.n{{device}}[gm]
+let gds  = @n.xm.n{{device}}[gds]
+print id_a gm gds
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("device, corner, l_um, t_c, id_per_w", [
+    (NMOS, "ss", 2.0, 85, 3.16e-7),
+    (PMOS, "tt", 6.3, 27, 1e-7),
+])
+def test_gmid_point_matches_a_direct_operating_point(tmp_path, monkeypatch, tables,
+                                                     device, corner, l_um, t_c, id_per_w):
+    vgs = tables.vgs_at(device, l_um, id_per_w, t_c, corner)
+    sign = 1.0 if device == NMOS else -1.0
+    (tmp_path / "direct.sp").write_text(DIRECT_DECK)
+    monkeypatch.setattr(devices, "DECK_DIR", tmp_path)
+    found = kit.find()
+    run = devices.Run("direct", "direct.sp",
+                      {"libraries": found.mos_hv.line(corner), "device": device,
+                       "w_um": f"{devices.GMID_WIDTH:g}", "l_um": f"{l_um:g}", "t_c": str(t_c),
+                       "vd": repr(sign * devices.GMID_VDS), "vg": repr(sign * vgs)},
+                      ("id_a", "gm", "gds"))
+    rows, _ = devices.run_deck(found, run, tmp_path / "run")
+
+    drain = rows[0]["id_a"]
+    assert drain / devices.GMID_WIDTH == pytest.approx(id_per_w, rel=0.02)
+    assert rows[0]["gm"] / drain == pytest.approx(
+        tables.gmid_at(device, l_um, id_per_w, t_c, corner), rel=0.02)
+    assert rows[0]["gds"] / drain == pytest.approx(
+        tables.gds_id_at(device, l_um, id_per_w, t_c, corner), rel=0.02)
+
+
+# Short hv NMOS devices reach their highest gm/ID in the PSP model just above
+# 1 nA/um, so below that peak gm/ID rises with density by up to 0.3 % at 27 C.
+RISING_AT_LOW_DENSITY = pytest.mark.xfail(
+    strict=True,
+    reason="sg13_hv_nmos gm/ID rises from 1 nA/um to a peak near 2 to 3 nA/um at L 0.5 and 1 um",
+)
+
+
+@pytest.mark.parametrize("device, l_um", [
+    pytest.param(device, l_um,
+                 marks=RISING_AT_LOW_DENSITY if device == NMOS and l_um <= 1.0 else ())
+    for device in devices.MOS_DEVICES for l_um in devices.GMID_LENGTHS
+])
+def test_gmid_falls_as_density_rises(tables, device, l_um):
+    curve = [tables.gmid_at(device, l_um, density, 27, "tt") for density in devices.DENSITIES]
+    assert all(high < low for low, high in zip(curve, curve[1:]))
+
+
+def test_gmid_falls_above_a_peak_in_weak_inversion(tables):
+    for device, corner, l_um, t_c in itertools.product(
+            devices.MOS_DEVICES, devices.MOS_CORNERS, devices.GMID_LENGTHS, devices.TEMPERATURES):
+        curve = [tables.gmid_at(device, l_um, density, t_c, corner)
+                 for density in devices.DENSITIES]
+        peak = curve.index(max(curve))
+        assert devices.DENSITIES[peak] <= 1e-8, (device, corner, l_um, t_c)
+        assert curve[peak] < 1.02 * curve[0], (device, corner, l_um, t_c)
+        assert all(high < low for low, high in zip(curve[peak:], curve[peak + 1:]))
+
+
+def test_gmid_of_the_leg_unit(tables):
+    assert tables.gmid_at(PMOS, 6.3, 0.667e-6 / 8.7, 27) == pytest.approx(9.3, abs=0.3)
+
+
+def test_gmid_at_a_grid_point_is_the_table_value(tables):
+    row = next(line for line in _lines(devices.TABLE_DIR / "mos_gmid.csv")
+               if line.startswith(f"{PMOS},ff,4,-40,1e-07,"))
+    assert tables.gmid_at(PMOS, 4, 1e-7, -40, "ff") == float(row.split(",")[5])
+
+
+def test_gmid_is_linear_in_log_density(tables):
+    low, high = 1e-7, 1.78e-7
+    expected = (tables.gmid_at(NMOS, 2, low, 27) + tables.gmid_at(NMOS, 2, high, 27)) / 2
+    assert tables.gmid_at(NMOS, 2, math.sqrt(low * high), 27) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("l_um", [3.0, 6.0, 9.99])
+def test_gmid_length_between_table_lengths_fails(tables, l_um):
+    with pytest.raises(DeviceError, match="l_um not in the table"):
+        tables.gmid_at(NMOS, l_um, 1e-7, 27)
+
+
+@pytest.mark.parametrize("device, l_um, t_c, corner", [
+    (NMOS, 0.5, 27, "tt"), (NMOS, 4.0, 50, "ss"), (NMOS, 10, -40, "ff"),
+    (PMOS, 1.0, 85, "tt"), (PMOS, 6.3, 27, "tt"), (PMOS, 10, 0, "ss"),
+])
+@pytest.mark.parametrize("fraction", [0.0, 0.13, 0.5, 0.87, 1.0])
+def test_inverse_lookup_returns_a_point_with_that_gmid(tables, device, l_um, t_c, corner,
+                                                        fraction):
+    curve = [tables.gmid_at(device, l_um, density, t_c, corner) for density in devices.DENSITIES]
+    highest, lowest = max(curve), curve[-1]
+    gm_id = lowest + fraction * (highest - lowest)
+
+    id_per_w = tables.id_per_w_for(device, l_um, gm_id, t_c, corner)
+    assert devices.DENSITIES[0] <= id_per_w * (1 + 1e-12)
+    assert id_per_w <= devices.DENSITIES[-1] * (1 + 1e-12)
+    assert tables.gmid_at(device, l_um, id_per_w, t_c, corner) == pytest.approx(gm_id, rel=1e-9)
+
+
+@pytest.mark.parametrize("density", [1e-8, 3.16e-7, 1e-5])
+def test_inverse_of_a_grid_point_is_its_density(tables, density):
+    gm_id = tables.gmid_at(PMOS, 4, density, 27)
+    assert tables.id_per_w_for(PMOS, 4, gm_id, 27) == pytest.approx(density, rel=1e-9)
+
+
+def test_inverse_takes_the_falling_side(tables):
+    curve = [tables.gmid_at(NMOS, 0.5, density, 85) for density in devices.DENSITIES]
+    assert curve[1] > curve[0]
+    assert tables.id_per_w_for(NMOS, 0.5, curve[0], 85) > devices.DENSITIES[1]
+
+
+@pytest.mark.parametrize("device", devices.MOS_DEVICES)
+def test_inverse_just_past_the_gmid_range_fails(tables, device):
+    curve = [tables.gmid_at(device, 2, density, 27) for density in devices.DENSITIES]
+    highest, lowest = max(curve), curve[-1]
+    assert tables.id_per_w_for(device, 2, highest, 27) == pytest.approx(
+        devices.DENSITIES[curve.index(highest)], rel=1e-9)
+    assert tables.id_per_w_for(device, 2, lowest, 27) == pytest.approx(1e-5, rel=1e-9)
+    for gm_id in (highest * (1 + 1e-6), lowest * (1 - 1e-6), math.nan):
+        with pytest.raises(DeviceError, match="gm_id"):
+            tables.id_per_w_for(device, 2, gm_id, 27)
+
+
+def test_gmid_lookups_by_corner(tables):
+    values = tables.by_corner("gmid_at", NMOS, 4, 1e-6, 27)
+    assert list(values) == ["ff", "ss", "tt"]
+    assert tables.by_corner("id_per_w_for", NMOS, 4, values["tt"], 27)["tt"] == \
+        pytest.approx(1e-6, rel=1e-9)
+
+
+def test_gmid_table_edges_are_inside(tables):
+    tables.gmid_at(NMOS, 0.5, 1e-9, -40, "ss")
+    tables.vdsat_at(PMOS, 10, 1e-5, 85, "ff")
+    tables.gds_id_at(PMOS, 10, 1e-9, -40, "tt")
+
+
+# ------------------------------------------------------------------------------
+# gm/ID run checks
+# ------------------------------------------------------------------------------
+
+def _gmid_rows():
+    rows = []
+    for t_c, density in itertools.product(devices.TEMPERATURES, devices.DENSITIES):
+        row = {"t_c": float(t_c), "id_per_w": density}
+        for prefix in ("nmos", "pmos"):
+            row.update({f"{prefix}_id": density * devices.GMID_WIDTH, f"{prefix}_vgs": 0.6,
+                        f"{prefix}_vds": devices.GMID_VDS, f"{prefix}_gm": 1e-6,
+                        f"{prefix}_gds": 1e-9, f"{prefix}_vdsat": 0.1})
+        rows.append(row)
+    return rows
+
+
+GMID_RUN = devices.Run("gmid_tt_l1", "mos_gmid.sp", {}, ())
+
+
+@pytest.mark.parametrize("field, factor, message", [
+    ("pmos_vds", 1 + 1.1e-4, "|Vds|"),
+    ("nmos_vds", 1 - 1.1e-4, "|Vds|"),
+    ("nmos_id",  1 + 1.1e-3, "model drain current"),
+    ("pmos_id",  1 - 1.1e-3, "model drain current"),
+])
+def test_gmid_point_just_past_a_tolerance_fails(field, factor, message):
+    rows = _gmid_rows()
+    rows[20][field] *= factor
+    with pytest.raises(DeviceError, match=re.escape(message)):
+        devices.gmid_records(GMID_RUN, "tt", 1.0, rows)
+
+
+@pytest.mark.parametrize("field, factor", [
+    ("pmos_vds", 1 + 0.9e-4), ("nmos_vds", 1 - 0.9e-4),
+    ("nmos_id",  1 + 0.9e-3), ("pmos_id",  1 - 0.9e-3),
+])
+def test_gmid_point_just_inside_a_tolerance_passes(field, factor):
+    rows = _gmid_rows()
+    rows[20][field] *= factor
+    records = devices.gmid_records(GMID_RUN, "tt", 1.0, rows)
+    assert len(records) == 2 * len(rows)
+    assert records[0] == (NMOS, "tt", 1.0, -40.0, 1e-9, 100.0, 0.6, 0.1, 0.1)
+
+
+def test_gmid_run_with_a_missing_point_fails():
+    with pytest.raises(DeviceError, match="expected"):
+        devices.gmid_records(GMID_RUN, "tt", 1.0, _gmid_rows()[:-1])
+
+
+@pytest.mark.parametrize("lengths", [(0.5, 10.01), (0.44, 1.0)])
+def test_gmid_length_outside_the_model_range_fails(tmp_path, monkeypatch, lengths):
+    monkeypatch.setattr(devices, "GMID_LENGTHS", lengths)
+    with pytest.raises(DeviceError, match="l_um"):
+        devices.characterise(kit.find(), tmp_path / "tables", build_dir=tmp_path / "build",
+                             only=("gmid",))
+    assert not (tmp_path / "build").exists()
+
+
+def test_gmid_model_range_edges_are_accepted(monkeypatch):
+    monkeypatch.setattr(devices, "GMID_LENGTHS", (0.45, 10.0))
+    runs = devices._plan(kit.find())["gmid"]
+    assert [run.values["l_um"] for run, _ in runs[:2]] == ["0.45", "10"]
+
+
+# ------------------------------------------------------------------------------
 # Values outside the tables
 # ------------------------------------------------------------------------------
 
@@ -143,6 +371,18 @@ OUTSIDE = [
     ("vgs",    ("sg13_hv_nmos", 2, 4.1, 1e-6, 27, "tt"),      "w_um/l_um"),
     ("vgs",    ("sg13_lv_nmos", 2, 4, 1e-6, 27, "tt"),        "device"),
     ("gm_id",  ("sg13_hv_pmos", 2, 4, 1e-6, 85.1, "tt"),      "t_c"),
+    ("gmid_at",      ("sg13_hv_nmos", 2, 1.01e-5, 27, "tt"),  "id_per_w"),
+    ("gmid_at",      ("sg13_hv_nmos", 2, 0.99e-9, 27, "tt"),  "id_per_w"),
+    ("gmid_at",      ("sg13_hv_nmos", 10.01, 1e-7, 27, "tt"), "l_um"),
+    ("gmid_at",      ("sg13_hv_nmos", 0.49, 1e-7, 27, "tt"),  "l_um"),
+    ("vgs_at",       ("sg13_hv_pmos", 2, 1e-7, 85.1, "tt"),   "t_c"),
+    ("vgs_at",       ("sg13_hv_pmos", 2, 1e-7, -40.1, "tt"),  "t_c"),
+    ("gds_id_at",    ("sg13_hv_pmos", 2, 1e-7, 27, "typ"),    "corner"),
+    ("vdsat_at",     ("sg13_lv_pmos", 2, 1e-7, 27, "tt"),     "device"),
+    ("id_per_w_for", ("sg13_hv_nmos", 2, 80.0, 27, "tt"),     "gm_id"),
+    ("id_per_w_for", ("sg13_hv_nmos", 2, 0.1, 27, "tt"),      "gm_id"),
+    ("id_per_w_for", ("sg13_hv_nmos", 10.1, 10.0, 27, "tt"),  "l_um"),
+    ("id_per_w_for", ("sg13_hv_pmos", 2, 10.0, 85.1, "tt"),   "t_c"),
 ]
 
 
@@ -197,6 +437,53 @@ def test_missing_table_fails(copied):
 
 def test_unchanged_copy_reads(copied):
     assert Tables(copied).vbe(1e-6, 27) == Tables(devices.TABLE_DIR).vbe(1e-6, 27)
+
+
+GMID_POINT = "sg13_hv_pmos,tt,2,27,1e-07,"
+GMID_FALLING = "sg13_hv_pmos,tt,2,27,1.78e-07,"
+
+GARBLED_GMID = {
+    "empty":          lambda text: "",
+    "header only":    lambda text: "\n".join(text.splitlines()[:8]) + "\n",
+    "no vdsat":       lambda text: text.replace(",gds_id,vdsat", ",gds_id"),
+    "nan value":      lambda text: re.sub(re.escape(GMID_POINT) + r"\S+?,", GMID_POINT + "nan,", text),
+    "short row":      lambda text: re.sub(re.escape(GMID_POINT) + r"(\S+),\S+\n",
+                                          GMID_POINT + r"\1\n", text),
+    "missing row":    lambda text: re.sub(re.escape(GMID_POINT) + r"\S+\n", "", text),
+    "repeated row":   lambda text: re.sub("(" + re.escape(GMID_POINT) + r"\S+\n)", r"\1\1", text),
+    "extra length":   lambda text: text + "sg13_hv_pmos,tt,3,27,1e-07,10,0.9,0.01,0.1\n",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_GMID)
+def test_garbled_gmid_table_fails(copied, case):
+    _edit(copied, "mos_gmid.csv", GARBLED_GMID[case])
+    with pytest.raises(DeviceError, match="mos_gmid.csv"):
+        Tables(copied).gmid_at("sg13_hv_pmos", 2, 1e-7, 27)
+
+
+def test_gmid_text_value_fails(copied):
+    _edit(copied, "mos_gmid.csv",
+          lambda text: re.sub(re.escape(GMID_POINT) + r"[^,]+", GMID_POINT + "high", text))
+    with pytest.raises(DeviceError, match="mos_gmid.csv line .* column gm_id"):
+        Tables(copied).gmid_at("sg13_hv_pmos", 2, 1e-7, 27)
+
+
+def test_missing_gmid_table_fails(copied):
+    (copied / "mos_gmid.csv").unlink()
+    with pytest.raises(DeviceError, match="mos_gmid.csv is missing"):
+        Tables(copied).id_per_w_for("sg13_hv_pmos", 2, 10.0, 27)
+
+
+def test_gmid_curve_that_does_not_fall_fails_the_inverse(copied):
+    lines = _lines(copied / "mos_gmid.csv")
+    above = next(line for line in lines if line.startswith(GMID_POINT)).split(",")
+
+    def flatten(text):
+        return re.sub(re.escape(GMID_FALLING) + r"[^,]+", GMID_FALLING + above[5], text)
+    _edit(copied, "mos_gmid.csv", flatten)
+    with pytest.raises(DeviceError, match="does not fall between id_per_w=1e-07 and 1.78e-07"):
+        Tables(copied).id_per_w_for("sg13_hv_pmos", 2, 5.0, 27)
 
 
 # ------------------------------------------------------------------------------

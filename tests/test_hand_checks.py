@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from jolt_bias import circuit
 from jolt_bias import kit as kit_module
 from jolt_bias import sizing
 
@@ -30,6 +31,7 @@ def _header(path: Path, process: str, res: str, hbt: str, temp: float, vdd: floa
         "* written by tests/test_hand_checks.py",
         f".lib {models / 'cornerMOShv.lib'} mos_{process}",
         f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
         f".lib {models / 'cornerHBT.lib'} hbt_{hbt}",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
@@ -75,13 +77,18 @@ def _value(output: str, name: str) -> float:
 
 def test_lowest_ip_matches_the_block_at_its_corner(tmp_path):
     """sized.toml predicts the lowest I_P from the dVbe and rppd tables (hbt bcs, res wcs,
-    -40 C); the block simulated at that corner gives I_P as its leg current over its units."""
-    sized = _sized()
-    assert "hbt bcs, res wcs, -40 C" == sized["extras"]["ip_min_at"]
-    header = _header(tmp_path / "h.spice", "tt", "wcs", "bcs", -40, 3.3)
-    figures = _bench(tmp_path, "dc", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
-    simulated = figures["leg_min_ua"] / sized["leg_units"]
-    assert simulated == pytest.approx(sized["ip_min_ua"], rel=0.05)
+    -40 C); the block simulated at that corner gives I_P as its PTAT copy current over the
+    copy's width ratio."""
+    sized_values = _sized()
+    assert "hbt bcs, res wcs, -40 C" == sized_values["extras"]["ip_min_at"]
+    extras = sized_values.pop("extras")
+    sized = sizing.Sized(**sized_values, extras=extras)
+    corner = {"name": "ipmin", "process": "tt", "vdd": 3.3, "temp": -40, "res": "wcs",
+              "hbt": "bcs"}
+    rows = sizing.block_currents(kit_module.find(), circuit.build(sized), [corner], (-40,),
+                                 tmp_path, "ipmin")
+    simulated = rows[("ipmin", -40.0)]["ptat_a"] / (sized.ptat_copy_w_um / sized.mirror_w_um)
+    assert simulated * 1e6 == pytest.approx(sized.ip_min_ua, rel=0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -128,3 +135,60 @@ def test_injector_replica_matches_the_device_current(tmp_path):
     direct = _value(_ngspice(tmp_path / "direct", deck), "injector_na")
     assert direct > 100
     assert figures["injector_max_na"] == pytest.approx(direct, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Sizing report against the benches and the tables
+# ------------------------------------------------------------------------------
+
+REPORT = ROOT / "designs" / "dvbe_bias" / "sizing_report.md"
+
+
+def _report_row(label: str) -> list[str]:
+    for line in REPORT.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells and cells[0] == label:
+            return cells[1:]
+    pytest.fail(f"no row {label!r} in {REPORT}")
+
+
+def test_predicted_leg_current_matches_the_dc_bench(tmp_path):
+    """sized.toml's leg at tt and 27 C against the dc bench run on the same netlist."""
+    sized = _sized()
+    header = _header(tmp_path / "h.spice", "tt", "typ", "typ", 27, 3.3)
+    figures = _bench(tmp_path, "dc", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
+    assert figures["leg_min_ua"] == pytest.approx(sized["leg_tt_ua"]["27"], rel=1e-3)
+
+
+def test_rppd_accuracy_term_matches_the_sheet_resistance_corners():
+    """The report's rppd term against 1/R of one strip at the res corners, from the table:
+    the leg current follows 1/R, so bcs raises it and wcs lowers it."""
+    from jolt_bias import devices
+    tables = devices.Tables()
+    sized = _sized()
+    r = {corner: tables.rppd_r(sized["r1_strip_w_um"], sized["r1_strip_l_um"], 27, corner)
+         for corner in ("typ", "bcs", "wcs")}
+    high, low = (float(cell) for cell in _report_row("rppd sheet resistance, res bcs and wcs"))
+    assert high == pytest.approx((r["typ"] / r["bcs"] - 1) * 100, abs=0.5)
+    assert low == pytest.approx((r["typ"] / r["wcs"] - 1) * 100, abs=0.5)
+
+
+def test_supply_budget_matches_the_dc_bench_at_its_corner(tmp_path):
+    """The sum of the report's supply branches against the dc bench's idd at that corner."""
+    sized = _sized()
+    assert sized["extras"]["idd_corner_max_at"] == "fast_hot, 85 C"
+    rows = [line for line in REPORT.read_text().split("## 4")[1].split("## 5")[0].splitlines()
+            if line.startswith("| Sum |")]
+    budget = float(rows[0].split("|")[2])
+    header = _header(tmp_path / "h.spice", "ff", "bcs", "wcs", 85, 3.0)
+    figures = _bench(tmp_path, "dc", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
+    assert figures["idd_ua"] == pytest.approx(budget, rel=0.01)
+
+
+def test_reported_line_sensitivity_matches_the_line_bench(tmp_path):
+    text = REPORT.read_text()
+    match = re.search(r"line sensitivity as ([-+0-9.]+) %/V", text)
+    assert match, "no simulated line figure in the report"
+    header = _header(tmp_path / "h.spice", "tt", "typ", "typ", 27, 3.3)
+    figures = _bench(tmp_path, "line", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
+    assert figures["line_pct_per_v"] == pytest.approx(float(match.group(1)), abs=0.005)

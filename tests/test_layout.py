@@ -16,7 +16,10 @@ from jolt_bias import layout
 ROOT        = Path(__file__).resolve().parents[1]
 LAYOUT_MAIN = ROOT / "src" / "jolt_bias" / "layout_main.py"
 SMALL       = ROOT / "tests" / "cases" / "layout_small.json"
+MIM         = ROOT / "tests" / "cases" / "layout_mim.json"
 PIN_LAYER   = (50, 2)
+MIM_LAYER   = 36
+TOP_VIA1    = 125
 
 
 # ==============================================================================
@@ -34,9 +37,9 @@ def run_klayout(circuit, gds):
 
 
 def read_gds(path):
-    """Structure names, referenced names and texts (layer, type, string) of each structure."""
+    """Structure names, referenced names, texts (layer, type, string) and boundary layers of each structure."""
     data = Path(path).read_bytes()
-    structures, current, text = {}, None, None
+    structures, current, text, boundary = {}, None, None, False
     position = 0
     while position < len(data):
         length, kind = struct.unpack(">HB", data[position:position + 3])
@@ -46,9 +49,14 @@ def read_gds(path):
             raise ValueError(f"{path}: broken record at byte {position}")
         if kind == 0x06:
             current = body.rstrip(b"\0").decode()
-            structures[current] = {"refs": set(), "texts": []}
+            structures[current] = {"refs": set(), "texts": [], "layers": set()}
         elif kind == 0x12 and current:
             structures[current]["refs"].add(body.rstrip(b"\0").decode())
+        elif kind == 0x08:
+            boundary = True
+        elif kind == 0x0D and boundary:
+            structures[current]["layers"].add(struct.unpack(">h", body)[0])
+            boundary = False
         elif kind == 0x0C:
             text = {}
         elif kind == 0x0D and text is not None:
@@ -91,6 +99,31 @@ def test_small_circuit_has_top_cell_and_port_labels(small_gds):
     assert tops == ["layout_small"]
     labels = {string for layer, kind, string in structures["layout_small"]["texts"] if (layer, kind) == PIN_LAYER}
     assert labels == {"VDD", "VSS", "OUT1"}
+
+
+def test_mim_circuit_draws_the_kit_cmim_with_its_top_plate_brought_down(tmp_path):
+    gds = tmp_path / "mim.gds"
+    done = run_klayout(MIM, gds)
+    assert done.returncode == 0, done.stdout + done.stderr
+    structures = read_gds(gds)
+    kit_mims = [name for name, one in structures.items() if MIM_LAYER in one["layers"]]
+    assert len(kit_mims) == 1
+    assert kit_mims[0] in structures["layout_mim"]["refs"]
+    assert TOP_VIA1 in structures["layout_mim"]["layers"]
+    labels = {string for layer, kind, string in structures["layout_mim"]["texts"] if (layer, kind) == PIN_LAYER}
+    assert labels == {"VDD", "VSS", "OUT1"}
+
+
+def test_mim_without_a_substrate_device_fails(tmp_path):
+    circuit = json.loads(MIM.read_text())
+    circuit["instances"] = [instance for instance in circuit["instances"] if instance["device"] in ("cap_cmim",)]
+    circuit["instances"][0]["pins"] = {"p": "VDD", "m": "OUT1"}
+    circuit["ports"] = ["VDD", "OUT1"]
+    gds = tmp_path / "lone.gds"
+    done = run_klayout(write(tmp_path / "lone.json", circuit), gds)
+    assert done.returncode != 0
+    assert "substrate net" in done.stdout + done.stderr
+    assert not gds.exists()
 
 
 def test_same_circuit_gives_same_gds(small_gds, tmp_path):
@@ -145,9 +178,12 @@ def test_small_circuit_reads():
     (lambda c: c["instances"][13]["params"].update(ng=0), "bad ng"),
     (lambda c: c["instances"].append(dict(c["instances"][0])), "appears twice"),
     (lambda c: c.pop("ports"), "ports is missing"),
+    (lambda c: c["instances"][-1]["pins"].update(b="VSS"), "needs exactly the pins p, m"),
+    (lambda c: c["instances"][-1]["params"].pop("l_um"), "positive l_um"),
+    (lambda c: c["instances"][-1]["params"].update(w_um=-25.0), "positive w_um"),
 ])
 def test_bad_circuit_fails(tmp_path, change, cause):
-    circuit = small_circuit()
+    circuit = json.loads(MIM.read_text())
     change(circuit)
     with pytest.raises(layout.LayoutError, match=cause):
         layout.read_circuit(write(tmp_path / "bad.json", circuit))
@@ -216,6 +252,52 @@ def test_hbt_dummies_one_short_fails_and_exact_passes():
     assert len(layout.hbt_slots(core + units("dummy", needed, "d"))) == 73 + needed
 
 
+def test_hbt_positions_of_the_circuit_are_used():
+    instances = [dict(one, pos=[n // 3, n % 3]) for n, one in enumerate(units("q1", 9, "a"))]
+    slots = layout.hbt_slots(instances)
+    assert [slots[f"a{n}"] for n in range(9)] == [(n % 3, n // 3) for n in range(9)]
+
+
+@pytest.mark.parametrize("positions, cause", [
+    ([[0, 0], [0, 1], None], "every HBT needs a pos"),
+    ([[0, 0], [0, 1], [0, -1]], "every HBT needs a pos"),
+    ([[0, 0], [0, 1], [0, 1.0]], "every HBT needs a pos"),
+    ([[0, 0], [0, 1], [0, 1, 2]], "every HBT needs a pos"),
+    ([[0, 0], [0, 1], [0, 1]], "same pos"),
+])
+def test_bad_hbt_positions_fail(positions, cause):
+    instances = [dict(one, pos=position) for one, position in zip(units("q1", 3, "a"), positions)]
+    instances = [{key: value for key, value in one.items() if value is not None} for one in instances]
+    with pytest.raises(layout.LayoutError, match=cause):
+        layout.hbt_slots(instances)
+
+
+def hbt(name, row, column, net_x, width=2000):
+    """A unit without a kit cell at pos [row, column], one terminal per (net, x) facing down."""
+    instance = {"name": name, "group": "q", "device": "npn13G2", "params": {}, "pos": [row, column]}
+    terminals = [layout.Terminal(net, x - width // 2, 0, "down", "Metal1") for net, x in net_x]
+    return layout.Device(instance, None, (-width // 2, -500, width // 2, 500), [], terminals, "npn13G2")
+
+
+def test_hbt_rows_share_a_channel_where_their_stubs_interleave():
+    devices = [hbt(f"Q{r}{c}", r, c, [("VSS", 1000), (f"N{r}", 300)]) for r in range(3) for c in range(2)]
+    placements, joined = layout.hbt_placements(devices)
+    assert joined == [0]
+    assert all(device.turn == layout.R180 for device, _ in placements[0])
+    assert all(device.turn == 0 for row in placements[1:] for device, _ in row)
+    assert {t.side for device, _ in placements[0] for t in device.terminals} == {"up"}
+    rows = layout.hbt_rows((placements, joined))
+    assert [row.joined for row in rows] == [True, False, False]
+
+
+def test_hbt_rows_whose_stubs_clash_stay_apart():
+    # Turned, the stub at 700 lands at 1300, closer than a pitch to the upper row's stub of another net at 1000.
+    devices = [hbt(f"Q{r}", r, 0, [(f"N{r}", 700), ("VSS", 1000)]) for r in range(2)]
+    placements, joined = layout.hbt_placements(devices)
+    assert joined == []
+    assert all(device.turn == 0 for row in placements for device, _ in row)
+
+
 def test_hbt_dummies_past_the_ring_go_above_it():
     core = units("q1", 4, "a")
     needed = layout.hbt_plan(4)[2]
@@ -228,11 +310,19 @@ def test_hbt_dummies_past_the_ring_go_above_it():
 # Rows
 # ==============================================================================
 
-def part(name, group, terminals, width=1000, **extra):
+def part(name, group, terminals, width=1000, height=1000, kind="rppd", pins=None, **extra):
     """A device without a kit cell, for the planning functions."""
-    instance = {"name": name, "group": group, "device": "rppd", "params": {}, **extra}
+    instance = {"name": name, "group": group, "device": kind, "params": {"w_um": 0.5}, "pins": pins or {}, **extra}
     terminals = [layout.Terminal(net, 0, y, side, "Metal1") for net, y, side in terminals]
-    return layout.Device(instance, None, (0, -500, width, 500), [], terminals, "rppd")
+    return layout.Device(instance, None, (0, -(height // 2), width, height - height // 2), [], terminals, kind)
+
+
+def strip(name, group, first, second, order=0, w_um=0.5):
+    """A resistor strip between nets first (below) and second (above)."""
+    device = part(name, group, [(first, -400, "down"), (second, 400, "up")], pins={"p1": first, "p2": second},
+                  order=order)
+    device.instance["params"]["w_um"] = w_um
+    return device
 
 
 def mos(l_um, w_um, ng=1):
@@ -272,11 +362,139 @@ def test_dummies_sit_at_both_ends_of_their_group():
     assert names == ["D0", "M1", "M2", "M3", "D1"]
 
 
-def test_pack_wraps_just_past_the_width():
-    parts = [part(f"P{n}", "g", [], width=1000) for n in range(3)]
-    fits = 3 * 1000 + 2 * layout.DEVICE_GAP
+@pytest.mark.parametrize("kinds, gap", [
+    (("rppd", "rppd", "rppd"), layout.LIKE_GAP),
+    (("sg13_hv_nmos", "sg13_hv_nmos", "sg13_hv_nmos"), layout.LIKE_GAP),
+    (("rppd", "sg13_hv_nmos", "rppd"), layout.DEVICE_GAP),
+    (("cap_cmim", "cap_cmim", "cap_cmim"), layout.DEVICE_GAP),
+])
+def test_pack_wraps_just_past_the_width(kinds, gap):
+    parts = [part(f"P{n}", "g", [], width=1000, kind=kind) for n, kind in enumerate(kinds)]
+    fits = 3 * 1000 + 2 * gap
     assert len(layout.pack(parts, fits)) == 1
     assert len(layout.pack(parts, fits - 1)) == 2
+
+
+# ------------------------------------------------------------------------------
+# Strip banks
+# ------------------------------------------------------------------------------
+
+def chain_of(group, count, prefix, start, end):
+    nets = [start] + [f"{prefix}{n}" for n in range(1, count)] + [end]
+    return [strip(f"X{prefix}{n}", group, nets[n], nets[n + 1], order=n + 1) for n in range(count)]
+
+
+def bank_positions(sequence, group):
+    return [index for index, device in enumerate(sequence) if device.instance["group"] == group]
+
+
+@pytest.mark.parametrize("first", ["r1", "r2"])
+def test_bank_interleaves_its_groups_with_the_dummies_at_both_ends(first):
+    # Groups of 2 and 6 tie at 1/4 and 3/4 of the bank, where the ties are broken mirror-wise.
+    r1 = chain_of("r1", 2, "R1_", "B", "C")
+    r2 = chain_of("r2", 6, "R2_", "R2T", "VSS")
+    dummies = [strip(f"XD{n}", "r1dummy", "VSS", "VSS") for n in range(2)]
+    groups = r1 + r2 if first == "r1" else r2 + r1
+    sequence = layout.strip_banks(dummies[:1] + groups + dummies[1:])
+    labels = [device.instance["group"] for device in sequence]
+    assert labels[0] == labels[-1] == "r1dummy"
+    assert labels == labels[::-1]
+    middle = (len(sequence) - 1) / 2
+    for group in ("r1", "r2"):
+        places = bank_positions(sequence, group)
+        assert sum(places) / len(places) == pytest.approx(middle)
+    assert [sequence[index].instance["name"] for index in bank_positions(sequence, "r1")] == ["XR1_0", "XR1_1"]
+
+
+def test_bank_of_odd_groups_is_symmetric_but_for_its_middle_pair():
+    sequence = layout.strip_banks(chain_of("r1", 3, "R1_", "B", "C") + chain_of("r2", 9, "R2_", "R2T", "VSS"))
+    labels = [device.instance["group"] for device in sequence]
+    assert labels[:5] == labels[-1:-6:-1]
+    assert labels[5:7] == ["r2", "r1"]
+    r1_places = bank_positions(sequence, "r1")
+    assert all(b - a > 1 for a, b in zip(r1_places, r1_places[1:]))
+
+
+def test_strips_of_another_width_form_their_own_bank():
+    narrow = chain_of("r1", 2, "A", "B", "C")
+    wide = [strip(f"XW{n}", "rw", "P", "Q", order=n, w_um=1.0) for n in range(2)]
+    sequence = layout.strip_banks(narrow + wide)
+    assert [device.instance["group"] for device in sequence] == ["r1", "r1", "rw", "rw"]
+
+
+def test_interleaved_chains_reach_each_link_from_one_channel():
+    sequence = layout.strip_banks(chain_of("r1", 3, "R1_", "B", "C") + chain_of("r2", 9, "R2_", "R2T", "VSS"))
+    layout.chain(sequence)
+    for group in ("r1", "r2"):
+        members = [device for device in sequence if device.instance["group"] == group]
+        for left, right in zip(members, members[1:]):
+            link = right.instance["pins"]["p1"]
+            assert link == left.instance["pins"]["p2"]
+            assert left.side_of(link) == right.side_of(link)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_chain_follows_the_device_it_shares_most_with(reverse):
+    # The last device shares one link with the first and a supply with the second.
+    first = part("A", "g", [("L", -400, "down"), ("X", 400, "up")])
+    second = part("B", "g", [("S", -400, "down"), ("Y", 400, "up")])
+    last = part("C", "g", [("L", -400, "down"), ("S", 400, "up")])
+    supply = [part(f"S{n}", "h", [("S", -400, "down")]) for n in range(3)]
+    middle = [second] + supply
+    sequence = [first] + (middle[::-1] if reverse else middle) + [last]
+    layout.chain(sequence)
+    assert first.side_of("L") == last.side_of("L")
+
+
+# ------------------------------------------------------------------------------
+# Pairs and shelves
+# ------------------------------------------------------------------------------
+
+def test_a_device_is_followed_by_its_only_partner():
+    mirror = [part(f"M{n}", "pmir", [], kind="sg13_hv_pmos", pins={"d": f"S{n}", "g": "PG", "s": "VDD"})
+              for n in range(3)]
+    cascode = [part(f"C{n}", "pcas", [], kind="sg13_hv_pmos", pins={"d": "OUT", "g": "PC", "s": f"S{n}"})
+               for n in range(3)]
+    names = [device.instance["name"] for device in layout.paired(mirror + cascode, mirror + cascode)]
+    assert names == ["M0", "C0", "M1", "C1", "M2", "C2"]
+
+
+def test_a_net_on_three_devices_makes_no_pair():
+    devices = [part(f"M{n}", "g", [], kind="sg13_hv_nmos", pins={"d": "X", "s": f"N{n}"}) for n in range(3)]
+    tail = part("T", "h", [], kind="sg13_hv_nmos", pins={"d": "Y", "s": "X"})
+    names = [device.instance["name"] for device in layout.paired(devices + [tail], devices + [tail])]
+    assert names == ["M0", "M1", "M2", "T"]
+
+
+def shelf_case(tall_height):
+    region = layout.Region("core", [], "VSS", "pwell")
+    tall = [part("T", "weak", [], width=2000, height=tall_height, kind="sg13_hv_nmos")]
+    short = [part(f"S{n}", "r", [], width=1000, height=5000) for n in range(4)]
+    width = 2000 + layout.CLEAR + layout.INNER + 4 * 1000 + 3 * layout.LIKE_GAP
+    return layout.shelved_rows(tall, short, width, region), width
+
+
+def test_shelf_takes_a_row_that_just_fits_beside_the_tall_devices():
+    rows, width = shelf_case(layout.TAP + 5000 + layout.SHELF_ROW)
+    assert len(rows) == 1
+    assert rows[0].shelf is not None and len(rows[0].shelf.rows) == 1
+    assert rows[0].width == width
+    assert len(rows[0].shelf.rows[0].placed) == 4
+
+
+def test_shelf_refuses_a_row_just_too_tall():
+    rows, _ = shelf_case(layout.TAP + 5000 + layout.SHELF_ROW - 1)
+    assert rows[0].shelf is None
+    assert len(rows) == 2
+
+
+def test_shelf_stops_at_a_device_wider_than_itself():
+    region = layout.Region("leg", [], "VDD", "nwell")
+    tall = [part("T", "weak", [], width=2000, height=100000)]
+    short = [part("S0", "r", [], width=1000), part("S1", "r", [], width=50000)]
+    rows = layout.shelved_rows(tall, short, 2000 + layout.CLEAR + layout.INNER + 10000, region)
+    assert [len(row.shelf.rows) if row.shelf else 0 for row in rows] == [1, 0]
+    assert rows[1].placed[0][0].instance["name"] == "S1"
 
 
 def test_tracks_are_shared_only_by_spans_apart():
@@ -287,6 +505,60 @@ def test_tracks_are_shared_only_by_spans_apart():
     assert channel.tracks["A"] == channel.tracks["B"]
     assert channel.tracks["C"] != channel.tracks["A"]
     assert channel.count == 2
+
+
+class FakeColumn:
+    """Channels with fixed tracks, for the clash check."""
+
+    def __init__(self, tracks, spine_x):
+        self.tracks = tracks
+        self.spine_x = spine_x
+        self.top = 0
+
+    def channels(self):
+        found = []
+        for net, y in self.tracks:
+            channel = layout.Channel([])
+            channel.y = y - layout.CHANNEL_EDGE - layout.PITCH // 2
+            channel.tracks = {net: 0}
+            found.append(channel)
+        return found
+
+
+@pytest.mark.parametrize("right_tracks, clashing", [
+    ([("M", 10000)], {"N"}),
+    ([("M", 10000 + layout.PITCH - 1)], {"N"}),
+    ([("M", 10000 + layout.PITCH)], set()),
+    ([("N", 10000)], set()),
+    ([("N", 10000 + layout.PITCH // 2)], {"N"}),
+])
+def test_middle_tracks_clash_only_within_a_pitch(right_tracks, clashing):
+    # N's spine is right of M's, so N's left-hand track runs over the start of M's right-hand track.
+    mirror = 100000
+    left = FakeColumn([("N", 10000)], {"N": 50000 + layout.PITCH, "M": 50000})
+    right = FakeColumn(right_tracks, {"N": mirror - 50000 - layout.PITCH, "M": mirror - 50000})
+    chosen = layout.Plan([left, right], [], [], mirror, mirror)
+    assert chosen.clashes() == clashing
+
+
+def test_middle_tracks_in_spine_order_do_not_clash():
+    mirror = 100000
+    left = FakeColumn([("M", 10000)], {"N": 50000 + layout.PITCH, "M": 50000})
+    right = FakeColumn([("N", 10000)], {"N": mirror - 50000 - layout.PITCH, "M": mirror - 50000})
+    assert layout.Plan([left, right], [], [], mirror, mirror).clashes() == set()
+
+
+class FakePlan:
+    def __init__(self, width, height):
+        self.width, self.height, self.area = width, height, width * height
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_plan_has_the_least_area_then_is_nearest_square(reverse):
+    small, large, square, flat = FakePlan(10, 10), FakePlan(10, 11), FakePlan(20, 20), FakePlan(40, 10)
+    for plans, expected in (([small, large], small), ([square, flat], square)):
+        plans = plans[::-1] if reverse else plans
+        assert layout.least(plans) is expected
 
 
 def test_close_stubs_of_two_nets_fail():

@@ -452,3 +452,323 @@ def test_settling_time_around_zero_fails():
 def test_settling_time_of_an_empty_window_fails():
     with pytest.raises(MeasureError, match="empty"):
         measure.settling_time(_TIMES, [2.0] * 6, 5e-6, 5e-6)
+
+
+# ------------------------------------------------------------------------------
+# Line figures
+# ------------------------------------------------------------------------------
+
+_RISING  = (2.00e-6, 2.01e-6, 2.02e-6)
+_FALLING = (2.00e-6, 1.97e-6, 1.94e-6)
+_FLAT    = (2.00e-6, 2.00e-6, 2.00e-6)
+
+
+def _line_data(leg_1=_RISING, leg_2=_FALLING, nominal=3.3, supply=(3.0, 3.3, 3.6)):
+    return {
+        "v(vdd)":   list(supply),
+        "v(vnom)":  [nominal] * len(supply),
+        "i(vout1)": list(leg_1),
+        "i(vout2)": list(leg_2),
+    }
+
+
+def _legs(count):
+    return {"ports": ["VDD", "VSS"] + [f"OUT{k}" for k in range(1, count + 1)], "devices": []}
+
+
+def test_line_figures_of_each_leg():
+    figures = measure.line_figures(_line_data(), _block())
+    assert figures["out1_pct_per_v"] == pytest.approx(0.02 / 2.01 / 0.6 * 100)
+    assert figures["out2_pct_per_v"] == pytest.approx(-0.06 / 1.97 / 0.6 * 100)
+
+
+@pytest.mark.parametrize("leg_1, leg_2, worst", [
+    (_RISING,  _FALLING, -0.06 / 1.97 / 0.6 * 100),
+    (_FALLING, _RISING,  -0.06 / 1.97 / 0.6 * 100),
+    ((2.00e-6, 2.03e-6, 2.06e-6), (2.00e-6, 1.99e-6, 1.98e-6), 0.06 / 2.03 / 0.6 * 100),
+    ((2.00e-6, 1.99e-6, 1.98e-6), (2.00e-6, 2.03e-6, 2.06e-6), 0.06 / 2.03 / 0.6 * 100),
+], ids=["falling_second", "falling_first", "rising_first", "rising_second"])
+def test_line_figures_keep_the_sign_of_the_largest_change(leg_1, leg_2, worst):
+    figures = measure.line_figures(_line_data(leg_1, leg_2), _block())
+    assert figures["line_pct_per_v"] == pytest.approx(worst)
+
+
+def test_line_figures_normalise_at_the_corner_supply():
+    at_low = measure.line_figures(_line_data(nominal=3.0), _block())
+    assert at_low["out1_pct_per_v"] == pytest.approx(0.02 / 2.00 / 0.6 * 100)
+    between = measure.line_figures(_line_data(nominal=3.15), _block())
+    assert between["out1_pct_per_v"] == pytest.approx(0.02 / 2.005 / 0.6 * 100)
+
+
+@pytest.mark.parametrize("worst", ["OUT7", "OUT12"])
+def test_line_figures_of_twelve_legs(worst):
+    data = {"v(vdd)": [3.0, 3.3, 3.6], "v(vnom)": [3.3] * 3}
+    for k in range(1, 13):
+        data[f"i(vout{k})"] = list(_FLAT)
+    other = "OUT12" if worst == "OUT7" else "OUT7"
+    data[f"i(v{worst.lower()})"] = list(_FALLING)
+    data[f"i(v{other.lower()})"] = list(_RISING)
+    figures = measure.line_figures(data, _legs(12))
+    assert figures["line_pct_per_v"] == pytest.approx(-0.06 / 1.97 / 0.6 * 100)
+    assert figures[f"{worst.lower()}_pct_per_v"] == figures["line_pct_per_v"]
+    assert figures["out1_pct_per_v"] == 0.0
+    assert len([name for name in figures if name.startswith("out")]) == 12
+
+
+def test_line_figures_accept_a_last_point_short_by_rounding():
+    figures = measure.line_figures(_line_data(supply=(3.0, 3.3, 3.6 - 2e-15)), _block())
+    assert figures["out1_pct_per_v"] == pytest.approx(0.02 / 2.01 / 0.6 * 100)
+
+
+@pytest.mark.parametrize("supply", [
+    (3.0, 3.3, 3.6 - 2e-6),
+    (3.0, 3.3, 3.6 + 2e-6),
+    (3.0 + 2e-6, 3.3, 3.6),
+    (3.0 - 2e-6, 3.3, 3.6),
+], ids=["short_top", "long_top", "short_bottom", "long_bottom"])
+def test_line_figures_of_a_sweep_past_the_span_fail(supply):
+    with pytest.raises(MeasureError, match="expected 3 to 3.6"):
+        measure.line_figures(_line_data(supply=supply), _block())
+
+
+def test_line_figures_of_a_sweep_that_does_not_rise_fail():
+    data = _line_data(supply=(3.0, 3.0, 3.6))
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.line_figures(data, _block())
+
+
+def test_line_figures_of_a_single_point_fail():
+    data = _line_data(leg_1=(2e-6,), leg_2=(2e-6,), supply=(3.0,))
+    with pytest.raises(MeasureError, match="fewer than two points"):
+        measure.line_figures(data, _block())
+
+
+@pytest.mark.parametrize("nominal", [3.7, 2.9, math.nan])
+def test_line_figures_with_the_corner_supply_outside_the_sweep_fail(nominal):
+    with pytest.raises(MeasureError):
+        measure.line_figures(_line_data(nominal=nominal), _block())
+
+
+@pytest.mark.parametrize("missing", sorted(_line_data()))
+def test_line_figures_missing_vector_fails(missing):
+    data = _line_data()
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.line_figures(data, _block())
+
+
+def test_line_figures_of_a_leg_without_current_fail():
+    with pytest.raises(MeasureError, match="OUT2 carries no current"):
+        measure.line_figures(_line_data(leg_2=(0.0, 0.0, 0.0)), _block())
+
+
+def test_line_figures_of_a_short_leg_vector_fail():
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.line_figures(_line_data(leg_2=(2e-6, 2e-6)), _block())
+
+
+def test_line_figures_nan_current_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.line_figures(_line_data(leg_1=(2e-6, math.nan, 2e-6)), _block())
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 0.5, "b": -0.8}, ("b", -0.8)),
+    ({"b": -0.8, "a": 0.5}, ("b", -0.8)),
+    ({"a": -0.5, "b": 0.8}, ("b", 0.8)),
+    ({"b": 0.8, "a": -0.5}, ("b", 0.8)),
+])
+def test_largest_magnitude_keeps_the_sign(values, expected):
+    assert measure.largest_magnitude(values) == expected
+
+
+def test_largest_magnitude_of_an_equal_pair_does_not_depend_on_order():
+    assert (measure.largest_magnitude({"a": -1.0, "b": 1.0})
+            == measure.largest_magnitude({"b": 1.0, "a": -1.0}))
+
+
+@pytest.mark.parametrize("values", [{}, {"a": None}, {"a": math.inf}])
+def test_largest_magnitude_of_bad_values_fails(values):
+    with pytest.raises(MeasureError):
+        measure.largest_magnitude(values)
+
+
+# ------------------------------------------------------------------------------
+# Temperature figures
+# ------------------------------------------------------------------------------
+
+_TEMPS = (-40.0, -10.0, 27.0, 60.0, 85.0)
+_PTAT  = (1.5e-6, 1.8e-6, 2.0e-6, 2.3e-6, 2.4e-6)
+
+
+def _temp_data(leg_1=_PTAT, temps=_TEMPS):
+    return {
+        "temp-sweep": list(temps),
+        "i(vout1)":   list(leg_1),
+        "i(vout2)":   [9e-6] * len(temps),
+    }
+
+
+def test_temp_figures_by_the_box_method():
+    figures = measure.temp_figures(_temp_data(), _block())
+    assert figures["tc_ppm_per_k"] == pytest.approx(0.9 / 2.0 / 125 * 1e6)
+    assert figures["out1_min_ua"] == pytest.approx(1.5)
+    assert figures["out1_max_ua"] == pytest.approx(2.4)
+    assert figures["out1_27c_ua"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("leg_1, tc, lowest, highest", [
+    (_PTAT,                                  0.9 / 2.0, 1.5, 2.4),
+    (tuple(reversed(_PTAT)),                 0.9 / 2.0, 1.5, 2.4),
+    ((1.9e-6, 2.1e-6, 2.0e-6, 2.2e-6, 1.8e-6), 0.4 / 2.0, 1.8, 2.2),
+    ((2.1e-6, 1.9e-6, 2.0e-6, 1.8e-6, 2.2e-6), 0.4 / 2.0, 1.8, 2.2),
+], ids=["rising", "falling", "peak_inside", "dip_inside"])
+def test_temp_figures_pick_the_box_in_any_order(leg_1, tc, lowest, highest):
+    figures = measure.temp_figures(_temp_data(leg_1), _block())
+    assert figures["tc_ppm_per_k"] == pytest.approx(tc / 125 * 1e6)
+    assert figures["out1_min_ua"] == pytest.approx(lowest)
+    assert figures["out1_max_ua"] == pytest.approx(highest)
+
+
+def test_temp_figures_interpolate_the_current_at_27_c():
+    data = _temp_data(leg_1=(1.5e-6, 1.95e-6, 2.0e-6, 2.4e-6), temps=(-40.0, 25.0, 30.0, 85.0))
+    figures = measure.temp_figures(data, _block())
+    assert figures["out1_27c_ua"] == pytest.approx(1.97)
+    assert figures["tc_ppm_per_k"] == pytest.approx(0.9 / 1.97 / 125 * 1e6)
+
+
+def test_temp_figures_read_leg_1_of_twelve():
+    data = {"temp-sweep": list(_TEMPS)}
+    for k in range(1, 13):
+        data[f"i(vout{k})"] = [2e-6 * k] * len(_TEMPS)
+    data["i(vout1)"] = list(_PTAT)
+    figures = measure.temp_figures(data, _legs(12))
+    assert figures["tc_ppm_per_k"] == pytest.approx(0.9 / 2.0 / 125 * 1e6)
+
+
+def test_temp_figures_accept_a_last_point_short_by_rounding():
+    temps = _TEMPS[:-1] + (85.0 - 1e-12,)
+    assert measure.temp_figures(_temp_data(temps=temps), _block())["out1_max_ua"] == 2.4
+
+
+@pytest.mark.parametrize("temps", [
+    _TEMPS[:-1] + (85.0 - 2e-6,),
+    _TEMPS[:-1] + (85.0 + 2e-6,),
+    (-40.0 + 2e-6,) + _TEMPS[1:],
+    (-40.0 - 2e-6,) + _TEMPS[1:],
+    (-40.0, -10.0, 27.0, 60.0, 80.0),
+], ids=["short_top", "long_top", "short_bottom", "long_bottom", "stops_at_80"])
+def test_temp_figures_of_a_sweep_past_the_span_fail(temps):
+    with pytest.raises(MeasureError, match="expected -40 to 85"):
+        measure.temp_figures(_temp_data(temps=temps), _block())
+
+
+def test_temp_figures_of_a_falling_sweep_fail():
+    data = _temp_data(temps=(-40.0, 60.0, 27.0, -10.0, 85.0))
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.temp_figures(data, _block())
+
+
+@pytest.mark.parametrize("missing", ["temp-sweep", "i(vout1)"])
+def test_temp_figures_missing_vector_fails(missing):
+    data = _temp_data()
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.temp_figures(data, _block())
+
+
+def test_temp_figures_without_leg_1_fail():
+    block = {"ports": ["VDD", "VSS", "OUT2"], "devices": []}
+    with pytest.raises(MeasureError, match="no leg OUT1"):
+        measure.temp_figures(_temp_data(), block)
+
+
+def test_temp_figures_of_a_leg_without_current_fail():
+    with pytest.raises(MeasureError, match="carries no current"):
+        measure.temp_figures(_temp_data(leg_1=(0.0,) * 5), _block())
+
+
+def test_temp_figures_of_a_short_leg_vector_fail():
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.temp_figures(_temp_data(leg_1=_PTAT[:-1]), _block())
+
+
+def test_temp_figures_nan_current_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.temp_figures(_temp_data(leg_1=(1.5e-6, math.nan, 2e-6, 2.3e-6, 2.4e-6)),
+                             _block())
+
+
+# ------------------------------------------------------------------------------
+# Loop crossing
+# ------------------------------------------------------------------------------
+
+def _two_pole(a0, p1, p2, freqs):
+    mags, phases = [], []
+    for f in freqs:
+        value = a0 / (complex(1, f / p1) * complex(1, f / p2))
+        mags.append(20 * math.log10(abs(value)))
+        phases.append(math.degrees(math.atan2(value.imag, value.real)))
+    return mags, phases
+
+
+def test_loop_crossing_of_a_two_pole_loop_matches_the_analytic_margin():
+    # 80 dB, poles at 10 Hz and 1 MHz: unity gain near 0.786 MHz, margin near 51.8 deg
+    freqs = [10 ** (1 + k / 40) for k in range(0, 281)]
+    mags, phases = _two_pole(1e4, 10.0, 1e6, freqs)
+    crossing, margin = measure.loop_crossing(freqs, mags, phases)
+    unity = math.sqrt((-1 + math.sqrt(1 + 4 * (1e4 * 10 / 1e6) ** 2)) / 2) * 1e6
+    assert crossing == pytest.approx(unity, rel=0.01)
+    analytic = 180 - math.degrees(math.atan(unity / 10) + math.atan(unity / 1e6))
+    assert margin == pytest.approx(analytic, abs=0.5)
+
+
+def test_loop_crossing_without_a_crossing_is_none():
+    freqs = [10.0, 100.0, 1000.0]
+    assert measure.loop_crossing(freqs, [-3.0, -4.0, -10.0], [0.0, -10.0, -40.0]) is None
+
+
+def test_loop_crossing_of_unequal_vectors_fails():
+    with pytest.raises(MeasureError, match="unequal"):
+        measure.loop_crossing([10.0, 100.0], [1.0], [0.0, 0.0])
+
+
+def test_loop_figures_missing_phase_fails():
+    with pytest.raises(MeasureError, match="no vector ph"):
+        measure.loop_figures({"frequency": [1.0, 2.0], "mag": [1.0, -1.0]}, "ctat")
+
+
+def test_break_loop_moves_one_gate_and_adds_ports():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "XA O1 R2T TA VDD sg13_hv_pmos w=2u l=10u",
+                      "XB O1M V3 TA VDD sg13_hv_pmos w=2u l=10u", ".ends"])
+    broken = measure.break_loop(text, "blk", "R2T", "O1")
+    assert broken.splitlines()[0] == ".subckt blk VDD VSS OUT1 R2T brk_f"
+    assert "XA O1 brk_f TA VDD" in broken
+    assert "XB O1M V3 TA VDD" in broken
+
+
+def test_break_loop_needs_exactly_one_device():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "XA O1 R2T TA VDD sg13_hv_pmos w=2u l=10u",
+                      "XB O1 R2T TA VDD sg13_hv_pmos w=2u l=10u", ".ends"])
+    with pytest.raises(MeasureError, match="2 devices"):
+        measure.break_loop(text, "blk", "R2T", "O1")
+    with pytest.raises(MeasureError, match="0 devices"):
+        measure.break_loop(text, "blk", "X1", "Y2")
+
+
+def test_injectors_accept_drain_and_source_swapped_by_extraction():
+    text = "\n".join([
+        ".subckt blk VDD VSS OUT1",
+        "X3 VSS d pgp VSS sg13_hv_nmos w=1u l=4u",
+        "X57 VSS md d VSS sg13_hv_nmos w=2u l=8u",
+        "X76 pc d VSS VSS sg13_hv_nmos w=1u l=4u",
+        ".ends"])
+    found = measure.injectors(measure.read_subckt(text, "blk"))
+    assert [(device["name"], device["load"]) for device in found] == [("X3", "pgp"), ("X76", "pc")]
+
+
+def test_break_loop_finds_a_device_with_drain_and_source_swapped():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "X7 b x1 y2 VSS sg13_hv_nmos w=10.8u l=10u",
+                      ".ends"])
+    broken = measure.break_loop(text, "blk", "X1", "Y2")
+    assert "X7 b brk_f y2 VSS" in broken

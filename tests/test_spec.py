@@ -93,6 +93,11 @@ BAD_CASES = {
     "compliance_above_supply":      "legs.compliance_max (3.0) must be below supply.vdd_min",
     "trip_high":                    "startup.weak_current_na times startup.trip_margin",
     "nokit":                        "block.kit 'nokit' cannot be used",
+    "q3_units_zero":                "ctat.q3_units must be at least 1",
+    "ctat_current_zero":            "ctat.current_ua must be greater than 0",
+    "mix_passes_zero":              "mix.passes must be at least 1",
+    "units_zero":                   "legs.units must be at least 1",
+    "missing_ctat":                 "missing section [ctat]",
 }
 
 

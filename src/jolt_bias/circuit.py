@@ -19,6 +19,7 @@ PINS = {
     "sg13_hv_pmos": ("d", "g", "s", "b"),
     "npn13G2":      ("c", "b", "e", "s"),
     "rppd":         ("p1", "p2", "s"),
+    "cap_cmim":     ("p", "m"),
 }
 
 REGIONS = ("hbt", "core", "leg")
@@ -186,6 +187,14 @@ def _mos(width, length):
     return {"w_um": float(width), "l_um": float(length), "ng": 1}
 
 
+def _strips(add, prefix, count, strip, first, last, group):
+    nodes = [first] + [f"{prefix}_{index}" for index in range(1, count)] + [last]
+    for index in range(count):
+        add(f"X{prefix}_{index + 1}", "rppd", strip,
+            {"p1": nodes[index], "p2": nodes[index + 1], "s": "VSS"}, "core", group,
+            order=index + 1)
+
+
 def build(sized) -> Circuit:
     from jolt_bias import sizing as rules
 
@@ -196,11 +205,11 @@ def build(sized) -> Circuit:
     cascode = _mos(sized.cascode_w_um, sized.cascode_l_um)
     pmos, nmos = "sg13_hv_pmos", "sg13_hv_nmos"
 
-    def pmos_pair(name, drain):
-        add(f"XM{name}", pmos, unit, {"d": f"{name}_S", "g": "PGP", "s": "VDD", "b": "VDD"},
-            "leg", "pmir")
-        add(f"XM{name}C", pmos, cascode, {"d": drain, "g": "PC", "s": f"{name}_S", "b": "VDD"},
-            "leg", "pcas")
+    def pmos_pair(name, drain, gate="PGP", size=unit, cascode_size=cascode, group="pmir"):
+        add(f"XM{name}", pmos, size, {"d": f"{name}_S", "g": gate, "s": "VDD", "b": "VDD"},
+            "leg", group)
+        add(f"XM{name}C", pmos, cascode_size,
+            {"d": drain, "g": "PC", "s": f"{name}_S", "b": "VDD"}, "leg", "pcas")
 
     # PTAT loop, PMOS mirror with cascodes
     pmos_pair("P1", "X1")
@@ -213,28 +222,27 @@ def build(sized) -> Circuit:
     add("XMN2C", nmos, _mos(rules.FORCING_CASC_W_UM, rules.FORCING_CASC_L_UM),
         {"d": "PGP", "g": "NC", "s": "Y2", "b": "VSS"}, "core", "ncas")
 
-    # R1 strips with a dummy strip at each end
-    strip = {"w_um": sized.r1_strip_w_um, "l_um": sized.r1_strip_l_um, "b": 0}
-    nodes = ["B"] + [f"R1_{index}" for index in range(1, sized.r1_strips)] + ["C"]
-    add("XR1D0", "rppd", strip, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy", order=0)
-    for index in range(sized.r1_strips):
-        add(f"XR1_{index + 1}", "rppd", strip,
-            {"p1": nodes[index], "p2": nodes[index + 1], "s": "VSS"}, "core", "r1",
-            order=index + 1)
-    add("XR1D1", "rppd", strip, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy",
-        order=sized.r1_strips + 1)
+    # R1 and R2 strips with a dummy strip at each end of the bank
+    strip_1 = {"w_um": sized.r1_strip_w_um, "l_um": sized.r1_strip_l_um, "b": 0}
+    strip_2 = {"w_um": sized.r1_strip_w_um, "l_um": sized.r2_strip_l_um, "b": 0}
+    add("XRD1", "rppd", strip_1, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy", order=0)
+    _strips(add, "R1", sized.r1_strips, strip_1, "B", "C", "r1")
+    _strips(add, "R2", sized.r2_strips, strip_2, "R2T", "VSS", "r2")
+    add("XRD2", "rppd", strip_1, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy",
+        order=sized.r1_strips + sized.r2_strips + 1)
 
     # HBT array
-    grid = hbt_grid([("q4", 1), ("q1", sized.q1_units), ("q2", sized.q2_units)])
-    hbt_nets = {"q1": "A", "q2": "C", "q4": "Q4", "dummy": "VSS"}
-    for group in ("q1", "q2", "q4", "dummy"):
+    grid = hbt_grid([("q4", 1), ("q3", sized.q3_units), ("q1", sized.q1_units),
+                     ("q2", sized.q2_units)])
+    hbt_nets = {"q1": "A", "q2": "C", "q3": "V3", "q4": "Q4", "dummy": "VSS"}
+    for group in ("q1", "q2", "q3", "q4", "dummy"):
         net = hbt_nets[group]
         for index, (row, col) in enumerate(sorted(grid[group])):
             add(f"XQ{group[1:].upper() if group != 'dummy' else 'D'}_{index + 1}", "npn13G2",
                 {"Nx": 1}, {"c": net, "b": net, "e": "VSS", "s": "VSS"}, "hbt", group,
                 pos=[row, col])
 
-    # cascode gate NC for the forcing cascode
+    # cascode gate NC for the forcing and summing cascodes
     pmos_pair("P3", "NC")
     add("XMNB", nmos, _mos(rules.NC_DIODE_W_UM, rules.NC_DIODE_L_UM),
         {"d": "NC", "g": "NC", "s": "Q4", "b": "VSS"}, "core", "nbias")
@@ -259,15 +267,53 @@ def build(sized) -> Circuit:
     add("XMI1", nmos, injector, {"d": "PGP", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
     add("XMI2", nmos, injector, {"d": "PC", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
 
-    # output legs
+    # CTAT generator: Q3 bias, two-stage amplifier, pass device into R2
+    pmos_pair("P6", "V3")
+    pmos_pair("P7", "TA")
+    pair = _mos(rules.AMP_PAIR_W_UM, rules.AMP_PAIR_L_UM)
+    load = _mos(rules.AMP_LOAD_W_UM, rules.AMP_LOAD_L_UM)
+    add("XMA1", pmos, pair, {"d": "O1M", "g": "V3", "s": "TA", "b": "VDD"}, "leg", "apair")
+    add("XMA2", pmos, pair, {"d": "O1", "g": "R2T", "s": "TA", "b": "VDD"}, "leg", "apair")
+    add("XMA3", nmos, load, {"d": "O1M", "g": "O1M", "s": "VSS", "b": "VSS"}, "core", "aload")
+    add("XMA4", nmos, load, {"d": "O1", "g": "O1M", "s": "VSS", "b": "VSS"}, "core", "aload")
+    pmos_pair("P8", "G")
+    add("XMA5", nmos, _mos(rules.AMP_STAGE2_W_UM, rules.AMP_STAGE2_L_UM),
+        {"d": "G", "g": "O1", "s": "VSS", "b": "VSS"}, "core", "astage2")
+    add("XCC", "cap_cmim", {"w_um": sized.cc_w_um, "l_um": sized.cc_l_um},
+        {"p": "O1", "m": "G"}, "core", "cc")
+    pass_cascode = _mos(rules.PASS_CASCODE_W_UM, sized.cascode_l_um)
+    pmos_pair("PP", "R2T", gate="G", size=_mos(sized.pass_w_um, sized.pass_l_um),
+              cascode_size=pass_cascode, group="pctat")
+
+    # summing node: PTAT and CTAT copies into a diode, cascoded mirror into PG
+    pmos_pair("PK", "SUM", gate="G", size=_mos(sized.ctat_copy_w_um, sized.pass_l_um),
+              cascode_size=_mos(rules.PASS_CASCODE_W_UM * sized.ctat_copy_w_um / sized.pass_w_um,
+                                sized.cascode_l_um), group="pctat")
+    pmos_pair("P9", "SUM", size=_mos(sized.ptat_copy_w_um, sized.mirror_l_um),
+              cascode_size=_mos(sized.ptat_copy_w_um, sized.cascode_l_um))
+    summing = _mos(rules.SUM_W_UM, rules.SUM_L_UM)
+    add("XMNS", nmos, summing, {"d": "SUM", "g": "SUM", "s": "VSS", "b": "VSS"}, "core", "nsum")
+    add("XMNM", nmos, summing, {"d": "NM_D", "g": "SUM", "s": "VSS", "b": "VSS"}, "core", "nsum")
+    add("XMNMC", nmos, _mos(rules.SUM_W_UM, rules.SUM_CASCODE_L_UM),
+        {"d": "PG", "g": "NC", "s": "NM_D", "b": "VSS"}, "core", "ncas")
+
+    # leg reference and output legs, units on PG with cascodes on PC
+    leg_unit = _mos(sized.leg_unit_w_um, sized.leg_unit_l_um)
+    leg_cascode = _mos(sized.leg_unit_w_um, sized.cascode_l_um)
+    for unit_index in range(1, sized.leg_units + 1):
+        pmos_pair(f"R_{unit_index}", "PG", gate="PG", size=leg_unit, cascode_size=leg_cascode,
+                  group="pleg")
     for leg_index, port in enumerate(legs, start=1):
         for unit_index in range(1, sized.leg_units + 1):
-            pmos_pair(f"L{leg_index}_{unit_index}", port)
+            pmos_pair(f"L{leg_index}_{unit_index}", port, gate="PG", size=leg_unit,
+                      cascode_size=leg_cascode, group="pleg")
 
     # matched-group dummies
     for index in (1, 2):
         add(f"XDP{index}", pmos, unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pmir_dummy")
+        add(f"XDPL{index}", pmos, leg_unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
+            "leg", "pleg_dummy")
         add(f"XDPC{index}", pmos, cascode, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pcas_dummy")
         add(f"XDN{index}", nmos, forcing, {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"},

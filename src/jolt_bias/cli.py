@@ -42,7 +42,10 @@ def run_size(arguments) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     circuit_path.parent.mkdir(parents=True, exist_ok=True)
     result.write_toml(out)
-    result.circuit.write_json(circuit_path)
+    circuit = result.circuit
+    circuit.write_json(circuit_path)
+    report = Path(arguments.report or out.parent / "sizing_report.md")
+    _module("report").write(design, process_kit, result, circuit, report)
     return 0
 
 
@@ -115,6 +118,7 @@ def parser() -> argparse.ArgumentParser:
     size.add_argument("spec", metavar="SPEC")
     size.add_argument("--out", help="sized result (default: sized.toml beside SPEC)")
     size.add_argument("--circuit", help="circuit file (default: build/BLOCK/circuit.json)")
+    size.add_argument("--report", help="sizing report (default: sizing_report.md beside the result)")
     size.set_defaults(handler=run_size)
 
     views = commands.add_parser("views", help="write the SPICE netlist of a sized circuit")

@@ -46,6 +46,19 @@ RPPD_LENGTHS   = (5.0, 10.0, 20.0)
 MOS_SIZES      = ((1.0, 10.0), (2.0, 4.0), (8.7, 6.3))
 MOS_DEVICES    = ("sg13_hv_nmos", "sg13_hv_pmos")
 
+# 1 nA/um to 10 uA/um, four log steps per decade, rounded to three digits
+DENSITIES      = tuple(float(f"{1e-9 * 10 ** (k / 4):.3g}") for k in range(17))
+
+GMID_LENGTHS   = (0.5, 1.0, 2.0, 4.0, 6.3, 10.0)
+GMID_WIDTH     = 10.0
+GMID_VDS       = 1.0
+MODEL_LENGTHS  = (0.45, 10.0)
+
+# accepted servo and convergence errors of one gm/ID point
+VDS_TOLERANCE     = 1e-4
+CURRENT_TOLERANCE = 1e-3
+GMID_DIGITS       = 6
+
 
 # ------------------------------------------------------------------------------
 # Table layouts
@@ -89,6 +102,18 @@ LAYOUTS = {
         columns   = ("device", "corner", "t_c", "w_um", "l_um", "i_a", "vgs_v", "gm_id"),
         axes      = (("device",), ("corner",), ("t_c",), ("w_um", "l_um"), ("i_a",)),
         notes     = ("diode-connected, ng=1, vgs_v is the gate-source magnitude, gm_id in 1/V",),
+    ),
+    "gmid": Layout(
+        file_name = "mos_gmid.csv",
+        deck      = "mos_gmid.sp",
+        columns   = ("device", "corner", "l_um", "t_c", "id_per_w", "gm_id", "vgs", "gds_id",
+                     "vdsat"),
+        axes      = (("device",), ("corner",), ("l_um",), ("t_c",), ("id_per_w",)),
+        notes     = (f"w={GMID_WIDTH:g}u, ng=1, drain current forced, |Vds| held at {GMID_VDS:g} V "
+                     "by a gate servo, body tied to source",
+                     "id_per_w in A/um, gm_id and gds_id in 1/V, vgs and vdsat magnitudes in V, "
+                     "vdsat is the PSP output vdss",
+                     "long sg13_hv_pmos at the highest densities needs a vgs above the 3.3 V supply"),
     ),
 }
 
@@ -246,6 +271,41 @@ def _expect_keys(run: Run, rows, expected: list[dict[str, float]]):
 
 
 # ------------------------------------------------------------------------------
+# gm/ID points
+# ------------------------------------------------------------------------------
+
+def _significant(value: float) -> float:
+    return float(f"{value:.{GMID_DIGITS}g}")
+
+
+def gmid_records(run: Run, corner: str, l_um: float, rows) -> list[tuple]:
+    """Table rows of one gm/ID run, failing on a point the servo did not hold."""
+    expected = [{"t_c": float(t), "id_per_w": density}
+                for t in TEMPERATURES for density in DENSITIES]
+    _expect_keys(run, rows, expected)
+
+    table = []
+    for device, prefix in zip(MOS_DEVICES, ("nmos", "pmos")):
+        for row in rows:
+            point = f"{device} t_c={row['t_c']:g} id_per_w={row['id_per_w']:g}"
+            drain = row["id_per_w"] * GMID_WIDTH
+            vds = row[f"{prefix}_vds"]
+            if not abs(vds - GMID_VDS) <= VDS_TOLERANCE:
+                raise DeviceError(f"run {run.name}: {point} has |Vds| {vds:.6g} V, "
+                                  f"the servo holds {GMID_VDS:g} V")
+            model_drain = abs(row[f"{prefix}_id"])
+            if not abs(model_drain / drain - 1.0) <= CURRENT_TOLERANCE:
+                raise DeviceError(f"run {run.name}: {point} has a model drain current "
+                                  f"{model_drain:.6g} A against {drain:.6g} A forced")
+            table.append((device, corner, l_um, row["t_c"], row["id_per_w"],
+                          _significant(row[f"{prefix}_gm"] / drain),
+                          _significant(row[f"{prefix}_vgs"]),
+                          _significant(row[f"{prefix}_gds"] / drain),
+                          _significant(row[f"{prefix}_vdsat"])))
+    return table
+
+
+# ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
 
@@ -318,6 +378,27 @@ def _plan(kit) -> dict[str, list[tuple[Run, Callable]]]:
             return table
         plan["mos"].append((run, rows_mos))
 
+    # hv MOS gm/ID at fixed Vds
+    shortest, longest = MODEL_LENGTHS
+    for l_um in GMID_LENGTHS:
+        if not shortest <= l_um <= longest:
+            raise DeviceError(f"gm/ID length l_um={l_um:g} is outside the model range "
+                              f"{shortest:g} to {longest:g} um")
+    densities = " ".join(repr(density) for density in DENSITIES)
+    fields = ("t_c", "id_per_w") + tuple(
+        f"{prefix}_{name}" for prefix in ("nmos", "pmos")
+        for name in ("id", "vgs", "vds", "gm", "gds", "vdsat"))
+    for corner, l_um in itertools.product(MOS_CORNERS, GMID_LENGTHS):
+        run = Run(f"gmid_{corner}_l{l_um:g}", LAYOUTS["gmid"].deck,
+                  {"libraries": kit.mos_hv.line(corner), "temperatures": temperatures,
+                   "densities": densities, "w_um": f"{GMID_WIDTH:g}", "l_um": f"{l_um:g}",
+                   "vds_v": f"{GMID_VDS:g}"},
+                  fields)
+
+        def rows_gmid(rows, run=run, corner=corner, l_um=l_um):
+            return gmid_records(run, corner, l_um, rows)
+        plan["gmid"].append((run, rows_gmid))
+
     return plan
 
 
@@ -381,7 +462,8 @@ def characterise(kit, out_dir, workers: int = MAX_WORKERS, build_dir=BUILD_DIR,
     for (name, _, convert), (rows, _) in zip(runs, results):
         tables[name].extend(convert(rows))
 
-    libraries = {"vbe": kit.hbt, "dvbe": kit.hbt, "rppd": kit.res, "mos": kit.mos_hv}
+    libraries = {"vbe": kit.hbt, "dvbe": kit.hbt, "rppd": kit.res, "mos": kit.mos_hv,
+                 "gmid": kit.mos_hv}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = {}
@@ -591,13 +673,72 @@ class Tables:
             [("t_c", t_c, float), ("i_a", i_a, _log)],
         )
 
+    def gmid_at(self, device: str, l_um: float, id_per_w: float, t_c: float,
+                corner: str = "tt") -> float:
+        """gm/ID at a drain current density in A/um, in 1/V."""
+        return self._gmid("gm_id", device, l_um, id_per_w, t_c, corner)
+
+    def vgs_at(self, device: str, l_um: float, id_per_w: float, t_c: float,
+               corner: str = "tt") -> float:
+        """Gate-source magnitude at a drain current density in A/um, in V."""
+        return self._gmid("vgs", device, l_um, id_per_w, t_c, corner)
+
+    def gds_id_at(self, device: str, l_um: float, id_per_w: float, t_c: float,
+                  corner: str = "tt") -> float:
+        """gds/ID at a drain current density in A/um, in 1/V."""
+        return self._gmid("gds_id", device, l_um, id_per_w, t_c, corner)
+
+    def vdsat_at(self, device: str, l_um: float, id_per_w: float, t_c: float,
+                 corner: str = "tt") -> float:
+        """Saturation voltage magnitude at a drain current density in A/um, in V."""
+        return self._gmid("vdsat", device, l_um, id_per_w, t_c, corner)
+
+    # Lengths are matched exactly, because gds/ID interpolated between table
+    # lengths differed from a direct run by up to 74 % at tt and 27 C.
+    def _gmid(self, column, device, l_um, id_per_w, t_c, corner) -> float:
+        return self.table("gmid").lookup(
+            column,
+            {("device",): (device,), ("corner",): (corner,), ("l_um",): (l_um,)},
+            [("t_c", t_c, float), ("id_per_w", id_per_w, _log)],
+        )
+
+    def id_per_w_for(self, device: str, l_um: float, gm_id: float, t_c: float,
+                     corner: str = "tt") -> float:
+        """Drain current density in A/um that gives gm_id, on the falling side of the curve."""
+        table = self.table("gmid")
+        densities = table.axis("id_per_w")
+        curve = [self.gmid_at(device, l_um, density, t_c, corner) for density in densities]
+        where = f"{device} l_um={l_um:g} t_c={t_c:g} {corner}"
+
+        # Short devices reach their highest gm/ID a little above the lowest
+        # density, so only the part from the peak upwards is inverted.
+        peak = max(range(len(curve)), key=curve.__getitem__)
+        if peak == len(curve) - 1:
+            table._fail(f"gm_id of {where} rises up to the highest id_per_w")
+        for k in range(peak, len(curve) - 1):
+            if not curve[k + 1] < curve[k]:
+                table._fail(f"gm_id of {where} does not fall between id_per_w="
+                            f"{densities[k]:g} and {densities[k + 1]:g}")
+        highest, lowest = curve[peak], curve[-1]
+        if not (gm_id <= highest or _same(gm_id, highest)) \
+                or not (gm_id >= lowest or _same(gm_id, lowest)):
+            table._fail(f"gm_id={gm_id:g} outside the table range {lowest:.6g} to "
+                        f"{highest:.6g} of {where}")
+
+        k = next(k for k in range(peak, len(curve) - 1)
+                 if gm_id >= curve[k + 1] or _same(gm_id, curve[k + 1]))
+        weight = (curve[k] - gm_id) / (curve[k] - curve[k + 1])
+        rise = math.log(densities[k + 1]) - math.log(densities[k])
+        return math.exp(math.log(densities[k]) + weight * rise)
+
     def corners(self, name: str) -> list[str]:
         return self.table(name).axis("corner")
 
     def by_corner(self, quantity: str, *args) -> dict[str, float]:
         """One lookup repeated at every corner of its table."""
         tables = {"vbe": "vbe", "dvbe": "dvbe", "rppd_r": "rppd", "sheet_resistance": "rppd",
-                  "vgs": "mos", "gm_id": "mos"}
+                  "vgs": "mos", "gm_id": "mos", "gmid_at": "gmid", "vgs_at": "gmid",
+                  "gds_id_at": "gmid", "vdsat_at": "gmid", "id_per_w_for": "gmid"}
         if quantity not in tables:
             raise DeviceError(f"no lookup named {quantity}")
         function = getattr(self, quantity)
@@ -656,3 +797,23 @@ def vgs(device: str, w_um: float, l_um: float, i_a: float, t_c: float,
 def gm_id(device: str, w_um: float, l_um: float, i_a: float, t_c: float,
           corner: str = "tt") -> float:
     return default_tables().gm_id(device, w_um, l_um, i_a, t_c, corner)
+
+
+def gmid_at(device: str, l_um: float, id_per_w: float, t_c: float, corner: str = "tt") -> float:
+    return default_tables().gmid_at(device, l_um, id_per_w, t_c, corner)
+
+
+def vgs_at(device: str, l_um: float, id_per_w: float, t_c: float, corner: str = "tt") -> float:
+    return default_tables().vgs_at(device, l_um, id_per_w, t_c, corner)
+
+
+def gds_id_at(device: str, l_um: float, id_per_w: float, t_c: float, corner: str = "tt") -> float:
+    return default_tables().gds_id_at(device, l_um, id_per_w, t_c, corner)
+
+
+def vdsat_at(device: str, l_um: float, id_per_w: float, t_c: float, corner: str = "tt") -> float:
+    return default_tables().vdsat_at(device, l_um, id_per_w, t_c, corner)
+
+
+def id_per_w_for(device: str, l_um: float, gm_id: float, t_c: float, corner: str = "tt") -> float:
+    return default_tables().id_per_w_for(device, l_um, gm_id, t_c, corner)

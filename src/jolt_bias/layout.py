@@ -5,6 +5,7 @@
 import json
 import math
 import os
+from fractions import Fraction
 
 from jolt_bias import JoltError
 from jolt_bias.circuit import PINS, REGIONS
@@ -41,10 +42,16 @@ RULE_KEYS = {
     "via_end":             "V1_c1",
     "psd_over_activ":      "pSD_c",
     "psd_space":           "pSD_b",
+    "salicide_block_space": "Sal_b",
+    "poly_space":          "Gat_b",
     "nwell_over_tap":      "NW_e1",
     "thick_oxide_to_activ": "TGO_b",
     "thick_oxide_space":   "TGO_e",
     "latchup_reach":       "LU_a",
+    "top_via_size":        "TV1_a",
+    "metal5_over_top_via": "TV1_c",
+    "top_metal_over_via":  "TV1_d",
+    "top_metal_width":     "TM1_a",
 }
 
 # GDS layer and datatype
@@ -63,6 +70,10 @@ LAYERS = {
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
     "Metal4.pin":  (50, 2),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
 }
 
 # layout choices in nm, checked against the rules in check_choices
@@ -75,12 +86,16 @@ TAP_METAL     = 300     # height of a tap strip's Metal1
 CONT_PITCH    = 1000    # contacts along a tap strip
 CLEAR         = 1000    # tap Activ to any device's outline
 DEVICE_GAP    = 1000    # between device outlines in a row
+LIKE_GAP      = 500     # between two strips, or two MOS under the row's one thick-oxide cover
 CHANNEL_EDGE  = 400     # channel edge to its outer tracks
 MIN_TRACK     = 1000    # shortest track, for the minimum metal area
 REGION_GAP    = 4000    # between the outer edges of two guard rings
 SPINE_GAP     = 3000    # guard ring to the first spine
-ROW_WIDTH     = 100000  # target row width of the core and leg regions
 HBT_GAP       = 400     # between HBT unit outlines
+ISLAND_GAP    = 600     # MIM bottom plate to the Metal5 island under the top plate's via
+SHELF_ROW     = 7000    # channels, clearances and tap strip of a shelf row, as planned
+WIDTH_STEP    = 5000    # between the row widths tried
+WIDTH_LIMIT   = 400000  # widest row tried
 SLACK         = 20      # added to a minimum space, or overlap of joined shapes
 LONG_LENGTH   = 40      # um, a single-finger MOS at least this long ...
 LONG_RATIO    = 10      # ... and this many times its width is drawn turned
@@ -131,7 +146,10 @@ def check_choices(rules):
         ("CONT_PITCH", CONT_PITCH, rules["cont_size"] + rules["cont_space"]),
         ("CLEAR",      CLEAR,      rules["thick_oxide_to_activ"] + rules["psd_over_activ"] + rules["psd_space"]),
         ("DEVICE_GAP", DEVICE_GAP, max(rules["thick_oxide_space"], rules["activ_space"])),
+        ("LIKE_GAP",   LIKE_GAP,   max(rules["salicide_block_space"], rules["psd_space"], rules["activ_space"],
+                                       rules["poly_space"], rules["metal_space"], PITCH - WIRE)),
         ("HBT_GAP",    HBT_GAP,    rules["psd_space"]),
+        ("ISLAND_GAP", ISLAND_GAP, rules["metal_space"]),
     ]
     for name, value, least in needs:
         if value < least:
@@ -229,7 +247,21 @@ def hbt_plan(core_count):
 
 
 def hbt_slots(instances):
-    """Grid positions (column, row) of each HBT, core groups in common-centroid order."""
+    """Grid positions (column, row) of each HBT.
+
+    The circuit's own positions ("pos": [row, column]) are used where every HBT
+    carries one. Otherwise the core groups are placed in common-centroid order.
+    """
+    given = [inst.get("pos") for inst in instances]
+    if any(pos is not None for pos in given):
+        if not all(isinstance(pos, list) and len(pos) == 2 and all(type(v) is int and v >= 0 for v in pos)
+                   for pos in given):
+            raise LayoutError("every HBT needs a pos [row, column] of two whole numbers once one has it")
+        slots = {inst["name"]: (inst["pos"][1], inst["pos"][0]) for inst in instances}
+        if len(set(slots.values())) < len(slots):
+            raise LayoutError("two HBTs have the same pos")
+        return slots
+
     dummies = [inst for inst in instances if "dummy" in inst["group"]]
     core = [inst for inst in instances if "dummy" not in inst["group"]]
     columns, rows, needed = hbt_plan(len(core))
@@ -298,7 +330,7 @@ TURNS = {
     6: ((-1, 0), (0, 1)),     # M90
     7: ((0, -1), (-1, 0)),    # M135
 }
-R90, M0 = 1, 4
+R90, R180, M0 = 1, 2, 4
 
 
 def apply(turn, x, y):
@@ -343,6 +375,12 @@ class Device:
     def mirror(self):
         """Mirrors the device about the x axis, so its terminals change sides."""
         self.transform(M0)
+        for terminal in self.terminals:
+            terminal.side = "up" if terminal.side == "down" else "down"
+
+    def turn_over(self):
+        """Turns the device by 180 degrees about its origin, so its terminals change sides."""
+        self.transform(R180)
         for terminal in self.terminals:
             terminal.side = "up" if terminal.side == "down" else "down"
 
@@ -419,6 +457,8 @@ class Builder:
             return self.mos(instance)
         if kind == "npn13G2":
             return self.npn(instance)
+        if kind == "cap_cmim":
+            return self.cmim(instance)
         return self.rppd(instance)
 
     def mos(self, instance):
@@ -502,19 +542,74 @@ class Builder:
         ]
         return Device(instance, cell, self.outline(cell), [], terminals, "rppd")
 
+    def stack(self, x, y):
+        """Shapes of a via stack from Metal5 down to Metal2, pads centred on (x, y)."""
+        shapes = []
+        for metal, cut in (("Metal5", "Via4"), ("Metal4", "Via3"), ("Metal3", "Via2")):
+            shapes.append((metal, centred(x, y, STACK_PAD)))
+            shapes.append((cut, centred(x, y, self.rules["via_size"])))
+        shapes.append(("Metal2", centred(x, y, STACK_PAD)))
+        return shapes
+
+    def cmim(self, instance):
+        rules = self.rules
+        params, pins = instance["params"], instance["pins"]
+        cell = self.pcell("cmim", {"w": um(params["w_um"]), "l": um(params["l_um"])})
+        plate = self.boxes(cell, "Metal5")
+        top = self.boxes(cell, "TopMetal1")
+        if len(plate) != 1 or len(top) != 1:
+            raise LayoutError(f"{instance['name']}: the PCell drew {len(plate)} bottom and {len(top)} top plates")
+        plate, top = plate[0], top[0]
+        x = (top[0] + top[2]) // 2
+        via = rules["top_via_size"]
+        shapes = []
+
+        # top plate down to Metal2
+        island_low = plate[3] + ISLAND_GAP
+        via_y = island_low + rules["metal5_over_top_via"] + via // 2 + SLACK
+        half = max(rules["top_metal_width"], via + 2 * rules["top_metal_over_via"]) // 2 + SLACK
+        stack_y = via_y + via // 2 + rules["metal_space"] + STACK_PAD // 2
+        island = (x - via // 2 - rules["metal5_over_top_via"] - SLACK, island_low,
+                  x + via // 2 + rules["metal5_over_top_via"] + SLACK, stack_y + STACK_PAD // 2)
+        # The kit's PCell draws a small cap's top plate narrower than TopMetal1 may be, so the tab covers it whole.
+        tab_low = top[1] if top[2] - top[0] < 2 * half else top[3] - half
+        tab_high = via_y + via // 2 + rules["top_metal_over_via"] + SLACK
+        shapes.append(("TopMetal1", (x - half, tab_low, x + half, tab_high)))
+        shapes.append(("TopVia1", centred(x, via_y, via)))
+        shapes.append(("Metal5", island))
+        shapes += self.stack(x, stack_y)
+        terminals = [Terminal(pins["p"], x, stack_y, "up", "Metal2", "p")]
+
+        # bottom plate down to Metal2
+        low_y = plate[1] - rules["metal_space"] - STACK_PAD // 2
+        shapes.append(("Metal5", (x - STACK_PAD // 2, low_y, x + STACK_PAD // 2, plate[1] + SLACK)))
+        shapes += self.stack(x, low_y)
+        terminals.append(Terminal(pins["m"], x, low_y, "down", "Metal2", "m"))
+
+        outline = union(self.outline(cell), *[box for _, box in shapes])
+        return Device(instance, cell, outline, shapes, terminals, "cap_cmim")
+
 
 # ==============================================================================
 # Rows and regions
 # ==============================================================================
 
 class Row:
-    """Devices side by side, with a channel of tracks below and above."""
+    """Devices side by side, with a channel of tracks below and above.
+
+    A row may carry a shelf, a region of shorter rows right of its devices and
+    between its two channels.
+    """
 
     def __init__(self, placed):
         self.placed = placed              # [(device, x of the outline's left edge)]
         self.width = max(x + device.width for device, x in placed) if placed else 0
+        self.device_width = self.width
         self.height = max(device.height for device, _ in placed) if placed else 0
         self.channels = {"down": None, "up": None}
+        self.shelf = None
+        self.joined = False               # its up channel is the next row's down channel, no tap strip between
+        self.base = 0
 
 
 class Channel:
@@ -523,8 +618,10 @@ class Channel:
     def __init__(self, stubs):
         self.stubs = stubs                # [(net, x, terminal, device)]
         self.tracks = {}                  # net -> track index
+        self.spans = {}
         self.count = 0
         self.y = 0
+        self.name = ""
 
     @property
     def height(self):
@@ -535,48 +632,156 @@ class Channel:
 
 
 class Region:
-    """Rows inside one guard ring, tied to one net."""
+    """Rows inside one guard ring, tied to one net.
 
-    def __init__(self, name, rows, tie, well):
+    A nested region is a shelf. Its strips end at the outer ring's right side,
+    which it shares.
+    """
+
+    def __init__(self, name, rows, tie, well, width=None, nested=False):
         self.name = name
         self.rows = rows
         self.tie = tie
         self.well = well                  # "pwell" or "nwell"
-        self.width = max((row.width for row in rows), default=0)
+        self.width = max((row.width for row in rows), default=0) if width is None else width
+        self.nested = nested
+        self.x0 = 0                       # left edge of the ring
+        self.strips = []                  # bottom of each tap strip
+        self.top = 0
+
+    @property
+    def ring_width(self):
+        return self.width + 2 * INNER
+
+    def place(self, x0):
+        """Sets the ring's left edge, and those of the shelves inside."""
+        self.x0 = x0
+        for row in self.rows:
+            if row.shelf:
+                row.shelf.place(x0 + INNER + row.device_width + CLEAR)
+
+    def all_rows(self):
+        """(region, number, row) for every row, shelves included."""
+        for number, row in enumerate(self.rows):
+            yield self, number, row
+            if row.shelf:
+                yield from row.shelf.all_rows()
+
+
+def gap(left, right):
+    """Space between two neighbours in a row."""
+    like = left.kind == right.kind and left.kind in ("rppd", "sg13_hv_nmos", "sg13_hv_pmos")
+    return LIKE_GAP if like else DEVICE_GAP
 
 
 def pack(sequence, width):
     """Devices in order into rows no wider than width, or one device where it is wider."""
     rows, current, x = [], [], 0
     for device in sequence:
-        if current and x + device.width > width:
-            rows.append(Row(current))
-            current, x = [], 0
+        if current:
+            x += gap(current[-1][0], device)
+            if x + device.width > width:
+                rows.append(Row(current))
+                current, x = [], 0
         current.append((device, x))
-        x += device.width + DEVICE_GAP
+        x += device.width
     if current:
         rows.append(Row(current))
     return rows
 
 
-def matched_blocks(devices):
-    """Devices in group order, each group's dummies split between its two ends."""
-    groups = {}
-    for device in devices:
-        groups.setdefault(device.instance["group"], []).append(device)
+def dummy_owners(groups):
+    """Each dummy group ("Gdummy" or "G_dummy") with the group G that it serves."""
     owners = {}
     for name in groups:
         for suffix in ("dummy", "_dummy"):
             if name.endswith(suffix) and name[: -len(suffix)] in groups:
                 owners[name] = name[: -len(suffix)]
+    return owners
+
+
+def by_group(devices):
+    groups = {}
+    for device in devices:
+        groups.setdefault(device.instance["group"], []).append(device)
+    return groups
+
+
+def in_order(members):
+    return sorted(members, key=lambda device: device.instance.get("order", 0))
+
+
+def matched_blocks(devices):
+    """Devices in group order, each group's dummies split between its two ends."""
+    groups = by_group(devices)
+    owners = dummy_owners(groups)
     sequence = []
     for name, members in groups.items():
         if name in owners:
             continue
-        members = sorted(members, key=lambda device: device.instance.get("order", 0))
         dummies = [device for other, owner in owners.items() if owner == name for device in groups[other]]
         half = len(dummies) // 2
-        sequence += dummies[:half] + members + dummies[half:]
+        sequence += dummies[:half] + in_order(members) + dummies[half:]
+    for name, owner in owners.items():
+        if owner not in groups:
+            sequence += groups[name]
+    return sequence
+
+
+def paired(sequence, devices):
+    """The sequence with each device followed by the devices that it alone shares a net with.
+
+    A net on exactly two devices of the whole circuit (a mirror device and its
+    cascode, for example) then stays within one short stretch of a channel.
+    """
+    users = {}
+    for device in devices:
+        for net in set(device.instance["pins"].values()):
+            users.setdefault(net, []).append(device)
+    members = {id(device) for device in sequence}
+    result, placed = [], set()
+
+    def add(device):
+        result.append(device)
+        placed.add(id(device))
+        for net in sorted(set(device.instance["pins"].values())):
+            for partner in users[net]:
+                if len(users[net]) == 2 and id(partner) in members and id(partner) not in placed:
+                    add(partner)
+
+    for device in sequence:
+        if id(device) not in placed:
+            add(device)
+    return result
+
+
+def strip_banks(strips):
+    """Strips in banks of one width, groups interleaved evenly, their dummies at the two ends of the bank.
+
+    Member i of a group of n sits at (2i + 1) / 2n along the bank, so every group
+    keeps its centroid at the middle of the bank. Members at one place go larger
+    group first in the first half and last in the second half, so the bank stays
+    mirror-symmetric.
+    """
+    groups = by_group(strips)
+    owners = dummy_owners(groups)
+    banks = {}
+    for name, members in groups.items():
+        if name not in owners:
+            banks.setdefault(members[0].instance["params"]["w_um"], []).append(name)
+    sequence = []
+    for names in banks.values():
+        spread = []
+        for rank, name in enumerate(names):
+            members = in_order(groups[name])
+            for index, device in enumerate(members):
+                place = Fraction(2 * index + 1, 2 * len(members))
+                side = -1 if place <= Fraction(1, 2) else 1
+                spread.append((place, side * len(members), side * rank, device))
+        spread.sort(key=lambda item: item[:3])
+        dummies = [device for other, owner in owners.items() if owner in names for device in groups[other]]
+        half = len(dummies) // 2
+        sequence += dummies[:half] + [item[3] for item in spread] + dummies[half:]
     for name, owner in owners.items():
         if owner not in groups:
             sequence += groups[name]
@@ -584,20 +789,31 @@ def matched_blocks(devices):
 
 
 def chain(sequence):
-    """Mirrors devices so that nets shared with the left neighbour are reached from the same channel.
+    """Mirrors devices so that each net shared with an earlier device is reached from the same channel.
 
-    A net counts less the more terminals it has, so a chain's links outweigh a supply.
+    Each device follows the earlier device that it shares most with, the nearest
+    on a tie. A net counts less the more terminals it has, so a chain's links
+    outweigh a supply, and a strip of an interleaved bank follows the last strip
+    of its own chain.
     """
     counts = {}
     for device in sequence:
         for terminal in device.terminals:
             counts[terminal.net] = counts.get(terminal.net, 0) + 1
 
-    def agreement(left, right):
-        shared = {t.net for t in left.terminals} & {t.net for t in right.terminals}
-        return sum(1 / counts[net] for net in shared if left.side_of(net) & right.side_of(net))
+    def shared(left, right):
+        return sum(1 / counts[net] for net in {t.net for t in left.terminals} & {t.net for t in right.terminals})
 
-    for left, right in zip(sequence, sequence[1:]):
+    def agreement(left, right):
+        common = {t.net for t in left.terminals} & {t.net for t in right.terminals}
+        return sum(1 / counts[net] for net in common if left.side_of(net) & right.side_of(net))
+
+    for index, right in enumerate(sequence[1:], 1):
+        weights = [(shared(left, right), position) for position, left in enumerate(sequence[:index])]
+        weight, position = max(weights)
+        if weight == 0:
+            continue
+        left = sequence[position]
         kept = agreement(left, right)
         right.mirror()
         if agreement(left, right) <= kept:
@@ -605,25 +821,77 @@ def chain(sequence):
     return sequence
 
 
-def upright_rows(resistors, mos, width):
-    """Rows of resistor strips and turned long MOS, chained by their shared nets, then rows of flat MOS."""
-    flat = [device for device in mos if not is_long(device.instance)]
-    long = [device for device in mos if is_long(device.instance)]
-    upright = chain(matched_blocks(resistors) + matched_blocks(long))
-    return pack(upright, width) + pack(matched_blocks(flat), width)
+def shelved_rows(tall, short, width, region):
+    """Rows of tall devices, the last with a shelf of short rows beside it, then the short rows left over.
+
+    A short row is counted as its height and SHELF_ROW more while the shelf is
+    filled. The shelf takes rows while they fit beside the tall devices, and
+    stops at a device wider than itself.
+    """
+    rows = pack(tall, width)
+    if not rows:
+        return pack(short, width)
+    row = rows[-1]
+    shelf_width = width - row.width - CLEAR - INNER
+    taken, height = [], TAP
+    if shelf_width > 0:
+        for candidate in pack(short, shelf_width):
+            height += candidate.height + SHELF_ROW
+            if height > row.height or candidate.width > shelf_width:
+                break
+            taken.append(candidate)
+    if taken:
+        row.shelf = Region(f"{region.name} shelf", taken, region.tie, region.well, shelf_width, nested=True)
+        row.width = width
+        used = {id(device) for shelf_row in taken for device, _ in shelf_row.placed}
+        short = [device for device in short if id(device) not in used]
+    return rows + pack(short, width)
 
 
-def hbt_rows(devices):
-    """The unit array, one row of slots each, with columns aligned."""
+def hbt_placements(devices):
+    """The unit array as rows of (device, x), columns aligned.
+
+    Rows go in pairs that face one shared channel where their stubs do not
+    clash. Call this once, because it turns the devices of the lower rows.
+    Returns the rows and the indices of the lower rows of the pairs.
+    """
     if not devices:
-        return []
+        return [], []
     slots = hbt_slots([device.instance for device in devices])
     pitch = max(device.width for device in devices) + HBT_GAP
     by_name = {device.instance["name"]: device for device in devices}
     rows = {}
     for name, (column, row) in slots.items():
         rows.setdefault(row, []).append((by_name[name], column * pitch))
-    return [Row(sorted(rows[row], key=lambda item: item[1])) for row in sorted(rows)]
+    placements = [sorted(rows[row], key=lambda item: item[1]) for row in sorted(rows)]
+
+    # The lower row of a pair is turned by 180 degrees, so that its stubs fall between those of the upper row.
+    joined = []
+    index = 0
+    while index < len(placements) - 1:
+        lower, upper = placements[index], placements[index + 1]
+        for device, _ in lower:
+            device.turn_over()
+        stubs = [(t.net, x - device.outline[0] + t.x, t, device)
+                 for device, x in lower + upper for t in device.terminals]
+        try:
+            check_stubs(Channel(stubs), "")
+        except LayoutError:
+            for device, _ in lower:
+                device.turn_over()
+            index += 1
+            continue
+        joined.append(index)
+        index += 2
+    return placements, joined
+
+
+def hbt_rows(plan):
+    placements, joined = plan
+    rows = [Row(placed) for placed in placements]
+    for index in joined:
+        rows[index].joined = True
+    return rows
 
 
 # ==============================================================================
@@ -631,17 +899,27 @@ def hbt_rows(devices):
 # ==============================================================================
 
 class Drawing:
-    """The top cell and its shapes."""
+    """The top cell and its shapes, mirrored to mirror - x where mirror is given."""
 
-    def __init__(self, builder, top):
+    def __init__(self, builder, top, mirror=None):
         self.builder = builder
         self.top = top
+        self.mirror = mirror
 
     def box(self, layer, box):
         x1, y1, x2, y2 = box
         if x2 <= x1 or y2 <= y1:
             raise LayoutError(f"empty {layer} box {box}")
+        if self.mirror is not None:
+            x1, x2 = self.mirror - x2, self.mirror - x1
         self.top.shapes(self.builder.layer_index[layer]).insert(self.builder.db.Box(x1, y1, x2, y2))
+
+    def place(self, cell, turn, x, y):
+        db = self.builder.db
+        trans = db.Trans(turn % 4, turn >= 4, x, y)
+        if self.mirror is not None:
+            trans = db.Trans(2, True, self.mirror, 0) * trans
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
     def text(self, layer, string, x, y):
         self.top.shapes(self.builder.layer_index[layer]).insert(self.builder.db.Text(string, self.builder.db.Trans(x, y)))
@@ -722,6 +1000,259 @@ def check_stubs(channel, name):
             raise LayoutError(f"{name}: stubs of {net1} and {net2} are {x2 - x1} nm apart")
 
 
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+
+class Contents:
+    """The devices of each region in drawing order, ready to be packed at any row width."""
+
+    def __init__(self, devices, substrate, nwell):
+        self.substrate = substrate
+        self.nwell = nwell
+        kinds = {}
+        for device in devices:
+            kinds.setdefault(device.kind, []).append(device)
+        nmos, pmos = kinds.get("sg13_hv_nmos", []), kinds.get("sg13_hv_pmos", [])
+        self.hbts = kinds.get("npn13G2", [])
+        self.hbt_placements = hbt_placements(self.hbts)
+        self.core_tall = chain(matched_blocks([d for d in nmos if is_long(d.instance)]))
+        self.core_short = (chain(strip_banks(kinds.get("rppd", [])) + matched_blocks(kinds.get("cap_cmim", [])))
+                           + paired(matched_blocks([d for d in nmos if not is_long(d.instance)]), devices))
+        self.leg_tall = chain(matched_blocks([d for d in pmos if is_long(d.instance)]))
+        self.leg_short = paired(matched_blocks([d for d in pmos if not is_long(d.instance)]), devices)
+        self.names = [name for name, present in (("hbt", self.hbts), ("core", self.core_tall + self.core_short),
+                                                 ("leg", self.leg_tall + self.leg_short)) if present]
+        self.hbt_width = max((row.width for row in hbt_rows(self.hbt_placements)), default=0)
+        self.widest = max((d.width for d in devices if d.kind != "npn13G2"), default=0)
+
+    def region(self, name, width):
+        if name == "hbt":
+            return Region("hbt", hbt_rows(self.hbt_placements), self.substrate, "pwell")
+        if name == "core":
+            region = Region("core", [], self.substrate, "pwell")
+            region.rows = shelved_rows(self.core_tall, self.core_short, width, region)
+        else:
+            region = Region("leg", [], self.nwell, "nwell")
+            region.rows = shelved_rows(self.leg_tall, self.leg_short, width, region)
+        region.width = max(row.width for row in region.rows)
+        return region
+
+
+class Column:
+    """Regions stacked from the bottom up, each row routed to spines at the column's right."""
+
+    def __init__(self, regions, nwell_edge):
+        self.regions = regions
+        self.width = max((region.ring_width for region in regions), default=0) + nwell_edge
+        self.spines = []
+        self.spine_x = {}
+        self.points = {}
+        self.top = 0
+
+    def rows(self):
+        for region in self.regions:
+            yield from region.all_rows()
+
+    def channels(self):
+        found = {}
+        for _, _, row in self.rows():
+            for channel in row.channels.values():
+                found.setdefault(id(channel), channel)
+        return list(found.values())
+
+
+class Plan:
+    """Two columns with their spines between them, the right-hand column drawn mirrored.
+
+    The right-hand column's local x becomes mirror - x. Its spines lie right of
+    those of the left-hand column, and a net that both columns reach shares one
+    spine in the middle, unless it is listed in jumpers. Such a net has a spine
+    on each side and a Metal3 jumper between them above both columns.
+    """
+
+    def __init__(self, columns, ports, jumpers, mirror, right_edge):
+        self.columns = columns
+        self.ports = ports
+        self.jumpers = jumpers
+        self.mirror = mirror
+        self.width = right_edge
+        self.top = max(column.top for column in columns)
+        self.height = self.top + (len(jumpers) + 1) * PITCH if jumpers else self.top
+        self.area = self.width * self.height
+
+    def spine(self, column, net):
+        """The global x of a column's spine."""
+        x = column.spine_x[net]
+        return x if column is self.columns[0] else self.mirror - x
+
+    def clashes(self):
+        """Nets of the left-hand column whose tracks run into a track of the right-hand column."""
+        left, right = self.columns
+        shared = set(left.spine_x) & set(right.spine_x)
+        tracks = []
+        for column in (left, right):
+            tracks.append([(channel.track_y(net), self.spine(column, net), net)
+                           for channel in column.channels() for net in channel.tracks if net in shared])
+        found = set()
+        for y1, x1, net1 in tracks[0]:
+            for y2, x2, net2 in tracks[1]:
+                # Two tracks of one net meet at their spine, where only an exact overlap is clean.
+                if net1 == net2 and (y1 == y2 or x2 != x1):
+                    continue
+                if abs(y1 - y2) < PITCH and x2 - x1 < PITCH:
+                    found.add(net1)
+        return found
+
+
+def plan(contents, left_names, right_names, left_width, right_width, ports, nwell_edge, jumpers=()):
+    """Packs, routes and stacks the regions of both columns, without drawing."""
+    columns = []
+    for names, width in ((left_names, left_width), (right_names, right_width)):
+        regions = [contents.region(name, width) for name in names]
+        for region in regions:
+            region.place(0)
+        columns.append(Column(regions, nwell_edge))
+    left, right = columns
+
+    # channels and the places where each net is reached
+    seen = {}
+    for column in columns:
+        previous = {}
+        for owner, number, row in column.rows():
+            content = owner.x0 + INNER
+            for side in ("down", "up"):
+                stubs = [(t.net, content + x - device.outline[0] + t.x, t, device)
+                         for device, x in row.placed for t in device.terminals if t.side == side]
+                below = previous.get(id(owner))
+                if side == "down" and below and below.joined:
+                    channel = below.channels["up"]
+                    channel.stubs += stubs
+                else:
+                    channel = Channel(stubs)
+                    channel.name = f"{owner.name} row {number} {side}"
+                row.channels[side] = channel
+                for net, *_ in stubs:
+                    seen.setdefault(net, set()).add(channel.name)
+            previous[id(owner)] = row
+        for channel in column.channels():
+            check_stubs(channel, channel.name)
+
+    # spines for supplies, ports and nets reached in more than one place
+    needed = []
+    for net in [contents.substrate, contents.nwell] + list(ports):
+        if net and net not in needed:
+            needed.append(net)
+    needed += sorted(net for net, places in seen.items() if len(places) > 1 and net not in needed)
+    used = []
+    for column in columns:
+        used.append({net for channel in column.channels() for net, *_ in channel.stubs})
+        used[-1] |= {region.tie for region in column.regions}
+    for port in ports:
+        if not any(port in nets for nets in used):
+            used[0].add(port)
+
+    # spines left, shared, then right
+    # A tie never shares a spine, so the Metal1 from its strips stays on its own side.
+    ties = {region.tie for column in columns for region in column.regions}
+    both = [net for net in needed if net in used[0] and net in used[1]]
+    middle = [net for net in both if net not in ties and net not in jumpers]
+    jumpers = [net for net in both if net not in middle]
+    order = ([net for net in needed if net in used[0] and net not in middle] + middle
+             + [net for net in reversed(needed) if net in used[1] and net not in middle])
+    x = {}
+    for index, net in enumerate(order):
+        x.setdefault(net, []).append(left.width + SPINE_GAP + index * PITCH + WIRE // 2)
+    last = left.width + SPINE_GAP + (len(order) - 1) * PITCH + WIRE // 2
+    left.spines = [net for net in needed if net in used[0]]
+    left.spine_x = {net: x[net][0] for net in left.spines}
+    if right.regions:
+        mirror = last + WIRE // 2 + SPINE_GAP + right.width
+        right.spines = [net for net in needed if net in used[1]]
+        right.spine_x = {net: mirror - x[net][-1] for net in right.spines}
+        right_edge = mirror + right.width - max(region.ring_width for region in right.regions)
+    else:
+        mirror, right_edge = None, last + WIRE // 2
+
+    # tracks, then rows and regions from the bottom up
+    for column in columns:
+        for channel in column.channels():
+            assign_tracks(channel, column.spine_x)
+        y = 0
+        for region in column.regions:
+            y = stack_rows(region, y) + REGION_GAP
+        column.top = y - REGION_GAP if column.regions else 0
+    return Plan(columns, ports, jumpers, mirror, right_edge)
+
+
+def choose_plan(contents, ports, nwell_edge):
+    """The plan of least area over row widths and the regions' sides.
+
+    The HBT array stays on the left, and the regions beside it on that side are
+    packed at its width. A single column is tried as well. Where tracks of the
+    two columns clash in the middle, the left-hand net is given a jumper and the
+    plan is made again.
+    """
+    first = max(WIDTH_STEP, math.ceil(contents.widest / WIDTH_STEP) * WIDTH_STEP)
+    widths = list(range(first, WIDTH_LIMIT + 1, WIDTH_STEP))
+    names = contents.names
+    options = [(names, [], width, 0) for width in sorted({max(width, contents.hbt_width) for width in widths})]
+    if "hbt" in names and len(names) > 1:
+        others = [name for name in names if name != "hbt"]
+        left_width = max(contents.hbt_width, contents.widest)
+        for mask in range(1, 2 ** len(others)):
+            right = [name for index, name in enumerate(others) if mask >> index & 1]
+            left = ["hbt"] + [name for name in others if name not in right]
+            options += [(left, right, left_width, width) for width in widths]
+    plans = []
+    for option in options:
+        jumpers = set()
+        while True:
+            candidate = plan(contents, *option, ports, nwell_edge, jumpers)
+            clashes = candidate.clashes() - jumpers
+            if not clashes:
+                break
+            jumpers |= clashes
+        plans.append(candidate)
+    return least(plans)
+
+
+def least(plans):
+    """The plan of least area, then the one nearest to square, then the first."""
+    return min(enumerate(plans), key=lambda item: (item[1].area, abs(item[1].width - item[1].height), item[0]))[1]
+
+
+def stack_rows(region, y0):
+    """Places the channels, rows, shelves and tap strips of a region from y0 up; returns its top."""
+    strips = [y0]
+    y = y0 + TAP
+    shared = False
+    for row in region.rows:
+        down, up = row.channels["down"], row.channels["up"]
+        if shared:
+            row.base = down.y + down.height + CHANNEL_EDGE
+        else:
+            down.y = y + CLEAR
+            row.base = max(y + CLEAR, down.y + down.height + CHANNEL_EDGE) if down.stubs else y + CLEAR
+        top = row.base + row.height
+        if row.shelf:
+            top = max(top, stack_rows(row.shelf, down.y + down.height))
+        up.y = top + CHANNEL_EDGE
+        shared = row.joined
+        if shared:
+            continue
+        y = max(top + CLEAR, up.y + up.height + CHANNEL_EDGE) if up.stubs else top + CLEAR
+        strips.append(y)
+        y += TAP
+    region.strips = strips
+    region.top = y
+    return y
+
+
+# ==============================================================================
+# Build
+# ==============================================================================
+
 def build(circuit_path, gds_path):
     """Draws the circuit of circuit_path and writes the GDS to gds_path."""
     import klayout.db as db
@@ -739,68 +1270,13 @@ def build(circuit_path, gds_path):
     layout.dbu = DBU
     top = layout.create_cell(circuit["name"])
     builder = Builder(layout, rules)
-    drawing = Drawing(builder, top)
 
     devices = [builder.device(instance) for instance in circuit["instances"]]
-
-    # regions, bottom to top
-    hbts = [d for d in devices if d.kind == "npn13G2"]
-    resistors = [d for d in devices if d.kind == "rppd"]
-    nmos = [d for d in devices if d.kind == "sg13_hv_nmos"]
-    pmos = [d for d in devices if d.kind == "sg13_hv_pmos"]
-    array = hbt_rows(hbts)
-    width = max([ROW_WIDTH] + [row.width for row in array] + [d.width for d in devices])
-    regions = []
-    if array:
-        regions.append(Region("hbt", array, substrate, "pwell"))
-    core = upright_rows(resistors, nmos, width)
-    if core:
-        regions.append(Region("core", core, substrate, "pwell"))
-    if pmos:
-        regions.append(Region("leg", upright_rows([], pmos, width), nwell, "nwell"))
-
-    # channels and the nets that need a spine
-    seen = {}
-    for region in regions:
-        for number, row in enumerate(region.rows):
-            for side in ("down", "up"):
-                stubs = [(t.net, INNER + x - device.outline[0] + t.x, t, device)
-                         for device, x in row.placed for t in device.terminals if t.side == side]
-                row.channels[side] = Channel(stubs)
-                check_stubs(row.channels[side], f"{region.name} row {number} {side}")
-                for net, *_ in stubs:
-                    seen.setdefault(net, set()).add((region.name, number, side))
-    nwell_edge = rules["nwell_over_tap"]
-    spine_left = max(region.width for region in regions) + 2 * INNER + nwell_edge + SPINE_GAP
-    spine_nets = []
-    for net in [substrate, nwell] + list(circuit["ports"]):
-        if net and net not in spine_nets:
-            spine_nets.append(net)
-    spine_nets += sorted(net for net, places in seen.items() if len(places) > 1 and net not in spine_nets)
-    spine_x = {net: spine_left + index * PITCH + WIRE // 2 for index, net in enumerate(spine_nets)}
-    for region in regions:
-        for row in region.rows:
-            for side in ("down", "up"):
-                assign_tracks(row.channels[side], spine_x)
-
-    # vertical placement and drawing, region by region
-    spine_points = {net: [] for net in spine_nets}
-    y = 0
-    for region in regions:
-        y = draw_region(drawing, region, y, region.width + 2 * INNER, spine_x, spine_points, rules) + REGION_GAP
-
-    # spines and port labels
-    for net in spine_nets:
-        points = spine_points[net]
-        x = spine_x[net]
-        low = min(points, default=0) - WIRE // 2
-        high = max(points, default=0) + WIRE // 2
-        if high - low < 4 * PITCH:
-            high = low + 4 * PITCH
-        drawing.box("Metal4", (x - WIRE // 2, low, x + WIRE // 2, high))
-        if net in circuit["ports"]:
-            drawing.box("Metal4.pin", (x - WIRE // 2, high - 2 * PITCH, x + WIRE // 2, high))
-            drawing.text("Metal4.pin", net, x, high - PITCH)
+    contents = Contents(devices, substrate, nwell)
+    if "core" in contents.names and substrate is None:
+        raise LayoutError(f"{circuit_path}: no NMOS, rppd or HBT names the substrate net of the core region")
+    chosen = choose_plan(contents, circuit["ports"], rules["nwell_over_tap"])
+    draw_plan(builder, top, chosen, rules)
 
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -812,79 +1288,118 @@ def build(circuit_path, gds_path):
     return gds_path
 
 
-def draw_region(drawing, region, y0, ring_width, spine_x, spine_points, rules):
-    """Draws one region from y0 upwards and returns the top of its ring."""
-    strips = [y0]
-    y = y0 + TAP
+def draw_plan(builder, top, chosen, rules):
+    """Draws both columns, then the spines, jumpers and port labels."""
+    left, right = chosen.columns
+    for column, mirror in ((left, None), (right, chosen.mirror)):
+        drawing = Drawing(builder, top, mirror)
+        column.points = {net: [] for net in column.spines}
+        for region in column.regions:
+            draw_region(drawing, region, column.spine_x, column.points, rules)
+
+    # jumpers above both columns
+    drawing = Drawing(builder, top)
+    jumper_y = {}
+    for index, net in enumerate(chosen.jumpers):
+        y = chosen.top + (index + 1) * PITCH
+        jumper_y[net] = y
+        x1, x2 = chosen.spine(left, net), chosen.spine(right, net)
+        drawing.box("Metal3", (x1 - WIRE // 2, y - WIRE // 2, x2 + WIRE // 2, y + WIRE // 2))
+        drawing.via("Metal3", "Via3", "Metal4", x1, y)
+        drawing.via("Metal3", "Via3", "Metal4", x2, y)
+
+    # spines, one for a net that both columns share
+    spines = {}
+    for column in (left, right):
+        for net in column.spines:
+            points = spines.setdefault((net, chosen.spine(column, net)), [])
+            points += column.points[net] + ([jumper_y[net]] if net in jumper_y else [])
+
+    # each port labelled once, at the top of its leftmost spine
+    labelled = set()
+    for (net, x), points in sorted(spines.items(), key=lambda item: item[0][1]):
+        low = min(points, default=0) - WIRE // 2
+        high = max(points, default=0) + WIRE // 2
+        if high - low < 4 * PITCH:
+            high = low + 4 * PITCH
+        drawing.box("Metal4", (x - WIRE // 2, low, x + WIRE // 2, high))
+        if net in chosen.ports and net not in labelled:
+            labelled.add(net)
+            drawing.box("Metal4.pin", (x - WIRE // 2, high - 2 * PITCH, x + WIRE // 2, high))
+            drawing.text("Metal4.pin", net, x, high - PITCH)
+
+
+def draw_region(drawing, region, spine_x, spine_points, rules):
+    """Draws the rows, shelves, tap strips and ring of a region placed by stack_rows."""
+    origins = {}
     for row in region.rows:
-        down, up = row.channels["down"], row.channels["up"]
-        down.y = y + CLEAR
-        base = max(y + CLEAR, down.y + down.height + CHANNEL_EDGE) if down.stubs else y + CLEAR
-        top = base + row.height
-        up.y = top + CHANNEL_EDGE
-        y = max(top + CLEAR, up.y + up.height + CHANNEL_EDGE) if up.stubs else top + CLEAR
-        strips.append(y)
-        y += TAP
-        draw_row(drawing, row, base, spine_x, spine_points)
-    ring_top = y
+        origins.update(draw_row(drawing, row, region.x0 + INNER))
+        if row.shelf:
+            draw_region(drawing, row.shelf, spine_x, spine_points, rules)
+    channels = {}
+    for row in region.rows:
+        for channel in row.channels.values():
+            channels.setdefault(id(channel), channel)
+    for channel in channels.values():
+        draw_channel(drawing, channel, origins, spine_x, spine_points)
 
     # guard ring and tap strips, the sides cut between the strips
+    left, right = region.x0, region.x0 + region.ring_width
+    strips = region.strips
     for strip in strips:
-        drawing.tap(0, strip, ring_width, strip + TAP, region.well)
+        drawing.tap(left, strip, right - TAP if region.nested else right, strip + TAP, region.well)
     for low, high in zip(strips, strips[1:]):
-        drawing.tap(0, low + TAP, TAP, high, region.well, TAP // 2)
-        drawing.tap(ring_width - TAP, low + TAP, ring_width, high, region.well, TAP // 2)
-    if region.well == "nwell":
+        drawing.tap(left, low + TAP, left + TAP, high, region.well, TAP // 2)
+        if not region.nested:
+            drawing.tap(right - TAP, low + TAP, right, high, region.well, TAP // 2)
+    if region.well == "nwell" and not region.nested:
         edge = rules["nwell_over_tap"]
-        drawing.box("NWell", (-edge, y0 - edge, ring_width + edge, ring_top + edge))
+        drawing.box("NWell", (left - edge, strips[0] - edge, right + edge, region.top + edge))
 
-    # ring to its tie spine at every strip
+    # every strip to its tie spine
     x = spine_x[region.tie]
     for strip in strips:
         middle = strip + TAP // 2
-        drawing.box("Metal1", (ring_width - TAP, middle - TAP_METAL // 2, x + STACK_PAD // 2, middle + TAP_METAL // 2))
+        drawing.box("Metal1", (right - TAP, middle - TAP_METAL // 2, x + STACK_PAD // 2, middle + TAP_METAL // 2))
         drawing.via("Metal1", "Via1", "Metal2", x, middle, STACK_PAD)
         drawing.via("Metal2", "Via2", "Metal3", x, middle, STACK_PAD)
         drawing.via("Metal3", "Via3", "Metal4", x, middle, STACK_PAD)
         spine_points[region.tie].append(middle)
-    return ring_top
 
 
-def draw_row(drawing, row, base, spine_x, spine_points):
-    """Places a row's devices with their outlines' bottoms at base, then draws its stubs and tracks."""
-    import klayout.db as db
+def draw_row(drawing, row, content_x):
+    """Places a row's devices with their outlines' bottoms at its base; returns their origins by name."""
     origins = {}
     for device, x in row.placed:
-        ox, oy = INNER + x - device.outline[0], base - device.outline[1]
+        ox, oy = content_x + x - device.outline[0], row.base - device.outline[1]
         origins[device.instance["name"]] = (ox, oy)
-        drawing.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(device.turn % 4, device.turn >= 4, ox, oy)))
+        drawing.place(device.cell, device.turn, ox, oy)
         for layer, (x1, y1, x2, y2) in device.shapes:
             drawing.box(layer, (x1 + ox, y1 + oy, x2 + ox, y2 + oy))
 
     # one thick-oxide cover over a row of MOS devices
     mos = [(device, x) for device, x in row.placed if device.kind.startswith("sg13_hv_")]
     if mos:
-        left = INNER + min(x for _, x in mos)
-        right = INNER + max(x + device.width for device, x in mos)
-        drawing.box("ThickGateOx", (left, base, right, base + max(device.height for device, _ in mos)))
+        left = content_x + min(x for _, x in mos)
+        right = content_x + max(x + device.width for device, x in mos)
+        drawing.box("ThickGateOx", (left, row.base, right, row.base + max(device.height for device, _ in mos)))
+    return origins
 
-    # stubs from the device vias to their own tracks
-    for side in ("down", "up"):
-        channel = row.channels[side]
-        for net, x, terminal, device in channel.stubs:
-            y_via = origins[device.instance["name"]][1] + terminal.y
-            y_track = channel.track_y(net)
-            if terminal.level == "Metal1":
-                drawing.via("Metal1", "Via1", "Metal2", x, y_via)
-                low, high = sorted((y_via, y_track))
-                drawing.box("Metal2", (x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2))
-            else:
-                drawing.box("Metal2", (x - WIRE // 2, y_track - WIRE // 2, x + WIRE // 2, y_via + WIRE // 2))
-            drawing.via("Metal2", "Via2", "Metal3", x, y_track)
-        for net in channel.tracks:
-            low, high = channel.spans[net]
-            y_track = channel.track_y(net)
-            drawing.box("Metal3", (low - WIRE // 2, y_track - WIRE // 2, high + WIRE // 2, y_track + WIRE // 2))
-            if net in spine_x:
-                drawing.via("Metal3", "Via3", "Metal4", spine_x[net], y_track)
-                spine_points[net].append(y_track)
+
+def draw_channel(drawing, channel, origins, spine_x, spine_points):
+    """Stubs from the device vias to their tracks, the tracks, and their vias to the spines."""
+    for net, x, terminal, device in channel.stubs:
+        y_via = origins[device.instance["name"]][1] + terminal.y
+        y_track = channel.track_y(net)
+        if terminal.level == "Metal1":
+            drawing.via("Metal1", "Via1", "Metal2", x, y_via)
+        low, high = sorted((y_via, y_track))
+        drawing.box("Metal2", (x - WIRE // 2, low - WIRE // 2, x + WIRE // 2, high + WIRE // 2))
+        drawing.via("Metal2", "Via2", "Metal3", x, y_track)
+    for net in channel.tracks:
+        low, high = channel.spans[net]
+        y_track = channel.track_y(net)
+        drawing.box("Metal3", (low - WIRE // 2, y_track - WIRE // 2, high + WIRE // 2, y_track + WIRE // 2))
+        if net in spine_x:
+            drawing.via("Metal3", "Via3", "Metal4", spine_x[net], y_track)
+            spine_points[net].append(y_track)

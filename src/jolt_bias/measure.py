@@ -21,6 +21,15 @@ SUPPLY_PORT  = "VDD"
 # Band of the start-up settling time, as a fraction of the final leg current
 SETTLE_BAND  = 0.01
 
+# Line and temperature sweeps (V, C)
+LINE_SPAN    = (3.0, 3.6)
+TEMP_SPAN    = (-40.0, 85.0)
+TEMP_NOMINAL = 27.0
+
+# ngspice adds up its sweep step, so the last point can miss the stop value by
+# rounding. Sweep ends are matched within this slack.
+SWEEP_SLACK  = 1e-6
+
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -83,21 +92,26 @@ def hbt_terminals(block: dict) -> list[tuple[str, str]]:
 
 
 def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
-    """NMOS devices with the gate on the detector node and the source on ground.
+    """NMOS devices with the gate on the detector node and one channel end on ground.
 
-    The bench replica of an injector holds its source and body at ground, so a
-    device of any other source is not taken for one.
+    Extraction may swap drain and source, so either end may be the grounded one.
+    Each device found carries "load", the net of its other channel end. The bench
+    replica of an injector holds its source and body at ground, so a device with
+    neither end on ground is not taken for one.
     """
     found = []
     for device in block["devices"]:
         if device["model"].lower() != "sg13_hv_nmos" or len(device["nets"]) != 4:
             continue
         drain, gate, source, body = (net.upper() for net in device["nets"])
-        if (gate == detector.upper() and drain != detector.upper()
-                and source == GROUND_PORT and body == GROUND_PORT):
-            found.append(device)
+        if gate != detector.upper() or body != GROUND_PORT:
+            continue
+        ends = [net for net in (drain, source) if net != GROUND_PORT]
+        if len(ends) == 1 and ends[0] != detector.upper():
+            load = device["nets"][0] if drain != GROUND_PORT else device["nets"][2]
+            found.append(dict(device, load=load))
     if not found:
-        raise MeasureError(f"no sg13_hv_nmos has its gate on {detector} and its source on "
+        raise MeasureError(f"no sg13_hv_nmos has its gate on {detector} and one channel end on "
                            f"{GROUND_PORT}")
     return found
 
@@ -329,3 +343,147 @@ def startup_figures(cases: dict) -> dict:
         "vce_max_v":   greatest({case: result["vce_max_v"] for case, result in cases.items()})[1],
         "settle_time_us": greatest({case: result["settle_us"] for case, result in cases.items()})[1],
     }
+
+
+# ------------------------------------------------------------------------------
+# Supply and temperature sweeps
+# ------------------------------------------------------------------------------
+
+def largest_magnitude(values: dict) -> tuple[str, float]:
+    """The value farthest from zero, with its sign."""
+    values = _checked(values)
+    name = max(values, key=lambda key: (abs(values[key]), key))
+    return name, values[name]
+
+
+def sweep_vector(data: dict, name: str, span: tuple[float, float]) -> list[float]:
+    """A swept vector that rises from span[0] to span[1] and no further."""
+    sweep = vector(data, name)
+    if len(sweep) < 2:
+        raise MeasureError(f"sweep {name} has fewer than two points")
+    if any(after <= before for before, after in zip(sweep, sweep[1:])):
+        raise MeasureError(f"sweep {name} does not rise at every point")
+    low, high = span
+    if abs(sweep[0] - low) > SWEEP_SLACK or abs(sweep[-1] - high) > SWEEP_SLACK:
+        raise MeasureError(f"sweep {name} runs from {sweep[0]:g} to {sweep[-1]:g}, "
+                           f"expected {low:g} to {high:g}")
+    return sweep
+
+
+def sweep_value(sweep: list[float], values: list[float], point: float) -> float:
+    """Linear interpolation over an ascending sweep; fails outside it."""
+    if len(sweep) != len(values):
+        raise MeasureError("sweep and values differ in length")
+    if not math.isfinite(point) or not (sweep[0] - SWEEP_SLACK <= point
+                                        <= sweep[-1] + SWEEP_SLACK):
+        raise MeasureError(f"point {point:g} is outside the sweep "
+                           f"({sweep[0]:g} to {sweep[-1]:g})")
+    return value_at(sweep, values, min(max(point, sweep[0]), sweep[-1]))
+
+
+def line_figures(data: dict, block: dict) -> dict:
+    """Leg current change per volt over the supply span, in percent of the
+    current at the corner's own supply."""
+    supply = sweep_vector(data, "v(vdd)", LINE_SPAN)
+    nominal = vector(data, "v(vnom)")[0]
+    low, high = LINE_SPAN
+    legs = {}
+    for port in leg_ports(block):
+        current = vector(data, f"i(v{port.lower()})")
+        at_nominal = sweep_value(supply, current, nominal)
+        if at_nominal == 0:
+            raise MeasureError(f"{port} carries no current at {nominal:g} V")
+        change = sweep_value(supply, current, high) - sweep_value(supply, current, low)
+        legs[port] = change / abs(at_nominal) / (high - low) * 100
+    figures = {"line_pct_per_v": largest_magnitude(legs)[1]}
+    for port, value in legs.items():
+        figures[f"{port.lower()}_pct_per_v"] = value
+    return figures
+
+
+def temp_figures(data: dict, block: dict, leg: str = "OUT1") -> dict:
+    """Box-method temperature coefficient of one leg, over the current at 27 C."""
+    if leg not in leg_ports(block):
+        raise MeasureError(f"the block has no leg {leg}")
+    temperature = sweep_vector(data, "temp-sweep", TEMP_SPAN)
+    current = [value * 1e6 for value in vector(data, f"i(v{leg.lower()})")]
+    if len(current) != len(temperature):
+        raise MeasureError("sweep and values differ in length")
+    points = {f"{leg} point {index} ({degrees:g} C)": value
+              for index, (degrees, value) in enumerate(zip(temperature, current))}
+    lowest, highest = least(points)[1], greatest(points)[1]
+    nominal = sweep_value(temperature, current, TEMP_NOMINAL)
+    if nominal == 0:
+        raise MeasureError(f"{leg} carries no current at {TEMP_NOMINAL:g} C")
+    low, high = TEMP_SPAN
+    name = leg.lower()
+    return {
+        "tc_ppm_per_k":      (highest - lowest) / abs(nominal) / (high - low) * 1e6,
+        f"{name}_min_ua":    lowest,
+        f"{name}_max_ua":    highest,
+        f"{name}_27c_ua":    nominal,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def break_loop(text: str, cell: str, gate: str, drain: str) -> str:
+    """The netlist with the gate of the one device with its gate on gate and a
+    channel end on drain moved to a new port brk_f, and the gate net itself made a
+    port, for voltage injection."""
+    lines, inside, found, header = [], False, 0, None
+    for raw in text.splitlines():
+        words = raw.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside, header = True, len(lines)
+            lines.append(raw)
+            continue
+        if inside and head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(words) > 4 and "=" not in words[2]:
+            # extraction may swap drain and source
+            if words[2].lower() == gate.lower() and drain.lower() in (words[1].lower(),
+                                                                      words[3].lower()):
+                words[2] = "brk_f"
+                raw = " ".join(words)
+                found += 1
+        lines.append(raw)
+    if header is None:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    if found != 1:
+        raise MeasureError(f"{found} devices have their gate on {gate} and drain on {drain}, "
+                           f"expected one")
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise MeasureError("loop breaking does not read continuation lines")
+    lines[header] = f"{lines[header]} {gate} brk_f"
+    return "\n".join(lines) + "\n"
+
+
+def loop_crossing(freq: list[float], mag_db: list[float], phase: list[float]):
+    """Frequency and phase margin at the first fall of the loop gain through 0 dB,
+    or None where the gain never reaches 0 dB from above."""
+    if not (len(freq) == len(mag_db) == len(phase)) or len(freq) < 2:
+        raise MeasureError("loop vectors are empty or of unequal length")
+    for index in range(1, len(freq)):
+        if mag_db[index - 1] >= 0 > mag_db[index]:
+            share = mag_db[index - 1] / (mag_db[index - 1] - mag_db[index])
+            f0, f1 = math.log10(freq[index - 1]), math.log10(freq[index])
+            crossing = 10 ** (f0 + share * (f1 - f0))
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return crossing, 180 + angle
+    return None
+
+
+def loop_figures(data: dict, name: str) -> dict:
+    freq = vector(data, "frequency")
+    mag = vector(data, "mag")
+    phase = vector(data, "ph")
+    figures = {f"{name}_gain_db": mag[0], f"{name}_peak_db": max(mag)}
+    crossing = loop_crossing(freq, mag, phase)
+    if crossing is not None:
+        figures[f"{name}_ugf_khz"] = crossing[0] / 1e3
+        figures[f"{name}_pm_deg"] = crossing[1]
+    return figures

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import re
+import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -12,6 +14,10 @@ from jolt_bias import devices
 
 class SizingError(JoltError):
     pass
+
+
+_CONVERGENCE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed"
+                          r"|iteration limit|no such vector|not available", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
@@ -36,6 +42,34 @@ INJECTOR_W_UM     = 1.0
 INJECTOR_L_UM     = 4.0
 WEAK_W_UM         = 0.3
 WEAK_L_UM         = 100.0
+
+# CTAT generator and summing node, set from operating-point and loop-gain runs
+# at every corner (pass device in strong inversion to keep the loop's gain
+# through R2 low, Miller capacitor a MIM so that it holds its value at -40 C)
+AMP_PAIR_W_UM     = 2.0
+AMP_PAIR_L_UM     = 10.0
+AMP_LOAD_W_UM     = 2.0
+AMP_LOAD_L_UM     = 10.0
+AMP_STAGE2_W_UM   = 4.0
+AMP_STAGE2_L_UM   = 4.0
+MILLER_W_UM       = 25.0
+MILLER_L_UM       = 25.0
+PASS_W_UM         = 1.0
+PASS_L_UM         = 10.0
+PASS_CASCODE_W_UM = 4.0
+SUM_W_UM          = 10.0
+SUM_L_UM          = 10.0
+SUM_CASCODE_L_UM  = 2.0
+LEG_UNIT_W_UM     = 8.7
+LEG_UNIT_L_UM     = 6.3
+R2_STRIP_L_UM     = 19.0
+
+# Mix converged when the box spread and the centring error are both below this
+MIX_TOLERANCE     = 0.002
+
+# Solver settings for block operating points, tried in turn where one stops in
+# gmin stepping; KLU alone converges at most corners, a lower gmin at the rest.
+OP_SETTINGS       = (".options klu", ".options klu gmin=1e-13", ".options klu gmin=1e-14")
 
 # Forcing pair drawn at a 1:3 aspect ratio, its length kept inside the model's
 # valid range for sg13_hv_nmos (L up to 10 um)
@@ -98,6 +132,23 @@ class Sized:
     ip_min_ua:             float
     trip_ratio:            float
     trip_margin:           float
+    q3_units:              int
+    r2_ohm:                float
+    r2_strips:             int
+    r2_strip_l_um:         float
+    pass_w_um:             float
+    pass_l_um:             float
+    ctat_copy_w_um:        float
+    ptat_copy_w_um:        float
+    cc_w_um:               float
+    cc_l_um:               float
+    leg_unit_w_um:         float
+    leg_unit_l_um:         float
+    mix_passes:            int
+    leg_tt_ua:             dict
+    leg_corner_min_ua:     float
+    leg_corner_max_ua:     float
+    idd_corner_max_ua:     float
     extras:                dict = field(default_factory=dict)
 
     @property
@@ -133,6 +184,8 @@ def _toml_value(value) -> str:
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, float):
         return f"{value:.6g}" if "e" not in f"{value:.6g}" else repr(value)
+    if isinstance(value, dict):
+        return "{" + ", ".join(f'"{key}" = {_toml_value(item)}' for key, item in value.items()) + "}"
     return str(value)
 
 
@@ -263,6 +316,110 @@ def size_weak_stack(kit, target_a: float, temperatures, supplies, t_nom, v_nom,
 
 
 # ------------------------------------------------------------------------------
+# Zero-TC mix
+# ------------------------------------------------------------------------------
+
+def solve_mix(ptat: dict, ctat: dict, centre: float, gain: float = 1.0) -> tuple[float, float]:
+    """PTAT copy ratio and CTAT scale that make the leg equal at both temperature
+    ends and equal to centre at the nominal one.
+
+    ptat and ctat hold the unit PTAT and CTAT contributions at three
+    temperatures (lowest, nominal, highest), gain the leg current per summed
+    current.
+    """
+    low, nom, high = sorted(ptat)
+    if sorted(ctat) != [low, nom, high]:
+        raise SizingError("PTAT and CTAT currents are not given at the same temperatures")
+    rise_p = ptat[high] - ptat[low]
+    rise_c = ctat[high] - ctat[low]
+    if not (rise_p > 0 and rise_c < 0):
+        raise SizingError(
+            f"no zero-TC mix: the PTAT part changes by {rise_p:.4g} A and the CTAT part by "
+            f"{rise_c:.4g} A from {low:g} C to {high:g} C")
+    if gain <= 0:
+        raise SizingError(f"leg gain {gain:g} is not positive")
+    # k * rise_p + c * rise_c = 0 and gain * (k * ptat[nom] + c * ctat[nom]) = centre
+    ratio = -rise_c / rise_p
+    scale = centre / gain / (ratio * ptat[nom] + ctat[nom])
+    return ratio * scale, scale
+
+
+def limits_corners(path) -> list[dict]:
+    """Corners of the locked limits file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    corners = data.get("corner")
+    if not corners:
+        raise SizingError(f"{path}: no [[corner]] entries")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise SizingError(f"{path}: corner {corner.get('name', '?')} has no {key}")
+    return corners
+
+
+def corner_libraries(kit, corner: dict) -> str:
+    res, hbt, cap = (corner.get(key, "typ") for key in ("res", "hbt", "cap"))
+    lines = kit.corner_libs(corner["process"], res, hbt)
+    lines.append(f".lib {kit.model_dir / 'cornerCAP.lib'} cap_{cap}")
+    return "\n".join(lines)
+
+
+def block_currents(kit, circuit, corners: list[dict], temperatures, build_dir, tag: str):
+    """Leg, supply, PTAT-copy and CTAT-copy currents of the block at each corner and
+    temperature, as {(corner, t): row}."""
+    from jolt_bias import views
+
+    folder = Path(build_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = (folder / f"{tag}.spice").resolve()
+    data = circuit.as_dict()
+    netlist.write_text(views.spice_text(data, "jolt_bias.sizing"))
+    ports = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in data["ports"])
+    dut = "\n".join([f"XDUT {ports} {data['name']}"] + [
+        f"V{port} {port.lower()} vleg 0" for port in data["ports"] if port.startswith("OUT")])
+    def runs_for(options):
+        return [devices.Run(
+            f"{tag}_{corner['name']}", "block_op.sp",
+            {"libraries": corner_libraries(kit, corner), "netlist": str(netlist),
+             "vdd": f"{corner['vdd']:g}", "dut": dut, "options": options,
+             "temperatures": " ".join(f"{t:g}" for t in temperatures),
+             "ptat_copy": "xmp9", "ctat_copy": "xmpk"},
+            ("t_c", "leg_a", "idd_a", "ptat_a", "ctat_a")) for corner in corners]
+
+    results = [None] * len(corners)
+    failures = []
+    for options in OP_SETTINGS:
+        pending = [index for index, result in enumerate(results) if result is None]
+        if not pending:
+            break
+        runs = runs_for(options)
+        for index in pending:
+            try:
+                results[index] = devices._run_all(kit, [runs[index]], folder, 1)[0]
+            except devices.DeviceError as error:
+                if not _CONVERGENCE.search(str(error)):
+                    raise
+                failures.append(f"{corners[index]['name']} [{options}]: {error}")
+    missing = [corners[index]["name"] for index, result in enumerate(results) if result is None]
+    if missing:
+        raise SizingError(f"block operating point did not converge at {', '.join(missing)}: "
+                          + " | ".join(failures))
+    table = {}
+    for corner, (rows, _) in zip(corners, results):
+        if len(rows) != len(temperatures):
+            raise SizingError(f"block run at {corner['name']} returned {len(rows)} rows")
+        for row in rows:
+            table[(corner["name"], row["t_c"])] = row
+    return table
+
+
+# ------------------------------------------------------------------------------
 # Sizing pass
 # ------------------------------------------------------------------------------
 
@@ -288,13 +445,6 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
     forcing_w, forcing_l = forcing_pair(ptat.forcing_area_um2)
     sigma_forcing = forcing_sigma(forcing_w, forcing_l, dvbe)
 
-    # leg units
-    units = legs.current_ua / ptat.branch_current_ua
-    if abs(units - round(units)) > 1e-6 or round(units) < 1:
-        raise SizingError(
-            f"legs.current_ua {legs.current_ua:g} is not a whole number of "
-            f"{ptat.branch_current_ua:g} uA mirror units")
-
     # start-up
     weak_count, weak = size_weak_stack(kit, start.weak_current_na * 1e-9, temperatures,
                                        supplies, t_nom, spec.supply.vdd_nom, build_dir)
@@ -311,7 +461,7 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
     ip_min, ip_where = lowest_ip(tables, strips, STRIP_W_UM, strip_l, q1, temperatures)
     ratio = check_trip(ip_min, weak_max, start.trip_margin)
 
-    return Sized(
+    values = dict(
         name=spec.block.name,
         branch_current_ua=ptat.branch_current_ua,
         dvbe_mv=round(dvbe * 1e3, 3),
@@ -330,7 +480,7 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         cascode_w_um=CASCODE_W_UM,
         cascode_l_um=CASCODE_L_UM,
         leg_count=legs.count,
-        leg_units=int(round(units)),
+        leg_units=legs.units,
         leg_current_ua=legs.current_ua,
         weak_count=weak_count,
         weak_w_um=WEAK_W_UM,
@@ -342,6 +492,135 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         ip_min_ua=round(ip_min * 1e6, 4),
         trip_ratio=round(ratio, 3),
         trip_margin=start.trip_margin,
+        q3_units=spec.ctat.q3_units,
+        pass_w_um=PASS_W_UM,
+        pass_l_um=PASS_L_UM,
+        ctat_copy_w_um=PASS_W_UM,
+        cc_w_um=MILLER_W_UM,
+        cc_l_um=MILLER_L_UM,
+        leg_unit_w_um=LEG_UNIT_W_UM,
+        leg_unit_l_um=LEG_UNIT_L_UM,
         extras={"ip_min_at": ip_where,
                 "weak_max_at": f"mos {weak_where[0]}, {weak_where[1]:g} C, {weak_where[2]:g} V"},
     )
+    return size_mix(spec, kit, tables, values, strips, strip_l, q1, build_dir)
+
+
+def strip_length(tables, r_total: float, count: int, t_c: float,
+                 w_um: float = STRIP_W_UM, l_max: float = STRIP_L_MAX_UM) -> float:
+    """Length of count equal strips that sum to r_total, from the table."""
+    short, long = 5.0, l_max
+    r_short = tables.rppd_r(w_um, short, t_c, "typ")
+    r_long  = tables.rppd_r(w_um, long, t_c, "typ")
+    length = short + (r_total / count - r_short) * (long - short) / (r_long - r_short)
+    if not short <= length <= l_max:
+        raise SizingError(f"{count} strips of {r_total:.0f} ohm in all need {length:.2f} um each, "
+                          f"outside {short:g} to {l_max:g} um")
+    return round(length, 2)
+
+
+def size_mix(spec, kit, tables, values: dict, strips: int, strip_l: float, q1: int,
+             build_dir) -> Sized:
+    """R2 and the PTAT copy for a flat leg current, checked at every corner."""
+    from jolt_bias import circuit as circuit_module
+
+    t_nom = spec.temperature.nom
+    ends = (spec.temperature.min, t_nom, spec.temperature.max)
+    branch = spec.ptat.branch_current_ua * 1e-6
+    centre = spec.mix.centre_ua * 1e-6
+    q3 = spec.ctat.q3_units
+
+    # R2 for the wanted CTAT current, as strips of a fixed count
+    vbe3 = tables.vbe(branch / q3, t_nom, "typ")
+    r2 = vbe3 / (spec.ctat.current_ua * 1e-6)
+    r2_count = math.ceil(r2 / tables.rppd_r(STRIP_W_UM, R2_STRIP_L_UM, t_nom, "typ"))
+
+    # first mix from the tables
+    def r_of(count, length, t_c):
+        return count * tables.rppd_r(STRIP_W_UM, length, t_c, "typ")
+
+    ptat_unit = {t: tables.dvbe(t, "typ", q1) / r_of(strips, strip_l, t) for t in ends}
+    r2_l = strip_length(tables, r2, r2_count, t_nom)
+    ctat_unit = {t: tables.vbe(ptat_unit[t] / q3, t, "typ") / r_of(r2_count, r2_l, t)
+                 for t in ends}
+    ratio, scale = solve_mix(ptat_unit, ctat_unit, centre)
+    ptat_copy = ratio * MIRROR_W_UM
+    r2 = r2 / scale
+
+    # simulation passes at the typical corner
+    corners = limits_corners(_limits_path(spec))
+    typical = [corner for corner in corners if corner["name"] == "tt"]
+    if not typical:
+        raise SizingError("the limits file has no corner named tt")
+    history = []
+    for number in range(1, spec.mix.passes + 1):
+        r2_l = strip_length(tables, r2, r2_count, t_nom)
+        values.update(r2_ohm=round(r2, 1), r2_strips=r2_count, r2_strip_l_um=r2_l,
+                      ptat_copy_w_um=round(ptat_copy, 2), mix_passes=number,
+                      leg_tt_ua={}, leg_corner_min_ua=0.0, leg_corner_max_ua=0.0,
+                      idd_corner_max_ua=0.0)
+        sized = Sized(**values)
+        rows = block_currents(kit, circuit_module.build(sized), typical, ends,
+                              Path(build_dir) / "mix", f"pass{number}")
+        leg = {t: rows[("tt", float(t))]["leg_a"] for t in ends}
+        spread = (leg[ends[2]] - leg[ends[0]]) / leg[t_nom]
+        error = leg[t_nom] / centre - 1
+        history.append((number, leg, spread, error))
+        if abs(spread) < MIX_TOLERANCE and abs(error) < MIX_TOLERANCE:
+            break
+        if number == spec.mix.passes:
+            break
+        copy_ratio = sized.ptat_copy_w_um / MIRROR_W_UM
+        ptat_sim = {t: rows[("tt", float(t))]["ptat_a"] / copy_ratio for t in ends}
+        ctat_sim = {t: rows[("tt", float(t))]["ctat_a"] for t in ends}
+        gain = leg[t_nom] / (rows[("tt", float(t_nom))]["ptat_a"]
+                             + rows[("tt", float(t_nom))]["ctat_a"])
+        ratio, scale = solve_mix(ptat_sim, ctat_sim, centre, gain)
+        ptat_copy = ratio * MIRROR_W_UM
+        r2 = sized.r2_ohm / scale
+
+    # check at every corner and temperature of the limits
+    rows = block_currents(kit, circuit_module.build(sized), corners, ends,
+                          Path(build_dir) / "check", "check")
+    legs = {key: row["leg_a"] for key, row in rows.items()}
+    low_key, high_key = min(legs, key=legs.get), max(legs, key=legs.get)
+    idd_key = max(rows, key=lambda key: rows[key]["idd_a"])
+    sized.leg_tt_ua = {f"{t:g}": round(leg[t] * 1e6, 4) for t in ends}
+    sized.leg_corner_min_ua = round(legs[low_key] * 1e6, 4)
+    sized.leg_corner_max_ua = round(legs[high_key] * 1e6, 4)
+    sized.idd_corner_max_ua = round(rows[idd_key]["idd_a"] * 1e6, 3)
+    sized.extras.update({
+        "mix_spread_pct": round(history[-1][2] * 100, 3),
+        "mix_centring_pct": round(history[-1][3] * 100, 3),
+        "leg_corner_min_at": f"{low_key[0]}, {low_key[1]:g} C",
+        "leg_corner_max_at": f"{high_key[0]}, {high_key[1]:g} C",
+        "idd_corner_max_at": f"{idd_key[0]}, {idd_key[1]:g} C",
+    })
+    bounds = leg_bounds(_limits_path(spec))
+    if legs[low_key] < bounds[0] * 1e-6 or legs[high_key] > bounds[1] * 1e-6:
+        raise SizingError(
+            f"leg current {sized.leg_corner_min_ua:g} to {sized.leg_corner_max_ua:g} uA over the "
+            f"corners ({sized.extras['leg_corner_min_at']}; {sized.extras['leg_corner_max_at']}) "
+            f"is outside the rows leg_current_min and leg_current_max ({bounds[0]:g} to "
+            f"{bounds[1]:g} uA) after {sized.mix_passes} passes")
+    return sized
+
+
+def _limits_path(spec) -> Path:
+    path = Path(spec.block.limits)
+    if path.is_absolute() or path.exists():
+        return path
+    for folder in Path(spec.path).resolve().parents:
+        if (folder / path).exists():
+            return folder / path
+    raise SizingError(f"limits file {spec.block.limits} not found from {spec.path}")
+
+
+def leg_bounds(path) -> tuple[float, float]:
+    """Lowest and highest leg current of the limits, in uA."""
+    data = tomllib.loads(Path(path).read_text())
+    rows = {row.get("figure"): row for row in data.get("spec", [])}
+    try:
+        return rows["dc.leg_min_ua"]["min"], rows["dc.leg_max_ua"]["max"]
+    except KeyError as error:
+        raise SizingError(f"{path}: no leg current row with {error}") from None

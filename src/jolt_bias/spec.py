@@ -50,8 +50,21 @@ class Ptat:
 
 
 @dataclass(frozen=True)
+class Ctat:
+    q3_units:   int
+    current_ua: float
+
+
+@dataclass(frozen=True)
+class Mix:
+    centre_ua: float
+    passes:    int
+
+
+@dataclass(frozen=True)
 class Legs:
     count:          int
+    units:          int
     current_ua:     float
     compliance_min: float
     compliance_max: float
@@ -71,6 +84,8 @@ class Spec:
     supply:      Supply
     temperature: Temperature
     ptat:        Ptat
+    ctat:        Ctat
+    mix:         Mix
     legs:        Legs
     startup:     Startup
 
@@ -80,6 +95,8 @@ SECTIONS = {
     "supply":      Supply,
     "temperature": Temperature,
     "ptat":        Ptat,
+    "ctat":        Ctat,
+    "mix":         Mix,
     "legs":        Legs,
     "startup":     Startup,
 }
@@ -94,7 +111,12 @@ BOUNDS = {
     "ptat.q1_units":             (1,       True,   None),
     "ptat.delta_vbe_sigma":      (0,       False,  1),
     "ptat.forcing_area_um2":     (0,       False,  None),
+    "ctat.q3_units":             (1,       True,   None),
+    "ctat.current_ua":           (0,       False,  None),
+    "mix.centre_ua":             (0,       False,  None),
+    "mix.passes":                (1,       True,   None),
     "legs.count":                (1,       True,   None),
+    "legs.units":                (1,       True,   None),
     "legs.current_ua":           (0,       False,  None),
     "legs.compliance_min":       (0,       True,   None),
     "legs.mismatch_sigma":       (0,       False,  1),

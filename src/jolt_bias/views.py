@@ -20,6 +20,8 @@ def device_line(item: dict) -> str:
                   f"ng={int(params['ng'])} m=1")
     elif device == "npn13G2":
         values = f"Nx={int(params['Nx'])}"
+    elif device == "cap_cmim":
+        values = f"w={_number(params['w_um'])}u l={_number(params['l_um'])}u m=1"
     else:
         values = (f"w={_number(params['w_um'])}u l={_number(params['l_um'])}u "
                   f"m=1 b={int(params['b'])}")

@@ -34,3 +34,15 @@ mismatch_sigma = 0.005
 [startup]
 weak_current_na = 50
 trip_margin     = 3.0
+
+# ------------------------------------------------------------------------------
+# CTAT generator and zero-TC mix
+# ------------------------------------------------------------------------------
+
+[ctat]
+q3_units   = 4
+current_ua = 1.1
+
+[mix]
+centre_ua = 1.98
+passes    = 4

@@ -26,6 +26,7 @@ forcing_area_um2  = 300
 
 [legs]
 count          = 1
+units          = 3
 current_ua     = 2.0
 compliance_min = 0.3
 compliance_max = 2.5
@@ -34,3 +35,15 @@ mismatch_sigma = 0.005
 [startup]
 weak_current_na = 50
 trip_margin     = 3.0
+
+# ------------------------------------------------------------------------------
+# CTAT generator and zero-TC mix
+# ------------------------------------------------------------------------------
+
+[ctat]
+q3_units   = 4
+current_ua = 1.1
+
+[mix]
+centre_ua = 1.98
+passes    = 4

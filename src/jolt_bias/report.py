@@ -1,0 +1,342 @@
+# ==============================================================================
+# report.py    Sizing report: accuracy, line, supply and random budgets
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+from jolt_bias import JoltError
+from jolt_bias import devices
+from jolt_bias import sizing
+
+
+class ReportError(JoltError):
+    pass
+
+
+# Pelgrom coefficients of the kit's mismatch library, V um and fraction um
+AVT = {"sg13_hv_nmos": 7e-3, "sg13_hv_pmos": 4.5e-3}
+ABETA = {"sg13_hv_nmos": 5e-3, "sg13_hv_pmos": 4e-3}
+
+# Devices whose drain moves by less than this share of the supply step, or that
+# carry less than this current, are left out of the line budget
+LINE_SHARE   = 0.05
+LINE_CURRENT = 100e-9
+
+# Boltzmann constant over the electron charge, V/K
+K_OVER_Q = 8.617333262e-5
+
+
+# ------------------------------------------------------------------------------
+# Device operating points
+# ------------------------------------------------------------------------------
+
+def _voltage(net: str, ports) -> str:
+    if net == "VSS":
+        return "0"
+    return f"v({net.lower()})" if net in ports else f"v(xdut.{net.lower()})"
+
+
+def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: str) -> dict:
+    """Leg and supply current, and ids, gm, gds and vds of every MOS, at one point."""
+    from jolt_bias import views
+
+    data = circuit.as_dict()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = (folder / f"{tag}.spice").resolve()
+    netlist.write_text(views.spice_text(data, "jolt_bias.report"))
+    ports = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in data["ports"])
+    dut = "\n".join([f"XDUT {ports} {data['name']}"] + [
+        f"V{port} {port.lower()} vleg 0" for port in data["ports"] if port.startswith("OUT")])
+
+    mos = [item for item in data["instances"] if item["device"].startswith("sg13_hv_")]
+    prints = ["let v3_v = v(xdut.v3)", "print v3_v"]
+    fields = ["t_c", "leg_a", "idd_a", "v3_v"]
+    for item in mos:
+        tag_name = item["name"].lower()
+        probe = f"@n.xdut.{tag_name}.n{item['device']}"
+        pins = item["pins"]
+        prints += [
+            f"let ids_{tag_name} = abs({probe}[ids])",
+            f"let gm_{tag_name} = abs({probe}[gm])",
+            f"let gds_{tag_name} = abs({probe}[gds])",
+            f"let vds_{tag_name} = {_voltage(pins['d'], data['ports'])}"
+            f" - {_voltage(pins['s'], data['ports'])}",
+            f"print ids_{tag_name} gm_{tag_name} gds_{tag_name} vds_{tag_name}",
+        ]
+        fields += [f"{kind}_{tag_name}" for kind in ("ids", "gm", "gds", "vds")]
+
+    failures = []
+    for options in sizing.OP_SETTINGS:
+        run = devices.Run(
+            f"{tag}", "block_devices.sp",
+            {"libraries": sizing.corner_libraries(kit, corner), "netlist": str(netlist),
+             "vdd": f"{corner['vdd']:g}", "dut": dut, "options": options,
+             "temperature": f"{temperature:g}", "prints": "\n".join(prints)},
+            tuple(fields))
+        try:
+            rows, _ = devices._run_all(kit, [run], folder, 1)[0]
+            break
+        except devices.DeviceError as error:
+            if not sizing._CONVERGENCE.search(str(error)):
+                raise
+            failures.append(f"[{options}] {error}")
+    else:
+        raise ReportError(f"operating point at {corner['name']} did not converge: "
+                          + " | ".join(failures))
+
+    row = rows[0]
+    points = {}
+    for item in mos:
+        name = item["name"].lower()
+        points[item["name"]] = {kind: row[f"{kind}_{name}"] for kind in ("ids", "gm", "gds", "vds")}
+        points[item["name"]]["item"] = item
+    return {"leg": row["leg_a"], "idd": row["idd_a"], "v3": row["v3_v"], "mos": points}
+
+
+# ------------------------------------------------------------------------------
+# Budgets
+# ------------------------------------------------------------------------------
+
+def line_terms(low: dict, high: dict, supply_step: float) -> list[dict]:
+    """gds/ID x dVds/dVDD of every current-setting MOS (source on a supply rail)
+    whose drain moves with the supply, in %/V."""
+    if supply_step <= 0:
+        raise ReportError(f"supply step {supply_step:g} V is not positive")
+    terms = []
+    for name, point in high["mos"].items():
+        if name not in low["mos"]:
+            raise ReportError(f"device {name} missing from the low-supply point")
+        if point["item"]["pins"]["s"] not in ("VDD", "VSS"):
+            continue
+        share = (point["vds"] - low["mos"][name]["vds"]) / supply_step
+        if abs(share) < LINE_SHARE or point["ids"] < LINE_CURRENT:
+            continue
+        gds_id = point["gds"] / point["ids"]
+        terms.append({"name": name, "share": share, "gds_id": gds_id,
+                      "term": abs(gds_id * share) * 100})
+    return sorted(terms, key=lambda term: (-term["term"], term["name"]))
+
+
+def supply_branches(point: dict) -> list[dict]:
+    """Current of every MOS with a terminal on VDD other than its gate, largest first."""
+    branches = []
+    for name, device in point["mos"].items():
+        pins = device["item"]["pins"]
+        if device["item"]["device"] == "sg13_hv_pmos" and pins["s"] == "VDD" and pins["d"] != "VDD":
+            branches.append({"name": name, "current": device["ids"]})
+        elif device["item"]["device"] == "sg13_hv_nmos" and pins["d"] == "VDD" and pins["s"] != "VDD":
+            branches.append({"name": name, "current": device["ids"]})
+    return sorted(branches, key=lambda branch: (-branch["current"], branch["name"]))
+
+
+def pair_sigma(gm_id: float, device: str, area_a: float, area_b: float) -> float:
+    """Relative sigma of the current ratio of two devices at one gate voltage."""
+    if area_a <= 0 or area_b <= 0:
+        raise ReportError("device area must be positive")
+    inverse = 1 / area_a + 1 / area_b
+    return math.sqrt((gm_id * AVT[device]) ** 2 * inverse + ABETA[device] ** 2 * inverse)
+
+
+def _area(item: dict) -> float:
+    return item["params"]["w_um"] * item["params"]["l_um"]
+
+
+def random_terms(sized, point: dict) -> list[dict]:
+    """Terms of the random error common to all legs, as fractions of the leg."""
+    mos = point["mos"]
+    ptat = mos["XMP9"]["ids"]
+    ctat = mos["XMPK"]["ids"]
+    share_p = ptat / (ptat + ctat)
+    share_c = 1 - share_p
+
+    def gm_id(name):
+        return mos[name]["gm"] / mos[name]["ids"]
+
+    def item(name):
+        return mos[name]["item"]
+
+    vt = K_OVER_Q * 300.15
+    vbe3 = sizing_vbe(point)
+    pair = item("XMA1")
+    terms = [
+        ("dVbe of the Q1 and Q2 arrays", sized.dvbe_sigma * share_p),
+        ("forcing pair offset", sized.forcing_sigma * share_p),
+        ("PTAT copy against the loop mirror",
+         pair_sigma(gm_id("XMP9"), "sg13_hv_pmos", _area(item("XMP9")), _area(item("XMP2")))
+         * share_p),
+        ("CTAT copy against the pass device",
+         pair_sigma(gm_id("XMPK"), "sg13_hv_pmos", _area(item("XMPK")), _area(item("XMPP")))
+         * share_c),
+        ("Q3 spread", vt * sizing.HBT_AREA_SPREAD / math.sqrt(sized.q3_units) / vbe3 * share_c),
+        ("amplifier input pair offset",
+         math.sqrt(2) * AVT["sg13_hv_pmos"] / math.sqrt(_area(pair)) / vbe3 * share_c),
+        ("amplifier load offset over the pair's gain",
+         math.sqrt(2) * AVT["sg13_hv_nmos"] / math.sqrt(_area(item("XMA3")))
+         * gm_id("XMA3") / gm_id("XMA1") / vbe3 * share_c),
+        ("summing mirror",
+         pair_sigma(gm_id("XMNS"), "sg13_hv_nmos", _area(item("XMNS")), _area(item("XMNM")))),
+        ("leg reference against the mean of the legs",
+         pair_sigma(gm_id("XMR_1"), "sg13_hv_pmos",
+                    sized.leg_units * _area(item("XMR_1")),
+                    sized.leg_count * sized.leg_units * _area(item("XMR_1")))),
+    ]
+    return [{"name": name, "sigma": value} for name, value in terms]
+
+
+def sizing_vbe(point: dict) -> float:
+    return point["v3"]
+
+
+def root_sum(values) -> float:
+    return math.sqrt(sum(value ** 2 for value in values))
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def _corner(base: dict, **changes) -> dict:
+    corner = dict(base)
+    corner.update(changes)
+    return corner
+
+
+def accuracy_terms(kit, sized, circuit, typical: dict, supply, centre_ua: float,
+                   folder) -> list[dict]:
+    """Leg change at 27 C from one corner factor at a time, in percent of tt."""
+    low, high = supply
+    cases = [
+        ("rppd sheet resistance, res bcs and wcs", {"res": "bcs"}, {"res": "wcs"}),
+        ("HBT corners, hbt bcs and wcs", {"hbt": "bcs"}, {"hbt": "wcs"}),
+        ("MOS corners, ff and ss", {"process": "ff"}, {"process": "ss"}),
+        (f"supply, {high:g} V and {low:g} V", {"vdd": high}, {"vdd": low}),
+    ]
+    corners = [_corner(typical, name="base")]
+    for index, (_, first, second) in enumerate(cases):
+        corners.append(_corner(typical, name=f"case{index}a", **first))
+        corners.append(_corner(typical, name=f"case{index}b", **second))
+    rows = sizing.block_currents(kit, circuit, corners, (typical["temp"],), folder, "accuracy")
+    temp = float(typical["temp"])
+    base = rows[("base", temp)]["leg_a"]
+    terms = []
+    for index, (name, _, _) in enumerate(cases):
+        values = [rows[(f"case{index}{side}", temp)]["leg_a"] / base - 1 for side in "ab"]
+        terms.append({"name": name, "high": max(values) * 100, "low": min(values) * 100})
+    legs = list(sized.leg_tt_ua.values())
+    curvature = (max(legs) - min(legs)) / sized.leg_tt_ua["27"] * 100
+    terms.append({"name": "temperature, -40 C to 85 C at tt", "high": 0.0, "low": -curvature})
+    centring = (base / (centre_ua * 1e-6) - 1) * 100
+    terms.append({"name": f"centring against {centre_ua:g} uA",
+                  "high": centring, "low": centring})
+    return terms
+
+
+def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> Path:
+    corners = sizing.limits_corners(sizing._limits_path(spec))
+    typical = next(corner for corner in corners if corner["name"] == "tt")
+    folder = Path(build_dir)
+    low, high = spec.supply.vdd_min, spec.supply.vdd_max
+
+    nominal = device_points(kit, circuit, typical, typical["temp"], folder, "nominal")
+    at_low = device_points(kit, circuit, _corner(typical, vdd=low), typical["temp"], folder, "low")
+    at_high = device_points(kit, circuit, _corner(typical, vdd=high), typical["temp"], folder, "high")
+    name, temp = sized.extras["idd_corner_max_at"].split(", ")
+    worst_corner = next(corner for corner in corners if corner["name"] == name)
+    worst = device_points(kit, circuit, worst_corner, float(temp.split()[0]), folder, "worst")
+
+    accuracy = accuracy_terms(kit, sized, circuit, typical, (low, high), spec.mix.centre_ua,
+                              folder)
+    bounds = sizing.leg_bounds(sizing._limits_path(spec))
+    line = line_terms(at_low, at_high, high - low)
+    line_sim = (at_high["leg"] - at_low["leg"]) / nominal["leg"] / (high - low) * 100
+    branches = supply_branches(worst)
+    random = random_terms(sized, nominal)
+
+    out = []
+    add = out.append
+    add(f"<!-- generated by jolt_bias.report (jolt-bias size) from {spec.path.as_posix()}; "
+        "do not edit -->")
+    add("")
+    add(f"# {sized.name} sizing report")
+    add("")
+    add("Every figure below comes from ngspice runs of the sized schematic made by "
+        "`jolt-bias size`, at 27 C on the typical corner unless a row says otherwise.")
+    add("")
+    add("## 1 Sized values")
+    add("")
+    add("The main sized values are listed below.")
+    add("")
+    add("| Value | Figure |")
+    add("|---|---|")
+    for label, value in (
+        ("R1", f"{sized.r1_ohm / 1e3:.1f} kOhm, {sized.r1_strips} strips of {sized.r1_strip_l_um:g} um"),
+        ("R2", f"{sized.r2_ohm / 1e3:.1f} kOhm, {sized.r2_strips} strips of {sized.r2_strip_l_um:g} um"),
+        ("Q1, Q2, Q3 units", f"{sized.q1_units}, {sized.q2_units}, {sized.q3_units}"),
+        ("PTAT copy width", f"{sized.ptat_copy_w_um:g} um against {sized.mirror_w_um:g} um units"),
+        ("Mix passes", f"{sized.mix_passes}"),
+        ("Leg at tt, -40/27/85 C", ", ".join(f"{value:.4f}" for value in sized.leg_tt_ua.values()) + " uA"),
+        ("Leg over corners", f"{sized.leg_corner_min_ua:.4f} to {sized.leg_corner_max_ua:.4f} uA"),
+    ):
+        add(f"| {label} | {value} |")
+    add("")
+    add("## 2 Accuracy terms")
+    add("")
+    add("Each term changes one factor of the typical corner and gives the change of the leg "
+        "current at 27 C, except the temperature term, which is the box spread of the leg "
+        "at tt from the sizing passes.")
+    add("")
+    add("| Source | High side (%) | Low side (%) |")
+    add("|---|---|---|")
+    for term in accuracy:
+        add(f"| {term['name']} | {term['high']:+.2f} | {term['low']:+.2f} |")
+    high_sum = sum(max(term["high"], 0) for term in accuracy)
+    low_sum = sum(min(term["low"], 0) for term in accuracy)
+    add(f"| Sum | {high_sum:+.2f} | {low_sum:+.2f} |")
+    add(f"| Limit against {spec.mix.centre_ua:g} uA | "
+        f"{(bounds[1] / spec.mix.centre_ua - 1) * 100:+.2f} | "
+        f"{(bounds[0] / spec.mix.centre_ua - 1) * 100:+.2f} |")
+    add("")
+    add("## 3 Line budget")
+    add("")
+    add(f"Each device with its source on a supply rail, at least {LINE_CURRENT * 1e9:.0f} nA "
+        f"and a drain that moves by at least {LINE_SHARE:.0%} of a supply step from {low:g} V "
+        f"to {high:g} V is listed with its gds/ID, the share of the step across it and the "
+        "product. The terms take no credit for the loops that hold the CTAT amplifier's output "
+        "and the cascode gates, so their sum is an upper bound. The same two runs give the "
+        f"leg's line sensitivity as {line_sim:+.4f} %/V.")
+    add("")
+    add("| Device | dVds/dVDD | gds/ID (1/V) | Term (%/V) |")
+    add("|---|---|---|---|")
+    for term in line:
+        add(f"| {term['name']} | {term['share']:+.3f} | {term['gds_id']:.4f} | {term['term']:.4f} |")
+    add(f"| Sum | | | {sum(term['term'] for term in line):.4f} |")
+    add("")
+    add("## 4 Supply current")
+    add("")
+    add(f"The branches below carry the supply current at {sized.extras['idd_corner_max_at']}, "
+        f"the corner of the highest supply current ({worst['idd'] * 1e6:.3f} uA in all).")
+    add("")
+    add("| Device | Current (uA) |")
+    add("|---|---|")
+    for branch in branches:
+        add(f"| {branch['name']} | {branch['current'] * 1e6:.3f} |")
+    add(f"| Sum | {sum(branch['current'] for branch in branches) * 1e6:.3f} |")
+    add("")
+    add("## 5 Random error common to the legs")
+    add("")
+    add("Each term is a Pelgrom estimate from the kit's mismatch coefficients and the simulated "
+        "gm/ID, weighted by the PTAT or CTAT share of the leg where it acts on one of them.")
+    add("")
+    add("| Source | Sigma (% of the leg) |")
+    add("|---|---|")
+    for term in random:
+        add(f"| {term['name']} | {term['sigma'] * 100:.3f} |")
+    add(f"| Root sum | {root_sum(term['sigma'] for term in random) * 100:.3f} |")
+    add("")
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out))
+    return path

@@ -1,0 +1,105 @@
+# ==============================================================================
+# test_report.py    Budgets of the sizing report
+# ==============================================================================
+
+import math
+
+import pytest
+
+from jolt_bias import report
+from jolt_bias.report import ReportError
+
+
+def _device(kind, d, s, ids, gds=1e-9, gm=1e-6, vds=1.0):
+    return {"ids": ids, "gm": gm, "gds": gds, "vds": vds,
+            "item": {"device": kind, "pins": {"d": d, "g": "G", "s": s, "b": s},
+                     "params": {"w_um": 2.0, "l_um": 10.0}}}
+
+
+def _point(**devices):
+    return {"leg": 2e-6, "idd": 10e-6, "v3": 0.6, "mos": devices}
+
+
+# ------------------------------------------------------------------------------
+# Line budget
+# ------------------------------------------------------------------------------
+
+def test_line_term_is_gds_over_id_times_drain_share():
+    low = _point(XA=_device("sg13_hv_nmos", "N1", "VSS", 1e-6, vds=1.0))
+    high = _point(XA=_device("sg13_hv_nmos", "N1", "VSS", 1e-6, gds=2e-8, vds=1.6))
+    (term,) = report.line_terms(low, high, 0.6)
+    # gds/ID = 0.02 /V, the drain takes the whole step: 2 %/V
+    assert term["share"] == pytest.approx(1.0)
+    assert term["term"] == pytest.approx(2.0)
+
+
+def test_line_terms_leave_out_cascodes_small_currents_and_still_drains():
+    low = _point(
+        XC=_device("sg13_hv_nmos", "N1", "N2", 1e-6, vds=1.0),
+        XS=_device("sg13_hv_nmos", "N3", "VSS", 50e-9, vds=1.0),
+        XF=_device("sg13_hv_nmos", "N4", "VSS", 1e-6, vds=1.0))
+    high = _point(
+        XC=_device("sg13_hv_nmos", "N1", "N2", 1e-6, vds=1.6),
+        XS=_device("sg13_hv_nmos", "N3", "VSS", 50e-9, vds=1.6),
+        XF=_device("sg13_hv_nmos", "N4", "VSS", 1e-6, vds=1.0 + 0.6 * 0.049))
+    assert report.line_terms(low, high, 0.6) == []
+
+
+@pytest.mark.parametrize("order", [("XA", "XB"), ("XB", "XA")])
+def test_line_terms_sort_largest_first_in_both_orders(order):
+    gds = {"XA": 1e-8, "XB": 3e-8}
+    low = _point(**{name: _device("sg13_hv_pmos", "N", "VDD", 1e-6, vds=-1.0) for name in order})
+    high = _point(**{name: _device("sg13_hv_pmos", "N", "VDD", 1e-6, gds=gds[name], vds=-1.6)
+                     for name in order})
+    assert [term["name"] for term in report.line_terms(low, high, 0.6)] == ["XB", "XA"]
+
+
+def test_line_terms_missing_device_fails():
+    low = _point()
+    high = _point(XA=_device("sg13_hv_nmos", "N1", "VSS", 1e-6))
+    with pytest.raises(ReportError, match="missing"):
+        report.line_terms(low, high, 0.6)
+
+
+def test_line_terms_of_no_supply_step_fail():
+    with pytest.raises(ReportError, match="not positive"):
+        report.line_terms(_point(), _point(), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Supply branches
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("XP1", "XP2"), ("XP2", "XP1")])
+def test_supply_branches_largest_first_in_both_orders(order):
+    current = {"XP1": 1e-6, "XP2": 2e-6}
+    point = _point(**{name: _device("sg13_hv_pmos", "N", "VDD", current[name]) for name in order})
+    assert [branch["name"] for branch in report.supply_branches(point)] == ["XP2", "XP1"]
+
+
+def test_supply_branches_count_drains_on_vdd_and_skip_cascodes_and_dummies():
+    point = _point(
+        XW=_device("sg13_hv_nmos", "VDD", "W1", 5e-8),
+        XC=_device("sg13_hv_pmos", "N", "P1_S", 1e-6),
+        XD=_device("sg13_hv_pmos", "VDD", "VDD", 0.0))
+    assert [branch["name"] for branch in report.supply_branches(point)] == ["XW"]
+
+
+# ------------------------------------------------------------------------------
+# Random error
+# ------------------------------------------------------------------------------
+
+def test_pair_sigma_by_hand():
+    # gm/ID 10 /V, 4.5 mV um over 20 um2 on each side, 0.4 % um on beta
+    hand = math.sqrt((10 * 4.5e-3) ** 2 * (2 / 20) + (4e-3) ** 2 * (2 / 20))
+    assert report.pair_sigma(10, "sg13_hv_pmos", 20, 20) == pytest.approx(hand)
+    assert report.pair_sigma(10, "sg13_hv_pmos", 20, 20) == pytest.approx(0.01428, abs=1e-5)
+
+
+def test_pair_sigma_of_zero_area_fails():
+    with pytest.raises(ReportError, match="positive"):
+        report.pair_sigma(10, "sg13_hv_nmos", 0, 20)
+
+
+def test_root_sum():
+    assert report.root_sum([0.003, 0.004]) == pytest.approx(0.005)

@@ -4,7 +4,7 @@ jolt-bias is a Python tool that sizes current references and their bias distribu
 
 ## 1 The dvbe_bias block
 
-The first block is `dvbe_bias`, a ΔVbe current reference. A self-biased PTAT loop of npn13G2 unit arrays sets the current, a start-up circuit leaves the loop's zero-current state, and a cascoded PMOS leg sources 2 µA into the load. Every MOS device is a sg13_hv device, and the block runs from a 3.3 V supply. The sizing input is `designs/dvbe_bias/spec.toml`, and the locked specification is `signoff/dvbe_bias.limits.toml`.
+The first block is `dvbe_bias`, a ΔVbe current reference. A self-biased PTAT loop of npn13G2 unit arrays sets a PTAT current, a start-up circuit leaves the loop's zero-current state, and a CTAT generator (a two-stage amplifier that copies the Vbe of an npn13G2 array onto a resistor) sets a CTAT current. Their sum, mixed for a flat temperature response, feeds a cascoded PMOS leg reference and a leg that sources 2 µA into the load. Every MOS device is a sg13_hv device, and the block runs from a 3.3 V supply. The sizing input is `designs/dvbe_bias/spec.toml`, and the locked specification is `signoff/dvbe_bias.limits.toml`.
 
 ## 2 Use on a fresh machine
 
@@ -13,7 +13,7 @@ Two commands build and check the project from the repository's root.
 | Command | Action |
 |---|---|
 | `make` | Creates the virtual environment `.venv` if it is missing, installs the package, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, netlist and layout). |
-| `make test` | Runs the unit tests, rebuilds every view and layout from source, and runs `signoff run signoff/dvbe_bias.toml` whole. |
+| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report and netlist equal the rebuilt ones. |
 
 `make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
 
@@ -21,7 +21,7 @@ The steps of `make` call the command line of the package, which is listed below.
 
 | Command | Result |
 |---|---|
-| `jolt-bias size SPEC` | Sized result `sized.toml` beside SPEC and the circuit `build/BLOCK/circuit.json` |
+| `jolt-bias size SPEC` | Sized result `sized.toml` and the sizing report `sizing_report.md` beside SPEC, and the circuit `build/BLOCK/circuit.json` |
 | `jolt-bias views CIRCUIT` | SPICE netlist `netlist/BLOCK.spice` |
 | `jolt-bias layout CIRCUIT --gds PATH` | GDS drawn by KLayout, with KLayout's exit status on failure |
 | `jolt-bias characterise` | Device tables in `tables/`, from at most three ngspice runs at a time |
@@ -52,12 +52,12 @@ The repository is laid out as follows. A folder appears once the part that fills
 | Path | Content |
 |---|---|
 | `src/jolt_bias/` | The tool |
-| `designs/dvbe_bias/` | `spec.toml` (the sizing input) and `sized.toml` (generated) |
+| `designs/dvbe_bias/` | `spec.toml` (the sizing input), `sized.toml` and `sizing_report.md` (generated) |
 | `netlist/dvbe_bias.spice` | Generated LVS schematic |
 | `xschem/` | Generated schematics, symbols and testbenches |
 | `benches/` | ngspice control scripts shared by the sign-off decks and the CACE testbenches |
 | `cace/dvbe_bias.yaml` | Generated CACE datasheet |
-| `tables/` | Device tables from `make characterise` |
+| `tables/` | Device tables from `make characterise` (npn13G2 Vbe and ΔVbe, rppd resistance, hv MOS operating points and gm/ID) |
 | `signoff/` | `dvbe_bias.toml`, the locked limits copy and `pending` |
 | `doc/` | Datasheet and design review record |
 | `tests/` | Unit tests, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and deliberate-bug patches in `tests/faults/` |
