@@ -39,16 +39,8 @@ def _voltage(net: str, ports) -> str:
 
 def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: str) -> dict:
     """Leg and supply current, and ids, gm, gds and vds of every MOS, at one point."""
-    from jolt_bias import views
-
-    data = circuit.as_dict()
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = (folder / f"{tag}.spice").resolve()
-    netlist.write_text(views.spice_text(data, "jolt_bias.report"))
-    ports = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in data["ports"])
-    dut = "\n".join([f"XDUT {ports} {data['name']}"] + [
-        f"V{port} {port.lower()} vleg 0" for port in data["ports"] if port.startswith("OUT")])
+    netlist, data, dut = sizing.write_block(circuit, folder, tag, "jolt_bias.report")
 
     mos = [item for item in data["instances"] if item["device"].startswith("sg13_hv_")]
     prints = ["let v3_v = v(xdut.v3)", "print v3_v"]

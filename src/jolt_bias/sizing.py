@@ -370,19 +370,26 @@ def corner_libraries(kit, corner: dict) -> str:
     return "\n".join(lines)
 
 
-def block_currents(kit, circuit, corners: list[dict], temperatures, build_dir, tag: str):
-    """Leg, supply, PTAT-copy and CTAT-copy currents of the block at each corner and
-    temperature, as {(corner, t): row}."""
+def write_block(circuit, folder, tag: str, source: str):
+    """The block's netlist in a run folder, its data and the bench's instance lines."""
     from jolt_bias import views
 
-    folder = Path(build_dir)
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = (folder / f"{tag}.spice").resolve()
     data = circuit.as_dict()
-    netlist.write_text(views.spice_text(data, "jolt_bias.sizing"))
+    netlist.write_text(views.spice_text(data, source))
     ports = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in data["ports"])
     dut = "\n".join([f"XDUT {ports} {data['name']}"] + [
         f"V{port} {port.lower()} vleg 0" for port in data["ports"] if port.startswith("OUT")])
+    return netlist, data, dut
+
+
+def block_currents(kit, circuit, corners: list[dict], temperatures, build_dir, tag: str):
+    """Leg, supply, PTAT-copy and CTAT-copy currents of the block at each corner and
+    temperature, as {(corner, t): row}."""
+    folder = Path(build_dir)
+    netlist, data, dut = write_block(circuit, folder, tag, "jolt_bias.sizing")
     def runs_for(options):
         return [devices.Run(
             f"{tag}_{corner['name']}", "block_op.sp",
