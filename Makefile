@@ -15,7 +15,7 @@ TABLES   = tables/
 WORKERS  = 3
 REBUILT  = build/rebuilt
 
-.PHONY: all install rebuild test signoff characterise clean lock
+.PHONY: all install rebuild regenerate tac-step test signoff characterise bench clean lock
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -51,9 +51,23 @@ rebuild: install
 	$(BIN)/jolt-bias views $(CIRCUIT) --spice $(REBUILT)/$(BLOCK).spice
 	$(BIN)/jolt-bias layout $(CIRCUIT) --gds $(GDS)
 
+# The committed views and the layout remade in place with the system Python,
+# for the copies in which signoff plants a fault; such a copy may have no
+# virtual environment.
+regenerate:
+	PYTHONPATH=src $(PYTHON) -m jolt_bias size $(SPEC)
+	PYTHONPATH=src $(PYTHON) -m jolt_bias views $(CIRCUIT)
+	PYTHONPATH=src $(PYTHON) -m jolt_bias layout $(CIRCUIT) --gds $(GDS)
+
+# The tac_step bench has no row of the specification, so signoff run leaves it
+# out; its figures are printed here on the extracted netlist at every corner.
+tac-step:
+	signoff sim $(SIGNOFF) tac_step
+
 test: install
 	$(BIN)/python -m pytest -q tests
 	$(MAKE) rebuild
+	$(MAKE) tac-step
 	$(MAKE) signoff
 
 signoff:
@@ -61,6 +75,9 @@ signoff:
 
 characterise: install
 	$(BIN)/jolt-bias characterise --out $(TABLES) --workers $(WORKERS)
+
+bench: install
+	$(BIN)/python tools/benchmark.py
 
 clean:
 	rm -rf build .pytest_cache src/*.egg-info

@@ -18,16 +18,25 @@ from jolt_bias import JoltError                 # noqa: E402
 from jolt_bias import measure                   # noqa: E402
 
 BENCHES = {
-    "dc":      {"dc": "dc.sp"},
-    "startup": {"ramp_1u":   "startup_ramp_1u.sp",
-                "ramp_5u":   "startup_ramp_5u.sp",
-                "ramp_10u":  "startup_ramp_10u.sp",
-                "ramp_100u": "startup_ramp_100u.sp",
-                "zero":      "startup_zero.sp"},
-    "line":    {"line": "line.sp"},
-    "loop":    {"ctat": "loop_ctat.sp", "ptat": "loop_ptat.sp"},
-    "temp":    {"temp": "temp.sp"},
+    "dc":         {"dc": "dc.sp"},
+    "startup":    {"ramp_1u":   "startup_ramp_1u.sp",
+                   "ramp_5u":   "startup_ramp_5u.sp",
+                   "ramp_10u":  "startup_ramp_10u.sp",
+                   "ramp_100u": "startup_ramp_100u.sp",
+                   "zero":      "startup_zero.sp"},
+    "line":       {"line": "line.sp"},
+    "loop":       {"ctat": "loop_ctat.sp", "ptat": "loop_ptat.sp"},
+    "temp":       {"temp": "temp.sp"},
+    "compliance": {"compliance": "compliance.sp"},
+    "mismatch":   {"mismatch": "mismatch.sp"},
+    "tac_step":   {"tac_step": "tac_step.sp"},
 }
+
+# raw files that dc.sp writes after its first one, by TAC code
+CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
+
+# code steps of tac_step.sp, each as (start of the edge, end of its window)
+TAC_STEPS = {"up": (2e-6, 14e-6), "down": (14e-6, 26e-6)}
 
 # loops broken for the loop bench, as (gate net, drain net) of the device whose
 # gate is moved to the injection port
@@ -44,8 +53,9 @@ VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-
 # npn13G2 thermal node stops some transient runs at the default step. An npn13G2
 # at exactly zero dissipation gives the model NaN, which stops the zero-state
 # operating point at some corners: a .nodeset of 0.3 V on the HBT nets starts
-# Newton away from that point without changing the solution, and the last
-# settings shunt every node with 1e14 ohm (33 fA at 3.3 V).
+# Newton away from that point without changing the solution. The last settings
+# shunt every node with 1e14 ohm (33 fA at 3.3 V) and then 1e12 ohm (3.3 pA),
+# which the zero state of the extracted block needs at fast_highres and 27 C.
 SETTINGS = (
     (".options method=gear reltol=1e-4", None, False),
     (".options method=gear reltol=1e-4 klu", None, False),
@@ -60,6 +70,7 @@ SETTINGS = (
     (".options method=gear reltol=1e-4 klu rshunt=1e14", "1n", False),
     (".options method=gear reltol=1e-4 rshunt=1e14", None, True),
     (".options method=gear reltol=1e-4 klu rshunt=1e14", None, True),
+    (".options method=gear reltol=1e-4 klu rshunt=1e12", None, False),
 )
 NODESET_V = 0.3
 _TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(\s+uic)?\s*$", re.MULTILINE)
@@ -92,19 +103,29 @@ def spiceinit_text() -> str:
 
 
 def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
-    """Block instance, leg ammeters, saved vectors and injector replicas."""
+    """Block instance, output ammeters, code inputs, saved vectors and injector replicas."""
     ports = block["ports"]
     nodes = {"VDD": "vdd", "VSS": "0"}
-    legs = measure.leg_ports(block)
-    missing = [port for port in ports if port not in nodes and port not in legs]
+    outputs = measure.output_ports(block)
+    codes = [port for port in measure.tac_ports(block) if port in measure.TAC_CODE_PORTS]
+    missing = [port for port in ports if port not in nodes and port not in outputs + codes]
     if missing:
         raise JoltError(f"bench cannot drive ports {', '.join(missing)}")
+    if bench == "tac_step" and not codes:
+        raise JoltError(f"the tac_step bench needs a block with {measure.TAC_PORT}")
     lines = ["* written by benches/run.py from the block's netlist",
              f"XDUT {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}"]
     saves = ["i(vdd)"]
-    for port in legs:
+    for port in outputs:
         lines.append(f"V{port} {port.lower()} vleg 0")
         saves.append(f"i(v{port.lower()})")
+
+    # Each code input follows the supply at gain 1 (code 3), so a high input
+    # tracks the line sweep and the start-up ramps. dc.sp alters the gains to
+    # reach the other codes, and tac_step.sp drives the inputs itself.
+    if bench != "tac_step":
+        for port in codes:
+            lines.append(f"E{port} {port.lower()} 0 vdd 0 1")
     for collector, emitter in measure.hbt_terminals(block):
         for net in (collector, emitter):
             probe = measure.voltage(net, ports)
@@ -113,8 +134,11 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
 
     if bench == "line":
         saves += ["v(vdd)", "v(vnom)"]
+    if bench == "compliance":
+        saves.append("v(vleg)")
 
     if bench == "dc":
+        lines.append(f".csparam tac_codes={1 if codes else 0}")
         detector = measure.voltage(measure.DETECTOR_NET, ports)
         saves.append(detector)
         for device in measure.injectors(block):
@@ -231,6 +255,8 @@ def main(argv=None) -> int:
         environment = dict(os.environ, PDK="ihp-sg13g2")
 
         results, settings = {}, {}
+        for name in CODE_RAWS.values():
+            (folder / name).unlink(missing_ok=True)
         for case, deck in BENCHES[args.bench].items():
             raw = folder / (Path(deck).stem + ".raw")
             raw.unlink(missing_ok=True)
@@ -241,6 +267,16 @@ def main(argv=None) -> int:
 
         if args.bench == "dc":
             figures = measure.dc_figures(results["dc"], block)
+            if measure.tac_ports(block):
+                codes = {code: measure.read_raw(folder / name)
+                         for code, name in CODE_RAWS.items()}
+                figures.update(measure.tac_figures({**codes, 3: results["dc"]}))
+        elif args.bench == "compliance":
+            figures = measure.compliance_figures(results["compliance"], block)
+        elif args.bench == "mismatch":
+            figures = measure.mismatch_figures(results["mismatch"], block)
+        elif args.bench == "tac_step":
+            figures = measure.tac_step_figures(results["tac_step"], block, TAC_STEPS)
         elif args.bench == "loop":
             figures = {}
             for case, data in results.items():

@@ -15,9 +15,9 @@ so, and its rule stands in the plan and in the reason of its row in ``signoff/pe
 Figures quoted below come from the sign-off runs of CI (``signoff run signoff/dvbe_bias.toml``
 on the extracted netlist, five corners at -40, 27 and 85 °C), from ``signoff sim`` runs of the
 schematic where a row says so, and from ``designs/dvbe_bias/sized.toml`` and
-``designs/dvbe_bias/sizing_report.md``, which ``jolt-bias size`` writes. The block is at v1: the
-PTAT loop and its start-up (v0), the CTAT generator, the summing node, the leg reference and one
-leg on OUT1.
+``designs/dvbe_bias/sizing_report.md``, which ``jolt-bias size`` writes. The block is at v2: the
+PTAT loop and its start-up (v0), the CTAT generator, the summing node and the leg reference (v1),
+and the twelve legs and the TAC leg with its steering (v2).
 
 2 Findings of the first review
 ==============================
@@ -52,8 +52,7 @@ The first review's findings are answered as follows.
        Miller capacitor, and drives a cascoded PMOS pass device into R2. The leg current holds
        1.780 to 2.220 µA over the corners (schematic runs of the sizing check).
      - dc bench at every corner; loop bench and the project's row ``ctat_phase_margin``
-       (at least 45°). The sign-off run gives 65° to 70° at 136 to 240 kHz over the five
-       corners.
+       (at least 45°). The v2 sign-off run gives 59° to 66° over the five corners.
    * - R3
      - Uncascoded NMOS devices whose drains follow VDD break line sensitivity.
      - high
@@ -74,32 +73,36 @@ The first review's findings are answered as follows.
        once the leg is 42 % PTAT. The mismatch bench is not built yet.
      - ``tests/test_sizing.py`` and ``tests/test_report.py`` (dVbe, forcing and mirror sigmas
        against hand values). The sizing report's random budget is 1.54 % of the leg, with the
-       summing mirror (0.83 %) and the dVbe spread (0.78 %) the largest terms. The
-       ``leg_current_random`` row stays open until the mismatch bench exists.
+       summing mirror (0.83 %) and the dVbe spread (0.78 %) the largest terms. The mismatch
+       bench gives a sigma/mean of 0.0159 over 100 samples in the v2 sign-off run.
    * - R5
      - The leg gate lines were left to the 2 µA reference during start-up.
      - medium
      - Not built yet in its final form. In v0 the single detector's injectors pull both PGP
        and PC toward VSS, and the leg shares PGP with the loop.
      - startup bench, five start cases at every corner (see V1), and the project's row
-       ``startup_time`` (1 % settling within 10 µs). The v1 sign-off run gives at most 6.6 µs
-       (fast_highres, 27 °C).
+       ``startup_time`` (1 % settling within 10 µs). The v2 sign-off run gives at most 8.1 µs
+       (fast_highres, -40 °C).
    * - R6
      - Halving the mirror L does not reliably fail the mismatch row.
      - medium
-     - Not built yet. The fault comes with the leg array.
-     - Not covered yet (``todo:fault:short_mirror_l``).
+     - The fault ``short_mirror_l`` is a patch that cuts the leg unit L to a quarter in every
+       unit (6.3 µm to 1.575 µm at the same W), for a Pelgrom estimate of about 1.6 %. The
+       clean unit is 7.7/6.3 µm, sized by the tool for 0.47 %; the v2 sign-off run gives
+       0.52 % over 100 samples, and 1.64 % with the fault planted.
+     - ``[[fault]]`` short_mirror_l, which must fail spec:leg_mismatch.
    * - R7
      - Switching a TAC unit off disturbs all legs.
      - medium
-     - Not built yet. The TAC leg comes with the leg array.
-     - Not covered yet (TAC rows open).
+     - Built as planned: units 1 to 3 of the TAC leg each have a second cascode to VSS, and
+       the code sets one cascode gate at PC and the other at VDD. The fix does not hold in
+       full, see B9.
+     - tac_step bench, printed by ``make test`` at every corner; still open (B9).
    * - R8
      - The supply budget left out branches.
      - medium
-     - v1 holds every branch but eleven legs and the TAC leg. Its highest supply current is
-       13.1 µA (fast_hot, 85 °C), and the sizing report lists the current of every branch at
-       that corner. Twelve legs add about 24.4 µA at that corner.
+     - v2 holds every branch. Its highest supply current is 40.4 µA (fast_hot, 85 °C), and
+       the sizing report lists the current of every branch at that corner.
      - ``supply_current`` row at every corner and temperature; ``tests/test_hand_checks.py``
        compares the report's branch sum with the dc bench at that corner.
    * - R9
@@ -110,8 +113,11 @@ The first review's findings are answered as follows.
    * - R10
      - The compliance worst case was placed at the wrong temperature.
      - low
-     - Not built yet. The compliance bench comes with the leg array.
-     - Not covered yet (``output_compliance`` open).
+     - The leg unit is sized by the tool so that its saturation voltage at 85 °C and every
+       MOS corner, plus 0.1 V, plus 0.15 V for the cascode, leaves 0.05 V of the 0.5 V of
+       headroom at 3.0 V and 2.5 V.
+     - ``output_compliance`` row at every corner and temperature (at most 0.051 % in the v2
+       sign-off run, at fast_hot and 85 °C).
 
 3 Cases of the second review
 ============================
@@ -131,11 +137,11 @@ The cases of the second review are answered as follows.
      - TAC codes 1 and 2 are never measured, so a generator that swaps the code bits passes
        every TAC row and LVS.
      - medium
-     - Not built yet. Rule for the TAC leg: the dc bench also measures TAC_OUT at codes 1 and 2
-       at every corner and fails unless these currents are two and three times the code 0
-       current within 2 %.
-     - Not covered yet. The reason of ``dvbe_bias:spec:tac_range_ratio*`` in
-       ``signoff/pending`` names the rule.
+     - The dc bench also measures TAC_OUT at codes 1 and 2 at every corner, and the project's
+       rows ``tac_code1_ratio`` (1.96 to 2.04) and ``tac_code2_ratio`` (2.94 to 3.06) fail
+       unless these currents are two and three times the code 0 current within 2 %.
+       ``tests/test_circuit.py`` also walks the decode gates through all four codes.
+     - rows ``tac_code1_ratio`` and ``tac_code2_ratio`` at every corner and temperature.
 
 4 Findings while building v0
 ============================
@@ -234,9 +240,10 @@ differ from the block's. Its failing cases and the project's answers are listed 
    * - V4
      - The weak stack does not fit the planned 70 × 90 µm core region.
      - low
-     - No fix in v0. The stack is drawn turned by 90 degrees beside the R1 strips and the
-       block is 38,772 µm² against the 40,000 µm² stretch row. The floorplan is revisited
-       when the CTAT generator and the leg array are added.
+     - No fix. The stack is drawn turned by 90 degrees beside the resistor bank. With the leg
+       array the block is 82,242 µm² against the 40,000 µm² stretch row, which is not met.
+       The leg array's column pitch covers the widest unit with its cascodes, and the steered
+       TAC units carry two cascodes side by side.
      - area stretch row of the sign-off run.
    * - V5
      - Releasing the zero state stopped with a time step too small at two corners.
@@ -298,3 +305,16 @@ The following findings were made while the CTAT generator and the summing node w
        random budget, the sign-off run gives 17.7 to 40.5 ppm/K at the five corners. The
        cause of the earlier figure was not isolated. The row is a stretch row.
      - temp bench at every corner.
+   * - B9
+     - A TAC code change disturbs the other legs. Each steered unit's off cascode gate sits at
+       VDD, and when the unit is switched on that charge is shared onto the cascode line PC,
+       which rises by about 120 mV on the schematic. The legs then dip by about 20 % for about
+       1.5 µs and overshoot by about 10 % (slow_cold, extracted netlist), and the TAC current
+       takes 3 to 5.4 µs to settle to 1 %.
+     - high
+     - Not fixed. Candidate fixes are decoupling on PC (about 20 pF for a dip below 1 %), a
+       lower off level for the steered cascode gates, or a low-impedance driver for PC. No
+       row of the specification covers it, so the figure is printed by ``make test`` and the
+       case stays open here.
+     - tac_step bench (``tac_step_pct`` and the settling figures) at every corner.
+

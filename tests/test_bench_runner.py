@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bench_runner.py    Bench runner lines, failure paths and one DC run
+# test_bench_runner.py    Bench runner lines, failure paths and end-to-end runs
 # ==============================================================================
 
 import importlib.util
@@ -33,21 +33,26 @@ def no_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
 
 
-def _header(path: Path) -> Path:
+def _header(path: Path, suffix: str = "", seed: int | None = None) -> Path:
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set")
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     path.write_text("\n".join([
-        "* tt 27 C, written by tests/test_bench_runner.py",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerHBT.lib'} hbt_typ",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f"* tt{suffix} 27 C, written by tests/test_bench_runner.py",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt{suffix}",
+        f".lib {models / 'cornerHBT.lib'} hbt_typ{suffix}",
+        f".lib {models / 'cornerRES.lib'} res_typ{suffix}",
+        f".lib {models / 'cornerCAP.lib'} cap_typ{suffix}",
+        *([f".option seed={seed}"] if seed is not None else []),
         ".temp 27",
         ".param vdd=3.3",
     ]) + "\n")
     return path
+
+
+OUTPUTS = " ".join([f"i(vout{k})" for k in range(1, 13)] + ["i(vtac_out)"])
+HBT     = "v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4)"
 
 
 # ------------------------------------------------------------------------------
@@ -57,8 +62,13 @@ def _header(path: Path) -> Path:
 def test_dc_lines_of_dvbe_bias(block):
     lines = run.dut_lines(block, "dvbe_bias", "dc")
     assert lines[0].startswith("* written by benches/run.py")
-    assert lines[1] == "XDUT vdd 0 out1 dvbe_bias"
-    assert "VOUT1 out1 vleg 0" in lines
+    legs = " ".join(f"out{k}" for k in range(1, 13))
+    assert lines[1] == f"XDUT vdd 0 {legs} tac_out tac_code0 tac_code1 dvbe_bias"
+    for k in range(1, 13):
+        assert f"VOUT{k} out{k} vleg 0" in lines
+    assert "VTAC_OUT tac_out vleg 0" in lines
+    assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
+    assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
 
     for tag, drain in (("xmi1", "xdut.pgp"), ("xmi2", "xdut.pc")):
         assert (f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
@@ -67,15 +77,15 @@ def test_dc_lines_of_dvbe_bias(block):
         assert f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0" in lines
         assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
 
-    assert lines[-1] == (".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4) v(xdut.d) "
-                         "i(vrep_xmi1) i(vrep_xmi2)")
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xmi1) i(vrep_xmi2)"
     assert sum(line.startswith(".save") for line in lines) == 1
 
 
 def test_startup_lines_have_no_replicas(block):
     lines = run.dut_lines(block, "dvbe_bias", "startup")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
-    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4)"
+    assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT}"
 
 
 def test_lines_map_every_leg_port():
@@ -83,19 +93,82 @@ def test_lines_map_every_leg_port():
     lines = run.dut_lines(block, "blk", "startup")
     assert lines[1] == "XDUT vdd 0 out1 out2 blk"
     assert "VOUT1 out1 vleg 0" in lines and "VOUT2 out2 vleg 0" in lines
+    assert not any(line.startswith("E") for line in lines)
     assert lines[-1] == ".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c)"
 
 
 def test_line_lines_save_the_supply_and_have_no_replicas(block):
     lines = run.dut_lines(block, "dvbe_bias", "line")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
-    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4) v(vdd) v(vnom)"
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(vdd) v(vnom)"
 
 
 def test_temp_lines_have_no_replicas(block):
     lines = run.dut_lines(block, "dvbe_bias", "temp")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
-    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(xdut.c) v(xdut.v3) v(xdut.q4)"
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT}"
+
+
+def test_compliance_lines_save_the_output_voltage(block):
+    lines = run.dut_lines(block, "dvbe_bias", "compliance")
+    assert "VTAC_OUT tac_out vleg 0" in lines
+    assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(vleg)"
+
+
+def test_mismatch_lines_have_no_replicas(block):
+    lines = run.dut_lines(block, "dvbe_bias", "mismatch")
+    assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT}"
+
+
+def test_tac_step_lines_leave_the_code_inputs_to_the_deck(block):
+    lines = run.dut_lines(block, "dvbe_bias", "tac_step")
+    assert "VTAC_OUT tac_out vleg 0" in lines
+    assert not any("tac_code" in line for line in lines[2:])
+    sources = {line.split()[0]: line.split()[1:4]
+               for line in (ROOT / "benches" / "tac_step.sp").read_text().splitlines()
+               if line.startswith("VTAC_CODE")}
+    assert sources == {"VTAC_CODE0": ["tac_code0", "0", "pwl(0"],
+                       "VTAC_CODE1": ["tac_code1", "0", "pwl(0"]}
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT}"
+
+
+def test_tac_step_lines_of_a_block_without_a_tac_leg_fail():
+    block = measure.read_subckt((CASES / "bench_block.spice").read_text(), "blk")
+    with pytest.raises(JoltError, match="the tac_step bench needs a block with TAC_OUT"):
+        run.dut_lines(block, "blk", "tac_step")
+
+
+def test_dc_lines_step_the_codes_only_of_a_block_with_a_tac_leg(block):
+    assert ".csparam tac_codes=1" in run.dut_lines(block, "dvbe_bias", "dc")
+    other = measure.read_subckt((CASES / "bench_block.spice").read_text(), "blk")
+    assert ".csparam tac_codes=0" in run.dut_lines(other, "blk", "dc")
+    assert not any(".csparam" in line for line in run.dut_lines(block, "dvbe_bias", "line"))
+
+
+def test_lines_of_a_partial_tac_leg_fail():
+    block = measure.read_subckt((CASES / "bench_tac_block.spice").read_text(), "half")
+    with pytest.raises(JoltError, match="TAC_OUT without"):
+        run.dut_lines(block, "half", "dc")
+
+
+def test_dc_deck_steps_the_code_sources_that_the_lines_write(block):
+    lines = run.dut_lines(block, "dvbe_bias", "dc")
+    deck = (ROOT / "benches" / "dc.sp").read_text()
+    altered = {line.split()[1].upper() for line in deck.splitlines()
+               if line.strip().startswith("alter ")}
+    written = {line.split()[0] for line in lines if line.startswith("ETAC_")}
+    assert altered == written == {"ETAC_CODE0", "ETAC_CODE1"}
+    for name in run.CODE_RAWS.values():
+        assert f"write {name}" in deck
+
+
+def test_tac_step_deck_edges_match_the_windows():
+    deck = (ROOT / "benches" / "tac_step.sp").read_text()
+    assert "pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)" in deck
+    assert run.TAC_STEPS == {"up": (2e-6, 14e-6), "down": (14e-6, 26e-6)}
+    assert "tran 5n 26.2u" in deck
 
 
 @pytest.mark.parametrize("bench", ["line", "temp"])
@@ -247,6 +320,49 @@ def test_dc_bench_of_dvbe_bias(tmp_path):
     assert figures["leg_min_ua"] == figures["leg_max_ua"]
     assert figures["dc_setting"] == 0
 
+    # Hand calculation: at code 0 the TAC leg is one mirror unit, a third of a
+    # three-unit leg, so 2/3 uA for a 2 uA leg. Every unit is the same device at
+    # the same drain voltage, so the codes scale as 1, 2, 3 and 4 units.
+    assert figures["tac_min_ua"] == pytest.approx(figures["leg_min_ua"] / 3, rel=2e-3)
+    assert figures["tac_min_ua"] == pytest.approx(2 / 3, rel=0.03)
+    assert figures["tac_code1_ua"] == pytest.approx(2 * figures["tac_min_ua"], rel=2e-3)
+    assert figures["tac_code2_ua"] == pytest.approx(3 * figures["tac_min_ua"], rel=2e-3)
+    assert figures["tac_max_ua"] == pytest.approx(4 * figures["tac_min_ua"], rel=2e-3)
+    assert figures["tac_code1_ratio"] == pytest.approx(2, rel=2e-3)
+    assert figures["tac_code2_ratio"] == pytest.approx(3, rel=2e-3)
+    assert figures["tac_ratio"] == pytest.approx(4, rel=2e-3)
+
+
+def _fake_raw(path: Path, vectors: dict) -> None:
+    names = list(vectors)
+    lines = ["Title: written by tests/test_bench_runner.py", "Plotname: Operating Point",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tcurrent" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{vectors[names[0]]:e}"]
+    lines += [f"\t{vectors[name]:e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_dc_bench_does_not_read_code_raws_of_an_earlier_run(tmp_path, capsys, monkeypatch,
+                                           no_signoff_environment):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in run.CODE_RAWS.values():
+        _fake_raw(folder / name, {"i(vtac_out)": 1e-6})
+
+    def only_code_3(folder, deck, environment, nodeset=""):
+        _fake_raw(folder / "dc.raw", {"i(vdd)": -5e-6, "i(vout1)": 2e-6, "i(vout2)": 2e-6,
+                                      "i(vtac_out)": 2.6e-6, "v(xdut.a)": 0.7,
+                                      "i(vrep_xmi1)": 0.0, "v(xdut.d)": 0.0})
+        return run.SETTINGS[0]
+
+    monkeypatch.setattr(run, "simulate_with_fallback", only_code_3)
+    argv = ["dc", "--cell", "tac", "--dir", str(folder),
+            "--header", str(_header(tmp_path / "h.spice")),
+            "--netlist", str(CASES / "bench_tac_block.spice")]
+    assert run.main(argv) == 1
+    assert "dc_code0.raw: cannot be read" in capsys.readouterr().err
+
 
 def test_fallback_runs_an_operating_point_deck_once_per_options_line(tmp_path, monkeypatch):
     calls = []
@@ -267,11 +383,11 @@ def test_fallback_runs_an_operating_point_deck_once_per_options_line(tmp_path, m
 # Line and temperature benches end to end
 # ------------------------------------------------------------------------------
 
-def _bench_figures(tmp_path, bench):
+def _bench_figures(tmp_path, bench, header=None):
     python = shutil.which("python3")
     if python is None:
         pytest.fail("python3 is not on PATH")
-    header = _header(tmp_path / "header_tt.spice")
+    header = header or _header(tmp_path / "header_tt.spice")
     environment = {name: value for name, value in os.environ.items()
                    if not name.startswith("SIGNOFF_")}
     result = subprocess.run(
@@ -319,3 +435,41 @@ def test_hbt_nodeset_starts_every_collector_net_once():
                       "XQ3 C C VSS VSS npn13G2 Nx=1", "XQD VSS VSS VSS VSS npn13G2 Nx=1", ".ends"])
     line = run.hbt_nodeset(measure.read_subckt(text, "blk"))
     assert line == ".nodeset v(xdut.a)=0.3 v(xdut.c)=0.3\n"
+
+
+# ------------------------------------------------------------------------------
+# Compliance, mismatch and TAC step benches end to end
+# ------------------------------------------------------------------------------
+
+def test_compliance_bench_of_dvbe_bias(tmp_path):
+    figures = _bench_figures(tmp_path, "compliance")
+    outputs = {name: value for name, value in figures.items()
+               if name.endswith("_compliance_pct") and name != "compliance_pct"}
+    assert len(outputs) == 13 and "tac_out_compliance_pct" in outputs
+    assert figures["compliance_pct"] == max(outputs.values())
+    assert 0 < figures["compliance_pct"] < 1.0
+    assert figures["compliance_setting"] == 0
+
+
+def test_mismatch_bench_of_dvbe_bias(tmp_path):
+    header = _header(tmp_path / "header_mismatch.spice", suffix="_mismatch", seed=1)
+    figures = _bench_figures(tmp_path, "mismatch", header)
+    sized = tomllib.loads((ROOT / "designs" / "dvbe_bias" / "sized.toml").read_text())["sized"]
+
+    # one sample of a design with a 0.5 % sigma lies inside six sigma
+    assert figures["leg_delta_pct"] != 0
+    assert abs(figures["leg_delta_pct"]) < 3
+    assert figures["leg_spread_pct"] >= abs(figures["leg_delta_pct"])
+    assert figures["leg_mean_ua"] == pytest.approx(sized["leg_tt_ua"]["27"], rel=0.05)
+    assert figures["mismatch_setting"] == 0
+
+
+def test_tac_step_bench_of_dvbe_bias(tmp_path):
+    figures = _bench_figures(tmp_path, "tac_step")
+    assert figures["tac_up_ratio"] == pytest.approx(4, rel=0.01)
+    assert figures["tac_down_ratio"] == pytest.approx(0.25, rel=0.01)
+    assert figures["tac_step_pct"] == max(figures["tac_step_up_pct"],
+                                          figures["tac_step_down_pct"])
+    assert 0 < figures["tac_settle_up_us"] < 12
+    assert 0 < figures["tac_settle_down_us"] < 12
+    assert figures["tac_step_setting"] == 0

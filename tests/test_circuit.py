@@ -181,9 +181,54 @@ def test_build_group_counts(built):
     assert counts["cc"] == 1
     # PTAT mirror: P1, P2, P3, P5, P6, P7, P8 and the PTAT copy P9
     assert counts["pmir"] == 8
-    # leg reference and legs, three units each
-    assert counts["pleg"] == (1 + sized.leg_count) * sized.leg_units
-    assert counts["pcas"] == counts["pmir"] + counts["pctat"] + counts["pleg"]
+    # leg reference and legs of three units each, and the TAC leg of four
+    assert counts["pleg"] == (1 + sized.leg_count) * sized.leg_units + sized.tac_units == 43
+    # each steered TAC unit has a second cascode
+    assert counts["pcas"] == (counts["pmir"] + counts["pctat"] + counts["pleg"]
+                              + sized.tac_units - 1)
+    assert counts["pswitch"] == 4 * (sized.tac_units - 1)
+
+
+def test_build_tac_decode_truth_table(built):
+    """Unit k of the TAC leg is on from code k; the decode below follows the gate
+    netlist by hand, with PMOS pull-ups and NMOS pull-downs as drawn."""
+    gates = {}
+    for item in built.instances:
+        if item.group in ("plogic", "nlogic"):
+            gates.setdefault(item.pins["d"], []).append(item)
+
+    def evaluate(net, levels):
+        if net in levels:
+            return levels[net]
+        pull_up = _conducts(net, "VDD", gates, levels, evaluate, "sg13_hv_pmos")
+        pull_down = _conducts(net, "VSS", gates, levels, evaluate, "sg13_hv_nmos")
+        assert pull_up != pull_down, f"{net} is driven both ways or not at all"
+        levels[net] = pull_up
+        return pull_up
+
+    for code in range(4):
+        levels = {"TAC_CODE0": bool(code & 1), "TAC_CODE1": bool(code & 2),
+                  "VDD": True, "VSS": False}
+        on = [evaluate(f"EN{unit}", dict(levels)) for unit in (1, 2, 3)]
+        assert on == [unit <= code for unit in (1, 2, 3)]
+        off = [evaluate(f"ENB{unit}", dict(levels)) for unit in (1, 2, 3)]
+        assert off == [not value for value in on]
+
+
+def _conducts(net, rail, gates, levels, evaluate, kind, seen=()):
+    """True when a chain of conducting devices of one kind joins net to rail."""
+    if net == rail:
+        return True
+    for item in gates.get(net, []) + [item for items in gates.values() for item in items
+                                      if item.pins["s"] == net]:
+        if item.device != kind or item.name in seen:
+            continue
+        other = item.pins["s"] if item.pins["d"] == net else item.pins["d"]
+        gate_high = evaluate(item.pins["g"], levels)
+        if (gate_high if kind == "sg13_hv_nmos" else not gate_high):
+            if _conducts(other, rail, gates, levels, evaluate, kind, seen + (item.name,)):
+                return True
+    return False
 
 
 def test_build_hbt_positions_are_distinct_and_centred(built):

@@ -7,6 +7,7 @@ import os
 import shutil
 import struct
 import subprocess
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,7 @@ ROOT        = Path(__file__).resolve().parents[1]
 LAYOUT_MAIN = ROOT / "src" / "jolt_bias" / "layout_main.py"
 SMALL       = ROOT / "tests" / "cases" / "layout_small.json"
 MIM         = ROOT / "tests" / "cases" / "layout_mim.json"
+ARRAY       = ROOT / "tests" / "cases" / "layout_array.json"
 PIN_LAYER   = (50, 2)
 MIM_LAYER   = 36
 TOP_VIA1    = 125
@@ -26,13 +28,15 @@ TOP_VIA1    = 125
 # Helpers
 # ==============================================================================
 
-def run_klayout(circuit, gds):
+def run_klayout(circuit, gds, *extra):
     """Runs the generator under KLayout and returns the finished process."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     environment = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", PDK_ROOT=pdk_root)
     command = [klayout, "-zz", "-r", str(LAYOUT_MAIN), "-rd", f"circuit={circuit}", "-rd", f"gds={gds}"]
+    for item in extra:
+        command += ["-rd", item]
     return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
 
 
@@ -150,6 +154,40 @@ def test_garbled_circuit_fails(tmp_path):
     assert not gds.exists()
 
 
+def centroid_rows(output):
+    """Member and offsets of each line of a centroid table after its heading."""
+    lines = output.strip().splitlines()
+    assert lines[0].split() == ["member", "dx", "(um)", "dy", "(um)"]
+    return {line.split()[0]: (float(line.split()[1]), float(line.split()[2])) for line in lines[1:]}
+
+
+def test_leg_array_is_drawn_with_every_member_on_the_centre(tmp_path):
+    gds = tmp_path / "array.gds"
+    done = run_klayout(ARRAY, gds, "centroids=yes")
+    assert done.returncode == 0, done.stdout + done.stderr
+    offsets = centroid_rows(done.stdout)
+    assert set(offsets) == {"REF", "OUT1", "OUT2", "TAC_OUT"}
+    assert all(offset == (0.0, 0.0) for offset in offsets.values())
+
+
+def test_centroids_of_a_gds_without_the_array_fail(small_gds):
+    done = run_klayout(ARRAY, small_gds, "centroids=only")
+    assert done.returncode != 0
+    assert "no drawn device for" in done.stdout + done.stderr
+
+
+def test_centroids_of_a_missing_gds_fail(tmp_path):
+    done = run_klayout(ARRAY, tmp_path / "absent.gds", "centroids=only")
+    assert done.returncode != 0
+    assert "no such GDS" in done.stdout + done.stderr
+
+
+def test_unknown_centroids_mode_fails(tmp_path):
+    done = run_klayout(ARRAY, tmp_path / "array.gds", "centroids=maybe")
+    assert done.returncode != 0
+    assert "centroids is yes or only" in done.stdout + done.stderr
+
+
 def test_failed_run_removes_an_old_gds(tmp_path):
     circuit = write(tmp_path / "bad.json", {"name": "bad", "ports": ["VSS"], "instances": []})
     gds = tmp_path / "old.gds"
@@ -187,6 +225,18 @@ def test_bad_circuit_fails(tmp_path, change, cause):
     change(circuit)
     with pytest.raises(layout.LayoutError, match=cause):
         layout.read_circuit(write(tmp_path / "bad.json", circuit))
+
+
+@pytest.mark.parametrize("member", [None, "", "  ", 5, ["OUT1"]])
+def test_leg_unit_with_a_garbled_member_fails(tmp_path, member):
+    circuit = json.loads(ARRAY.read_text())
+    unit = next(instance for instance in circuit["instances"] if instance["group"] == "pleg")
+    if member is None:
+        unit.pop("member")
+    else:
+        unit["member"] = member
+    with pytest.raises(layout.LayoutError, match="of the leg array has no member"):
+        layout.read_circuit(write(tmp_path / "garbled.json", circuit))
 
 
 def test_two_substrate_nets_fail(tmp_path):
@@ -286,7 +336,7 @@ def test_hbt_rows_share_a_channel_where_their_stubs_interleave():
     assert all(device.turn == layout.R180 for device, _ in placements[0])
     assert all(device.turn == 0 for row in placements[1:] for device, _ in row)
     assert {t.side for device, _ in placements[0] for t in device.terminals} == {"up"}
-    rows = layout.hbt_rows((placements, joined))
+    rows = layout.placed_rows((placements, joined))
     assert [row.joined for row in rows] == [True, False, False]
 
 
@@ -304,6 +354,213 @@ def test_hbt_dummies_past_the_ring_go_above_it():
     slots = layout.hbt_slots(core + units("dummy", needed + 3, "d"))
     assert len(set(slots.values())) == len(slots)
     assert max(row for _, row in slots.values()) == 4
+
+
+# ==============================================================================
+# Leg array
+# ==============================================================================
+
+V2_MEMBERS = [("REF", 3)] + [(f"OUT{n}", 3) for n in range(1, 13)] + [("TAC_OUT", 4)]
+
+
+def leg_units(members):
+    return [{"name": f"XM{member}_{k}", "member": member} for member, count in members for k in range(count)]
+
+
+def leg_dummies(count):
+    return [{"name": f"XDPL{n}"} for n in range(1, count + 1)]
+
+
+def member_offsets(slots, units, rows):
+    """Centroid offset (columns, rows) of each member from the middle of the array's slots."""
+    columns = [column for _, column in slots.values()]
+    middle = (Fraction(rows - 1, 2), (min(columns) + max(columns)) / 2)
+    offsets = {}
+    for unit in units:
+        offsets.setdefault(unit["member"], []).append(slots[unit["name"]])
+    return {member: (sum(c for _, c in places) / len(places) - middle[1],
+                     sum(r for r, _ in places) / len(places) - middle[0]) for member, places in offsets.items()}
+
+
+@pytest.mark.parametrize("units, rows, expected", [
+    (43, 3, [14, 15, 14]),
+    (42, 3, [14, 14, 14]),
+    (44, 3, [15, 14, 15]),
+    (45, 3, [15, 15, 15]),
+    (14, 4, [3, 4, 4, 3]),
+    (11, 2, [5, 6]),
+])
+def test_array_rows_are_mirrored_where_the_count_allows(units, rows, expected):
+    assert layout.array_shape(units, rows) == expected
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_array_members_share_the_centre_in_either_file_order(reverse):
+    units, dummies = leg_units(V2_MEMBERS), leg_dummies(6)
+    if reverse:
+        units, dummies = units[::-1], dummies[::-1]
+    slots = layout.array_slots(units, dummies)
+    assert len(slots) == 49
+    assert len(set(slots.values())) == 49
+    offsets = member_offsets(slots, units, 3)
+    assert set(offsets) == {member for member, _ in V2_MEMBERS}
+    assert all(offset == (0, 0) for offset in offsets.values())
+
+
+def test_array_order_does_not_follow_the_file_order():
+    units, dummies = leg_units(V2_MEMBERS), leg_dummies(6)
+    assert layout.array_slots(units, dummies) == layout.array_slots(units[::-1], dummies[::-1])
+
+
+def test_array_spreads_each_leg_over_the_three_rows():
+    units = leg_units(V2_MEMBERS)
+    slots = layout.array_slots(units, leg_dummies(6))
+    for member, count in V2_MEMBERS:
+        rows = sorted(slots[unit["name"]][0] for unit in units if unit["member"] == member)
+        assert rows == ([0, 1, 1, 2] if count == 4 else [0, 1, 2])
+
+
+@pytest.mark.parametrize("dummy_count", [2, 6, 10])
+def test_array_dummies_end_every_row(dummy_count):
+    units = leg_units(V2_MEMBERS)
+    dummies = leg_dummies(dummy_count)
+    slots = layout.array_slots(units, dummies)
+    names = {dummy["name"] for dummy in dummies}
+    for row in range(dummy_count // 2):
+        places = sorted((column, name) for name, (r, column) in slots.items() if r == row)
+        assert {places[0][1], places[-1][1]} <= names
+        assert sum(name in names for _, name in places) == 2
+
+
+@pytest.mark.parametrize("dummy_count", [0, 1, 5])
+def test_array_with_an_odd_or_no_dummy_count_fails(dummy_count):
+    with pytest.raises(layout.LayoutError, match=f"two dummies for each row, the circuit has {dummy_count}"):
+        layout.array_slots(leg_units(V2_MEMBERS), leg_dummies(dummy_count))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_array_without_an_exact_order_stays_within_a_third_of_a_pitch(reverse):
+    # Three rows of 3, 4 and 3 hold no triple whose sum is zero, so REF and OUT1 cannot be exact.
+    members = [("REF", 3), ("OUT1", 3), ("TAC_OUT", 4)]
+    units = leg_units(members)[::-1] if reverse else leg_units(members)
+    offsets = member_offsets(layout.array_slots(units, leg_dummies(6)), units, 3)
+    assert offsets["TAC_OUT"] == (0, 0)
+    assert max(abs(value) for offset in offsets.values() for value in offset) <= Fraction(1, 3)
+    assert any(offset != (0, 0) for offset in offsets.values())
+
+
+@pytest.mark.parametrize("member", [None, "", "  ", 5, ["OUT1"]])
+def test_array_unit_with_a_garbled_member_fails(member):
+    units = leg_units(V2_MEMBERS)
+    if member is None:
+        units[7].pop("member")
+    else:
+        units[7]["member"] = member
+    with pytest.raises(layout.LayoutError, match=f"leg unit {units[7]['name']} has no member"):
+        layout.array_slots(units, leg_dummies(6))
+
+
+def pmos(name, group, pins, width, terminals, **extra):
+    """A PMOS without a kit cell, its terminals (net, x, side, pin) along its bottom or top."""
+    instance = {"name": name, "group": group, "device": "sg13_hv_pmos", "params": {"w_um": 7.7}, "pins": pins,
+                **extra}
+    terminals = [layout.Terminal(net, x, -4000 if side == "down" else 4000, side, "Metal1", pin)
+                 for net, x, side, pin in terminals]
+    return layout.Device(instance, None, (0, -4470, width, 4470), [], terminals, "sg13_hv_pmos")
+
+
+def leg_unit(name, member, drain):
+    pins = {"d": drain, "g": "PG", "s": "VDD", "b": "VDD"}
+    return pmos(name, "pleg", pins, 8220, [("VDD", 150, "down", ""), (drain, 6830, "down", ""),
+                                           ("PG", 3490, "up", "g")], member=member)
+
+
+def cascode(name, source, drain, gate="PC"):
+    pins = {"d": drain, "g": gate, "s": source, "b": "VDD"}
+    return pmos(name, "pcas", pins, 2920, [(source, 150, "down", ""), (drain, 1530, "down", ""),
+                                           (gate, 840, "up", "g")])
+
+
+def small_array():
+    units, cascodes = [], []
+    for member, count in (("REF", 3), ("OUT1", 3), ("OUT2", 3)):
+        for k in range(count):
+            units.append(leg_unit(f"XM{member}_{k}", member, f"{member}_{k}_S"))
+            cascodes.append(cascode(f"XM{member}_{k}C", f"{member}_{k}_S", member))
+    units.append(leg_unit("XMT_0", "TAC_OUT", "T_0_S"))
+    cascodes += [cascode("XMT_0A", "T_0_S", "TAC_OUT", "CA"), cascode("XMT_0B", "T_0_S", "VSS", "CB")]
+    dummies = [pmos(f"XD{n}", "pleg_dummy", {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"}, 8220,
+                    [("VDD", 150, "down", ""), ("VDD", 6830, "down", ""), ("VDD", 3490, "up", "g")])
+               for n in range(4)]
+    return units, cascodes, dummies
+
+
+def test_array_puts_each_cascode_over_its_unit():
+    units, cascodes, dummies = small_array()
+    placements, joined = layout.array_placements(units, dummies, units + cascodes + dummies)
+    assert joined == [0, 2]
+    x_of = {device.instance["name"]: x for row in placements for device, x in row}
+    row_of = {device.instance["name"]: index for index, row in enumerate(placements) for device, _ in row}
+    for unit in units:
+        name = unit.instance["name"]
+        assert row_of[name] % 2 == 0
+        assert {t.side for t in unit.terminals if t.pin == "g"} == {"down"}
+        assert {t.side for t in unit.terminals if t.pin != "g"} == {"up"}
+        first = name + ("A" if name == "XMT_0" else "C")
+        assert row_of[first] == row_of[name] + 1
+        assert x_of[first] + 150 == x_of[name] + 6830
+    assert x_of["XMT_0B"] == x_of["XMT_0A"] + 2920 + layout.LIKE_GAP
+
+
+def test_array_pitch_grows_for_cascodes_wider_than_the_unit():
+    # Short units (the short_mirror_l fault) carry cascode stacks wider than
+    # themselves; the pitch grows so that neighbouring stacks keep their gap.
+    units, cascodes, dummies = small_array()
+    wide = cascode("XMT_0B", "T_0_S", "VSS", "CB")
+    wide.outline = (0, -4470, 6000, 4470)
+    cascodes = [wide if device.instance["name"] == "XMT_0B" else device for device in cascodes]
+    placements, _ = layout.array_placements(units, dummies, units + cascodes + dummies)
+    for placed in placements:
+        for (left, x1), (right, x2) in zip(placed, placed[1:]):
+            assert x2 >= x1 + left.width + layout.LIKE_GAP
+
+
+def test_array_unit_without_a_cascode_fails():
+    units, cascodes, dummies = small_array()
+    cascodes = [device for device in cascodes if device.instance["name"] != "XMOUT1_1C"]
+    with pytest.raises(layout.LayoutError, match="XMOUT1_1 has no cascode"):
+        layout.array_placements(units, dummies, units + cascodes + dummies)
+
+
+def test_array_cascode_of_two_units_fails():
+    units, cascodes, dummies = small_array()
+    units[1].instance["pins"]["d"] = "REF_0_S"
+    units[1].terminals[1].net = "REF_0_S"
+    with pytest.raises(layout.LayoutError, match="is not a cascode of that unit alone"):
+        layout.array_placements(units, dummies, units + cascodes + dummies)
+
+
+def test_guard_band_wraps_the_inner_ring_on_every_side():
+    band = 1860
+    row = layout.Row([(part("P", "g", [], kind="sg13_hv_pmos"), 0)])
+    row.channels = {"down": layout.Channel([]), "up": layout.Channel([])}
+    guarded = layout.Region("array", [row], "VDD", "nwell", guard="VSS", band=band)
+    assert guarded.ring_width == row.width + 2 * (layout.INNER + band)
+    top = layout.stack_rows(guarded, 0)
+    assert guarded.strips[0] == band
+    assert top == guarded.top + band
+    assert layout.Region("leg", [row], "VDD", "nwell", band=band).band == 0
+
+
+def test_rows_a_period_apart_get_channels_of_one_height():
+    rows = []
+    for count in (2, 5, 3, 1):
+        row = layout.Row([])
+        row.channels = {"down": layout.Channel([]), "up": layout.Channel([])}
+        row.channels["up"].count = count
+        rows.append(row)
+    layout.even_channels(layout.Region("array", rows, "VDD", "nwell", period=2))
+    assert [row.channels["up"].count for row in rows] == [3, 5, 3, 5]
 
 
 # ==============================================================================

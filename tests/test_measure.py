@@ -772,3 +772,355 @@ def test_break_loop_finds_a_device_with_drain_and_source_swapped():
                       ".ends"])
     broken = measure.break_loop(text, "blk", "X1", "Y2")
     assert "X7 b brk_f y2 VSS" in broken
+
+
+# ------------------------------------------------------------------------------
+# TAC ports and figures
+# ------------------------------------------------------------------------------
+
+def _tac_block():
+    return measure.read_subckt((CASES / "bench_tac_block.spice").read_text(), "tac")
+
+
+def test_tac_ports_of_a_block_with_and_without_a_tac_leg():
+    assert measure.tac_ports(_tac_block()) == ["TAC_OUT", "TAC_CODE0", "TAC_CODE1"]
+    assert measure.tac_ports(_block()) == []
+
+
+def test_tac_ports_of_a_partial_tac_leg_fail():
+    block = measure.read_subckt((CASES / "bench_tac_block.spice").read_text(), "half")
+    with pytest.raises(MeasureError, match="TAC_OUT without TAC_CODE0, TAC_CODE1"):
+        measure.tac_ports(block)
+
+
+def test_output_ports_put_the_tac_leg_last():
+    assert measure.output_ports(_tac_block()) == ["OUT2", "OUT1", "TAC_OUT"]
+    assert measure.output_ports(_block()) == ["OUT1", "OUT2"]
+
+
+def _codes(*currents):
+    return {code: {"i(vtac_out)": [current]} for code, current in enumerate(currents)}
+
+
+def test_tac_figures_take_each_code_from_its_own_results():
+    figures = measure.tac_figures(_codes(0.66e-6, 1.30e-6, 2.00e-6, 2.70e-6))
+    assert figures["tac_min_ua"] == pytest.approx(0.66)
+    assert figures["tac_max_ua"] == pytest.approx(2.70)
+    assert figures["tac_ratio"] == pytest.approx(2.70 / 0.66)
+    assert figures["tac_code1_ratio"] == pytest.approx(1.30 / 0.66)
+    assert figures["tac_code2_ratio"] == pytest.approx(2.00 / 0.66)
+    assert figures["tac_code1_ua"] == pytest.approx(1.30)
+    assert figures["tac_code2_ua"] == pytest.approx(2.00)
+
+
+@pytest.mark.parametrize("currents, name, low, high", [
+    ((1.0e-6, 2.041e-6, 3.0e-6, 4.0e-6), "tac_code1_ratio", 1.96, 2.04),
+    ((1.0e-6, 1.959e-6, 3.0e-6, 4.0e-6), "tac_code1_ratio", 1.96, 2.04),
+    ((1.0e-6, 2.0e-6, 3.061e-6, 4.0e-6), "tac_code2_ratio", 2.94, 3.06),
+    ((1.0e-6, 2.0e-6, 2.939e-6, 4.0e-6), "tac_code2_ratio", 2.94, 3.06),
+    ((1.0e-6, 2.0e-6, 3.0e-6, 4.081e-6), "tac_ratio", 3.92, 4.08),
+    ((1.0e-6, 2.0e-6, 3.0e-6, 3.919e-6), "tac_ratio", 3.92, 4.08),
+], ids=["code1_high", "code1_low", "code2_high", "code2_low", "range_high", "range_low"])
+def test_tac_figures_just_past_each_ratio_limit(currents, name, low, high):
+    figures = measure.tac_figures(_codes(*currents))
+    assert not low <= figures[name] <= high
+    others = {"tac_code1_ratio": (1.96, 2.04), "tac_code2_ratio": (2.94, 3.06),
+              "tac_ratio": (3.92, 4.08)}
+    del others[name]
+    for other, (other_low, other_high) in others.items():
+        assert other_low <= figures[other] <= other_high
+
+
+@pytest.mark.parametrize("missing", [0, 1, 2, 3])
+def test_tac_figures_missing_code_fails(missing):
+    codes = _codes(0.66e-6, 1.32e-6, 1.98e-6, 2.64e-6)
+    del codes[missing]
+    with pytest.raises(MeasureError, match=f"no results at TAC code {missing}"):
+        measure.tac_figures(codes)
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_tac_figures_missing_vector_fails(code):
+    codes = _codes(0.66e-6, 1.32e-6, 1.98e-6, 2.64e-6)
+    codes[code] = {"i(vout1)": [2e-6]}
+    with pytest.raises(MeasureError, match="no vector i.vtac_out."):
+        measure.tac_figures(codes)
+
+
+@pytest.mark.parametrize("current", [0.0, -0.66e-6])
+def test_tac_figures_without_code_0_current_fail(current):
+    with pytest.raises(MeasureError, match="at code 0"):
+        measure.tac_figures(_codes(current, 1.32e-6, 1.98e-6, 2.64e-6))
+
+
+def test_tac_figures_nan_current_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.tac_figures(_codes(0.66e-6, math.nan, 1.98e-6, 2.64e-6))
+
+
+# ------------------------------------------------------------------------------
+# Compliance figures
+# ------------------------------------------------------------------------------
+
+_OUTPUT = (0.3, 1.0, 1.8, 2.5)
+
+
+def _compliance_data(leg_1=(2.0e-6,) * 4, leg_2=(2.0e-6,) * 4, tac=(2.64e-6,) * 4,
+                     output=_OUTPUT):
+    return {
+        "v(vleg)":     list(output),
+        "i(vout1)":    list(leg_1),
+        "i(vout2)":    list(leg_2),
+        "i(vtac_out)": list(tac),
+    }
+
+
+def test_compliance_figures_of_each_output():
+    data = _compliance_data(leg_1=(1.99e-6, 2.0e-6, 2.0e-6, 2.0e-6),
+                            leg_2=(2.0e-6, 2.0e-6, 2.0e-6, 2.004e-6),
+                            tac=(2.64e-6, 2.64e-6, 2.64e-6, 2.6268e-6))
+    figures = measure.compliance_figures(data, _tac_block())
+    assert figures["out1_compliance_pct"] == pytest.approx(0.5)
+    assert figures["out2_compliance_pct"] == pytest.approx(0.2)
+    assert figures["tac_out_compliance_pct"] == pytest.approx(0.5)
+    assert figures["compliance_pct"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("leg_1, leg_2", [
+    ((2.0e-6, 2.0e-6, 2.0e-6, 1.97e-6), (2.01e-6, 2.0e-6, 2.0e-6, 2.0e-6)),
+    ((2.01e-6, 2.0e-6, 2.0e-6, 2.0e-6), (2.0e-6, 2.0e-6, 2.0e-6, 1.97e-6)),
+], ids=["first_worst", "second_worst"])
+def test_compliance_figures_pick_the_worst_leg_in_both_orders(leg_1, leg_2):
+    figures = measure.compliance_figures(_compliance_data(leg_1, leg_2), _tac_block())
+    assert figures["compliance_pct"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("tac, worst", [
+    ((2.64e-6, 2.64e-6, 2.64e-6, 2.60e-6), 0.04 / 2.64 * 100),
+    ((2.64e-6, 2.64e-6, 2.64e-6, 2.638e-6), 0.5),
+], ids=["tac_worst", "leg_worst"])
+def test_compliance_figures_include_the_tac_leg(tac, worst):
+    data = _compliance_data(leg_1=(1.99e-6, 2.0e-6, 2.0e-6, 2.0e-6), tac=tac)
+    assert measure.compliance_figures(data, _tac_block())["compliance_pct"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("end", [0, 3], ids=["low_end", "high_end"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["rising", "falling"])
+def test_compliance_just_past_the_limit_is_a_positive_figure(end, sign):
+    leg = [2.0e-6] * 4
+    leg[end] = 2.0e-6 * (1 + sign * 0.0101)
+    figures = measure.compliance_figures(_compliance_data(leg_1=leg), _tac_block())
+    assert figures["compliance_pct"] == pytest.approx(1.01)
+    assert figures["compliance_pct"] > 1.0
+
+
+def test_compliance_figures_interpolate_the_reference_point():
+    data = _compliance_data(leg_1=(1.98e-6, 1.99e-6, 2.0e-6, 2.0e-6),
+                            output=(0.3, 0.8, 1.2, 2.5))
+    figures = measure.compliance_figures(data, _tac_block())
+    assert figures["out1_compliance_pct"] == pytest.approx(0.015 / 1.995 * 100)
+
+
+def test_compliance_figures_of_a_block_without_a_tac_leg():
+    data = _compliance_data(leg_2=(2.0e-6, 2.0e-6, 2.0e-6, 2.01e-6))
+    del data["i(vtac_out)"]
+    figures = measure.compliance_figures(data, _block())
+    assert figures["compliance_pct"] == pytest.approx(0.5)
+    assert "tac_out_compliance_pct" not in figures
+
+
+@pytest.mark.parametrize("output", [
+    (0.3, 1.0, 1.8, 2.45),
+    (0.3, 1.0, 1.8, 2.5 - 2e-6),
+    (0.3, 1.0, 1.8, 2.5 + 2e-6),
+    (0.3 + 2e-6, 1.0, 1.8, 2.5),
+    (0.35, 1.0, 1.8, 2.5),
+], ids=["stops_at_2v45", "short_top", "long_top", "short_bottom", "starts_at_0v35"])
+def test_compliance_figures_of_a_sweep_past_the_span_fail(output):
+    with pytest.raises(MeasureError, match="expected 0.3 to 2.5"):
+        measure.compliance_figures(_compliance_data(output=output), _tac_block())
+
+
+def test_compliance_figures_accept_a_last_point_short_by_rounding():
+    figures = measure.compliance_figures(_compliance_data(output=(0.3, 1.0, 1.8, 2.5 - 1e-15)),
+                                         _tac_block())
+    assert figures["compliance_pct"] == 0.0
+
+
+@pytest.mark.parametrize("missing", sorted(_compliance_data()))
+def test_compliance_figures_missing_vector_fails(missing):
+    data = _compliance_data()
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.compliance_figures(data, _tac_block())
+
+
+def test_compliance_figures_of_an_output_without_current_fail():
+    with pytest.raises(MeasureError, match="OUT2 carries no current at 1 V"):
+        measure.compliance_figures(_compliance_data(leg_2=(0.0,) * 4), _tac_block())
+
+
+def test_compliance_figures_of_a_short_vector_fail():
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.compliance_figures(_compliance_data(tac=(2.64e-6,) * 3), _tac_block())
+
+
+def test_compliance_figures_nan_current_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.compliance_figures(_compliance_data(leg_1=(2e-6, math.nan, 2e-6, 2e-6)),
+                                   _tac_block())
+
+
+# ------------------------------------------------------------------------------
+# Mismatch figures
+# ------------------------------------------------------------------------------
+
+def test_mismatch_figures_take_the_first_and_last_leg_by_number():
+    block = _legs(12)
+    block["ports"] = ["VDD", "VSS"] + sorted(block["ports"][2:])
+    data = {f"i(vout{k})": [2.0e-6] for k in range(1, 13)}
+    data["i(vout1)"] = [2.03e-6]
+    data["i(vout12)"] = [1.97e-6]
+    data["i(vout2)"] = [2.05e-6]
+    figures = measure.mismatch_figures(data, block)
+    mean = (2.03 + 1.97 + 2.05 + 9 * 2.0) / 12
+    assert figures["leg_mean_ua"] == pytest.approx(mean)
+    assert figures["leg_delta_pct"] == pytest.approx(0.06 / mean * 100)
+    assert figures["leg_spread_pct"] == pytest.approx(0.08 / mean * 100)
+
+
+@pytest.mark.parametrize("first, last", [(2.02e-6, 1.98e-6), (1.98e-6, 2.02e-6)])
+def test_mismatch_figures_keep_the_sign_in_both_orders(first, last):
+    figures = measure.mismatch_figures({"i(vout1)": [first], "i(vout2)": [last]}, _block())
+    assert figures["leg_delta_pct"] == pytest.approx((first - last) / 2e-6 * 100)
+    assert figures["leg_spread_pct"] == pytest.approx(2.0)
+    assert figures["leg_mean_ua"] == pytest.approx(2.0)
+
+
+def test_mismatch_figures_ignore_the_tac_leg():
+    data = {"i(vout1)": [2.0e-6], "i(vout2)": [2.0e-6], "i(vtac_out)": [9e-6]}
+    figures = measure.mismatch_figures(data, _tac_block())
+    assert figures["leg_mean_ua"] == pytest.approx(2.0)
+    assert figures["leg_delta_pct"] == 0.0
+
+
+def test_mismatch_figures_of_one_leg_fail():
+    with pytest.raises(MeasureError, match="two OUTn ports"):
+        measure.mismatch_figures({"i(vout1)": [2e-6]}, _legs(1))
+
+
+@pytest.mark.parametrize("missing", ["i(vout1)", "i(vout2)"])
+def test_mismatch_figures_missing_vector_fails(missing):
+    data = {"i(vout1)": [2e-6], "i(vout2)": [2e-6]}
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.mismatch_figures(data, _block())
+
+
+@pytest.mark.parametrize("first, last, message", [
+    (math.nan, 2e-6, "not finite"),
+    (0.0, 0.0, "mean leg current"),
+    (-2e-6, -2e-6, "mean leg current"),
+])
+def test_mismatch_figures_of_bad_currents_fail(first, last, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.mismatch_figures({"i(vout1)": [first], "i(vout2)": [last]}, _block())
+
+
+# ------------------------------------------------------------------------------
+# TAC step figures
+# ------------------------------------------------------------------------------
+
+_STEP_TIMES = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6]
+_STEPS      = {"up": (2e-6, 5e-6), "down": (5e-6, 8e-6)}
+_STEADY     = [2.0e-6] * 9
+_TAC        = [0.66e-6, 0.66e-6, 0.66e-6, 2.5e-6, 2.64e-6, 2.64e-6, 0.70e-6, 0.66e-6, 0.66e-6]
+
+
+def _step_data(leg_1=_STEADY, leg_2=_STEADY, tac=_TAC):
+    return {"time": list(_STEP_TIMES), "i(vout1)": list(leg_1), "i(vout2)": list(leg_2),
+            "i(vtac_out)": list(tac)}
+
+
+def test_tac_step_figures_of_each_step():
+    leg_1 = [2.0e-6, 2.0e-6, 2.0e-6, 1.95e-6, 2.0e-6, 2.0e-6, 2.02e-6, 2.0e-6, 2.0e-6]
+    figures = measure.tac_step_figures(_step_data(leg_1=leg_1), _tac_block(), _STEPS)
+    assert figures["tac_step_up_pct"] == pytest.approx(2.5)
+    assert figures["tac_step_down_pct"] == pytest.approx(1.0)
+    assert figures["tac_step_pct"] == pytest.approx(2.5)
+    assert figures["tac_up_ratio"] == pytest.approx(4.0)
+    assert figures["tac_down_ratio"] == pytest.approx(0.25)
+    # 2.5 uA at 3 us lies outside 1 % of 2.64 uA, and 0.70 uA at 6 us outside 1 % of 0.66 uA
+    assert figures["tac_settle_up_us"] == pytest.approx(1.0)
+    assert figures["tac_settle_down_us"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("leg_1, leg_2", [
+    ([2.0e-6] * 3 + [1.9e-6] + [2.0e-6] * 5, [2.0e-6] * 6 + [2.06e-6] + [2.0e-6] * 2),
+    ([2.0e-6] * 6 + [2.06e-6] + [2.0e-6] * 2, [2.0e-6] * 3 + [1.9e-6] + [2.0e-6] * 5),
+], ids=["first_leg_worst", "second_leg_worst"])
+def test_tac_step_figures_pick_the_worst_leg_in_both_orders(leg_1, leg_2):
+    figures = measure.tac_step_figures(_step_data(leg_1, leg_2), _tac_block(), _STEPS)
+    assert figures["tac_step_pct"] == pytest.approx(5.0)
+    assert figures["tac_step_up_pct"] == pytest.approx(5.0)
+    assert figures["tac_step_down_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("steps", [
+    {"up": (2e-6, 5e-6), "down": (5e-6, 8e-6)},
+    {"down": (5e-6, 8e-6), "up": (2e-6, 5e-6)},
+], ids=["up_first", "down_first"])
+def test_tac_step_figures_pick_the_worst_step_in_both_orders(steps):
+    leg_1 = [2.0e-6] * 7 + [2.1e-6, 2.0e-6]
+    leg_2 = [2.0e-6] * 3 + [1.96e-6] + [2.0e-6] * 5
+    figures = measure.tac_step_figures(_step_data(leg_1, leg_2), _tac_block(), steps)
+    assert figures["tac_step_pct"] == pytest.approx(5.0)
+    assert figures["tac_step_down_pct"] == pytest.approx(5.0)
+    assert figures["tac_step_up_pct"] == pytest.approx(2.0)
+
+
+def test_tac_step_figures_measure_from_the_value_at_the_edge():
+    # a leg that drifted before the step is measured from its value at the edge
+    leg_1 = [1.9e-6, 1.9e-6, 2.0e-6] + [2.0e-6] * 6
+    figures = measure.tac_step_figures(_step_data(leg_1=leg_1), _tac_block(), _STEPS)
+    assert figures["tac_step_pct"] == 0.0
+
+
+def test_tac_step_figures_of_a_block_without_a_tac_leg_fail():
+    with pytest.raises(MeasureError, match="no TAC_OUT"):
+        measure.tac_step_figures(_step_data(), _block(), _STEPS)
+
+
+def test_tac_step_figures_without_steps_fail():
+    with pytest.raises(MeasureError, match="no code step"):
+        measure.tac_step_figures(_step_data(), _tac_block(), {})
+
+
+@pytest.mark.parametrize("missing", sorted(_step_data()))
+def test_tac_step_figures_missing_vector_fails(missing):
+    data = _step_data()
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.tac_step_figures(data, _tac_block(), _STEPS)
+
+
+def test_tac_step_figures_of_a_window_past_the_run_fail():
+    steps = {"up": (2e-6, 5e-6), "down": (5e-6, 8e-6 + 1e-9)}
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.tac_step_figures(_step_data(), _tac_block(), steps)
+
+
+def test_tac_step_figures_of_an_empty_window_fail():
+    with pytest.raises(MeasureError, match="empty"):
+        measure.tac_step_figures(_step_data(), _tac_block(), {"up": (5e-6, 5e-6)})
+
+
+@pytest.mark.parametrize("leg_1, tac, message", [
+    ([0.0] * 9, _TAC, "OUT1 carries no current before step up"),
+    (_STEADY, [0.0] * 9, "TAC_OUT carries no current before step up"),
+    (_STEADY[:-1], _TAC, "mismatched"),
+    (_STEADY[:4] + [math.nan] + _STEADY[5:], _TAC, "not finite"),
+])
+def test_tac_step_figures_of_bad_currents_fail(leg_1, tac, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.tac_step_figures(_step_data(leg_1=leg_1, tac=tac), _tac_block(), _STEPS)

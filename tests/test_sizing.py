@@ -162,3 +162,39 @@ def test_weak_stack_current_matches_the_sized_record(tmp_path):
     rows, _ = devices.run_deck(process_kit, run, tmp_path)
     assert len(rows) == 1
     assert abs(rows[0]["weak_a"]) * 1e9 == pytest.approx(sized["weak_typ_na"], rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Leg units
+# ------------------------------------------------------------------------------
+
+def test_leg_pair_sigma_by_hand():
+    # gm/ID 9 /V, 4.5 mV um and 0.4 % um over three units of 7.7 x 6.3 um
+    area = 3 * 7.7 * 6.3
+    hand = math.sqrt(2 / area) * math.sqrt((9 * 4.5e-3) ** 2 + 4e-3 ** 2)
+    assert sizing.leg_pair_sigma(9, area) == pytest.approx(hand)
+    assert sizing.leg_pair_sigma(9, area) == pytest.approx(0.00475, abs=5e-5)
+
+
+def test_leg_pair_sigma_of_no_area_fails():
+    with pytest.raises(SizingError, match="not positive"):
+        sizing.leg_pair_sigma(9, 0)
+
+
+def test_size_leg_unit_of_the_design():
+    width, sigma, spare = sizing.size_leg_unit(devices.Tables(), 2e-6 / 3, 3, 0.005, 0.5, 85)
+    assert width == 7.7
+    assert sigma <= 0.005
+    assert spare >= sizing.HEADROOM_SPARE_V - 1e-9
+
+
+def test_size_leg_unit_just_past_the_sigma_limit_grows():
+    tables = devices.Tables()
+    width, sigma, _ = sizing.size_leg_unit(tables, 2e-6 / 3, 3, 0.005, 0.5, 85)
+    wider, _, _ = sizing.size_leg_unit(tables, 2e-6 / 3, 3, sigma * 0.999, 0.5, 85)
+    assert wider > width
+
+
+def test_size_leg_unit_without_headroom_fails():
+    with pytest.raises(SizingError, match="headroom"):
+        sizing.size_leg_unit(devices.Tables(), 2e-6 / 3, 3, 0.005, 0.2, 85)

@@ -23,7 +23,8 @@ def test_design_spec_loads():
     assert design.block.kit == "ihp-sg13g2"
     assert design.supply.vdd_nom == 3.3
     assert design.ptat.hbt_ratio == 8
-    assert design.legs.count == 1
+    assert design.legs.count == 12
+    assert design.legs.tac_units == 4
     assert design.startup.weak_current_na == 50.0
 
 
@@ -41,6 +42,7 @@ def test_values_at_their_limits_load():
     assert design.ptat.hbt_ratio == 2
     assert design.ptat.q1_units == 1
     assert design.legs.count == 1
+    assert design.legs.tac_units == 4
     assert design.supply.vdd_min == design.supply.vdd_max == 3.3
     assert design.legs.compliance_min == 0.0
 

@@ -195,11 +195,61 @@ def _strips(add, prefix, count, strip, first, last, group):
             order=index + 1)
 
 
+def _steering(add, unit, rules):
+    """Gate switches of one steered TAC unit: on puts CA at PC and CB at VDD."""
+    switch = _mos(rules.SWITCH_W_UM, rules.SWITCH_L_UM)
+    pmos = "sg13_hv_pmos"
+    add(f"XSA{unit}P", pmos, switch, {"d": f"CA{unit}", "g": f"ENB{unit}", "s": "PC", "b": "VDD"},
+        "leg", "pswitch")
+    add(f"XSA{unit}V", pmos, switch, {"d": f"CA{unit}", "g": f"EN{unit}", "s": "VDD", "b": "VDD"},
+        "leg", "pswitch")
+    add(f"XSB{unit}P", pmos, switch, {"d": f"CB{unit}", "g": f"EN{unit}", "s": "PC", "b": "VDD"},
+        "leg", "pswitch")
+    add(f"XSB{unit}V", pmos, switch, {"d": f"CB{unit}", "g": f"ENB{unit}", "s": "VDD", "b": "VDD"},
+        "leg", "pswitch")
+
+
+def _decode(add, rules):
+    """Thermometer decode of the code: unit 1 on from code 1, unit 2 from code 2,
+    unit 3 at code 3, with inverters on both code inputs."""
+    p_size = _mos(rules.LOGIC_PMOS_W_UM, rules.LOGIC_L_UM)
+    n_size = _mos(rules.LOGIC_NMOS_W_UM, rules.LOGIC_L_UM)
+    pmos, nmos = "sg13_hv_pmos", "sg13_hv_nmos"
+
+    def inverter(name, a, y):
+        add(f"XI{name}P", pmos, p_size, {"d": y, "g": a, "s": "VDD", "b": "VDD"}, "leg", "plogic")
+        add(f"XI{name}N", nmos, n_size, {"d": y, "g": a, "s": "VSS", "b": "VSS"}, "core", "nlogic")
+
+    inverter("C0A", "TAC_CODE0", "C0B")
+    inverter("C0B", "C0B", "C0")
+    inverter("C1A", "TAC_CODE1", "C1B")
+    inverter("C1B", "C1B", "C1")
+
+    # EN1B = NOR(C0, C1)
+    add("XG1P1", pmos, p_size, {"d": "G1M", "g": "C0", "s": "VDD", "b": "VDD"}, "leg", "plogic")
+    add("XG1P2", pmos, p_size, {"d": "ENB1", "g": "C1", "s": "G1M", "b": "VDD"}, "leg", "plogic")
+    add("XG1N1", nmos, n_size, {"d": "ENB1", "g": "C0", "s": "VSS", "b": "VSS"}, "core", "nlogic")
+    add("XG1N2", nmos, n_size, {"d": "ENB1", "g": "C1", "s": "VSS", "b": "VSS"}, "core", "nlogic")
+    inverter("EN1", "ENB1", "EN1")
+
+    # EN2 follows C1
+    inverter("EN2A", "C1", "ENB2")
+    inverter("EN2B", "ENB2", "EN2")
+
+    # EN3B = NAND(C0, C1)
+    add("XG3P1", pmos, p_size, {"d": "ENB3", "g": "C0", "s": "VDD", "b": "VDD"}, "leg", "plogic")
+    add("XG3P2", pmos, p_size, {"d": "ENB3", "g": "C1", "s": "VDD", "b": "VDD"}, "leg", "plogic")
+    add("XG3N1", nmos, n_size, {"d": "ENB3", "g": "C0", "s": "G3M", "b": "VSS"}, "core", "nlogic")
+    add("XG3N2", nmos, n_size, {"d": "G3M", "g": "C1", "s": "VSS", "b": "VSS"}, "core", "nlogic")
+    inverter("EN3", "ENB3", "EN3")
+
+
 def build(sized) -> Circuit:
     from jolt_bias import sizing as rules
 
     legs = [f"OUT{index + 1}" for index in range(sized.leg_count)]
-    circuit = Circuit(sized.name, ["VDD", "VSS", *legs])
+    tac_ports = ["TAC_OUT", "TAC_CODE0", "TAC_CODE1"] if sized.tac_units else []
+    circuit = Circuit(sized.name, ["VDD", "VSS", *legs, *tac_ports])
     add = circuit.add
     unit = _mos(sized.mirror_w_um, sized.mirror_l_um)
     cascode = _mos(sized.cascode_w_um, sized.cascode_l_um)
@@ -300,20 +350,44 @@ def build(sized) -> Circuit:
     # leg reference and output legs, units on PG with cascodes on PC
     leg_unit = _mos(sized.leg_unit_w_um, sized.leg_unit_l_um)
     leg_cascode = _mos(sized.leg_unit_w_um, sized.cascode_l_um)
+
+    def leg_pair(name, drain, member):
+        add(f"XM{name}", pmos, leg_unit, {"d": f"{name}_S", "g": "PG", "s": "VDD", "b": "VDD"},
+            "leg", "pleg", member=member)
+        add(f"XM{name}C", pmos, leg_cascode,
+            {"d": drain, "g": "PC", "s": f"{name}_S", "b": "VDD"}, "leg", "pcas", member=member)
+
     for unit_index in range(1, sized.leg_units + 1):
-        pmos_pair(f"R_{unit_index}", "PG", gate="PG", size=leg_unit, cascode_size=leg_cascode,
-                  group="pleg")
+        leg_pair(f"R_{unit_index}", "PG", "REF")
     for leg_index, port in enumerate(legs, start=1):
         for unit_index in range(1, sized.leg_units + 1):
-            pmos_pair(f"L{leg_index}_{unit_index}", port, gate="PG", size=leg_unit,
-                      cascode_size=leg_cascode, group="pleg")
+            leg_pair(f"L{leg_index}_{unit_index}", port, port)
+
+    # TAC leg: unit 0 always on, units 1 to 3 steered between TAC_OUT and VSS by
+    # a second cascode each, so that every mirror device stays saturated
+    if sized.tac_units:
+        leg_pair("T_0", "TAC_OUT", "TAC_OUT")
+        for unit_index in range(1, sized.tac_units):
+            name = f"T_{unit_index}"
+            add(f"XM{name}", pmos, leg_unit, {"d": f"{name}_S", "g": "PG", "s": "VDD", "b": "VDD"},
+                "leg", "pleg", member="TAC_OUT")
+            add(f"XM{name}A", pmos, leg_cascode,
+                {"d": "TAC_OUT", "g": f"CA{unit_index}", "s": f"{name}_S", "b": "VDD"},
+                "leg", "pcas", member="TAC_OUT")
+            add(f"XM{name}B", pmos, leg_cascode,
+                {"d": "VSS", "g": f"CB{unit_index}", "s": f"{name}_S", "b": "VDD"},
+                "leg", "pcas", member="TAC_OUT")
+            _steering(add, unit_index, rules)
+        _decode(add, rules)
 
     # matched-group dummies
     for index in (1, 2):
         add(f"XDP{index}", pmos, unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pmir_dummy")
+    for index in range(1, rules.LEG_DUMMIES + 1):
         add(f"XDPL{index}", pmos, leg_unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pleg_dummy")
+    for index in (1, 2):
         add(f"XDPC{index}", pmos, cascode, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pcas_dummy")
         add(f"XDN{index}", nmos, forcing, {"d": "VSS", "g": "VSS", "s": "VSS", "b": "VSS"},

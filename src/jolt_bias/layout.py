@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import re
 from fractions import Fraction
 
 from jolt_bias import JoltError
@@ -45,6 +46,8 @@ RULE_KEYS = {
     "salicide_block_space": "Sal_b",
     "poly_space":          "Gat_b",
     "nwell_over_tap":      "NW_e1",
+    "nwell_to_pactiv":     "NW_d1",
+    "nwell_to_ptap":       "NW_f1",
     "thick_oxide_to_activ": "TGO_b",
     "thick_oxide_space":   "TGO_e",
     "latchup_reach":       "LU_a",
@@ -99,6 +102,11 @@ WIDTH_LIMIT   = 400000  # widest row tried
 SLACK         = 20      # added to a minimum space, or overlap of joined shapes
 LONG_LENGTH   = 40      # um, a single-finger MOS at least this long ...
 LONG_RATIO    = 10      # ... and this many times its width is drawn turned
+SEARCH_LIMIT  = 100000  # trials of the leg array's centroid search
+
+# leg array
+ARRAY_GROUP   = "pleg"  # group of the leg array's units
+NAME_PROPERTY = 1       # GDS property that holds each device's instance name
 
 DBU = 0.001
 INNER = TAP + CLEAR     # ring's outer edge to the first device outline
@@ -198,6 +206,9 @@ def read_circuit(path):
         need(all(isinstance(net, str) and net for net in pins.values()), f"{where} has a pin with no net")
         need(instance.get("region") in REGIONS, f"{where} has region {instance.get('region')!r}")
         need(isinstance(instance.get("group"), str) and instance["group"], f"{where} has no group")
+        if instance["group"] == ARRAY_GROUP:
+            need(isinstance(instance.get("member"), str) and instance["member"].strip(),
+                 f"{where} of the leg array has no member")
         need(isinstance(instance.get("params"), dict), f"{where} has no params")
         params = instance["params"]
         if instance["device"] == "npn13G2":
@@ -301,6 +312,177 @@ def hbt_slots(instances):
             offset = index - len(spare)
             placed[inst["name"]] = (offset % (columns + 2), extra_row + offset // (columns + 2))
     return placed
+
+
+# ==============================================================================
+# Leg array plan
+# ==============================================================================
+
+def natural(name):
+    """Sort key that puts OUT2 before OUT10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def array_shape(unit_count, rows):
+    """Units in each row of the leg array, mirrored rows equal where the count allows."""
+    base, extra = divmod(unit_count, rows)
+    counts = [base] * rows
+    middle = rows // 2
+    if rows % 2 and extra % 2:
+        counts[middle] += 1
+        extra -= 1
+    for row in sorted(range(rows // 2), reverse=True):
+        if extra >= 2:
+            counts[row] += 1
+            counts[rows - 1 - row] += 1
+            extra -= 2
+    counts[middle] += extra
+    return counts
+
+
+def array_slots(units, dummies):
+    """Grid places (row, column) of the leg array's units and dummies.
+
+    Each row holds its share of the units between two dummies, and shorter rows
+    are centred, so a column may be a half. A member's units are placed so that
+    their sum about the centre is zero: even counts in point-symmetric pairs,
+    one odd member on the centre, and the other odd members in pairs of
+    mirrored triples found by a bounded search. Units that find no such place
+    take, in turn, the free place that keeps their member's sum least, and swaps
+    between members follow while they bring the centroids nearer.
+    """
+    if not units:
+        return {}
+    members = {}
+    for unit in units:
+        member = unit.get("member")
+        if not (isinstance(member, str) and member.strip()):
+            raise LayoutError(f"leg unit {unit.get('name')} has no member")
+        members.setdefault(member, []).append(unit["name"])
+    if not dummies or len(dummies) % 2:
+        raise LayoutError(f"the leg array needs two dummies for each row, the circuit has {len(dummies)}")
+    rows = len(dummies) // 2
+    counts = array_shape(len(units), rows)
+
+    # doubled coordinates about the centre
+    points = [(2 * k - (count - 1), 2 * row - (rows - 1)) for row, count in enumerate(counts) for k in range(count)]
+
+    def rank(point):
+        return (-(point[0] ** 2 + point[1] ** 2), point[1], point[0])
+
+    def opposite(point):
+        return (-point[0], -point[1])
+
+    def orbit(point):
+        return min(point, opposite(point), key=rank)
+
+    free = set(points)
+    names = sorted(members, key=natural)
+    chosen = {member: [] for member in names}
+    odd = [member for member in names if len(members[member]) % 2]
+    settled = {member for member in names if member not in odd}
+
+    # the centre
+    if (0, 0) in free and odd:
+        settled.add(odd[0])
+        chosen[odd.pop(0)].append((0, 0))
+        free.discard((0, 0))
+
+    # mirrored triples for odd pairs
+    couples = list(zip(odd[0::2], odd[1::2]))
+    orbits = sorted({orbit(p) for p in free if opposite(p) in free and p != (0, 0)}, key=rank)
+    trials = 0
+
+    # Orbits are decided farthest first. The first open one joins a triple or is kept for a pair.
+    def search(depth, open_orbits, spare):
+        nonlocal trials
+        if depth == len(couples):
+            return []
+        trials += 1
+        if trials > SEARCH_LIMIT or not open_orbits:
+            return None
+        p, rest = open_orbits[0], open_orbits[1:]
+        for i, q_orbit in enumerate(rest):
+            for q in (q_orbit, opposite(q_orbit)):
+                r = (-p[0] - q[0], -p[1] - q[1])
+                if orbit(r) not in rest[i + 1:]:
+                    continue
+                found = search(depth + 1, [o for o in rest if o not in (q_orbit, orbit(r))], spare)
+                if found is not None:
+                    return [(p, q, r)] + found
+                if trials > SEARCH_LIMIT:
+                    return None
+        return search(depth, rest, spare - 1) if spare > 0 else None
+
+    spare = len(orbits) - 3 * len(couples)
+    for (first, second), triple in zip(couples, search(0, orbits, spare) or []):
+        chosen[first] += list(triple)
+        chosen[second] += [opposite(p) for p in triple]
+        free -= set(triple) | {opposite(p) for p in triple}
+        settled |= {first, second}
+
+    # point-symmetric pairs
+    needs = {member: len(members[member]) - len(chosen[member]) for member in names}
+    for point in sorted({orbit(p) for p in free if opposite(p) in free and p != (0, 0)}, key=rank):
+        wanting = [member for member in names if member in settled and needs[member] >= 2]
+        if not wanting:
+            break
+        member = max(wanting, key=lambda m: (needs[m], -names.index(m)))
+        chosen[member] += [point, opposite(point)]
+        free -= {point, opposite(point)}
+        needs[member] -= 2
+
+    # the rest in turn
+    def pull(member, point):
+        total = (sum(p[0] for p in chosen[member]), sum(p[1] for p in chosen[member]))
+        return (total[0] + point[0]) ** 2 + (total[1] + point[1]) ** 2
+
+    while any(len(chosen[member]) < len(members[member]) for member in names):
+        for member in names:
+            if len(chosen[member]) < len(members[member]):
+                point = min(free, key=lambda p: (pull(member, p), rank(p)))
+                chosen[member].append(point)
+                free.discard(point)
+
+    # swaps while they help
+    def cost(member, places):
+        n = len(places)
+        return (sum(p[0] for p in places) ** 2 + sum(p[1] for p in places) ** 2) / (n * n)
+
+    for _ in range(len(points)):
+        better = False
+        for a, b in ((a, b) for i, a in enumerate(names) for b in names[i + 1:]):
+            for i, p in enumerate(chosen[a]):
+                for j, q in enumerate(chosen[b]):
+                    moved_a = chosen[a][:i] + [q] + chosen[a][i + 1:]
+                    moved_b = chosen[b][:j] + [p] + chosen[b][j + 1:]
+                    before = cost(a, chosen[a]) + cost(b, chosen[b])
+                    if cost(a, moved_a) + cost(b, moved_b) < before - 1e-9:
+                        chosen[a], chosen[b] = moved_a, moved_b
+                        p, better = q, True
+        if not better:
+            break
+
+    # rows and columns
+    widest = max(counts) + 2
+    slots = {}
+    for member in names:
+        places = sorted(chosen[member], key=lambda p: (p[1], p[0]))
+        for name, (x, y) in zip(sorted(members[member], key=natural), places):
+            row = (y + rows - 1) // 2
+            slots[name] = (row, Fraction(x + widest - 1, 2))
+    ordered = sorted((dummy["name"] for dummy in dummies), key=natural)
+    for row, count in enumerate(counts):
+        left = Fraction(widest - count - 2, 2)
+        slots[ordered[2 * row]] = (row, left)
+        slots[ordered[2 * row + 1]] = (row, left + count + 1)
+    return slots
+
+
+def guard_band(rules):
+    """Inner ring to the outer edge of the p+ ring around an NWell region."""
+    space = max(rules["nwell_to_pactiv"], rules["nwell_to_ptap"])
+    return rules["nwell_over_tap"] + space + SLACK + TAP
 
 
 # ==============================================================================
@@ -635,30 +817,38 @@ class Region:
     """Rows inside one guard ring, tied to one net.
 
     A nested region is a shelf. Its strips end at the outer ring's right side,
-    which it shares.
+    which it shares. An NWell region with a guard net has a second, p+ ring
+    around its NWell, band wide, tied to that net.
     """
 
-    def __init__(self, name, rows, tie, well, width=None, nested=False):
+    def __init__(self, name, rows, tie, well, width=None, nested=False, guard=None, band=0, period=0):
         self.name = name
         self.rows = rows
         self.tie = tie
         self.well = well                  # "pwell" or "nwell"
         self.width = max((row.width for row in rows), default=0) if width is None else width
         self.nested = nested
-        self.x0 = 0                       # left edge of the ring
+        self.guard = guard
+        self.band = band if guard else 0
+        self.period = period              # rows this far apart get channels of one height
+        self.x0 = 0                       # left edge of the outermost ring
         self.strips = []                  # bottom of each tap strip
-        self.top = 0
+        self.top = 0                      # top of the inner ring
+
+    @property
+    def inner(self):
+        return self.band + INNER
 
     @property
     def ring_width(self):
-        return self.width + 2 * INNER
+        return self.width + 2 * self.inner
 
     def place(self, x0):
         """Sets the ring's left edge, and those of the shelves inside."""
         self.x0 = x0
         for row in self.rows:
             if row.shelf:
-                row.shelf.place(x0 + INNER + row.device_width + CLEAR)
+                row.shelf.place(x0 + self.inner + row.device_width + CLEAR)
 
     def all_rows(self):
         """(region, number, row) for every row, shelves included."""
@@ -886,12 +1076,82 @@ def hbt_placements(devices):
     return placements, joined
 
 
-def hbt_rows(plan):
+def placed_rows(plan):
+    """Rows of fixed placements, each listed lower row joined to the row above."""
     placements, joined = plan
     rows = [Row(placed) for placed in placements]
     for index in joined:
         rows[index].joined = True
     return rows
+
+
+def array_placements(units, dummies, devices):
+    """The leg array as rows of (device, x), each unit below its cascodes.
+
+    A unit's cascodes are the other devices on its drain net. Units and dummies
+    are mirrored, so that their sources and drains share one channel with the
+    cascodes above. Call this once, because it mirrors the devices. Returns the
+    rows and the indices of the unit rows, which are joined to the row above.
+    """
+    if not units:
+        return [], []
+    slots = array_slots([unit.instance for unit in units], [dummy.instance for dummy in dummies])
+    users = {}
+    for device in devices:
+        for net in set(device.instance["pins"].values()):
+            users.setdefault(net, []).append(device)
+
+    def offset(device, net):
+        return next(t.x for t in device.terminals if t.net == net and t.pin != "g") - device.outline[0]
+
+    # cascodes of each unit, and the span of a unit with its cascodes
+    for device in units + dummies:
+        device.mirror()
+    stacks, claimed, span = {}, set(), 0
+    for device in units:
+        name = device.instance["name"]
+        drain = device.instance["pins"]["d"]
+        cascodes = sorted((other for other in users[drain] if other is not device),
+                          key=lambda other: natural(other.instance["name"]))
+        if not cascodes:
+            raise LayoutError(f"leg unit {name} has no cascode on its drain net {drain}")
+        for cascode in cascodes:
+            if cascode.kind != device.kind or cascode.instance["pins"]["s"] != drain or id(cascode) in claimed:
+                raise LayoutError(f"{cascode.instance['name']} on the drain net {drain} of leg unit {name} "
+                                  f"is not a cascode of that unit alone")
+            claimed.add(id(cascode))
+        shift = offset(device, drain) - offset(cascodes[0], drain)
+        stack = sum(cascode.width for cascode in cascodes) + LIKE_GAP * (len(cascodes) - 1)
+        stacks[name] = (cascodes, shift)
+        span = max(span, max(device.width, shift + stack) - min(0, shift))
+
+    # The pitch covers the widest unit or cascode stack, rounded up to 20 nm so
+    # that the half-pitch shift of a short row stays on grid.
+    pitch = max([span] + [device.width for device in units + dummies]) + LIKE_GAP
+    pitch += -pitch % 20
+    count = max(row for row, _ in slots.values()) + 1
+    placements = [[] for _ in range(2 * count)]
+
+    for device in units + dummies:
+        name = device.instance["name"]
+        row, column = slots[name]
+        x = int(column * pitch)
+        placements[2 * row].append((device, x))
+        if device not in units:
+            continue
+
+        # cascodes over the unit
+        cascodes, shift = stacks[name]
+        x += shift
+        for cascode in cascodes:
+            placements[2 * row + 1].append((cascode, x))
+            x += cascode.width + LIKE_GAP
+    placements = [sorted(placed, key=lambda item: item[1]) for placed in placements]
+    for placed in placements:
+        for (left, x1), (right, x2) in zip(placed, placed[1:]):
+            if x2 < x1 + left.width + LIKE_GAP:
+                raise LayoutError(f"{left.instance['name']} and {right.instance['name']} overlap in the leg array")
+    return placements, list(range(0, 2 * count, 2))
 
 
 # ==============================================================================
@@ -914,12 +1174,13 @@ class Drawing:
             x1, x2 = self.mirror - x2, self.mirror - x1
         self.top.shapes(self.builder.layer_index[layer]).insert(self.builder.db.Box(x1, y1, x2, y2))
 
-    def place(self, cell, turn, x, y):
+    def place(self, cell, turn, x, y, name):
         db = self.builder.db
         trans = db.Trans(turn % 4, turn >= 4, x, y)
         if self.mirror is not None:
             trans = db.Trans(2, True, self.mirror, 0) * trans
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        properties = self.builder.layout.properties_id([[NAME_PROPERTY, name]])
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans), properties)
 
     def text(self, layer, string, x, y):
         self.top.shapes(self.builder.layer_index[layer]).insert(self.builder.db.Text(string, self.builder.db.Trans(x, y)))
@@ -1007,28 +1268,41 @@ def check_stubs(channel, name):
 class Contents:
     """The devices of each region in drawing order, ready to be packed at any row width."""
 
-    def __init__(self, devices, substrate, nwell):
+    def __init__(self, devices, substrate, nwell, band=0):
         self.substrate = substrate
         self.nwell = nwell
+        self.band = band
         kinds = {}
         for device in devices:
             kinds.setdefault(device.kind, []).append(device)
         nmos, pmos = kinds.get("sg13_hv_nmos", []), kinds.get("sg13_hv_pmos", [])
         self.hbts = kinds.get("npn13G2", [])
         self.hbt_placements = hbt_placements(self.hbts)
+
+        # leg array devices
+        owners = dummy_owners(by_group(pmos))
+        units = [d for d in pmos if d.instance["group"] == ARRAY_GROUP]
+        dummies = [d for d in pmos if units and owners.get(d.instance["group"]) == ARRAY_GROUP]
+        self.array_placements = array_placements(units, dummies, devices)
+        placed = {id(device) for row in self.array_placements[0] for device, _ in row}
+        pmos = [d for d in pmos if id(d) not in placed]
         self.core_tall = chain(matched_blocks([d for d in nmos if is_long(d.instance)]))
         self.core_short = (chain(strip_banks(kinds.get("rppd", [])) + matched_blocks(kinds.get("cap_cmim", [])))
                            + paired(matched_blocks([d for d in nmos if not is_long(d.instance)]), devices))
         self.leg_tall = chain(matched_blocks([d for d in pmos if is_long(d.instance)]))
         self.leg_short = paired(matched_blocks([d for d in pmos if not is_long(d.instance)]), devices)
         self.names = [name for name, present in (("hbt", self.hbts), ("core", self.core_tall + self.core_short),
-                                                 ("leg", self.leg_tall + self.leg_short)) if present]
-        self.hbt_width = max((row.width for row in hbt_rows(self.hbt_placements)), default=0)
-        self.widest = max((d.width for d in devices if d.kind != "npn13G2"), default=0)
+                                                 ("leg", self.leg_tall + self.leg_short), ("array", placed)) if present]
+        self.hbt_width = max((row.width for row in placed_rows(self.hbt_placements)), default=0)
+        self.array_width = max((row.width for row in placed_rows(self.array_placements)), default=0)
+        self.widest = max((d.width for d in devices if d.kind != "npn13G2" and id(d) not in placed), default=0)
 
     def region(self, name, width):
         if name == "hbt":
-            return Region("hbt", hbt_rows(self.hbt_placements), self.substrate, "pwell")
+            return Region("hbt", placed_rows(self.hbt_placements), self.substrate, "pwell")
+        if name == "array":
+            return Region("array", placed_rows(self.array_placements), self.nwell, "nwell",
+                          guard=self.substrate, band=self.band, period=2)
         if name == "core":
             region = Region("core", [], self.substrate, "pwell")
             region.rows = shelved_rows(self.core_tall, self.core_short, width, region)
@@ -1120,7 +1394,7 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     for column in columns:
         previous = {}
         for owner, number, row in column.rows():
-            content = owner.x0 + INNER
+            content = owner.x0 + owner.inner
             for side in ("down", "up"):
                 stubs = [(t.net, content + x - device.outline[0] + t.x, t, device)
                          for device, x in row.placed for t in device.terminals if t.side == side]
@@ -1148,13 +1422,14 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     for column in columns:
         used.append({net for channel in column.channels() for net, *_ in channel.stubs})
         used[-1] |= {region.tie for region in column.regions}
+        used[-1] |= {region.guard for region in column.regions if region.guard}
     for port in ports:
         if not any(port in nets for nets in used):
             used[0].add(port)
 
     # spines left, shared, then right
     # A tie never shares a spine, so the Metal1 from its strips stays on its own side.
-    ties = {region.tie for column in columns for region in column.regions}
+    ties = {net for column in columns for region in column.regions for net in (region.tie, region.guard) if net}
     both = [net for net in needed if net in used[0] and net in used[1]]
     middle = [net for net in both if net not in ties and net not in jumpers]
     jumpers = [net for net in both if net not in middle]
@@ -1178,6 +1453,8 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     for column in columns:
         for channel in column.channels():
             assign_tracks(channel, column.spine_x)
+        for region in column.regions:
+            even_channels(region)
         y = 0
         for region in column.regions:
             y = stack_rows(region, y) + REGION_GAP
@@ -1199,10 +1476,10 @@ def choose_plan(contents, ports, nwell_edge):
     options = [(names, [], width, 0) for width in sorted({max(width, contents.hbt_width) for width in widths})]
     if "hbt" in names and len(names) > 1:
         others = [name for name in names if name != "hbt"]
-        left_width = max(contents.hbt_width, contents.widest)
         for mask in range(1, 2 ** len(others)):
             right = [name for index, name in enumerate(others) if mask >> index & 1]
             left = ["hbt"] + [name for name in others if name not in right]
+            left_width = max(contents.hbt_width, contents.widest, contents.array_width if "array" in left else 0)
             options += [(left, right, left_width, width) for width in widths]
     plans = []
     for option in options:
@@ -1222,8 +1499,19 @@ def least(plans):
     return min(enumerate(plans), key=lambda item: (item[1].area, abs(item[1].width - item[1].height), item[0]))[1]
 
 
+def even_channels(region):
+    """Gives the channels of rows a period apart the same count of tracks, so those rows keep one pitch."""
+    for phase in range(region.period):
+        rows = region.rows[phase::region.period]
+        for side in ("down", "up"):
+            most = max(row.channels[side].count for row in rows)
+            for row in rows:
+                row.channels[side].count = most
+
+
 def stack_rows(region, y0):
     """Places the channels, rows, shelves and tap strips of a region from y0 up; returns its top."""
+    y0 += region.band
     strips = [y0]
     y = y0 + TAP
     shared = False
@@ -1246,7 +1534,7 @@ def stack_rows(region, y0):
         y += TAP
     region.strips = strips
     region.top = y
-    return y
+    return y + region.band
 
 
 # ==============================================================================
@@ -1272,9 +1560,11 @@ def build(circuit_path, gds_path):
     builder = Builder(layout, rules)
 
     devices = [builder.device(instance) for instance in circuit["instances"]]
-    contents = Contents(devices, substrate, nwell)
+    contents = Contents(devices, substrate, nwell, guard_band(rules))
     if "core" in contents.names and substrate is None:
         raise LayoutError(f"{circuit_path}: no NMOS, rppd or HBT names the substrate net of the core region")
+    if "array" in contents.names and substrate is None:
+        raise LayoutError(f"{circuit_path}: no NMOS, rppd or HBT names the substrate net of the leg array's p+ ring")
     chosen = choose_plan(contents, circuit["ports"], rules["nwell_over_tap"])
     draw_plan(builder, top, chosen, rules)
 
@@ -1286,6 +1576,57 @@ def build(circuit_path, gds_path):
     os.makedirs(directory, exist_ok=True)
     layout.write(gds_path, options)
     return gds_path
+
+
+def array_centroids(gds_path, circuit_path):
+    """Centroid offset in um (x, y) of each member of the leg array in a drawn GDS.
+
+    Devices are found by the instance name that each carries as a property.
+    Offsets are taken from the middle of the box around all units and dummies.
+    """
+    import klayout.db as db
+
+    circuit = read_circuit(circuit_path)
+    instances = circuit["instances"]
+    owners = dummy_owners({instance["group"]: None for instance in instances})
+    members = {inst["name"]: inst["member"] for inst in instances if inst["group"] == ARRAY_GROUP}
+    dummies = {inst["name"] for inst in instances if owners.get(inst["group"]) == ARRAY_GROUP}
+    if not members:
+        raise LayoutError(f"{circuit_path}: the circuit has no leg array")
+    if not os.path.isfile(gds_path):
+        raise LayoutError(f"{gds_path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise LayoutError(f"{gds_path}: cannot read the GDS ({error})") from None
+    top = layout.top_cell()
+    boxes = {}
+    for instance in top.each_inst() if top else []:
+        name = instance.property(NAME_PROPERTY)
+        if name in members or name in dummies:
+            boxes[name] = instance.bbox()
+    missing = sorted((set(members) | dummies) - set(boxes), key=natural)
+    if missing:
+        raise LayoutError(f"{gds_path}: no drawn device for {', '.join(missing[:5])}")
+
+    whole = db.Box()
+    for box in boxes.values():
+        whole += box
+    centre = whole.center()
+    offsets = {}
+    for member in sorted(set(members.values()), key=natural):
+        points = [boxes[name].center() for name, owner in members.items() if owner == member]
+        offsets[member] = (layout.dbu * (sum(p.x for p in points) / len(points) - centre.x),
+                           layout.dbu * (sum(p.y for p in points) / len(points) - centre.y))
+    return offsets
+
+
+def centroid_table(offsets):
+    """Lines of a table of centroid offsets."""
+    lines = [f"{'member':<10} {'dx (um)':>9} {'dy (um)':>9}"]
+    lines += [f"{member:<10} {dx:9.3f} {dy:9.3f}" for member, (dx, dy) in offsets.items()]
+    return lines
 
 
 def draw_plan(builder, top, chosen, rules):
@@ -1333,7 +1674,7 @@ def draw_region(drawing, region, spine_x, spine_points, rules):
     """Draws the rows, shelves, tap strips and ring of a region placed by stack_rows."""
     origins = {}
     for row in region.rows:
-        origins.update(draw_row(drawing, row, region.x0 + INNER))
+        origins.update(draw_row(drawing, row, region.x0 + region.inner))
         if row.shelf:
             draw_region(drawing, row.shelf, spine_x, spine_points, rules)
     channels = {}
@@ -1344,7 +1685,7 @@ def draw_region(drawing, region, spine_x, spine_points, rules):
         draw_channel(drawing, channel, origins, spine_x, spine_points)
 
     # guard ring and tap strips, the sides cut between the strips
-    left, right = region.x0, region.x0 + region.ring_width
+    left, right = region.x0 + region.band, region.x0 + region.ring_width - region.band
     strips = region.strips
     for strip in strips:
         drawing.tap(left, strip, right - TAP if region.nested else right, strip + TAP, region.well)
@@ -1360,11 +1701,34 @@ def draw_region(drawing, region, spine_x, spine_points, rules):
     x = spine_x[region.tie]
     for strip in strips:
         middle = strip + TAP // 2
+        # A p+ ring lies between the strips and the spine, so they cross it on Metal2.
+        if region.guard:
+            drawing.via("Metal1", "Via1", "Metal2", right - TAP // 2, middle)
+            drawing.box("Metal2", (right - TAP // 2 - WIRE // 2, middle - WIRE // 2, x + STACK_PAD // 2, middle + WIRE // 2))
+        else:
+            drawing.box("Metal1", (right - TAP, middle - TAP_METAL // 2, x + STACK_PAD // 2, middle + TAP_METAL // 2))
+            drawing.via("Metal1", "Via1", "Metal2", x, middle, STACK_PAD)
+        drawing.via("Metal2", "Via2", "Metal3", x, middle, STACK_PAD)
+        drawing.via("Metal3", "Via3", "Metal4", x, middle, STACK_PAD)
+        spine_points[region.tie].append(middle)
+    if region.guard:
+        draw_guard(drawing, region, spine_x[region.guard], spine_points[region.guard])
+
+
+def draw_guard(drawing, region, x, points):
+    """The p+ ring around a region's NWell, tied to its spine at x at the bottom and the top."""
+    left, right = region.x0, region.x0 + region.ring_width
+    bottom, top = region.strips[0] - region.band, region.top + region.band
+    drawing.tap(left, bottom, right, bottom + TAP, "pwell")
+    drawing.tap(left, top - TAP, right, top, "pwell")
+    drawing.tap(left, bottom + TAP, left + TAP, top - TAP, "pwell", TAP // 2)
+    drawing.tap(right - TAP, bottom + TAP, right, top - TAP, "pwell", TAP // 2)
+    for middle in (bottom + TAP // 2, top - TAP // 2):
         drawing.box("Metal1", (right - TAP, middle - TAP_METAL // 2, x + STACK_PAD // 2, middle + TAP_METAL // 2))
         drawing.via("Metal1", "Via1", "Metal2", x, middle, STACK_PAD)
         drawing.via("Metal2", "Via2", "Metal3", x, middle, STACK_PAD)
         drawing.via("Metal3", "Via3", "Metal4", x, middle, STACK_PAD)
-        spine_points[region.tie].append(middle)
+        points.append(middle)
 
 
 def draw_row(drawing, row, content_x):
@@ -1373,7 +1737,7 @@ def draw_row(drawing, row, content_x):
     for device, x in row.placed:
         ox, oy = content_x + x - device.outline[0], row.base - device.outline[1]
         origins[device.instance["name"]] = (ox, oy)
-        drawing.place(device.cell, device.turn, ox, oy)
+        drawing.place(device.cell, device.turn, ox, oy, device.instance["name"])
         for layer, (x1, y1, x2, y2) in device.shapes:
             drawing.box(layer, (x1 + ox, y1 + oy, x2 + ox, y2 + oy))
 

@@ -13,6 +13,15 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from jolt_bias import layout  # noqa: E402
 
 try:
-    layout.build(circuit, gds)  # noqa: F821
+    circuit_path, gds_path = circuit, gds  # noqa: F821
 except NameError as error:
     raise layout.LayoutError(f"run with -rd circuit=PATH -rd gds=PATH ({error})") from None
+
+# drawing and centroid report
+mode = globals().get("centroids", "")
+if mode not in ("", "yes", "only"):
+    raise layout.LayoutError(f"centroids is yes or only, not {mode!r}")
+if mode != "only":
+    layout.build(circuit_path, gds_path)
+if mode:
+    print("\n".join(layout.centroid_table(layout.array_centroids(gds_path, circuit_path))))

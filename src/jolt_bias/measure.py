@@ -30,6 +30,15 @@ TEMP_NOMINAL = 27.0
 # rounding. Sweep ends are matched within this slack.
 SWEEP_SLACK  = 1e-6
 
+# TAC leg ports
+TAC_PORT       = "TAC_OUT"
+TAC_CODE_PORTS = ("TAC_CODE0", "TAC_CODE1")
+TAC_CODES      = (0, 1, 2, 3)
+
+# Output compliance sweep and its reference point (V)
+COMPLIANCE_SPAN      = (0.3, 2.5)
+COMPLIANCE_REFERENCE = 1.0
+
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -275,6 +284,21 @@ def leg_ports(block: dict) -> list[str]:
     return legs
 
 
+def tac_ports(block: dict) -> list[str]:
+    """TAC_OUT and the code inputs, or none where the block has no TAC leg."""
+    wanted = (TAC_PORT,) + TAC_CODE_PORTS
+    found = [port for port in wanted if port in block["ports"]]
+    if found and len(found) != len(wanted):
+        missing = [port for port in wanted if port not in found]
+        raise MeasureError(f"the block has {', '.join(found)} without {', '.join(missing)}")
+    return found
+
+
+def output_ports(block: dict) -> list[str]:
+    """Every current output, the legs first and then TAC_OUT."""
+    return leg_ports(block) + tac_ports(block)[:1]
+
+
 def dc_figures(data: dict, block: dict) -> dict:
     ports = block["ports"]
     legs = {port: vector(data, f"i(v{port.lower()})")[0] * 1e6 for port in leg_ports(block)}
@@ -292,6 +316,26 @@ def dc_figures(data: dict, block: dict) -> dict:
         "detector_v":      node_voltage(data, voltage(DETECTOR_NET, ports))[0],
     }
     return figures
+
+
+def tac_figures(codes: dict) -> dict:
+    """TAC_OUT current at each code, from one operating point per code."""
+    missing = [str(code) for code in TAC_CODES if code not in codes]
+    if missing:
+        raise MeasureError(f"no results at TAC code {', '.join(missing)}")
+    current = {code: vector(codes[code], f"i(v{TAC_PORT.lower()})")[0] * 1e6
+               for code in TAC_CODES}
+    if current[0] <= 0:
+        raise MeasureError(f"{TAC_PORT} carries {current[0]:g} uA at code 0")
+    return {
+        "tac_min_ua":      current[0],
+        "tac_max_ua":      current[3],
+        "tac_ratio":       current[3] / current[0],
+        "tac_code1_ratio": current[1] / current[0],
+        "tac_code2_ratio": current[2] / current[0],
+        "tac_code1_ua":    current[1],
+        "tac_code2_ua":    current[2],
+    }
 
 
 def settling_time(times: list[float], values: list[float], start: float, end: float,
@@ -423,6 +467,83 @@ def temp_figures(data: dict, block: dict, leg: str = "OUT1") -> dict:
         f"{name}_max_ua":    highest,
         f"{name}_27c_ua":    nominal,
     }
+
+
+# ------------------------------------------------------------------------------
+# Output compliance
+# ------------------------------------------------------------------------------
+
+def compliance_figures(data: dict, block: dict) -> dict:
+    """Largest current change of each output over the compliance sweep, as a
+    magnitude in percent of its current at the reference point."""
+    output = sweep_vector(data, "v(vleg)", COMPLIANCE_SPAN)
+    changes = {}
+    for port in output_ports(block):
+        current = vector(data, f"i(v{port.lower()})")
+        reference = sweep_value(output, current, COMPLIANCE_REFERENCE)
+        if reference == 0:
+            raise MeasureError(f"{port} carries no current at {COMPLIANCE_REFERENCE:g} V")
+        changes[port] = max(abs(value - reference) for value in current) / abs(reference) * 100
+    figures = {"compliance_pct": greatest(changes)[1]}
+    for port, value in changes.items():
+        figures[f"{port.lower()}_compliance_pct"] = value
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Mismatch and TAC code steps
+# ------------------------------------------------------------------------------
+
+def mismatch_figures(data: dict, block: dict) -> dict:
+    """First leg minus last leg over the mean of every leg, and that mean."""
+    legs = sorted(leg_ports(block), key=lambda port: int(port[3:]))
+    if len(legs) < 2:
+        raise MeasureError("a leg pair needs two OUTn ports")
+    current = _checked({port: vector(data, f"i(v{port.lower()})")[0] * 1e6 for port in legs})
+    mean = sum(current.values()) / len(current)
+    if mean <= 0:
+        raise MeasureError(f"the mean leg current is {mean:g} uA")
+    return {
+        "leg_delta_pct":  (current[legs[0]] - current[legs[-1]]) / mean * 100,
+        "leg_mean_ua":    mean,
+        "leg_spread_pct": (greatest(current)[1] - least(current)[1]) / mean * 100,
+    }
+
+
+def tac_step_figures(data: dict, block: dict, steps: dict) -> dict:
+    """Leg excursions and TAC_OUT settling after each code step.
+
+    steps maps each step's name to (start, end). The code starts to move at start,
+    and the step's window closes at end, before the next step.
+    """
+    if not tac_ports(block):
+        raise MeasureError(f"the block has no {TAC_PORT}")
+    if not steps:
+        raise MeasureError("no code step")
+    times = vector(data, "time")
+    tac = vector(data, f"i(v{TAC_PORT.lower()})")
+    legs = {port: vector(data, f"i(v{port.lower()})") for port in leg_ports(block)}
+    excursions, figures = {}, {}
+    for name, (start, end) in steps.items():
+        moved = {}
+        for port, current in legs.items():
+            before = value_at(times, current, start)
+            if before == 0:
+                raise MeasureError(f"{port} carries no current before step {name}")
+            window = [before] + [value for time, value in zip(times, current)
+                                 if start <= time <= end]
+            largest = max(abs(value - before) for value in window)
+            moved[f"{name}:{port}"] = largest / abs(before) * 100
+        excursions.update(moved)
+
+        tac_before = value_at(times, tac, start)
+        if tac_before == 0:
+            raise MeasureError(f"{TAC_PORT} carries no current before step {name}")
+        figures[f"tac_step_{name}_pct"] = greatest(moved)[1]
+        figures[f"tac_{name}_ratio"] = value_at(times, tac, end) / tac_before
+        figures[f"tac_settle_{name}_us"] = settling_time(times, tac, start, end) * 1e6
+    figures["tac_step_pct"] = greatest(excursions)[1]
+    return figures
 
 
 # ------------------------------------------------------------------------------

@@ -60,8 +60,23 @@ PASS_CASCODE_W_UM = 4.0
 SUM_W_UM          = 10.0
 SUM_L_UM          = 10.0
 SUM_CASCODE_L_UM  = 2.0
-LEG_UNIT_W_UM     = 8.7
 LEG_UNIT_L_UM     = 6.3
+LEG_DUMMIES       = 6
+SWITCH_W_UM       = 1.0
+SWITCH_L_UM       = 0.5
+LOGIC_PMOS_W_UM   = 1.0
+LOGIC_NMOS_W_UM   = 0.5
+LOGIC_L_UM        = 0.5
+
+# Leg headroom: the mirror device needs its saturation voltage plus this margin,
+# and the cascode this much, between VDD and the highest output voltage
+MIRROR_MARGIN_V   = 0.1
+CASCODE_DROP_V    = 0.15
+HEADROOM_SPARE_V  = 0.05
+
+# Pelgrom coefficients of sg13_hv_pmos (kit mismatch library), V um and fraction um
+PMOS_AVT          = 4.5e-3
+PMOS_ABETA        = 4e-3
 R2_STRIP_L_UM     = 19.0
 
 # Mix converged when the box spread and the centring error are both below this
@@ -144,6 +159,9 @@ class Sized:
     cc_l_um:               float
     leg_unit_w_um:         float
     leg_unit_l_um:         float
+    leg_sigma:             float
+    leg_headroom_v:        float
+    tac_units:             int
     mix_passes:            int
     leg_tt_ua:             dict
     leg_corner_min_ua:     float
@@ -267,6 +285,41 @@ def lowest_ip(tables, strips: int, w_um: float, l_um: float, q1_units: int,
 
 
 # ------------------------------------------------------------------------------
+# Leg units
+# ------------------------------------------------------------------------------
+
+def leg_pair_sigma(gm_id: float, area_um2: float) -> float:
+    """Relative sigma of the current difference of two legs of the given unit area sum."""
+    if area_um2 <= 0:
+        raise SizingError(f"leg area {area_um2:g} um2 is not positive")
+    return math.sqrt(2 / area_um2) * math.hypot(gm_id * PMOS_AVT, PMOS_ABETA)
+
+
+def size_leg_unit(tables, unit_a: float, units: int, sigma_limit: float, headroom_v: float,
+                  t_hot: float, l_um: float = LEG_UNIT_L_UM) -> tuple[float, float, float]:
+    """Narrowest leg unit, in 0.1 um steps of W, whose leg-to-leg sigma meets the
+    limit and whose mirror and cascode fit the headroom at the hot corners with
+    HEADROOM_SPARE_V to spare."""
+    if headroom_v <= 0:
+        raise SizingError(f"no headroom for the leg ({headroom_v:g} V)")
+    for tenths in range(10, 501):
+        width = tenths / 10
+        density = unit_a / width
+        try:
+            gm_id = tables.gmid_at("sg13_hv_pmos", l_um, density, 27, "tt")
+            vdsat = max(tables.vdsat_at("sg13_hv_pmos", l_um, density, t_hot, corner)
+                        for corner in ("tt", "ss", "ff"))
+        except devices.DeviceError:
+            continue
+        sigma = leg_pair_sigma(gm_id, units * width * l_um)
+        need = vdsat + MIRROR_MARGIN_V + CASCODE_DROP_V
+        if sigma <= sigma_limit and need + HEADROOM_SPARE_V <= headroom_v:
+            return width, sigma, headroom_v - need
+    raise SizingError(f"no leg unit of L = {l_um:g} um up to W = 50 um meets a leg-to-leg sigma "
+                      f"of {sigma_limit:g} within {headroom_v:g} V of headroom")
+
+
+# ------------------------------------------------------------------------------
 # Weak start-up current
 # ------------------------------------------------------------------------------
 
@@ -380,9 +433,14 @@ def write_block(circuit, folder, tag: str, source: str):
     data = circuit.as_dict()
     netlist.write_text(views.spice_text(data, source))
     ports = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in data["ports"])
-    dut = "\n".join([f"XDUT {ports} {data['name']}"] + [
-        f"V{port} {port.lower()} vleg 0" for port in data["ports"] if port.startswith("OUT")])
-    return netlist, data, dut
+    lines = [f"XDUT {ports} {data['name']}"]
+    for port in data["ports"]:
+        if port.startswith("OUT") or port == "TAC_OUT":
+            lines.append(f"V{port} {port.lower()} vleg 0")
+        elif port.startswith("TAC_CODE"):
+            # code 3, both inputs at the supply
+            lines.append(f"E{port} {port.lower()} 0 vdd 0 1")
+    return netlist, data, "\n".join(lines)
 
 
 def block_currents(kit, circuit, corners: list[dict], temperatures, build_dir, tag: str):
@@ -468,6 +526,11 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
     ip_min, ip_where = lowest_ip(tables, strips, STRIP_W_UM, strip_l, q1, temperatures)
     ratio = check_trip(ip_min, weak_max, start.trip_margin)
 
+    # leg units
+    leg_w, leg_sigma, headroom = size_leg_unit(
+        tables, legs.current_ua / legs.units * 1e-6, legs.units, legs.mismatch_sigma,
+        spec.supply.vdd_min - legs.compliance_max, spec.temperature.max)
+
     values = dict(
         name=spec.block.name,
         branch_current_ua=ptat.branch_current_ua,
@@ -505,8 +568,11 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         ctat_copy_w_um=PASS_W_UM,
         cc_w_um=MILLER_W_UM,
         cc_l_um=MILLER_L_UM,
-        leg_unit_w_um=LEG_UNIT_W_UM,
+        leg_unit_w_um=leg_w,
         leg_unit_l_um=LEG_UNIT_L_UM,
+        leg_sigma=round(leg_sigma, 5),
+        leg_headroom_v=round(headroom, 3),
+        tac_units=legs.tac_units,
         extras={"ip_min_at": ip_where,
                 "weak_max_at": f"mos {weak_where[0]}, {weak_where[1]:g} C, {weak_where[2]:g} V"},
     )

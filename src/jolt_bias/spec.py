@@ -65,6 +65,7 @@ class Mix:
 class Legs:
     count:          int
     units:          int
+    tac_units:      int
     current_ua:     float
     compliance_min: float
     compliance_max: float
@@ -117,6 +118,7 @@ BOUNDS = {
     "mix.passes":                (1,       True,   None),
     "legs.count":                (1,       True,   None),
     "legs.units":                (1,       True,   None),
+    "legs.tac_units":            (0,       True,   None),
     "legs.current_ua":           (0,       False,  None),
     "legs.compliance_min":       (0,       True,   None),
     "legs.mismatch_sigma":       (0,       False,  1),

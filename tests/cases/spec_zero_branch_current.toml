@@ -27,6 +27,7 @@ forcing_area_um2  = 300
 [legs]
 count          = 1
 units          = 3
+tac_units      = 4
 current_ua     = 2.0
 compliance_min = 0.3
 compliance_max = 2.5

@@ -15,7 +15,7 @@ Two commands build and check the project from the repository's root.
 | `make` | Creates the virtual environment `.venv` if it is missing, installs the package, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, netlist and layout). |
 | `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report and netlist equal the rebuilt ones. |
 
-`make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
+`make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
 
 The steps of `make` call the command line of the package, which is listed below.
 
@@ -61,5 +61,6 @@ The repository is laid out as follows. A folder appears once the part that fills
 | `signoff/` | `dvbe_bias.toml`, the locked limits copy and `pending` |
 | `doc/` | Datasheet and design review record |
 | `tests/` | Unit tests, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and deliberate-bug patches in `tests/faults/` |
+| `tools/` | The benchmark of `make bench` and the generator of the TAC current study |
 | `.ci/run` | CI entry |
 | `build/` | Every built file (GDS, extraction output, logs), never committed |

@@ -16,7 +16,7 @@ The main sized values are listed below.
 | PTAT copy width | 10.34 um against 6 um units |
 | Mix passes | 2 |
 | Leg at tt, -40/27/85 C | 1.9756, 1.9799, 1.9757 uA |
-| Leg over corners | 1.7796 to 2.2204 uA |
+| Leg over corners | 1.7797 to 2.2204 uA |
 
 ## 2 Accuracy terms
 
@@ -25,17 +25,17 @@ Each term changes one factor of the typical corner and gives the change of the l
 | Source | High side (%) | Low side (%) |
 |---|---|---|
 | rppd sheet resistance, res bcs and wcs | +11.22 | -9.18 |
-| HBT corners, hbt bcs and wcs | +0.75 | -0.57 |
+| HBT corners, hbt bcs and wcs | +0.75 | -0.58 |
 | MOS corners, ff and ss | +0.09 | -0.07 |
 | supply, 3.6 V and 3 V | +0.00 | -0.00 |
 | temperature, -40 C to 85 C at tt | +0.00 | -0.22 |
 | centring against 1.98 uA | -0.00 | -0.00 |
-| Sum | +12.06 | -10.05 |
+| Sum | +12.06 | -10.06 |
 | Limit against 1.98 uA | +16.16 | -14.14 |
 
 ## 3 Line budget
 
-Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0122 %/V.
+Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0120 %/V.
 
 | Device | dVds/dVDD | gds/ID (1/V) | Term (%/V) |
 |---|---|---|---|
@@ -45,20 +45,57 @@ Each device with its source on a supply rail, at least 100 nA and a drain that m
 
 ## 4 Supply current
 
-The branches below carry the supply current at fast_hot, 85 C, the corner of the highest supply current (13.058 uA in all).
+The branches below carry the supply current at fast_hot, 85 C, the corner of the highest supply current (40.438 uA in all).
 
 | Device | Current (uA) |
 |---|---|
 | XMP9 | 1.134 |
 | XMPP | 1.080 |
 | XMPK | 1.079 |
+| XML10_1 | 0.740 |
+| XML10_2 | 0.740 |
+| XML10_3 | 0.740 |
+| XML11_1 | 0.740 |
+| XML11_2 | 0.740 |
+| XML11_3 | 0.740 |
+| XML12_1 | 0.740 |
+| XML12_2 | 0.740 |
+| XML12_3 | 0.740 |
 | XML1_1 | 0.740 |
 | XML1_2 | 0.740 |
 | XML1_3 | 0.740 |
+| XML2_1 | 0.740 |
+| XML2_2 | 0.740 |
+| XML2_3 | 0.740 |
+| XML3_1 | 0.740 |
+| XML3_2 | 0.740 |
+| XML3_3 | 0.740 |
+| XML4_1 | 0.740 |
+| XML4_2 | 0.740 |
+| XML4_3 | 0.740 |
+| XML5_1 | 0.740 |
+| XML5_2 | 0.740 |
+| XML5_3 | 0.740 |
+| XML6_1 | 0.740 |
+| XML6_2 | 0.740 |
+| XML6_3 | 0.740 |
+| XML7_1 | 0.740 |
+| XML7_2 | 0.740 |
+| XML7_3 | 0.740 |
+| XML8_1 | 0.740 |
+| XML8_2 | 0.740 |
+| XML8_3 | 0.740 |
+| XML9_1 | 0.740 |
+| XML9_2 | 0.740 |
+| XML9_3 | 0.740 |
+| XMT_0 | 0.740 |
+| XMT_1 | 0.740 |
+| XMT_2 | 0.740 |
+| XMT_3 | 0.740 |
 | XMR_1 | 0.740 |
 | XMR_2 | 0.740 |
 | XMR_3 | 0.740 |
-| XMPB | 0.667 |
+| XMPB | 0.666 |
 | XMP6 | 0.660 |
 | XMP5 | 0.660 |
 | XMP1 | 0.660 |
@@ -67,7 +104,24 @@ The branches below carry the supply current at fast_hot, 85 C, the corner of the
 | XMP7 | 0.660 |
 | XMP2 | 0.660 |
 | XMW1 | 0.038 |
-| Sum | 13.058 |
+| XIEN2AP | 0.000 |
+| XG3P2 | 0.000 |
+| XG3P1 | 0.000 |
+| XIC0AP | 0.000 |
+| XIC1AP | 0.000 |
+| XSB3V | 0.000 |
+| XSB2V | 0.000 |
+| XSB1V | 0.000 |
+| XSA1V | 0.000 |
+| XSA2V | 0.000 |
+| XSA3V | 0.000 |
+| XIEN3P | 0.000 |
+| XIC0BP | 0.000 |
+| XIC1BP | 0.000 |
+| XIEN2BP | 0.000 |
+| XIEN1P | 0.000 |
+| XG1P1 | 0.000 |
+| Sum | 40.438 |
 
 ## 5 Random error common to the legs
 
@@ -83,5 +137,5 @@ Each term is a Pelgrom estimate from the kit's mismatch coefficients and the sim
 | amplifier input pair offset | 0.133 |
 | amplifier load offset over the pair's gain | 0.328 |
 | summing mirror | 0.831 |
-| leg reference against the mean of the legs | 0.462 |
-| Root sum | 1.544 |
+| leg reference against the mean of the legs | 0.345 |
+| Root sum | 1.512 |
