@@ -190,8 +190,8 @@ def test_build_group_counts(built):
 
 
 def test_build_tac_decode_truth_table(built):
-    """Unit k of the TAC leg is on from code k; the decode below follows the gate
-    netlist by hand, with PMOS pull-ups and NMOS pull-downs as drawn."""
+    """Unit k of the TAC leg is on from code k. The decode gates of the netlist are
+    evaluated switch by switch, PMOS pull-ups against NMOS pull-downs."""
     gates = {}
     for item in built.instances:
         if item.group in ("plogic", "nlogic"):
