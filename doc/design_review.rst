@@ -294,8 +294,11 @@ The following findings were made while the CTAT generator and the summing node w
      - The operating point of the zero state, with the gate lines held at VDD, gives NaN in
        the npn13G2 model at zero dissipation and does not converge at some corners.
      - low
-     - As a last setting the bench shunts every node to ground with 1e14 ohm (33 fA at
-       3.3 V), far below every current of the block, and prints that setting's index.
+     - The bench retries with a .nodeset of 0.3 V on the HBT nets, then shunts every node
+       to ground with 1e14 ohm (33 fA at 3.3 V) and, as the last setting, 1e12 ohm (3.3 pA),
+       far below every current of the block, and prints the index of the setting used.
+       Whether the shunt can start the loop without its injector is to be checked with the
+       no_startup_device fault.
      - startup bench, ``zero_setting`` figure.
    * - B8
      - An early schematic run of v1, with the summing devices at 4/10 µm, gave a box-method
