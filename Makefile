@@ -15,7 +15,7 @@ TABLES   = tables/
 WORKERS  = 3
 REBUILT  = build/rebuilt
 
-.PHONY: all install rebuild regenerate tac-step test signoff characterise bench clean lock
+.PHONY: all install rebuild redraw rings test signoff characterise bench clean lock
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -51,23 +51,23 @@ rebuild: install
 	$(BIN)/jolt-bias views $(CIRCUIT) --spice $(REBUILT)/$(BLOCK).spice
 	$(BIN)/jolt-bias layout $(CIRCUIT) --gds $(GDS)
 
-# The committed views and the layout remade in place with the system Python,
-# for the copies in which signoff plants a fault; such a copy may have no
-# virtual environment.
-regenerate:
-	PYTHONPATH=src $(PYTHON) -m jolt_bias size $(SPEC)
+# The circuit, its netlist and its layout remade in place from the committed
+# sizing without simulating, with the system Python, for the copies in which
+# signoff plants a fault; such a copy may have no virtual environment, and a
+# planted fault may leave the block with no operating point to size.
+redraw:
+	PYTHONPATH=src $(PYTHON) -m jolt_bias circuit designs/$(BLOCK)/sized.toml --circuit $(CIRCUIT)
 	PYTHONPATH=src $(PYTHON) -m jolt_bias views $(CIRCUIT)
 	PYTHONPATH=src $(PYTHON) -m jolt_bias layout $(CIRCUIT) --gds $(GDS)
 
-# The tac_step bench has no row of the specification, so signoff run leaves it
-# out; its figures are printed here on the extracted netlist at every corner.
-tac-step:
-	signoff sim $(SIGNOFF) tac_step
+# Each region of the layout inside closed guard rings tied to its supplies
+rings:
+	PYTHONPATH=src $(PYTHON) -m jolt_bias.rings $(GDS) $(CIRCUIT)
 
 test: install
 	$(BIN)/python -m pytest -q tests
 	$(MAKE) rebuild
-	$(MAKE) tac-step
+	$(MAKE) rings
 	$(MAKE) signoff
 
 signoff:

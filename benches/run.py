@@ -72,6 +72,12 @@ SETTINGS = (
     (".options method=gear reltol=1e-4 klu rshunt=1e14", None, True),
     (".options method=gear reltol=1e-4 klu rshunt=1e12", None, False),
 )
+# The zero-state case tries the shunted settings first. Without a shunt the
+# held operating point fails at -40 C at every corner, and ngspice's own
+# transient operating point then starts the run with the block on, which the
+# bench refuses; each refused run costs about a minute.
+ZERO_SETTINGS = (tuple(setting for setting in SETTINGS if "rshunt" in setting[0])
+                 + tuple(setting for setting in SETTINGS if "rshunt" not in setting[0]))
 NODESET_V = 0.3
 _TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(\s+uic)?\s*$", re.MULTILINE)
 
@@ -126,12 +132,29 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
     if bench != "tac_step":
         for port in codes:
             lines.append(f"E{port} {port.lower()} 0 vdd 0 1")
+
+    # The second detector closes a loop of very high gain through PG, and Newton
+    # from the default start can wander into ngspice's transient operating point
+    # for many minutes (seen on the extracted block at slow_lowres, 85 C and code
+    # 0 before the sink had its cascode). Every bench that solves an operating
+    # point therefore starts from the detector's rest state, S2 high and D2 low;
+    # the start cases keep their own initial states.
+    if bench != "startup" and ("2", measure.DETECTOR2_NET) in measure.detectors(block):
+        rest = [f"{measure.voltage(measure.DETECTOR2_NET, ports)}=0"]
+        if measure.has_net(block, measure.SENSE2_NET):
+            rest.insert(0, f"{measure.voltage(measure.SENSE2_NET, ports)}={{vdd}}")
+        lines.append(".nodeset " + " ".join(rest))
     for collector, emitter in measure.hbt_terminals(block):
         for net in (collector, emitter):
             probe = measure.voltage(net, ports)
             if probe != "0" and probe not in saves:
                 saves.append(probe)
 
+    if bench == "startup":
+        saves.append("v(vdd)")
+        for net in measure.ZERO_HELD_NETS:
+            if measure.has_net(block, net):
+                saves.append(measure.voltage(net, ports))
     if bench == "line":
         saves += ["v(vdd)", "v(vnom)"]
     if bench == "compliance":
@@ -139,19 +162,19 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
 
     if bench == "dc":
         lines.append(f".csparam tac_codes={1 if codes else 0}")
-        detector = measure.voltage(measure.DETECTOR_NET, ports)
-        saves.append(detector)
-        for device in measure.injectors(block):
-            tag = device["name"].lower()
-            drain = measure.probe(device["load"], ports)
-            params = " ".join(f"{key}={value}" for key, value in device["params"].items())
-            lines += [
-                f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 {device['model']} {params}",
-                f"EREPG_{tag} rep_g_{tag} 0 {measure.probe(measure.DETECTOR_NET, ports)} 0 1",
-                f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0",
-                f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1",
-            ]
-            saves.append(f"i(vrep_{tag})")
+        for _, net in measure.detectors(block):
+            saves.append(measure.voltage(net, ports))
+            for device in measure.injectors(block, net):
+                tag = device["name"].lower()
+                drain = measure.probe(device["load"], ports)
+                params = " ".join(f"{key}={value}" for key, value in device["params"].items())
+                lines += [
+                    f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 {device['model']} {params}",
+                    f"EREPG_{tag} rep_g_{tag} 0 {measure.probe(net, ports)} 0 1",
+                    f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0",
+                    f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1",
+                ]
+                saves.append(f"i(vrep_{tag})")
     lines.append(".save " + " ".join(saves))
     return lines
 
@@ -192,11 +215,15 @@ def simulate(folder: Path, deck: Path, environment: dict, step: str | None = Non
 
 
 def simulate_with_fallback(folder: Path, deck: Path, environment: dict,
-                           nodeset: str = "") -> tuple:
-    """Runs a deck under each solver setting in turn until one converges."""
+                           nodeset: str = "", order=SETTINGS, accept=None) -> tuple:
+    """Runs a deck under each solver setting of order in turn until one converges.
+
+    accept, where given, reads the finished run and returns why it cannot be
+    used, or None; a run it refuses counts as one that did not converge.
+    """
     failures, tried = [], set()
     transient = "\ntran " in deck.read_text()
-    for setting in SETTINGS:
+    for setting in order:
         options, step, guided = setting
         step = step if transient else None
         if (options, step, guided) in tried:
@@ -205,7 +232,10 @@ def simulate_with_fallback(folder: Path, deck: Path, environment: dict,
         (folder / "options.inc").write_text(options + "\n" + (nodeset if guided else ""))
         try:
             simulate(folder, deck, environment, step)
-            return setting
+            problem = accept() if accept else None
+            if problem is None:
+                return setting
+            failures.append(f"[{options}, step {step}, nodeset {guided}] {deck.name}: {problem}")
         except ConvergenceError as error:
             failures.append(f"[{options}, step {step}, nodeset {guided}] {error}")
     raise JoltError("no solver setting converged: " + " | ".join(failures))
@@ -260,9 +290,13 @@ def main(argv=None) -> int:
         for case, deck in BENCHES[args.bench].items():
             raw = folder / (Path(deck).stem + ".raw")
             raw.unlink(missing_ok=True)
+            order, accept = SETTINGS, None
+            if case == "zero":
+                order = ZERO_SETTINGS
+                accept = lambda raw=raw: measure.zero_start_problem(measure.read_raw(raw), block)
             settings[case] = SETTINGS.index(
                 simulate_with_fallback(folder, ROOT / "benches" / deck, environment,
-                                       hbt_nodeset(block)))
+                                       hbt_nodeset(block), order, accept))
             results[case] = measure.read_raw(raw)
 
         if args.bench == "dc":

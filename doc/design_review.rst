@@ -17,7 +17,9 @@ on the extracted netlist, five corners at -40, 27 and 85 °C), from ``signoff si
 schematic where a row says so, and from ``designs/dvbe_bias/sized.toml`` and
 ``designs/dvbe_bias/sizing_report.md``, which ``jolt-bias size`` writes. The block is at v2: the
 PTAT loop and its start-up (v0), the CTAT generator, the summing node and the leg reference (v1),
-and the twelve legs and the TAC leg with its steering (v2).
+and the twelve legs and the TAC leg with its steering (v2). Issue 5 added the second start-up
+detector, the p+ ring around the region of the other PMOS devices, the project's guard-ring
+check and the faults no_startup_device and no_guard_ring (sections 7 and 8).
 
 2 Findings of the first review
 ==============================
@@ -43,7 +45,10 @@ The first review's findings are answered as follows.
        stack of long NMOS devices, see B1.
      - ``tests/test_sizing.py`` (cases just inside and just past the margin); the project's
        rows ``injector_off`` (at most 1 nA) and ``detector_low`` (at most 0.1 V) on the dc
-       bench at every corner and temperature. The sign-off run gives at most 1.2 pA and 19 mV.
+       bench at every corner and temperature, and ``injector2_off`` and ``detector2_low``
+       with the same limits for the second detector. The issue 5 sign-off run gives
+       at most 1.24 pA and 19 mV for the first detector and 0.98 pA and 0.37 µV for the
+       second.
    * - R2
      - A single-stage CTAT amplifier cannot drive the PMOS pass device.
      - high
@@ -78,11 +83,15 @@ The first review's findings are answered as follows.
    * - R5
      - The leg gate lines were left to the 2 µA reference during start-up.
      - medium
-     - Not built yet in its final form. In v0 the single detector's injectors pull both PGP
-       and PC toward VSS, and the leg shares PGP with the loop.
+     - Built. A sense unit on PG with its cascode on PC is compared with a sink of 80 % of
+       one unit's share of the summing current (2.67/10 µm against the 10/10 µm summing
+       diode, three units per leg), whose cascode sits on NC. While the sense unit is short,
+       an inverter drives D2 high and two injectors pull PG and PC toward VSS. The cascode on
+       NC keeps the sink off while the PTAT loop is off, see B10.
      - startup bench, five start cases at every corner (see V1), and the project's row
-       ``startup_time`` (1 % settling within 10 µs). The v2 sign-off run gives at most 8.1 µs
-       (fast_highres, -40 °C).
+       ``startup_time`` (1 % settling within 10 µs). The issue 5 sign-off run gives at most
+       9.69 µs (release from the zero state, fast_highres, -40 °C). The v2 run gave at most
+       8.1 µs, see B17 for the zero-state case at -40 °C.
    * - R6
      - Halving the mirror L does not reliably fail the mismatch row.
      - medium
@@ -97,7 +106,9 @@ The first review's findings are answered as follows.
      - Built as planned: units 1 to 3 of the TAC leg each have a second cascode to VSS, and
        the code sets one cascode gate at PC and the other at VDD. The fix does not hold in
        full, see B9.
-     - tac_step bench, printed by ``make test`` at every corner; still open (B9).
+     - tac_step bench under ``signoff run`` at every corner (rows tac_step_disturbance,
+       tac_step_settling_up and tac_step_settling_down, all in ``signoff/pending``); still
+       open (B9).
    * - R8
      - The supply budget left out branches.
      - medium
@@ -108,7 +119,10 @@ The first review's findings are answered as follows.
    * - R9
      - CI time under-counted the fault runs.
      - medium
-     - No fault is planted yet. The v0 CI run took 1.5 minutes on a clean clone.
+     - The three faults of the specification are planted (short_mirror_l,
+       no_startup_device and no_guard_ring). Each is built with ``make redraw``, which
+       remakes the circuit, netlist and layout from the committed sizing without simulating,
+       so no fault build repeats the sizing. @R9FIG@
      - CI run time in each issue's closing note.
    * - R10
      - The compliance worst case was placed at the wrong temperature.
@@ -297,8 +311,8 @@ The following findings were made while the CTAT generator and the summing node w
      - The bench retries with a .nodeset of 0.3 V on the HBT nets, then shunts every node
        to ground with 1e14 ohm (33 fA at 3.3 V) and, as the last setting, 1e12 ohm (3.3 pA),
        far below every current of the block, and prints the index of the setting used.
-       Whether the shunt can start the loop without its injector is to be checked with the
-       no_startup_device fault.
+       The no_startup_device fault shows that the shunts do not start the loop without its
+       injector (B10).
      - startup bench, ``zero_setting`` figure.
    * - B8
      - An early schematic run of v1, with the summing devices at 4/10 µm, gave a box-method
@@ -316,8 +330,190 @@ The following findings were made while the CTAT generator and the summing node w
        takes 3 to 5.4 µs to settle to 1 %.
      - high
      - Not fixed. Candidate fixes are decoupling on PC (about 20 pF for a dip below 1 %), a
-       lower off level for the steered cascode gates, or a low-impedance driver for PC. No
-       row of the specification covers it, so the figure is printed by ``make test`` and the
-       case stays open here.
+       lower off level for the steered cascode gates, or a low-impedance driver for PC. The
+       locked specification now covers it with the three tac_step rows, which stay in
+       ``signoff/pending``.
      - tac_step bench (``tac_step_pct`` and the settling figures) at every corner.
 
+7 Findings while building the second detector and the guard rings
+=================================================================
+
+The following findings were made while the second start-up detector, the guard-ring check and
+the two remaining faults were built. Runs named "schematic" are ``signoff sim ... --schematic``
+runs, and the others are sign-off runs of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B10
+     - With the first detector's PGP injector deleted, the PTAT loop stays off, yet SUM sits
+       near 0.95 V, and the first form of the second detector (an inverter on S2, with an
+       uncascoded sink) ran with the leg reference as a relaxation oscillator. D2 toggled
+       every 1.2 µs and the leg swung between about 1.5 µA and 11 µA (schematic, tt, 27 °C,
+       1 µs ramp). The leg reference cannot hold PG then, because its pull-down's cascode
+       sits on NC, which a copy of I_P sets. The startup bench of the faulted block did not
+       finish within its 10 minutes at tt, so the fault could not be caught.
+     - high
+     - The sink has a 2.67/2 µm cascode on NC, like the reference's own pull-down, so with
+       the loop off the sink carries nothing and does not pull S2 low. With the fault
+       planted, the legs stay below 0.19 µA in every start case on the schematic (tt, all
+       three temperatures, 2.5 minutes). On the extracted block S2 still starts low on a
+       supply ramp, so D2 fires, and the legs read 0.025 µA to 8.7 µA over the start cases,
+       with 11 of the 15 points failing startup_current_min (first complete issue 5 sign-off
+       run, before B17 was fixed).
+     - ``[[fault]]`` no_startup_device, which must fail spec:startup_current_min;
+       ``tests/test_circuit.py`` checks the sink's cascode and the inverter.
+   * - B11
+     - A NOR of S2 and D was tried first as the gate of the second detector. It stopped the
+       oscillation, but ngspice's first operating point then failed under the first solver
+       setting in the line, temp and mismatch benches at tt, each mismatch sample took about
+       2 minutes 16 seconds instead of a few seconds, and with the PMOS order of the NOR
+       swapped the sizing found no operating point at fast_hot.
+     - medium
+     - Not kept. The cascode of B10 needs no logic on D, and the line, temp and mismatch
+       benches converge under the first setting again.
+     - ``tests/test_bench_runner.py`` asserts the first setting for the line, temp and
+       mismatch benches at tt.
+   * - B12
+     - With the uncascoded sink, the dc bench's operating point at code 0 did not finish in
+       13 minutes (extracted, slow_lowres, 85 °C). Newton from the default start reached
+       ngspice's transient operating point and stayed there.
+     - medium
+     - Every bench that solves an operating point gets a ``.nodeset`` of the second
+       detector's rest state (S2 at VDD, D2 at VSS). With it the same deck finished in
+       20 seconds. The start cases keep their own initial states.
+     - dc bench at every corner; ``tests/test_bench_runner.py`` checks the nodeset lines.
+   * - B13
+     - A fault build that repeats the sizing can fail before anything is judged, because
+       the sizing finds no operating point of a block without its start-up injector (seen
+       with the NOR of B11 at slow_lowres), and a crash is no catch.
+     - medium
+     - ``jolt-bias circuit`` writes the circuit from the committed ``sized.toml`` without
+       simulating, and ``make redraw`` remakes the circuit, netlist and layout from it for
+       every fault.
+     - ``tests/test_cli.py`` (the committed result gives the committed netlist, and a
+       missing, garbled or incomplete result fails).
+   * - B14
+     - The region of the other PMOS devices (PTAT and CTAT mirrors, copies, sense unit and
+       logic) had an n+ ring to VDD but no p+ ring to VSS around its n-well, against the
+       layout rule of the plan's section 4.
+     - medium
+     - The layout draws a p+ ring around that region too. The bounding box grew from
+       82,242 µm² (352.5 × 233.3 µm, v2) to 84,057 µm² (357.5 × 235.1 µm), both measured
+       on layouts drawn here.
+     - ``make rings`` in ``make test``; DRC and LVS of the sign-off run.
+   * - B15
+     - The kit's latch-up rule does not see a missing guard ring. With the fault
+       no_guard_ring planted, the kit deck's latch-up table (``run_drc.py --table=latchup``,
+       whose only rule is LU.b, the distance from NMOS N+ active to a p-well tie) and the
+       sign-off DRC both report no violation.
+     - medium
+     - The project's guard-ring check stands for it and names the region.
+     - ``[[fault]]`` no_guard_ring, a ``command`` fault on ``make rings``.
+   * - B16
+     - The guard-ring check accepts one pair of rings drawn around two regions (for example
+       the leg array and the other PMOS devices together). The plan draws each region in its
+       own rings, but its section 4 also lists the PMOS mirrors inside the leg array's ring
+       as a possible area cut.
+     - low
+     - No fix. A check for separate rings would fail that planned cut.
+     - Not covered; named here.
+   * - B17
+     - At -40 °C the zero-state start case began with the block already on, at all five
+       corners, so it printed a settling time of 0 µs (first complete issue 5 sign-off run). The
+       operating point with PGP, PC and PG held at VDD failed there, and ngspice's own
+       transient operating point, which ignores the ``.ic``, started the run instead without
+       an error. Whether the v2 runs had the same fault was not checked.
+     - high
+     - The bench refuses a zero-state run whose first point finds any of the three lines more
+       than 10 mV below VDD and tries the next solver setting, the shunted settings first.
+       Every point now starts from the zero state, and the zero state is the slowest case at
+       fast_highres and -40 °C (9.69 µs against 10 µs).
+     - ``tests/test_measure.py`` (lines just inside and just past the 10 mV, the first line
+       named in both orders, a missing vector) and ``tests/test_bench_runner.py`` (a refused
+       run moves on, all refused fails); startup rows at every corner and temperature.
+
+8 Review of the second detector
+===============================
+
+The second detector was put to two separate reviews, each given only the specification, the
+plan and a description of the change. The first reviewed the NOR gate of B11, the second the
+cascoded sink of B10. Both worked by hand calculation and by ngspice runs of stand-in circuits of
+their own, so their figures are not the block's. The failing cases and the project's answers are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - G1
+     - NOR gate: the release with D held at VSS, and the first part of every supply ramp,
+       start with the gate open while the loop is off, so the relaxation of B10 can still run
+       there.
+     - high
+     - The NOR was not kept (B11). The cascoded sink of B10 does not depend on D.
+     - The D-low start case, which the repair of the start-up adds (issue 10).
+   * - G2
+     - NOR gate: PG slews only after the loop has started, which costs start-up margin.
+     - medium
+     - Not kept (B11).
+     - startup rows at every corner.
+   * - G3
+     - The TAC leg's own cascode line (PCT, section 2.3) is not slewed at start-up.
+     - medium
+     - PCT is not built yet. Its start-up is part of the TAC repair (issue 10).
+     - tac_step and startup benches once PCT exists.
+   * - G4, G5, G6
+     - D mid-rail leaving D2 half on; TAC code steps and supply dips firing the detector;
+       the gate losing the ungated detector's independence from the first detector.
+     - low
+     - No fix. In steady state S2 is high, so D2 is held low whatever D does, and the dc
+       bench prints D, D2 and both injectors' currents.
+     - rows ``injector2_off`` and ``detector2_low`` at every corner and temperature.
+   * - H1
+     - Cascoded sink: the legs cannot start before the PTAT loop, so a release with D held at
+       VSS that takes 28 µs (B3 of the v2 review) fails startup_current_min.
+     - high
+     - Open. The D-low start case and the fix that keeps the weak stack's capacitance off D
+       belong to the start-up repair (issue 10). The reviewer's own run showed that the
+       cascoded sink does not fire with the core off (legs at most 0.47 µA in its stand-in).
+     - The D-low start case at every corner and temperature (issue 10).
+   * - H2
+     - Only the faulted block had been re-run when the change was reviewed.
+     - medium
+     - The issue 5 sign-off run covers the clean block at every corner.
+     - startup, dc and tac_step benches of that run.
+   * - H3
+     - NC's rise time now sets when the detector fires. In the stand-in at slow_cold and
+       -40 °C, 3 pF on NC delayed the release to 7.25 µs and failed startup_settling.
+     - medium
+     - No fix now. The block's own startup rows pass at every corner (section 2 above). NC's
+       capacitance is to be budgeted in the sizing report with D's (issue 10).
+     - startup rows at every corner and temperature.
+   * - H4
+     - The trip lies near 75 % of a unit's current, not 80 %, because the 2.67 µm sink
+       carries about 6 % less current per width than the 10 µm summing diode (stand-in, all
+       corners). The sink stays saturated at 3.0 V and 85 °C.
+     - low
+     - No fix. The detector still releases before the legs settle, and in steady state S2 is
+       within 0.1 V of VDD in the stand-in.
+     - rows ``injector2_off`` and ``detector2_low``.
+   * - H5 to H8
+     - S2 set by leakage with the core off; SUM high before the CTAT loop settles; supply
+       dips and TAC steps; whether the NOR would have been better.
+     - low
+     - No fix. In the stand-in the detector fired once where SUM ran high and gave the same
+       result with both sinks under supply dips. The reviewer judged the NOR worse, because
+       D reads low in exactly the D-low case.
+     - no_startup_device at every corner and temperature; tac_step rows.

@@ -70,22 +70,47 @@ def test_dc_lines_of_dvbe_bias(block):
     assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
     assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
 
-    for tag, drain in (("xmi1", "xdut.pgp"), ("xmi2", "xdut.pc")):
+    injectors = (("xmi1", "xdut.d", "xdut.pgp"), ("xmi2", "xdut.d", "xdut.pc"),
+                 ("xmi3", "xdut.d2", "xdut.pg"), ("xmi4", "xdut.d2", "xdut.pc"))
+    for tag, gate, drain in injectors:
         assert (f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
                 in lines)
-        assert f"EREPG_{tag} rep_g_{tag} 0 xdut.d 0 1" in lines
+        assert f"EREPG_{tag} rep_g_{tag} 0 {gate} 0 1" in lines
         assert f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0" in lines
         assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
 
-    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xmi1) i(vrep_xmi2)"
+    assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xmi1) i(vrep_xmi2)"
+                         " v(xdut.d2) i(vrep_xmi3) i(vrep_xmi4)")
     assert sum(line.startswith(".save") for line in lines) == 1
+
+
+@pytest.mark.parametrize("bench", ["dc", "line", "temp", "loop", "compliance", "mismatch", "tac_step"])
+def test_operating_point_benches_start_the_second_detector_at_rest(block, bench):
+    lines = run.dut_lines(block, "dvbe_bias", bench)
+    assert ".nodeset v(xdut.s2)={vdd} v(xdut.d2)=0" in lines
+
+
+def test_nodeset_of_a_second_detector_without_a_sense_node_holds_d2_only():
+    small = measure.read_subckt((CASES / "bench_injector_block.spice").read_text(), "injblk")
+    assert ".nodeset v(xdut.d2)=0" in run.dut_lines(small, "injblk", "dc")
+
+
+def test_startup_lines_save_the_supply_and_the_held_gate_lines(block):
+    save = run.dut_lines(block, "dvbe_bias", "startup")[-1].split()
+    assert {"v(vdd)", "v(xdut.pgp)", "v(xdut.pc)", "v(xdut.pg)"} <= set(save)
+
+
+def test_start_cases_and_blocks_without_a_second_detector_get_no_nodeset(block):
+    assert not [line for line in run.dut_lines(block, "dvbe_bias", "startup") if ".nodeset" in line]
+    small = measure.read_subckt((CASES / "bench_block.spice").read_text(), "blk")
+    assert not [line for line in run.dut_lines(small, "blk", "dc") if ".nodeset" in line]
 
 
 def test_startup_lines_have_no_replicas(block):
     lines = run.dut_lines(block, "dvbe_bias", "startup")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
     assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
-    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT}"
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(vdd) v(xdut.pgp) v(xdut.pc) v(xdut.pg)"
 
 
 def test_lines_map_every_leg_port():
@@ -94,7 +119,7 @@ def test_lines_map_every_leg_port():
     assert lines[1] == "XDUT vdd 0 out1 out2 blk"
     assert "VOUT1 out1 vleg 0" in lines and "VOUT2 out2 vleg 0" in lines
     assert not any(line.startswith("E") for line in lines)
-    assert lines[-1] == ".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c)"
+    assert lines[-1] == ".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c) v(vdd) v(xdut.pgp) v(xdut.pc)"
 
 
 def test_line_lines_save_the_supply_and_have_no_replicas(block):
@@ -273,6 +298,27 @@ def test_fallback_returns_the_first_setting_that_converges(tmp_path, monkeypatch
     assert calls == [run.SETTINGS[0][1], run.SETTINGS[1][1]]
 
 
+def test_fallback_moves_on_from_a_run_that_accept_refuses(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "simulate", lambda folder, deck, environment, step=None: None)
+    answers = iter(["PG starts at 2.409 V", None])
+    setting = run.simulate_with_fallback(tmp_path, _fake_deck(tmp_path), {},
+                                         order=run.ZERO_SETTINGS, accept=lambda: next(answers))
+    assert setting == run.ZERO_SETTINGS[1]
+
+
+def test_fallback_fails_when_accept_refuses_every_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "simulate", lambda folder, deck, environment, step=None: None)
+    with pytest.raises(JoltError, match="PG starts at 2.409 V"):
+        run.simulate_with_fallback(tmp_path, _fake_deck(tmp_path), {},
+                                   accept=lambda: "PG starts at 2.409 V")
+
+
+def test_zero_case_tries_every_setting_once_shunted_first():
+    assert len(run.ZERO_SETTINGS) == len(run.SETTINGS) and set(run.ZERO_SETTINGS) == set(run.SETTINGS)
+    shunted = ["rshunt" in options for options, _, _ in run.ZERO_SETTINGS]
+    assert shunted == sorted(shunted, reverse=True) and shunted[0] and not shunted[-1]
+
+
 def test_fallback_does_not_retry_other_failures(tmp_path, monkeypatch):
     calls = []
 
@@ -350,7 +396,7 @@ def test_dc_bench_does_not_read_code_raws_of_an_earlier_run(tmp_path, capsys, mo
     for name in run.CODE_RAWS.values():
         _fake_raw(folder / name, {"i(vtac_out)": 1e-6})
 
-    def only_code_3(folder, deck, environment, nodeset=""):
+    def only_code_3(folder, deck, environment, nodeset="", order=run.SETTINGS, accept=None):
         _fake_raw(folder / "dc.raw", {"i(vdd)": -5e-6, "i(vout1)": 2e-6, "i(vout2)": 2e-6,
                                       "i(vtac_out)": 2.6e-6, "v(xdut.a)": 0.7,
                                       "i(vrep_xmi1)": 0.0, "v(xdut.d)": 0.0})
@@ -403,18 +449,40 @@ def _bench_figures(tmp_path, bench, header=None):
     return figures
 
 
-def test_line_bench_of_dvbe_bias(tmp_path):
-    figures = _bench_figures(tmp_path, "line")
+@pytest.fixture(scope="module")
+def line_figures(tmp_path_factory):
+    return _bench_figures(tmp_path_factory.mktemp("line"), "line")
+
+
+@pytest.fixture(scope="module")
+def temp_figures(tmp_path_factory):
+    return _bench_figures(tmp_path_factory.mktemp("temp"), "temp")
+
+
+@pytest.fixture(scope="module")
+def mismatch_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mismatch")
+    header = _header(folder / "header_mismatch.spice", suffix="_mismatch", seed=1)
+    return _bench_figures(folder, "mismatch", header)
+
+
+@pytest.mark.parametrize("bench", ["line", "temp", "mismatch"])
+def test_sweep_benches_converge_with_the_first_setting(request, bench):
+    figures = request.getfixturevalue(f"{bench}_figures")
+    assert figures[f"{bench}_setting"] == 0
+
+
+def test_line_bench_of_dvbe_bias(line_figures):
+    figures = line_figures
 
     # every device whose drain follows VDD is cascoded, so the leg moves far
     # less than the 2.1 %/V of one plain hv NMOS
     assert abs(figures["line_pct_per_v"]) <= 0.5
     assert figures["line_pct_per_v"] == figures["out1_pct_per_v"]
-    assert figures["line_setting"] == 0
 
 
-def test_temp_bench_of_dvbe_bias(tmp_path):
-    figures = _bench_figures(tmp_path, "temp")
+def test_temp_bench_of_dvbe_bias(temp_figures):
+    figures = temp_figures
 
     # The sizing pass simulated the leg at -40, 27 and 85 C only; its box TC
     # from those three points is compared with the bench's 5 C sweep, which also
@@ -426,7 +494,6 @@ def test_temp_bench_of_dvbe_bias(tmp_path):
     assert figures["tc_ppm_per_k"] < 100
     assert figures["out1_27c_ua"] == pytest.approx(sized["leg_tt_ua"]["27"], rel=1e-3)
     assert figures["out1_min_ua"] <= figures["out1_27c_ua"] <= figures["out1_max_ua"]
-    assert figures["temp_setting"] == 0
 
 
 def test_hbt_nodeset_starts_every_collector_net_once():
@@ -451,9 +518,8 @@ def test_compliance_bench_of_dvbe_bias(tmp_path):
     assert figures["compliance_setting"] == 0
 
 
-def test_mismatch_bench_of_dvbe_bias(tmp_path):
-    header = _header(tmp_path / "header_mismatch.spice", suffix="_mismatch", seed=1)
-    figures = _bench_figures(tmp_path, "mismatch", header)
+def test_mismatch_bench_of_dvbe_bias(mismatch_figures):
+    figures = mismatch_figures
     sized = tomllib.loads((ROOT / "designs" / "dvbe_bias" / "sized.toml").read_text())["sized"]
 
     # one sample of a design with a 0.5 % sigma lies inside six sigma
@@ -461,7 +527,6 @@ def test_mismatch_bench_of_dvbe_bias(tmp_path):
     assert abs(figures["leg_delta_pct"]) < 3
     assert figures["leg_spread_pct"] >= abs(figures["leg_delta_pct"])
     assert figures["leg_mean_ua"] == pytest.approx(sized["leg_tt_ua"]["27"], rel=0.05)
-    assert figures["mismatch_setting"] == 0
 
 
 def test_tac_step_bench_of_dvbe_bias(tmp_path):

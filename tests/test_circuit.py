@@ -215,6 +215,21 @@ def test_build_tac_decode_truth_table(built):
         assert off == [not value for value in on]
 
 
+def test_build_second_detector_is_cut_off_with_the_ptat_loop(built):
+    """D2 is the inverse of the sense node S2, whose sink mirrors SUM through a cascode
+    on NC, so the sink carries no current while the PTAT loop is off."""
+    by_name = {item.name: item for item in built.instances}
+    inverter = [item for item in built.instances if item.pins.get("d") == "D2"]
+    assert sorted((item.device, item.pins["g"], item.pins["s"]) for item in inverter) == [
+        ("sg13_hv_nmos", "S2", "VSS"), ("sg13_hv_pmos", "S2", "VDD")]
+    assert by_name["XMSKC"].pins == {"d": "S2", "g": "NC", "s": "SK_D", "b": "VSS"}
+    assert by_name["XMSK"].pins == {"d": "SK_D", "g": "SUM", "s": "VSS", "b": "VSS"}
+    assert by_name["XMSUC"].pins["d"] == "S2" and by_name["XMSU"].pins["g"] == "PG"
+    injected = sorted(item.pins["d"] for item in built.instances
+                      if item.group == "inj" and item.pins["g"] == "D2")
+    assert injected == ["PC", "PG"]
+
+
 def _conducts(net, rail, gates, levels, evaluate, kind, seen=()):
     """True when a chain of conducting devices of one kind joins net to rail."""
     if net == rail:

@@ -49,3 +49,41 @@ def test_layout_of_a_missing_circuit_fails(tmp_path, capsys):
         pytest.fail("klayout is not on PATH")
     assert cli.main(["layout", str(tmp_path / "none.json"), "--gds", str(tmp_path / "x.gds")]) == 1
     assert "file not found" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Circuit from a sized result
+# ------------------------------------------------------------------------------
+
+SIZED = ROOT / "designs" / "dvbe_bias" / "sized.toml"
+
+
+def test_circuit_of_the_committed_result_gives_the_committed_netlist(tmp_path):
+    circuit = tmp_path / "dvbe_bias" / "circuit.json"
+    spice = tmp_path / "dvbe_bias.spice"
+    assert cli.main(["circuit", str(SIZED), "--circuit", str(circuit)]) == 0
+    assert cli.main(["views", str(circuit), "--spice", str(spice)]) == 0
+    body = spice.read_text().split("\n", 1)[1]
+    assert body == (ROOT / "netlist" / "dvbe_bias.spice").read_text().split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("change, cause", [
+    (lambda text: text.replace("leg_units             = 3\n", ""), "no leg_units"),
+    (lambda text: text.replace("[sized]\n", "[sized]\nspare = 1\n"), "unknown key spare"),
+    (lambda text: text.replace("leg_units             = 3", "leg_units = 3.5"), "leg_units = 3.5 is not of type int"),
+    (lambda text: text.replace("leg_unit_w_um", "leg_unit_w_um = true\nold_w"), "unknown key old_w"),
+    (lambda text: text.replace('name                  = "dvbe_bias"', "name = 7"), "name = 7 is not of type str"),
+    (lambda text: text.replace("[sized]", "[size]"), "single [sized] table"),
+    (lambda text: text[: len(text) // 2] + "= =", "not TOML"),
+])
+def test_circuit_of_a_bad_sized_result_fails(tmp_path, capsys, change, cause):
+    bad = tmp_path / "sized.toml"
+    bad.write_text(change(SIZED.read_text()))
+    assert cli.main(["circuit", str(bad), "--circuit", str(tmp_path / "c.json")]) == 1
+    assert cause in capsys.readouterr().err
+    assert not (tmp_path / "c.json").exists()
+
+
+def test_circuit_of_a_missing_sized_result_fails(tmp_path, capsys):
+    assert cli.main(["circuit", str(tmp_path / "none.toml")]) == 1
+    assert "file not found" in capsys.readouterr().err

@@ -117,8 +117,9 @@ def test_weak_current_matches_one_device_of_the_whole_length(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_injector_replica_matches_the_device_current(tmp_path):
-    """The dc bench reports the injector current from a replica driven by copies of its
-    gate and drain voltages; the schematic device reports its own drain current."""
+    """The dc bench reports each detector's injector current from a replica driven by
+    copies of its gate and drain voltages; the schematic device reports its own drain
+    current."""
     netlist = CASES / "bench_injector_block.spice"
     header = _header(tmp_path / "h.spice", "tt", "typ", "typ", 27, 3.3)
     figures = _bench(tmp_path, "dc", "injblk", netlist, header)
@@ -131,10 +132,17 @@ def test_injector_replica_matches_the_device_current(tmp_path):
         "XDUT vdd 0 out1 injblk",
         ".control", "set num_threads=1", "op",
         "let injector_na = @n.xdut.xmi1.nsg13_hv_nmos[ids] * 1e9",
-        "print injector_na", "quit", ".endc", ".end", ""])
-    direct = _value(_ngspice(tmp_path / "direct", deck), "injector_na")
+        "let injector2_na = @n.xdut.xmi3.nsg13_hv_nmos[ids] * 1e9",
+        "print injector_na injector2_na", "quit", ".endc", ".end", ""])
+    output = _ngspice(tmp_path / "direct", deck)
+    direct, direct2 = _value(output, "injector_na"), _value(output, "injector2_na")
     assert direct > 100
     assert figures["injector_max_na"] == pytest.approx(direct, rel=0.01)
+
+    # the second detector's injector is wider and on its own gate node
+    assert figures["detector2_v"] > 1.0
+    assert direct2 > 100 and abs(direct2 / direct - 1) > 0.1
+    assert figures["injector2_max_na"] == pytest.approx(direct2, rel=0.01)
 
 
 # ------------------------------------------------------------------------------

@@ -321,6 +321,51 @@ def test_dc_figures_pick_worst_in_both_orders(swap):
     assert figures["detector_v"] == pytest.approx(0.01)
 
 
+def _two_detectors():
+    return measure.read_subckt((CASES / "bench_two_detectors.spice").read_text(), "two")
+
+
+def _two_detector_data(rep_3=-2e-9, rep_4=-5e-9):
+    return {
+        "i(vout1)":     [2e-6],
+        "i(vdd)":       [-5e-6],
+        "v(xdut.a)":    [0.7],
+        "i(vrep_xmi1)": [-1e-9],
+        "v(xdut.d)":    [0.01],
+        "i(vrep_xmi3)": [rep_3],
+        "i(vrep_xmi4)": [rep_4],
+        "v(xdut.d2)":   [0.03],
+    }
+
+
+def test_detectors_take_the_second_only_where_a_gate_is_on_it():
+    assert measure.detectors(_block()) == [("", "D")]
+    assert measure.detectors(_two_detectors()) == [("", "D"), ("2", "D2")]
+    assert [device["name"] for device in measure.injectors(_two_detectors(), "D2")] == ["XMI3", "XMI4"]
+    assert [device["name"] for device in measure.injectors(_two_detectors(), "D")] == ["XMI1"]
+
+
+@pytest.mark.parametrize("rep_3, rep_4", [(-2e-9, -5e-9), (-5e-9, -2e-9)])
+def test_dc_figures_of_the_second_detector_pick_the_greatest_in_both_orders(rep_3, rep_4):
+    figures = measure.dc_figures(_two_detector_data(rep_3, rep_4), _two_detectors())
+    assert figures["injector_max_na"] == pytest.approx(1.0)
+    assert figures["detector_v"] == pytest.approx(0.01)
+    assert figures["injector2_max_na"] == pytest.approx(5.0)
+    assert figures["detector2_v"] == pytest.approx(0.03)
+
+
+def test_dc_figures_of_a_block_with_one_detector_have_no_second():
+    assert "detector2_v" not in measure.dc_figures(_dc_data(), _block())
+
+
+@pytest.mark.parametrize("missing", ["i(vrep_xmi3)", "i(vrep_xmi4)", "v(xdut.d2)"])
+def test_dc_figures_missing_second_detector_vector_fails(missing):
+    data = _two_detector_data()
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.dc_figures(data, _two_detectors())
+
+
 @pytest.mark.parametrize("missing", sorted(_dc_data()))
 def test_dc_figures_missing_vector_fails(missing):
     data = _dc_data()
@@ -1124,3 +1169,37 @@ def test_tac_step_figures_of_an_empty_window_fail():
 def test_tac_step_figures_of_bad_currents_fail(leg_1, tac, message):
     with pytest.raises(MeasureError, match=message):
         measure.tac_step_figures(_step_data(leg_1=leg_1, tac=tac), _tac_block(), _STEPS)
+
+
+# ------------------------------------------------------------------------------
+# Zero-state start
+# ------------------------------------------------------------------------------
+
+def _zero_start(pgp=3.3, pc=3.3, pg=3.3):
+    return {"v(vdd)": [3.3, 3.3], "v(xdut.pgp)": [pgp, 2.4], "v(xdut.pc)": [pc, 2.1],
+            "v(xdut.pg)": [pg, 2.4]}
+
+
+def test_zero_start_held_at_vdd_passes():
+    assert measure.zero_start_problem(_zero_start(), _block()) is None
+    assert measure.zero_start_problem(_zero_start(pg=3.3 - 0.0099), _block()) is None
+
+
+@pytest.mark.parametrize("net", ["pgp", "pc", "pg"])
+def test_zero_start_with_a_line_just_below_vdd_fails(net):
+    problem = measure.zero_start_problem(_zero_start(**{net: 3.3 - 0.0101}), _block())
+    assert problem.startswith(f"{net.upper()} starts at 3.290 V")
+
+
+def test_zero_start_names_the_first_line_off_in_both_orders():
+    assert measure.zero_start_problem(_zero_start(pgp=2.4, pg=2.0), _block()).startswith("PGP")
+    assert measure.zero_start_problem(_zero_start(pc=2.0, pg=2.4), _block()).startswith("PC")
+
+
+@pytest.mark.parametrize("missing", sorted(_zero_start()))
+def test_zero_start_missing_vector_fails(missing):
+    data = _zero_start()
+    del data[missing]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.zero_start_problem(data, _block())
+

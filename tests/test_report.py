@@ -45,6 +45,15 @@ def test_line_terms_leave_out_cascodes_small_currents_and_still_drains():
     assert report.line_terms(low, high, 0.6) == []
 
 
+def test_line_terms_leave_out_the_second_detector_sink():
+    low = _point(XMSK=_device("sg13_hv_nmos", "S2", "VSS", 1e-6, vds=1.0),
+                 XMB=_device("sg13_hv_nmos", "PC", "VSS", 1e-6, vds=1.0))
+    high = _point(XMSK=_device("sg13_hv_nmos", "S2", "VSS", 1e-6, vds=1.6),
+                  XMB=_device("sg13_hv_nmos", "PC", "VSS", 1e-6, vds=1.6))
+    low["mos"]["XMSK"]["item"]["group"] = high["mos"]["XMSK"]["item"]["group"] = "nsense"
+    assert [term["name"] for term in report.line_terms(low, high, 0.6)] == ["XMB"]
+
+
 @pytest.mark.parametrize("order", [("XA", "XB"), ("XB", "XA")])
 def test_line_terms_sort_largest_first_in_both_orders(order):
     gds = {"XA": 1e-8, "XB": 3e-8}

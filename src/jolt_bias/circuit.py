@@ -317,6 +317,28 @@ def build(sized) -> Circuit:
     add("XMI1", nmos, injector, {"d": "PGP", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
     add("XMI2", nmos, injector, {"d": "PC", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
 
+    # Second detector: a sense unit on PG and its cascode, against a sink of
+    # SENSE_FRACTION of one unit's share of the summing current. S2 falls while
+    # the legs are short, and the inverter then drives D2 and its injectors. The
+    # sink's cascode sits on NC, which a copy of I_P sets, so the detector stays
+    # off while the PTAT loop is off: the leg reference cannot hold PG then, and
+    # the detector would run as a relaxation oscillator.
+    add("XMSU", pmos, _mos(sized.leg_unit_w_um, sized.leg_unit_l_um),
+        {"d": "SU_S", "g": "PG", "s": "VDD", "b": "VDD"}, "leg", "psense")
+    add("XMSUC", pmos, _mos(sized.leg_unit_w_um, sized.cascode_l_um),
+        {"d": "S2", "g": "PC", "s": "SU_S", "b": "VDD"}, "leg", "psense")
+    sink_w = round(rules.SUM_W_UM * rules.SENSE_FRACTION / sized.leg_units, 2)
+    add("XMSKC", nmos, _mos(sink_w, rules.SUM_CASCODE_L_UM),
+        {"d": "S2", "g": "NC", "s": "SK_D", "b": "VSS"}, "core", "nsense")
+    add("XMSK", nmos, _mos(sink_w, rules.SUM_L_UM),
+        {"d": "SK_D", "g": "SUM", "s": "VSS", "b": "VSS"}, "core", "nsense")
+    add("XIS2P", pmos, _mos(rules.LOGIC_PMOS_W_UM, rules.LOGIC_L_UM),
+        {"d": "D2", "g": "S2", "s": "VDD", "b": "VDD"}, "leg", "plogic")
+    add("XIS2N", nmos, _mos(rules.LOGIC_NMOS_W_UM, rules.LOGIC_L_UM),
+        {"d": "D2", "g": "S2", "s": "VSS", "b": "VSS"}, "core", "nlogic")
+    add("XMI3", nmos, injector, {"d": "PG", "g": "D2", "s": "VSS", "b": "VSS"}, "core", "inj")
+    add("XMI4", nmos, injector, {"d": "PC", "g": "D2", "s": "VSS", "b": "VSS"}, "core", "inj")
+
     # CTAT generator: Q3 bias, two-stage amplifier, pass device into R2
     pmos_pair("P6", "V3")
     pmos_pair("P7", "TA")

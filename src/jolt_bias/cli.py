@@ -49,6 +49,14 @@ def run_size(arguments) -> int:
     return 0
 
 
+def run_circuit(arguments) -> int:
+    sized = _module("sizing").read_toml(arguments.sized)
+    circuit_path = Path(arguments.circuit or Path("build") / sized.name / "circuit.json")
+    circuit_path.parent.mkdir(parents=True, exist_ok=True)
+    sized.circuit.write_json(circuit_path)
+    return 0
+
+
 def run_views(arguments) -> int:
     circuit_path = Path(arguments.circuit)
     if not circuit_path.is_file():
@@ -120,6 +128,11 @@ def parser() -> argparse.ArgumentParser:
     size.add_argument("--circuit", help="circuit file (default: build/BLOCK/circuit.json)")
     size.add_argument("--report", help="sizing report (default: sizing_report.md beside the result)")
     size.set_defaults(handler=run_size)
+
+    circuit = commands.add_parser("circuit", help="write the circuit of a sized result without simulating")
+    circuit.add_argument("sized", metavar="SIZED")
+    circuit.add_argument("--circuit", help="circuit file (default: build/BLOCK/circuit.json)")
+    circuit.set_defaults(handler=run_circuit)
 
     views = commands.add_parser("views", help="write the SPICE netlist of a sized circuit")
     views.add_argument("circuit", metavar="CIRCUIT")

@@ -1307,7 +1307,7 @@ class Contents:
             region = Region("core", [], self.substrate, "pwell")
             region.rows = shelved_rows(self.core_tall, self.core_short, width, region)
         else:
-            region = Region("leg", [], self.nwell, "nwell")
+            region = Region("leg", [], self.nwell, "nwell", guard=self.substrate, band=self.band)
             region.rows = shelved_rows(self.leg_tall, self.leg_short, width, region)
         region.width = max(row.width for row in region.rows)
         return region

@@ -14,12 +14,19 @@ class MeasureError(JoltError):
 
 
 # Probed nets of the block
-DETECTOR_NET = "D"
-GROUND_PORT  = "VSS"
-SUPPLY_PORT  = "VDD"
+DETECTOR_NET  = "D"
+DETECTOR2_NET = "D2"
+SENSE2_NET    = "S2"
+GROUND_PORT   = "VSS"
+SUPPLY_PORT   = "VDD"
 
 # Band of the start-up settling time, as a fraction of the final leg current
 SETTLE_BAND  = 0.01
+
+# Gate lines that the zero-state start case holds at VDD for its operating
+# point, and how far below VDD the first point of the run may find them (V)
+ZERO_HELD_NETS  = ("PGP", "PC", "PG")
+ZERO_HOLD_SLACK = 0.01
 
 # Line and temperature sweeps (V, C)
 LINE_SPAN    = (3.0, 3.6)
@@ -106,7 +113,8 @@ def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
     Extraction may swap drain and source, so either end may be the grounded one.
     Each device found carries "load", the net of its other channel end. The bench
     replica of an injector holds its source and body at ground, so a device with
-    neither end on ground is not taken for one.
+    neither end on ground is not taken for one. A device that drives a detector
+    node (the second detector's NOR, gated by D) is logic, not an injector.
     """
     found = []
     for device in block["devices"]:
@@ -116,12 +124,31 @@ def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
         if gate != detector.upper() or body != GROUND_PORT:
             continue
         ends = [net for net in (drain, source) if net != GROUND_PORT]
-        if len(ends) == 1 and ends[0] != detector.upper():
+        if len(ends) == 1 and ends[0] not in (detector.upper(), DETECTOR_NET, DETECTOR2_NET):
             load = device["nets"][0] if drain != GROUND_PORT else device["nets"][2]
             found.append(dict(device, load=load))
     if not found:
         raise MeasureError(f"no sg13_hv_nmos has its gate on {detector} and one channel end on "
                            f"{GROUND_PORT}")
+    return found
+
+
+def has_net(block: dict, net: str) -> bool:
+    return any(net.upper() in (item.upper() for item in device["nets"]) for device in block["devices"])
+
+
+def detectors(block: dict) -> list[tuple[str, str]]:
+    """(figure suffix, net) of each start-up detector, the first always.
+
+    The second detector is taken where some sg13_hv_nmos has its gate on its
+    node, so a block drawn before it existed still gives the first figures.
+    """
+    found = [("", DETECTOR_NET)]
+    for device in block["devices"]:
+        if (device["model"].lower() == "sg13_hv_nmos" and len(device["nets"]) == 4
+                and device["nets"][1].upper() == DETECTOR2_NET):
+            found.append(("2", DETECTOR2_NET))
+            break
     return found
 
 
@@ -305,16 +332,17 @@ def dc_figures(data: dict, block: dict) -> dict:
     vce = {f"{collector}-{emitter}": (node_voltage(data, voltage(collector, ports))[0]
                                       - node_voltage(data, voltage(emitter, ports))[0])
            for collector, emitter in hbt_terminals(block)}
-    injected = {device["name"]: -vector(data, f"i(vrep_{device['name'].lower()})")[0] * 1e9
-                for device in injectors(block)}
     figures = {
         "leg_min_ua":      least(legs)[1],
         "leg_max_ua":      greatest(legs)[1],
         "idd_ua":          -vector(data, "i(vdd)")[0] * 1e6,
         "vce_max_v":       greatest(vce)[1],
-        "injector_max_na": greatest(injected)[1],
-        "detector_v":      node_voltage(data, voltage(DETECTOR_NET, ports))[0],
     }
+    for suffix, net in detectors(block):
+        injected = {device["name"]: -vector(data, f"i(vrep_{device['name'].lower()})")[0] * 1e9
+                    for device in injectors(block, net)}
+        figures[f"injector{suffix}_max_na"] = greatest(injected)[1]
+        figures[f"detector{suffix}_v"] = node_voltage(data, voltage(net, ports))[0]
     return figures
 
 
@@ -351,6 +379,21 @@ def settling_time(times: list[float], values: list[float], start: float, end: fl
         if start <= time <= end and abs(value - final) > band * abs(final):
             last_outside = time
     return last_outside - start
+
+
+def zero_start_problem(data: dict, block: dict) -> str | None:
+    """Why a zero-state run did not start from the zero state, or None where it did.
+
+    ngspice can miss the held operating point and fall back on its own transient
+    operating point, which ignores the .ic and starts the run with the block on.
+    """
+    ports = block["ports"]
+    supply = vector(data, f"v({SUPPLY_PORT.lower()})")[0]
+    for net in ZERO_HELD_NETS:
+        start = node_voltage(data, voltage(net, ports))[0]
+        if supply - start > ZERO_HOLD_SLACK:
+            return f"{net} starts at {start:.3f} V, not held at VDD ({supply:.3f} V)"
+    return None
 
 
 def startup_case(data: dict, block: dict, valid: float) -> dict:

@@ -23,6 +23,9 @@ ABETA = {"sg13_hv_nmos": 5e-3, "sg13_hv_pmos": 4e-3}
 LINE_SHARE   = 0.05
 LINE_CURRENT = 100e-9
 
+# The second detector's sink is left out too, because its current reaches no leg
+LINE_SKIPPED = ("nsense",)
+
 # Boltzmann constant over the electron charge, V/K
 K_OVER_Q = 8.617333262e-5
 
@@ -100,7 +103,7 @@ def line_terms(low: dict, high: dict, supply_step: float) -> list[dict]:
     for name, point in high["mos"].items():
         if name not in low["mos"]:
             raise ReportError(f"device {name} missing from the low-supply point")
-        if point["item"]["pins"]["s"] not in ("VDD", "VSS"):
+        if point["item"]["pins"]["s"] not in ("VDD", "VSS") or point["item"].get("group") in LINE_SKIPPED:
             continue
         share = (point["vds"] - low["mos"][name]["vds"]) / supply_step
         if abs(share) < LINE_SHARE or point["ids"] < LINE_CURRENT:
@@ -295,7 +298,8 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
     add(f"Each device with its source on a supply rail, at least {LINE_CURRENT * 1e9:.0f} nA "
         f"and a drain that moves by at least {LINE_SHARE:.0%} of a supply step from {low:g} V "
         f"to {high:g} V is listed with its gds/ID, the share of the step across it and the "
-        "product. The terms take no credit for the loops that hold the CTAT amplifier's output "
+        "product, except the second detector's sink, whose current reaches no leg. "
+        "The terms take no credit for the loops that hold the CTAT amplifier's output "
         "and the cascode gates, so their sum is an upper bound. The same two runs give the "
         f"leg's line sensitivity as {line_sim:+.4f} %/V.")
     add("")

@@ -106,6 +106,10 @@ NMOS_AVT          = 7e-3
 # Detector node held low by the copy of I_P while the weak current is measured
 DETECTOR_HOLD_V   = 0.02
 
+# Second detector: a sense unit on PG against this fraction of one unit's share
+# of the summing current, drawn as a narrower copy of the summing diode
+SENSE_FRACTION    = 0.8
+
 CORNERS_PROCESS   = ("tt", "ss", "ff")
 CORNERS_RES       = ("typ", "bcs", "wcs")
 CORNERS_HBT       = ("typ", "bcs", "wcs")
@@ -193,6 +197,39 @@ class Sized:
                 lines.append(f"{key} = {_toml_value(value)}")
         path.write_text("\n".join(lines) + "\n")
         return path
+
+
+def read_toml(path) -> Sized:
+    """A sized result as written by Sized.write_toml, with every field present and of its type."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: file not found") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from None
+    values = table.get("sized")
+    if not isinstance(values, dict) or set(table) != {"sized"}:
+        raise SizingError(f"{path}: expected a single [sized] table")
+
+    fields = {item.name: item for item in Sized.__dataclass_fields__.values()}
+    unknown = sorted(set(values) - set(fields))
+    missing = sorted(name for name, item in fields.items()
+                     if name not in values and name != "extras")
+    if unknown:
+        raise SizingError(f"{path}: unknown key {unknown[0]}")
+    if missing:
+        raise SizingError(f"{path}: no {missing[0]}")
+    for name, value in values.items():
+        kind = fields[name].type
+        accepted = (int, float) if kind is float else kind
+        if isinstance(value, bool) or not isinstance(value, accepted):
+            raise SizingError(f"{path}: {name} = {value!r} is not of type {kind.__name__}")
+    return Sized(**{name: float(value) if fields[name].type is float else value
+                    for name, value in values.items()})
 
 
 def _toml_value(value) -> str:

@@ -13,20 +13,21 @@ Two commands build and check the project from the repository's root.
 | Command | Action |
 |---|---|
 | `make` | Creates the virtual environment `.venv` if it is missing, installs the package, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, netlist and layout). |
-| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report and netlist equal the rebuilt ones. |
+| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, runs the guard-ring check on the layout, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report and netlist equal the rebuilt ones. |
 
-`make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
+`make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make rings` runs the guard-ring check on `build/gds/dvbe_bias.gds`, `make redraw` remakes the circuit, netlist and layout from the committed sizing result without simulating (the build step of the planted faults), `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
 
 The steps of `make` call the command line of the package, which is listed below.
 
 | Command | Result |
 |---|---|
 | `jolt-bias size SPEC` | Sized result `sized.toml` and the sizing report `sizing_report.md` beside SPEC, and the circuit `build/BLOCK/circuit.json` |
+| `jolt-bias circuit SIZED` | The circuit `build/BLOCK/circuit.json` of a sized result, without simulating |
 | `jolt-bias views CIRCUIT` | SPICE netlist `netlist/BLOCK.spice` |
 | `jolt-bias layout CIRCUIT --gds PATH` | GDS drawn by KLayout, with KLayout's exit status on failure |
 | `jolt-bias characterise` | Device tables in `tables/`, from at most three ngspice runs at a time |
 
-Every error is printed as one line starting with `jolt-bias:`, and the command exits with status 1.
+Every error is printed as one line starting with `jolt-bias:`, and the command exits with status 1. The guard-ring check is run as `python -m jolt_bias.rings GDS CIRCUIT` under KLayout. It prints one line for each region of the layout (HBT array, core, leg array and the other PMOS devices) and fails, naming the region, unless each is enclosed by closed rings of the right tap type tied to their supply labels.
 
 ## 3 Tools
 

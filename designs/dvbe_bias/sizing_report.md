@@ -25,7 +25,7 @@ Each term changes one factor of the typical corner and gives the change of the l
 | Source | High side (%) | Low side (%) |
 |---|---|---|
 | rppd sheet resistance, res bcs and wcs | +11.22 | -9.18 |
-| HBT corners, hbt bcs and wcs | +0.75 | -0.58 |
+| HBT corners, hbt bcs and wcs | +0.75 | -0.57 |
 | MOS corners, ff and ss | +0.09 | -0.07 |
 | supply, 3.6 V and 3 V | +0.00 | -0.00 |
 | temperature, -40 C to 85 C at tt | +0.00 | -0.22 |
@@ -35,7 +35,7 @@ Each term changes one factor of the typical corner and gives the change of the l
 
 ## 3 Line budget
 
-Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0120 %/V.
+Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0120 %/V.
 
 | Device | dVds/dVDD | gds/ID (1/V) | Term (%/V) |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Each device with its source on a supply rail, at least 100 nA and a drain that m
 
 ## 4 Supply current
 
-The branches below carry the supply current at fast_hot, 85 C, the corner of the highest supply current (40.438 uA in all).
+The branches below carry the supply current at fast_hot, 85 C, the corner of the highest supply current (40.999 uA in all).
 
 | Device | Current (uA) |
 |---|---|
@@ -103,25 +103,27 @@ The branches below carry the supply current at fast_hot, 85 C, the corner of the
 | XMP3 | 0.660 |
 | XMP7 | 0.660 |
 | XMP2 | 0.660 |
+| XMSU | 0.561 |
 | XMW1 | 0.038 |
+| XIS2P | 0.000 |
 | XIEN2AP | 0.000 |
-| XG3P2 | 0.000 |
 | XG3P1 | 0.000 |
+| XG3P2 | 0.000 |
 | XIC0AP | 0.000 |
 | XIC1AP | 0.000 |
-| XSB3V | 0.000 |
-| XSB2V | 0.000 |
 | XSB1V | 0.000 |
-| XSA1V | 0.000 |
+| XSB2V | 0.000 |
+| XSB3V | 0.000 |
 | XSA2V | 0.000 |
 | XSA3V | 0.000 |
+| XSA1V | 0.000 |
+| XIC1BP | 0.000 |
 | XIEN3P | 0.000 |
 | XIC0BP | 0.000 |
-| XIC1BP | 0.000 |
 | XIEN2BP | 0.000 |
 | XIEN1P | 0.000 |
 | XG1P1 | 0.000 |
-| Sum | 40.438 |
+| Sum | 40.999 |
 
 ## 5 Random error common to the legs
 
