@@ -53,9 +53,9 @@ low and S2 is high.
 The startup bench runs supply ramps of 1 µs, 5 µs, 10 µs and 100 µs and a release from the
 zero state with PG, PGP and PC held at VDD. A zero-state run whose first point does not find
 the three lines at VDD is refused and repeated under the next solver setting. The release with
-D held at VSS is not run yet. The figures below were measured by ``signoff sim
-signoff/dvbe_bias.toml startup`` on the extracted netlist at the five corners and -40, 27 and
-85 °C, after the zero-state check was added (issue 5).
+D held at VSS is not run yet. The figures below were measured on the extracted netlist at the
+five corners and -40, 27 and 85 °C by the CI run of issue 5 on a clean clone, and the same
+figures by ``signoff sim signoff/dvbe_bias.toml startup`` before it.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ signoff/dvbe_bias.toml startup`` on the extracted netlist at the five corners an
 
 The slowest supply ramp is the 1 µs ramp at fast_highres and -40 °C (7.62 µs). In steady
 state the first detector's injectors carry at most 1.24 pA and the second's at most 0.98 pA, and
-D and D2 sit at most 19 mV and 0.37 µV above VSS (first complete issue 5 sign-off run).
+D and D2 sit at most 19 mV and 0.37 µV above VSS (the same CI run).
 
 4 Layout and guard rings
 ========================

@@ -46,7 +46,7 @@ The first review's findings are answered as follows.
      - ``tests/test_sizing.py`` (cases just inside and just past the margin); the project's
        rows ``injector_off`` (at most 1 nA) and ``detector_low`` (at most 0.1 V) on the dc
        bench at every corner and temperature, and ``injector2_off`` and ``detector2_low``
-       with the same limits for the second detector. The issue 5 sign-off run gives
+       with the same limits for the second detector. The issue 5 CI run gives
        at most 1.24 pA and 19 mV for the first detector and 0.98 pA and 0.37 µV for the
        second.
    * - R2
@@ -89,7 +89,7 @@ The first review's findings are answered as follows.
        an inverter drives D2 high and two injectors pull PG and PC toward VSS. The cascode on
        NC keeps the sink off while the PTAT loop is off, see B10.
      - startup bench, five start cases at every corner (see V1), and the project's row
-       ``startup_time`` (1 % settling within 10 µs). The issue 5 sign-off run gives at most
+       ``startup_time`` (1 % settling within 10 µs). The issue 5 CI run gives at most
        9.69 µs (release from the zero state, fast_highres, -40 °C). The v2 run gave at most
        8.1 µs, see B17 for the zero-state case at -40 °C.
    * - R6
@@ -98,7 +98,11 @@ The first review's findings are answered as follows.
      - The fault ``short_mirror_l`` is a patch that cuts the leg unit L to a quarter in every
        unit (6.3 µm to 1.575 µm at the same W), for a Pelgrom estimate of about 1.6 %. The
        clean unit is 7.7/6.3 µm, sized by the tool for 0.47 %; the v2 sign-off run gives
-       0.52 % over 100 samples, and 1.64 % with the fault planted.
+       0.52 % over 100 samples, and 1.64 % with the fault planted. The v2 fault build
+       repeated the sizing, which with the patch now stops on the resistor strips, so since
+       issue 5 the fault is built from the committed sizing (``make redraw``). The patch then
+       gives exactly the quarter L, and the issue 5 CI run reads 1.02 %, which fails the row
+       by a small margin.
      - ``[[fault]]`` short_mirror_l, which must fail spec:leg_mismatch.
    * - R7
      - Switching a TAC unit off disturbs all legs.
@@ -122,7 +126,8 @@ The first review's findings are answered as follows.
      - The three faults of the specification are planted (short_mirror_l,
        no_startup_device and no_guard_ring). Each is built with ``make redraw``, which
        remakes the circuit, netlist and layout from the committed sizing without simulating,
-       so no fault build repeats the sizing. @R9FIG@
+       so no fault build repeats the sizing. The CI run of issue 5 on a clean clone took
+       31.9 minutes, 531 s of it for the three faults.
      - CI run time in each issue's closing note.
    * - R10
      - The compliance worst case was placed at the wrong temperature.
@@ -366,7 +371,8 @@ runs, and the others are sign-off runs of the extracted netlist.
        three temperatures, 2.5 minutes). On the extracted block S2 still starts low on a
        supply ramp, so D2 fires, and the legs read 0.025 µA to 8.7 µA over the start cases,
        with 11 of the 15 points failing startup_current_min (first complete issue 5 sign-off
-       run, before B17 was fixed).
+       run, before B17 was fixed). In the issue 5 CI run, with B17 fixed, all 15 points fail
+       (lowest leg 0.019 µA to 1.61 µA, highest leg up to 8.7 µA).
      - ``[[fault]]`` no_startup_device, which must fail spec:startup_current_min;
        ``tests/test_circuit.py`` checks the sink's cascode and the inverter.
    * - B11
@@ -434,7 +440,7 @@ runs, and the others are sign-off runs of the extracted netlist.
      - The bench refuses a zero-state run whose first point finds any of the three lines more
        than 10 mV below VDD and tries the next solver setting, the shunted settings first.
        Every point now starts from the zero state, and the zero state is the slowest case at
-       fast_highres and -40 °C (9.69 µs against 10 µs).
+       fast_highres and -40 °C (9.69 µs against 10 µs, issue 5 CI run).
      - ``tests/test_measure.py`` (lines just inside and just past the 10 mV, the first line
        named in both orders, a missing vector) and ``tests/test_bench_runner.py`` (a refused
        run moves on, all refused fails); startup rows at every corner and temperature.
@@ -492,7 +498,7 @@ listed below.
    * - H2
      - Only the faulted block had been re-run when the change was reviewed.
      - medium
-     - The issue 5 sign-off run covers the clean block at every corner.
+     - The issue 5 CI run covers the clean block at every corner.
      - startup, dc and tac_step benches of that run.
    * - H3
      - NC's rise time now sets when the detector fires. In the stand-in at slow_cold and
