@@ -132,18 +132,6 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
     if bench != "tac_step":
         for port in codes:
             lines.append(f"E{port} {port.lower()} 0 vdd 0 1")
-
-    # The second detector closes a loop of very high gain through PG, and Newton
-    # from the default start can wander into ngspice's transient operating point
-    # for many minutes (seen on the extracted block at slow_lowres, 85 C and code
-    # 0 before the sink had its cascode). Every bench that solves an operating
-    # point therefore starts from the detector's rest state, S2 high and D2 low;
-    # the start cases keep their own initial states.
-    if bench != "startup" and ("2", measure.DETECTOR2_NET) in measure.detectors(block):
-        rest = [f"{measure.voltage(measure.DETECTOR2_NET, ports)}=0"]
-        if measure.has_net(block, measure.SENSE2_NET):
-            rest.insert(0, f"{measure.voltage(measure.SENSE2_NET, ports)}={{vdd}}")
-        lines.append(".nodeset " + " ".join(rest))
     for collector, emitter in measure.hbt_terminals(block):
         for net in (collector, emitter):
             probe = measure.voltage(net, ports)

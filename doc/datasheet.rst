@@ -46,8 +46,8 @@ weak always-on current of about 50 nA on node D. While the copy is smaller, its 
 the PTAT loop's gate line PGP and the cascode line PC toward VSS. The second compares one sense
 unit on the leg gate line PG with a sink of 80 % of one unit's share of the summing current on
 node S2. While the sense unit is short, D2 is driven high and its injectors pull PG and PC toward
-VSS. The sink's cascode is biased from NC, which a copy of the PTAT current sets, so the second
-detector stays off until the PTAT loop runs. In steady state every injector is off, D and D2 are
+VSS. The sink's cascode is biased from NC, which a copy of the PTAT current sets, so the sink
+draws no current until the PTAT loop runs. In steady state every injector is off, D and D2 are
 low and S2 is high.
 
 The startup bench runs supply ramps of 1 µs, 5 µs, 10 µs and 100 µs and a release from the

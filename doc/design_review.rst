@@ -391,10 +391,11 @@ runs, and the others are sign-off runs of the extracted netlist.
        13 minutes (extracted, slow_lowres, 85 °C). Newton from the default start reached
        ngspice's transient operating point and stayed there.
      - medium
-     - Every bench that solves an operating point gets a ``.nodeset`` of the second
-       detector's rest state (S2 at VDD, D2 at VSS). With it the same deck finished in
-       20 seconds. The start cases keep their own initial states.
-     - dc bench at every corner; ``tests/test_bench_runner.py`` checks the nodeset lines.
+     - A ``.nodeset`` of the second detector's rest state (S2 at VDD, D2 at VSS) made the same
+       deck finish in 20 seconds, but it only guided Newton around the cause. With the sink
+       cascoded on NC (B10), the deck of the extracted block at the same point finishes in
+       10 seconds without it, so the nodeset was taken out again.
+     - dc bench at every corner and temperature in CI.
    * - B13
      - A fault build that repeats the sizing can fail before anything is judged, because
        the sizing finds no operating point of a block without its start-up injector (seen

@@ -84,26 +84,9 @@ def test_dc_lines_of_dvbe_bias(block):
     assert sum(line.startswith(".save") for line in lines) == 1
 
 
-@pytest.mark.parametrize("bench", ["dc", "line", "temp", "loop", "compliance", "mismatch", "tac_step"])
-def test_operating_point_benches_start_the_second_detector_at_rest(block, bench):
-    lines = run.dut_lines(block, "dvbe_bias", bench)
-    assert ".nodeset v(xdut.s2)={vdd} v(xdut.d2)=0" in lines
-
-
-def test_nodeset_of_a_second_detector_without_a_sense_node_holds_d2_only():
-    small = measure.read_subckt((CASES / "bench_injector_block.spice").read_text(), "injblk")
-    assert ".nodeset v(xdut.d2)=0" in run.dut_lines(small, "injblk", "dc")
-
-
 def test_startup_lines_save_the_supply_and_the_held_gate_lines(block):
     save = run.dut_lines(block, "dvbe_bias", "startup")[-1].split()
     assert {"v(vdd)", "v(xdut.pgp)", "v(xdut.pc)", "v(xdut.pg)"} <= set(save)
-
-
-def test_start_cases_and_blocks_without_a_second_detector_get_no_nodeset(block):
-    assert not [line for line in run.dut_lines(block, "dvbe_bias", "startup") if ".nodeset" in line]
-    small = measure.read_subckt((CASES / "bench_block.spice").read_text(), "blk")
-    assert not [line for line in run.dut_lines(small, "blk", "dc") if ".nodeset" in line]
 
 
 def test_startup_lines_have_no_replicas(block):

@@ -4,7 +4,6 @@
 
 import collections
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -21,9 +20,7 @@ DESIGN_GROUPS = [("q4", 1), ("q1", 8), ("q2", 64)]
 
 
 def sized_design() -> sizing.Sized:
-    values = tomllib.loads(SIZED.read_text())["sized"]
-    extras = values.pop("extras", {})
-    return sizing.Sized(**values, extras=extras)
+    return sizing.read_toml(SIZED)
 
 
 def _nmos(drain, gate, source="VSS"):

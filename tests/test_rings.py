@@ -157,10 +157,23 @@ def write_layout(path, case):
     return write_gds(path, case["name"], shapes, labels, devices)
 
 
+# device, pins and parameters of each region's test devices, which the layout
+# generator's circuit reader asks for
+REGION_DEVICES = {
+    "hbt":  ("npn13G2",      {"c": "A", "b": "A", "e": "VSS", "s": "VSS"}, {"Nx": 1}),
+    "core": ("sg13_hv_nmos", {"d": "N", "g": "N", "s": "VSS", "b": "VSS"}, {"w_um": 1.0, "l_um": 1.0}),
+    "leg":  ("sg13_hv_pmos", {"d": "P", "g": "P", "s": "VDD", "b": "VDD"}, {"w_um": 1.0, "l_um": 1.0}),
+}
+
+
 def write_circuit(path, case):
     keys = ("name", "region", "group", "member")
-    instances = [{key: device[key] for key in keys if key in device} for device in case["devices"]]
-    path.write_text(json.dumps({"name": case["name"], "instances": instances}))
+    instances = []
+    for device in case["devices"]:
+        kind, pins, params = REGION_DEVICES[device["region"]]
+        instance = {key: device[key] for key in keys if key in device}
+        instances.append(dict(instance, device=kind, pins=pins, params=params))
+    path.write_text(json.dumps({"name": case["name"], "ports": ["VDD", "VSS"], "instances": instances}))
     return path
 
 
@@ -501,7 +514,7 @@ def test_garbage_gds_fails(tmp_path):
 
 def test_missing_circuit_fails(tmp_path):
     gds = write_layout(tmp_path / "block.gds", block())
-    fails_on_input(run_rings(gds, tmp_path / "absent.json"), "absent.json: no such circuit")
+    fails_on_input(run_rings(gds, tmp_path / "absent.json"), "absent.json: cannot read the circuit")
 
 
 def test_garbled_circuit_fails(tmp_path):

@@ -320,9 +320,10 @@ def build(sized) -> Circuit:
     # Second detector: a sense unit on PG and its cascode, against a sink of
     # SENSE_FRACTION of one unit's share of the summing current. S2 falls while
     # the legs are short, and the inverter then drives D2 and its injectors. The
-    # sink's cascode sits on NC, which a copy of I_P sets, so the detector stays
-    # off while the PTAT loop is off: the leg reference cannot hold PG then, and
-    # the detector would run as a relaxation oscillator.
+    # sink's cascode sits on NC, which a copy of I_P sets, so the sink draws
+    # nothing while the PTAT loop is off. Without it the detector ran as a
+    # relaxation oscillator with the loop off, because the leg reference cannot
+    # hold PG then.
     add("XMSU", pmos, _mos(sized.leg_unit_w_um, sized.leg_unit_l_um),
         {"d": "SU_S", "g": "PG", "s": "VDD", "b": "VDD"}, "leg", "psense")
     add("XMSUC", pmos, _mos(sized.leg_unit_w_um, sized.cascode_l_um),

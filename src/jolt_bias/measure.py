@@ -16,7 +16,6 @@ class MeasureError(JoltError):
 # Probed nets of the block
 DETECTOR_NET  = "D"
 DETECTOR2_NET = "D2"
-SENSE2_NET    = "S2"
 GROUND_PORT   = "VSS"
 SUPPLY_PORT   = "VDD"
 
@@ -113,8 +112,7 @@ def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
     Extraction may swap drain and source, so either end may be the grounded one.
     Each device found carries "load", the net of its other channel end. The bench
     replica of an injector holds its source and body at ground, so a device with
-    neither end on ground is not taken for one. A device that drives a detector
-    node (the second detector's NOR, gated by D) is logic, not an injector.
+    neither end on ground is not taken for one.
     """
     found = []
     for device in block["devices"]:
@@ -124,7 +122,7 @@ def injectors(block: dict, detector: str = DETECTOR_NET) -> list[dict]:
         if gate != detector.upper() or body != GROUND_PORT:
             continue
         ends = [net for net in (drain, source) if net != GROUND_PORT]
-        if len(ends) == 1 and ends[0] not in (detector.upper(), DETECTOR_NET, DETECTOR2_NET):
+        if len(ends) == 1 and ends[0] != detector.upper():
             load = device["nets"][0] if drain != GROUND_PORT else device["nets"][2]
             found.append(dict(device, load=load))
     if not found:

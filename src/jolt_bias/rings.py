@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import json
 import os
 import re
 import shutil
@@ -12,6 +11,7 @@ import sys
 from pathlib import Path
 
 from jolt_bias import JoltError, kit
+from jolt_bias.layout import LayoutError, read_circuit as read_layout_circuit
 
 
 class RingError(JoltError):
@@ -41,7 +41,6 @@ LABEL_METAL   = "Metal4"
 CONDUCTORS    = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 NAME_PROPERTY = 1                       # GDS property that holds each device's instance name
 
-CIRCUIT_REGIONS = ("hbt", "core", "leg")
 ARRAY_GROUPS    = ("pleg", "pleg_dummy")
 
 
@@ -85,34 +84,11 @@ def natural(name):
 
 
 def read_circuit(path):
-    """The circuit's name and instances, checked for what the check needs."""
+    """The circuit, read and checked as the layout generator reads it."""
     try:
-        with open(path) as handle:
-            circuit = json.load(handle)
-    except FileNotFoundError:
-        raise RingError(f"{path}: no such circuit") from None
-    except OSError as error:
-        raise RingError(f"{path}: cannot read the circuit ({error.strerror})") from None
-    except ValueError as error:
-        raise RingError(f"{path}: not JSON ({one_line(error)})") from None
-
-    def need(condition, message):
-        if not condition:
-            raise RingError(f"{path}: {message}")
-
-    need(isinstance(circuit, dict), "the top level is not an object")
-    need(isinstance(circuit.get("name"), str) and circuit["name"], "name is missing")
-    need(isinstance(circuit.get("instances"), list) and circuit["instances"], "instances is missing")
-    names = set()
-    for index, instance in enumerate(circuit["instances"]):
-        need(isinstance(instance, dict), f"instance {index} is not an object")
-        where = f"instance {instance.get('name', index)}"
-        need(isinstance(instance.get("name"), str) and instance["name"], f"{where} has no name")
-        need(instance["name"] not in names, f"{where} appears twice")
-        names.add(instance["name"])
-        need(instance.get("region") in CIRCUIT_REGIONS, f"{where} has region {instance.get('region')!r}")
-        need(isinstance(instance.get("group"), str) and instance["group"], f"{where} has no group")
-    return circuit
+        return read_layout_circuit(path)
+    except LayoutError as error:
+        raise RingError(one_line(error)) from None
 
 
 def read_gds(path, top_name):
