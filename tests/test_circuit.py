@@ -212,7 +212,7 @@ def test_build_tac_decode_truth_table(built):
         assert off == [not value for value in on]
 
 
-def test_build_second_detector_is_cut_off_with_the_ptat_loop(built):
+def test_build_second_detector_sink_is_cascoded_on_nc(built):
     """D2 is the inverse of the sense node S2, whose sink mirrors SUM through a cascode
     on NC, so the sink carries no current while the PTAT loop is off."""
     by_name = {item.name: item for item in built.instances}
