@@ -14,8 +14,10 @@ SIGNOFF  = signoff/$(BLOCK).toml
 TABLES   = tables/
 WORKERS  = 3
 REBUILT  = build/rebuilt
+DATASHEET = build/datasheet
+JOBS     = 4
 
-.PHONY: all install rebuild redraw rings test signoff characterise bench clean lock
+.PHONY: all install rebuild redraw rings test signoff datasheet characterise bench clean lock
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -34,7 +36,7 @@ $(BIN)/python:
 	$(PYTHON) -m venv $(VENV)
 
 $(VENV)/installed.stamp: pyproject.toml | $(BIN)/python
-	$(BIN)/python -m pip install --quiet -e '.[test]'
+	$(BIN)/python -m pip install --quiet -e '.[test,datasheet]'
 	touch $@
 
 install: $(VENV)/installed.stamp
@@ -48,7 +50,8 @@ install: $(VENV)/installed.stamp
 rebuild: install
 	$(BIN)/jolt-bias size $(SPEC) --out $(REBUILT)/sized.toml --circuit $(CIRCUIT) \
 		--report $(REBUILT)/sizing_report.md
-	$(BIN)/jolt-bias views $(CIRCUIT) --spice $(REBUILT)/$(BLOCK).spice
+	$(BIN)/jolt-bias views $(CIRCUIT) --spice $(REBUILT)/$(BLOCK).spice \
+		--xschem $(REBUILT)/xschem --cace $(REBUILT)/cace
 	$(BIN)/jolt-bias layout $(CIRCUIT) --gds $(GDS)
 
 # The circuit, its netlist and its layout remade in place from the committed
@@ -72,6 +75,13 @@ test: install
 
 signoff:
 	signoff run $(SIGNOFF)
+
+# The datasheet's testbenches with CACE and with plain ngspice, and the plots of
+# the last sign-off run; both engines run every row, which takes about an hour.
+datasheet: install
+	$(BIN)/jolt-bias datasheet --engine cace --jobs $(JOBS) --out $(DATASHEET)
+	$(BIN)/jolt-bias datasheet --engine ngspice --jobs $(JOBS) --out $(DATASHEET)
+	$(BIN)/python -m jolt_bias.plots build/signoff/$(BLOCK) --out $(DATASHEET)/plots
 
 characterise: install
 	$(BIN)/jolt-bias characterise --out $(TABLES) --workers $(WORKERS)

@@ -11,12 +11,6 @@ dvbe_bias output compliance, every output swept together from 0.3 V to 2.5 V
 VDD   vdd   0  {vdd}
 VLEG  vleg  0  1.0
 
-.control
-set num_threads=1
-set filetype=ascii
-dc VLEG 0.3 2.5 0.05
-write compliance.raw
-quit
-.endc
+.include compliance.ctl
 
 .end

@@ -14,12 +14,6 @@ VDD   vdd   0  {vdd}
 VNOM  vnom  0  {vdd}
 VLEG  vleg  0  1.0
 
-.control
-set num_threads=1
-set filetype=ascii
-dc VDD 3.0 3.6 0.05
-write line.raw
-quit
-.endc
+.include line.ctl
 
 .end

@@ -13,15 +13,6 @@ VINJ  brk_f  brk    dc 0 ac 1
 
 .include options.inc
 
-.control
-set num_threads=1
-set filetype=ascii
-ac dec 20 10 100meg
-let loop = -v(brk) / v(brk_f)
-let mag = db(loop)
-let ph = 180 / pi * cph(loop)
-write loop_ptat.raw mag ph
-quit
-.endc
+.include loop_ptat.ctl
 
 .end

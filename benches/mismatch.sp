@@ -11,12 +11,6 @@ dvbe_bias mismatch sample, every output held at 1.0 V
 VDD   vdd   0  {vdd}
 VLEG  vleg  0  1.0
 
-.control
-set num_threads=1
-set filetype=ascii
-op
-write mismatch.raw
-quit
-.endc
+.include mismatch.ctl
 
 .end

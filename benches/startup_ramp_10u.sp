@@ -7,18 +7,11 @@ dvbe_bias start-up, supply ramp from zero in 10 us
 .include cells.spice
 .include dut.inc
 
-VDD   vdd   0  pwl(0 0 10u {vdd})
+VDD   vdd   0  pwl(0 {vdd_start} {ramp} {vdd})
 BLEG  vleg  0  v=min(v(vdd), 1.0)
-
 
 .include options.inc
 
-.control
-set num_threads=1
-set filetype=ascii
-tran 20n 22.2u uic
-write startup_ramp_10u.raw
-quit
-.endc
+.include startup_ramp_10u.ctl
 
 .end

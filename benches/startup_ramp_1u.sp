@@ -7,18 +7,11 @@ dvbe_bias start-up, supply ramp from zero in 1 us
 .include cells.spice
 .include dut.inc
 
-VDD   vdd   0  pwl(0 0 1u {vdd})
+VDD   vdd   0  pwl(0 {vdd_start} {ramp} {vdd})
 BLEG  vleg  0  v=min(v(vdd), 1.0)
-
 
 .include options.inc
 
-.control
-set num_threads=1
-set filetype=ascii
-tran 20n 13.2u uic
-write startup_ramp_1u.raw
-quit
-.endc
+.include startup_ramp_1u.ctl
 
 .end

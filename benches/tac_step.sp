@@ -17,12 +17,6 @@ VTAC_CODE1 tac_code1  0  pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)
 
 .include options.inc
 
-.control
-set num_threads=1
-set filetype=ascii
-tran 5n 26.2u
-write tac_step.raw
-quit
-.endc
+.include tac_step.ctl
 
 .end

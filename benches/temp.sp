@@ -12,12 +12,6 @@ VDD   vdd   0  {vdd}
 VLEG  vleg  0  1.0
 
 * The sweep replaces the corner's temperature, so every corner spans the same range.
-.control
-set num_threads=1
-set filetype=ascii
-dc temp -40 85 5
-write temp.raw
-quit
-.endc
+.include temp.ctl
 
 .end

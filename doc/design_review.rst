@@ -524,3 +524,50 @@ listed below.
        result with both sinks under supply dips. The reviewer judged the NOR worse, because
        D reads low in exactly the D-low case.
      - no_startup_device at every corner and temperature; tac_step rows.
+
+9 Findings while building the views and the datasheet engines
+==============================================================
+
+The following findings were made while the xschem views, the testbenches and the CACE datasheet
+were built. The netlist that signoff's lvs compares is now the hierarchical one that xschem
+writes from the block's schematic, and the benches make it flat before simulating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B18
+     - A net that a bench probes (D, D2, PGP, PC, PG, the HBT collectors, the loop nets) lies
+       inside one part of the hierarchical schematic, so it would be named after its part
+       (xstartup_D) and the probe v(xdut.d) would find nothing.
+     - high
+     - The schematic writer makes every probed net a port of each part that holds it, so it
+       is a net of the block itself on the schematic and on the extracted netlist.
+     - ``tests/test_schematic.py`` (probe nets kept as ports); every bench on the schematic
+       and the extracted netlist.
+   * - B19
+     - signoff's prefix check refused the injector figures of the dc bench on the schematic at
+       tt and 27 °C alone (``signoff sim ... dc --corner tt --schematic --at temp=27``), because
+       10 fA printed in nA reads like a value without its prefix. Runs over all three
+       temperatures passed only because 85 °C gives 0.4 pA.
+     - medium
+     - The dc bench lists ``injector_max_na`` and ``injector2_max_na`` as printed as they are.
+     - ``tests/test_engines.py`` runs that point; rows ``injector_off`` and ``injector2_off``.
+   * - B20
+     - CACE scales a limit by its parameter's unit, so a limit of 1.7 with the unit uA is
+       compared as 1.7e-6 with a figure printed in µA.
+     - high
+     - The CACE datasheet gives no unit to a parameter, and names the unit in its display
+       text instead.
+     - ``tests/test_cace.py`` (no parameter has a unit); ``tests/test_engines.py``.
+   * - B21
+     - ngspice reads a comma in a control-script command as a word break, so the figure list
+       given to ``benches/figures.py`` arrived split.
+     - low
+     - The figure names are given as separate words.
+     - ``tests/test_engines.py`` (both engines at tt and 27 °C).

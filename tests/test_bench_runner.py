@@ -70,8 +70,8 @@ def test_dc_lines_of_dvbe_bias(block):
     assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
     assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
 
-    injectors = (("xmi1", "xdut.d", "xdut.pgp"), ("xmi2", "xdut.d", "xdut.pc"),
-                 ("xmi3", "xdut.d2", "xdut.pg"), ("xmi4", "xdut.d2", "xdut.pc"))
+    injectors = (("xstartup_mi1", "xdut.d", "xdut.pgp"), ("xstartup_mi2", "xdut.d", "xdut.pc"),
+                 ("xstartup_mi3", "xdut.d2", "xdut.pg"), ("xstartup_mi4", "xdut.d2", "xdut.pc"))
     for tag, gate, drain in injectors:
         assert (f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
                 in lines)
@@ -79,8 +79,9 @@ def test_dc_lines_of_dvbe_bias(block):
         assert f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0" in lines
         assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
 
-    assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xmi1) i(vrep_xmi2)"
-                         " v(xdut.d2) i(vrep_xmi3) i(vrep_xmi4)")
+    assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xstartup_mi1) "
+                         "i(vrep_xstartup_mi2) v(xdut.d2) i(vrep_xstartup_mi3) "
+                         "i(vrep_xstartup_mi4)")
     assert sum(line.startswith(".save") for line in lines) == 1
 
 
@@ -163,7 +164,7 @@ def test_lines_of_a_partial_tac_leg_fail():
 
 def test_dc_deck_steps_the_code_sources_that_the_lines_write(block):
     lines = run.dut_lines(block, "dvbe_bias", "dc")
-    deck = (ROOT / "benches" / "dc.sp").read_text()
+    deck = (ROOT / "benches" / "dc.ctl").read_text()
     altered = {line.split()[1].upper() for line in deck.splitlines()
                if line.strip().startswith("alter ")}
     written = {line.split()[0] for line in lines if line.startswith("ETAC_")}
@@ -176,7 +177,7 @@ def test_tac_step_deck_edges_match_the_windows():
     deck = (ROOT / "benches" / "tac_step.sp").read_text()
     assert "pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)" in deck
     assert run.TAC_STEPS == {"up": (2e-6, 14e-6), "down": (14e-6, 26e-6)}
-    assert "tran 5n 26.2u" in deck
+    assert "tran 5n 26.2u" in (ROOT / "benches" / "tac_step.ctl").read_text()
 
 
 @pytest.mark.parametrize("bench", ["line", "temp"])

@@ -21,7 +21,8 @@ def test_size_writes_the_committed_result(tmp_path):
     assert sized.read_text() == (ROOT / "designs" / "dvbe_bias" / "sized.toml").read_text()
 
     spice = tmp_path / "dvbe_bias.spice"
-    assert cli.main(["views", str(circuit), "--spice", str(spice)]) == 0
+    assert cli.main(["views", str(circuit), "--spice", str(spice), "--xschem",
+                     str(tmp_path / "xschem"), "--cace", str(tmp_path / "cace")]) == 0
     body = spice.read_text().split("\n", 1)[1]
     assert body == (ROOT / "netlist" / "dvbe_bias.spice").read_text().split("\n", 1)[1]
 
@@ -35,7 +36,8 @@ def test_views_of_a_garbled_circuit_fails(tmp_path, capsys):
     garbled = tmp_path / "blk" / "circuit.json"
     garbled.parent.mkdir()
     garbled.write_text('{"name": "blk", "ports": [')
-    assert cli.main(["views", str(garbled), "--spice", str(tmp_path / "x.spice")]) == 1
+    assert cli.main(["views", str(garbled), "--spice", str(tmp_path / "x.spice"), "--xschem",
+                     str(tmp_path / "xschem"), "--cace", str(tmp_path / "cace")]) == 1
     assert "not JSON" in capsys.readouterr().err
 
 
@@ -62,7 +64,8 @@ def test_circuit_of_the_committed_result_gives_the_committed_netlist(tmp_path):
     circuit = tmp_path / "dvbe_bias" / "circuit.json"
     spice = tmp_path / "dvbe_bias.spice"
     assert cli.main(["circuit", str(SIZED), "--circuit", str(circuit)]) == 0
-    assert cli.main(["views", str(circuit), "--spice", str(spice)]) == 0
+    assert cli.main(["views", str(circuit), "--spice", str(spice), "--xschem",
+                     str(tmp_path / "xschem"), "--cace", str(tmp_path / "cace")]) == 0
     body = spice.read_text().split("\n", 1)[1]
     assert body == (ROOT / "netlist" / "dvbe_bias.spice").read_text().split("\n", 1)[1]
 

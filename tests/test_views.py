@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jolt_bias import circuit, cli, sizing, views
+from jolt_bias import circuit, cli, measure, sizing, views
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
@@ -47,20 +47,40 @@ def test_device_line_follows_pin_order_not_dict_order():
 # Committed netlist
 # ------------------------------------------------------------------------------
 
+def _views(circuit_json: Path, out: Path) -> Path:
+    netlist = out / "netlist" / "dvbe_bias.spice"
+    views.write_all(circuit_json, netlist, out / "xschem", out / "cace",
+                    ROOT / "signoff" / "dvbe_bias.limits.toml", out / "run")
+    return netlist
+
+
 def test_netlist_matches_a_fresh_sizing_pass(tmp_path):
     built = tmp_path / "dvbe_bias" / "circuit.json"
     assert cli.main(["size", str(ROOT / "designs" / "dvbe_bias" / "spec.toml"),
                      "--out", str(tmp_path / "sized.toml"), "--circuit", str(built)]) == 0
-    text = views.spice_text(circuit.read_json(built), SOURCE)
-    assert text.encode() == NETLIST.read_bytes()
+    assert _views(built, tmp_path).read_bytes() == NETLIST.read_bytes()
 
 
 def test_netlist_matches_the_sized_record(tmp_path):
     values = tomllib.loads(SIZED.read_text())["sized"]
     extras = values.pop("extras", {})
     path = circuit.build(sizing.Sized(**values, extras=extras)).write_json(tmp_path / "c.json")
-    text = views.spice_text(circuit.read_json(path), SOURCE)
-    assert text.encode() == NETLIST.read_bytes()
+    assert _views(path, tmp_path).read_bytes() == NETLIST.read_bytes()
+
+
+def test_committed_netlist_holds_the_devices_of_the_flat_writer(tmp_path):
+    values = tomllib.loads(SIZED.read_text())["sized"]
+    extras = values.pop("extras", {})
+    path = circuit.build(sizing.Sized(**values, extras=extras)).write_json(tmp_path / "c.json")
+    flat = measure.read_subckt(views.spice_text(circuit.read_json(path), SOURCE), "dvbe_bias")
+    drawn = measure.read_subckt(NETLIST.read_text(), "dvbe_bias")
+
+    def kinds(block):
+        return sorted((device["model"], tuple(sorted(device["params"].items())))
+                      for device in block["devices"])
+    assert drawn["ports"] == flat["ports"]
+    assert kinds(drawn) == kinds(flat)
+    assert len(drawn["devices"]) == len(flat["devices"]) == 395
 
 
 def test_write_spice_names_its_generator(tmp_path):

@@ -24,6 +24,17 @@ PINS = {
 
 REGIONS = ("hbt", "core", "leg")
 
+# parts of the block, each drawn as a schematic of its own
+PARTS = {
+    "ptat":    "PTAT loop",
+    "ctat":    "CTAT generator",
+    "sum":     "Summing node",
+    "cbias":   "Cascode bias",
+    "legs":    "Leg array",
+    "tac":     "TAC steering",
+    "startup": "Start-up",
+}
+
 
 # ------------------------------------------------------------------------------
 # Instances and nets
@@ -51,6 +62,7 @@ class Circuit:
     name:      str
     ports:     list
     instances: list = field(default_factory=list)
+    part:      str  = "ptat"
 
     def add(self, name, device, params, pins, region, group, **extra):
         if device not in PINS:
@@ -61,6 +73,9 @@ class Circuit:
             raise CircuitError(f"{name}: unknown region {region}")
         if any(item.name == name for item in self.instances):
             raise CircuitError(f"{name}: instance name used twice")
+        if self.part not in PARTS:
+            raise CircuitError(f"{name}: unknown part {self.part}")
+        extra = {"part": self.part, **extra}
         self.instances.append(Instance(name, device, params, dict(pins), region, group, extra))
 
     def nets(self) -> set:
@@ -262,6 +277,7 @@ def build(sized) -> Circuit:
             {"d": drain, "g": "PC", "s": f"{name}_S", "b": "VDD"}, "leg", "pcas")
 
     # PTAT loop, PMOS mirror with cascodes
+    circuit.part = "ptat"
     pmos_pair("P1", "X1")
     pmos_pair("P2", "PGP")
 
@@ -277,7 +293,9 @@ def build(sized) -> Circuit:
     strip_2 = {"w_um": sized.r1_strip_w_um, "l_um": sized.r2_strip_l_um, "b": 0}
     add("XRD1", "rppd", strip_1, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy", order=0)
     _strips(add, "R1", sized.r1_strips, strip_1, "B", "C", "r1")
+    circuit.part = "ctat"
     _strips(add, "R2", sized.r2_strips, strip_2, "R2T", "VSS", "r2")
+    circuit.part = "ptat"
     add("XRD2", "rppd", strip_1, {"p1": "VSS", "p2": "VSS", "s": "VSS"}, "core", "r1dummy",
         order=sized.r1_strips + sized.r2_strips + 1)
 
@@ -285,28 +303,34 @@ def build(sized) -> Circuit:
     grid = hbt_grid([("q4", 1), ("q3", sized.q3_units), ("q1", sized.q1_units),
                      ("q2", sized.q2_units)])
     hbt_nets = {"q1": "A", "q2": "C", "q3": "V3", "q4": "Q4", "dummy": "VSS"}
+    hbt_parts = {"q1": "ptat", "q2": "ptat", "q3": "ctat", "q4": "cbias", "dummy": "ptat"}
     for group in ("q1", "q2", "q3", "q4", "dummy"):
         net = hbt_nets[group]
+        circuit.part = hbt_parts[group]
         for index, (row, col) in enumerate(sorted(grid[group])):
             add(f"XQ{group[1:].upper() if group != 'dummy' else 'D'}_{index + 1}", "npn13G2",
                 {"Nx": 1}, {"c": net, "b": net, "e": "VSS", "s": "VSS"}, "hbt", group,
                 pos=[row, col])
 
     # cascode gate NC for the forcing and summing cascodes
+    circuit.part = "cbias"
     pmos_pair("P3", "NC")
     add("XMNB", nmos, _mos(rules.NC_DIODE_W_UM, rules.NC_DIODE_L_UM),
         {"d": "NC", "g": "NC", "s": "Q4", "b": "VSS"}, "core", "nbias")
 
     # detector copy of I_P, PC bias
+    circuit.part = "startup"
     pmos_pair("P5", "MD")
     detector = _mos(rules.DETECTOR_W_UM, rules.DETECTOR_L_UM)
     add("XMD", nmos, detector, {"d": "MD", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
     add("XMS", nmos, detector, {"d": "D", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
+    circuit.part = "cbias"
     add("XMB", nmos, detector, {"d": "PC", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
     add("XMPB", pmos, _mos(rules.PC_DIODE_W_UM, rules.PC_DIODE_L_UM),
         {"d": "PC", "g": "PC", "s": "VDD", "b": "VDD"}, "leg", "pbias")
 
     # weak pull-up of the detector node and the injectors
+    circuit.part = "startup"
     weak = _mos(sized.weak_w_um, sized.weak_l_um)
     stack = ["VDD"] + [f"W{index}" for index in range(1, sized.weak_count)] + ["D"]
     for index in range(sized.weak_count):
@@ -341,6 +365,7 @@ def build(sized) -> Circuit:
     add("XMI4", nmos, injector, {"d": "PC", "g": "D2", "s": "VSS", "b": "VSS"}, "core", "inj")
 
     # CTAT generator: Q3 bias, two-stage amplifier, pass device into R2
+    circuit.part = "ctat"
     pmos_pair("P6", "V3")
     pmos_pair("P7", "TA")
     pair = _mos(rules.AMP_PAIR_W_UM, rules.AMP_PAIR_L_UM)
@@ -359,6 +384,7 @@ def build(sized) -> Circuit:
               cascode_size=pass_cascode, group="pctat")
 
     # summing node: PTAT and CTAT copies into a diode, cascoded mirror into PG
+    circuit.part = "sum"
     pmos_pair("PK", "SUM", gate="G", size=_mos(sized.ctat_copy_w_um, sized.pass_l_um),
               cascode_size=_mos(rules.PASS_CASCODE_W_UM * sized.ctat_copy_w_um / sized.pass_w_um,
                                 sized.cascode_l_um), group="pctat")
@@ -371,6 +397,7 @@ def build(sized) -> Circuit:
         {"d": "PG", "g": "NC", "s": "NM_D", "b": "VSS"}, "core", "ncas")
 
     # leg reference and output legs, units on PG with cascodes on PC
+    circuit.part = "legs"
     leg_unit = _mos(sized.leg_unit_w_um, sized.leg_unit_l_um)
     leg_cascode = _mos(sized.leg_unit_w_um, sized.cascode_l_um)
 
@@ -400,16 +427,22 @@ def build(sized) -> Circuit:
             add(f"XM{name}B", pmos, leg_cascode,
                 {"d": "VSS", "g": f"CB{unit_index}", "s": f"{name}_S", "b": "VDD"},
                 "leg", "pcas", member="TAC_OUT")
+            circuit.part = "tac"
             _steering(add, unit_index, rules)
+            circuit.part = "legs"
+        circuit.part = "tac"
         _decode(add, rules)
 
     # matched-group dummies
+    circuit.part = "ptat"
     for index in (1, 2):
         add(f"XDP{index}", pmos, unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pmir_dummy")
+    circuit.part = "legs"
     for index in range(1, rules.LEG_DUMMIES + 1):
         add(f"XDPL{index}", pmos, leg_unit, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pleg_dummy")
+    circuit.part = "ptat"
     for index in (1, 2):
         add(f"XDPC{index}", pmos, cascode, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
             "leg", "pcas_dummy")

@@ -61,15 +61,16 @@ def run_views(arguments) -> int:
     circuit_path = Path(arguments.circuit)
     if not circuit_path.is_file():
         raise JoltError(f"{circuit_path}: file not found")
-    if arguments.spice:
-        spice_path = Path(arguments.spice)
-    elif circuit_path.parent.name:
-        spice_path = Path("netlist") / f"{circuit_path.parent.name}.spice"
-    else:
+    block = circuit_path.parent.name
+    if not (arguments.spice or block):
         raise JoltError(f"{circuit_path}: give --spice, no block name follows from the path")
-
-    spice_path.parent.mkdir(parents=True, exist_ok=True)
-    _module("views").write_spice(circuit_path, spice_path)
+    spice_path = Path(arguments.spice or Path("netlist") / f"{block}.spice")
+    limits = Path(arguments.limits or Path("signoff") / f"{block}.limits.toml")
+    # xschem runs in a folder of its own beside the schematics it netlists
+    run_dir = (Path(arguments.xschem).resolve().parent / "xschem_run" if arguments.xschem
+               else Path("build") / "xschem_run")
+    _module("views").write_all(circuit_path, spice_path, arguments.xschem or "xschem",
+                               arguments.cace or "cace", limits, run_dir)
     return 0
 
 
@@ -104,6 +105,21 @@ def run_layout(arguments) -> int:
     return 0
 
 
+def run_datasheet(arguments) -> int:
+    sheet = Path(arguments.datasheet)
+    temperatures = [int(value) for value in arguments.temperature] if arguments.temperature else None
+    rows, report = _module("datasheet").run(sheet, arguments.engine, arguments.out, arguments.jobs,
+                                            arguments.parameter, arguments.corner, temperatures,
+                                            arguments.samples)
+    failed = [row for row in rows if row["status"] == "fail"]
+    missing = sorted({row["parameter"] for row in rows if row["status"] == "not run"})
+    print(f"jolt-bias: {len(rows)} bounds, {len(failed)} failed, report {report}")
+    if missing:
+        print(f"jolt-bias: no result for {', '.join(missing)}, see the report", file=sys.stderr)
+        return 1
+    return 0
+
+
 def run_characterise(arguments) -> int:
     if not 1 <= arguments.workers <= MAX_WORKERS:
         raise JoltError(f"--workers must be between 1 and {MAX_WORKERS} (got {arguments.workers})")
@@ -134,9 +150,13 @@ def parser() -> argparse.ArgumentParser:
     circuit.add_argument("--circuit", help="circuit file (default: build/BLOCK/circuit.json)")
     circuit.set_defaults(handler=run_circuit)
 
-    views = commands.add_parser("views", help="write the SPICE netlist of a sized circuit")
+    views = commands.add_parser("views", help="write the schematics, netlist, testbenches and "
+                                              "CACE datasheet of a sized circuit")
     views.add_argument("circuit", metavar="CIRCUIT")
     views.add_argument("--spice", help="netlist (default: netlist/BLOCK.spice, BLOCK the folder of CIRCUIT)")
+    views.add_argument("--xschem", help="schematics and testbenches (default: xschem/)")
+    views.add_argument("--cace", help="CACE datasheet and corner files (default: cace/)")
+    views.add_argument("--limits", help="specification (default: signoff/BLOCK.limits.toml)")
     views.set_defaults(handler=run_views)
 
     layout = commands.add_parser("layout", help="draw the layout of a sized circuit with KLayout")
@@ -144,6 +164,17 @@ def parser() -> argparse.ArgumentParser:
     layout.add_argument("--gds", required=True, metavar="PATH")
     layout.add_argument("--kit", default=kit.DEFAULT_KIT)
     layout.set_defaults(handler=run_layout)
+
+    datasheet = commands.add_parser("datasheet", help="run the CACE datasheet's testbenches")
+    datasheet.add_argument("datasheet", nargs="?", default="cace/dvbe_bias.yaml", metavar="DATASHEET")
+    datasheet.add_argument("--engine", default="cace", choices=("cace", "ngspice"))
+    datasheet.add_argument("--out", default="build/datasheet")
+    datasheet.add_argument("--jobs", type=int, default=MAX_WORKERS)
+    datasheet.add_argument("--parameter", nargs="+", help="only these parameters")
+    datasheet.add_argument("--corner", nargs="+", help="only these corners")
+    datasheet.add_argument("--temperature", nargs="+", help="only these temperatures (C)")
+    datasheet.add_argument("--samples", type=int, help="at most this many Monte Carlo samples")
+    datasheet.set_defaults(handler=run_datasheet)
 
     characterise = commands.add_parser("characterise", help="build the device tables in ngspice")
     characterise.add_argument("--out", default="tables/")

@@ -66,7 +66,11 @@ def _logical_lines(text: str) -> list[str]:
 
 
 def read_subckt(text: str, name: str) -> dict:
-    """Ports and kit-device instances of one subcircuit of a SPICE netlist."""
+    """Ports and kit-device instances of one subcircuit of a SPICE netlist, its
+    calls of other subcircuits of the netlist made flat."""
+    if any(line.split()[:2] and line.split()[0].lower() == ".subckt"
+           and line.split()[1].lower() == name.lower() for line in _logical_lines(text)):
+        text = flatten(text, name)
     ports, devices, inside = None, [], False
     for line in _logical_lines(text):
         words = line.split()
@@ -89,6 +93,106 @@ def read_subckt(text: str, name: str) -> dict:
     if inside:
         raise MeasureError(f"subcircuit {name} has no .ends")
     return {"ports": ports, "devices": devices}
+
+
+# elements with two nets, which a part may hold beside its subcircuit calls
+TWO_NET_ELEMENTS  = ("c", "r", "l", "v", "i", "d", "b")
+FOUR_NET_ELEMENTS = ("e", "g", "m", "q")
+
+
+def _subckts(text: str) -> dict:
+    """Ports and body lines of every subcircuit of a netlist, by lower-case name."""
+    found, name = {}, None
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if name is not None:
+                raise MeasureError(f"subcircuit {name} has no .ends")
+            if len(words) < 2:
+                raise MeasureError(f"subcircuit line without a name: {line!r}")
+            name = words[1].lower()
+            found[name] = {"name": words[1], "ports": words[2:], "lines": []}
+        elif head == ".ends":
+            if name is None:
+                raise MeasureError(f".ends outside a subcircuit: {line!r}")
+            name = None
+        elif name is not None:
+            found[name]["lines"].append(line)
+    if name is not None:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def _expanded(lines: list[str], subckts: dict, depth: int = 0) -> list[str]:
+    """Lines with every call of a subcircuit of the same netlist replaced by its devices."""
+    if depth > 20:
+        raise MeasureError("subcircuits nest more than 20 deep")
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            out.append(line)
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        model = nets[-1].lower() if nets else ""
+        if model not in subckts:
+            out.append(line)
+            continue
+        if any("=" in word for word in words[1:]):
+            raise MeasureError(f"{words[0]}: parameters on a call of subcircuit {model}")
+        part, instance = subckts[model], words[0]
+        if len(nets) - 1 != len(part["ports"]):
+            raise MeasureError(f"{instance}: {len(nets) - 1} nets for the "
+                               f"{len(part['ports'])} ports of {part['name']}")
+        mapping = {port.upper(): net for port, net in zip(part["ports"], nets[:-1])}
+        inner = []
+        for body in _expanded(part["lines"], subckts, depth + 1):
+            head, *rest = body.split()
+            kind = head[0].lower()
+            if kind == "x":
+                count = len([word for word in rest if "=" not in word]) - 1
+            elif kind in TWO_NET_ELEMENTS:
+                count = 2
+            elif kind in FOUR_NET_ELEMENTS:
+                count = 4
+            else:
+                raise MeasureError(f"{instance}: element {head} of {part['name']} cannot be "
+                                   f"made flat")
+            renamed = [head[0] + f"{instance[1:]}_{head[1:]}"]
+            for index, word in enumerate(rest):
+                if index >= count or "=" in word:
+                    renamed.append(word)
+                elif word.upper() in mapping:
+                    renamed.append(mapping[word.upper()])
+                elif word == "0":
+                    renamed.append(word)
+                else:
+                    renamed.append(f"{instance}_{word}")
+            inner.append(" ".join(renamed))
+        out += inner
+    return out
+
+
+def flatten(text: str, name: str) -> str:
+    """The netlist with subcircuit name made flat, or the text itself where it already is.
+
+    Inner nets of a call xpart become xpart_net, as in signoff's extracted
+    netlists, so a net that a bench probes must be a port of every part it
+    runs through.
+    """
+    subckts = _subckts(text)
+    if name.lower() not in subckts:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    top = subckts[name.lower()]
+    calls = [line for line in top["lines"] if line.split()[0].lower().startswith("x")
+             and [word for word in line.split()[1:] if "=" not in word][-1:]
+             and [word for word in line.split()[1:] if "=" not in word][-1].lower() in subckts]
+    if not calls:
+        return text
+    body = _expanded(top["lines"], subckts)
+    return "\n".join([f"* {top['name']} made flat by jolt_bias.measure from a hierarchical netlist",
+                      f".subckt {top['name']} {' '.join(top['ports'])}", *body, ".ends", ""])
 
 
 def hbt_terminals(block: dict) -> list[tuple[str, str]]:
@@ -649,3 +753,21 @@ def loop_figures(data: dict, name: str) -> dict:
         figures[f"{name}_ugf_khz"] = crossing[0] / 1e3
         figures[f"{name}_pm_deg"] = crossing[1]
     return figures
+
+
+# ------------------------------------------------------------------------------
+# Monte Carlo statistics
+# ------------------------------------------------------------------------------
+
+def sample_statistics(values: list[float]) -> dict:
+    """Sigma (n - 1), sigma over mean and mean -/+ 3 sigma of a figure's samples."""
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} samples, at least 2 are needed")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a sample is not a finite number")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    if mean == 0:
+        raise MeasureError("the samples have a mean of zero")
+    return {"sigma": sigma, "sigma_over_mean": sigma / abs(mean),
+            "minus_3sigma": mean - 3 * sigma, "plus_3sigma": mean + 3 * sigma}

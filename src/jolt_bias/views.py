@@ -45,3 +45,34 @@ def write_spice(circuit_json, out_path) -> Path:
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(spice_text(data, Path(circuit_json).as_posix()))
     return out_path
+
+
+# ------------------------------------------------------------------------------
+# Every view of a block
+# ------------------------------------------------------------------------------
+
+def probe_nets(data: dict) -> list[str]:
+    """Nets that the benches probe, which every part that holds one makes a port."""
+    from jolt_bias import bench, measure
+
+    nets = [measure.DETECTOR_NET, measure.DETECTOR2_NET, *measure.ZERO_HELD_NETS]
+    nets += [net for pair in bench.LOOPS.values() for net in pair]
+    nets += [item["pins"]["c"] for item in data["instances"] if item["device"] == "npn13G2"]
+    return list(dict.fromkeys(nets))
+
+
+def write_all(circuit_json, spice_path, xschem_dir, cace_dir, limits_path, run_dir) -> list[Path]:
+    """Schematics, symbols and their netlist, the testbenches and the CACE datasheet."""
+    from jolt_bias import cace, schematic, testbench
+
+    data = read_json(circuit_json)
+    source = Path(circuit_json).as_posix()
+    xschem_dir = Path(xschem_dir)
+    written = schematic.write(data, xschem_dir, source, probe_nets(data))
+    netlist = schematic.netlist(xschem_dir / f"{data['name']}.sch", Path(spice_path), run_dir)
+    written.append(netlist)
+    benches_dir = Path(__file__).resolve().parents[2] / "benches"
+    written += testbench.write(netlist.read_text(), data["name"], xschem_dir,
+                               xschem_dir / "testbenches", benches_dir, source)
+    written += cace.write(limits_path, data["name"], data["ports"], cace_dir, source)
+    return written

@@ -1,0 +1,11 @@
+* ==============================================================================
+* startup_ramp_10u.ctl    Start-up after a 10 us supply ramp
+* ==============================================================================
+
+.param vdd_start=0 ramp=10u
+.control
+set num_threads=1
+set filetype=ascii
+tran 20n 22.2u uic
+write startup_ramp_10u.raw
+.endc

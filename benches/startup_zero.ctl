@@ -1,0 +1,13 @@
+* ==============================================================================
+* startup_zero.ctl    Release from the zero state
+* ==============================================================================
+
+* flat supply, and the gate lines held for the operating point, then released
+.param vdd_start={vdd} ramp=1u
+.ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pg)={vdd}
+.control
+set num_threads=1
+set filetype=ascii
+tran 20n 12.2u
+write startup_zero.raw
+.endc

@@ -1,0 +1,9 @@
+* ==============================================================================
+* tac_step.ctl    Transient over both TAC code steps
+* ==============================================================================
+.control
+set num_threads=1
+set filetype=ascii
+tran 5n 26.2u
+write tac_step.raw
+.endc

@@ -1,0 +1,224 @@
+# ==============================================================================
+# bench.py    Bench cases, fixtures and figures shared by decks and testbenches
+# ==============================================================================
+
+from pathlib import Path
+
+from jolt_bias import JoltError, measure
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+# Each bench's cases, each the stem of its signoff deck and of its control
+# script in benches/ (STEM.sp and STEM.ctl)
+BENCHES = {
+    "dc":         {"dc": "dc"},
+    "startup":    {"ramp_1u":   "startup_ramp_1u",
+                   "ramp_5u":   "startup_ramp_5u",
+                   "ramp_10u":  "startup_ramp_10u",
+                   "ramp_100u": "startup_ramp_100u",
+                   "zero":      "startup_zero"},
+    "line":       {"line": "line"},
+    "loop":       {"ctat": "loop_ctat", "ptat": "loop_ptat"},
+    "temp":       {"temp": "temp"},
+    "compliance": {"compliance": "compliance"},
+    "mismatch":   {"mismatch": "mismatch"},
+    "tac_step":   {"tac_step": "tac_step"},
+}
+
+# raw files that dc.ctl writes after its first one, by TAC code
+CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
+
+# code steps of tac_step.ctl, each as (start of the edge, end of its window)
+TAC_STEPS = {"up": (2e-6, 14e-6), "down": (14e-6, 26e-6)}
+
+# loops broken for the loop bench, as (gate net, drain net) of the device whose
+# gate is moved to the injection port
+LOOPS = {"ctat": ("R2T", "O1"), "ptat": ("X1", "Y2")}
+
+# time at which the supply of each start case is valid
+VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-6, "zero": 0.0}
+
+# Solver settings tried in this order when a run does not converge, each an
+# options line, a largest time step and whether the HBT nets get a .nodeset.
+# Gear is used throughout, because trapezoidal ringing after the released .ic
+# shows as false leg-current steps of 10 uA and more. KLU and a lower gmin
+# converge operating points at corners where gmin stepping stops, and the
+# npn13G2 thermal node stops some transient runs at the default step. An npn13G2
+# at exactly zero dissipation gives the model NaN, which stops the zero-state
+# operating point at some corners: a .nodeset of 0.3 V on the HBT nets starts
+# Newton away from that point without changing the solution. The last settings
+# shunt every node with 1e14 ohm (33 fA at 3.3 V) and then 1e12 ohm (3.3 pA),
+# which the zero state of the extracted block needs at fast_highres and 27 C.
+SETTINGS = (
+    (".options method=gear reltol=1e-4", None, False),
+    (".options method=gear reltol=1e-4 klu", None, False),
+    (".options method=gear reltol=1e-4 klu gmin=1e-13", None, False),
+    (".options method=gear reltol=1e-4 klu", "1n", False),
+    (".options method=gear reltol=1e-4 klu", "0.2n", False),
+    (".options method=gear reltol=1e-4", None, True),
+    (".options method=gear reltol=1e-4 klu", None, True),
+    (".options method=gear reltol=1e-4", "1n", True),
+    (".options method=gear reltol=1e-4 rshunt=1e14", None, False),
+    (".options method=gear reltol=1e-4 klu rshunt=1e14", None, False),
+    (".options method=gear reltol=1e-4 klu rshunt=1e14", "1n", False),
+    (".options method=gear reltol=1e-4 rshunt=1e14", None, True),
+    (".options method=gear reltol=1e-4 klu rshunt=1e14", None, True),
+    (".options method=gear reltol=1e-4 klu rshunt=1e12", None, False),
+)
+# The zero-state case tries the shunted settings first. Without a shunt the
+# held operating point fails at -40 C at every corner, and ngspice's own
+# transient operating point then starts the run with the block on, which the
+# bench refuses; each refused run costs about a minute.
+ZERO_SETTINGS = (tuple(setting for setting in SETTINGS if "rshunt" in setting[0])
+                 + tuple(setting for setting in SETTINGS if "rshunt" not in setting[0]))
+NODESET_V = 0.3
+
+
+def settings(case: str) -> tuple:
+    """The solver settings of one case, in the order they are tried."""
+    return ZERO_SETTINGS if case == "zero" else SETTINGS
+
+
+def bench_of(case: str) -> str:
+    for bench, cases in BENCHES.items():
+        if case in cases:
+            return bench
+    raise JoltError(f"no bench has a case {case}")
+
+
+# ------------------------------------------------------------------------------
+# Block instance and probes
+# ------------------------------------------------------------------------------
+
+def port_nodes(block: dict) -> dict:
+    """Bench node of each port: supplies, output ammeter nodes and code inputs."""
+    nodes = {"VDD": "vdd", "VSS": "0"}
+    outputs = measure.output_ports(block)
+    codes = code_ports(block)
+    missing = [port for port in block["ports"] if port not in nodes and port not in outputs + codes]
+    if missing:
+        raise JoltError(f"bench cannot drive ports {', '.join(missing)}")
+    return {port: nodes.get(port, port.lower()) for port in block["ports"]}
+
+
+def code_ports(block: dict) -> list[str]:
+    return [port for port in measure.tac_ports(block) if port in measure.TAC_CODE_PORTS]
+
+
+def probe_lines(block: dict, bench: str) -> list[str]:
+    """Lines that a bench adds beside the drawn circuit: the TAC flag, the
+    injector replicas of the dc bench and the saved vectors, last."""
+    ports = block["ports"]
+    lines = []
+    saves = ["i(vdd)"] + [f"i(v{port.lower()})" for port in measure.output_ports(block)]
+    for collector, emitter in measure.hbt_terminals(block):
+        for net in (collector, emitter):
+            probe = measure.voltage(net, ports)
+            if probe != "0" and probe not in saves:
+                saves.append(probe)
+
+    if bench == "startup":
+        saves.append("v(vdd)")
+        for net in measure.ZERO_HELD_NETS:
+            if measure.has_net(block, net):
+                saves.append(measure.voltage(net, ports))
+    if bench == "line":
+        saves += ["v(vdd)", "v(vnom)"]
+    if bench == "compliance":
+        saves.append("v(vleg)")
+
+    if bench == "dc":
+        lines.append(f".csparam tac_codes={1 if code_ports(block) else 0}")
+        for _, net in measure.detectors(block):
+            saves.append(measure.voltage(net, ports))
+            for device in measure.injectors(block, net):
+                tag = device["name"].lower()
+                drain = measure.probe(device["load"], ports)
+                params = " ".join(f"{key}={value}" for key, value in device["params"].items())
+                lines += [
+                    f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 {device['model']} {params}",
+                    f"EREPG_{tag} rep_g_{tag} 0 {measure.probe(net, ports)} 0 1",
+                    f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0",
+                    f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1",
+                ]
+                saves.append(f"i(vrep_{tag})")
+    lines.append(".save " + " ".join(saves))
+    return lines
+
+
+def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
+    """Block instance, output ammeters, code inputs, saved vectors and injector replicas."""
+    nodes = port_nodes(block)
+    codes = code_ports(block)
+    if bench == "tac_step" and not codes:
+        raise JoltError(f"the tac_step bench needs a block with {measure.TAC_PORT}")
+    lines = ["* written by benches/run.py from the block's netlist",
+             f"XDUT {' '.join(nodes[port] for port in block['ports'])} {cell}"]
+    for port in measure.output_ports(block):
+        lines.append(f"V{port} {port.lower()} vleg 0")
+
+    # Each code input follows the supply at gain 1 (code 3), so a high input
+    # tracks the line sweep and the start-up ramps. dc.ctl alters the gains to
+    # reach the other codes, and tac_step.sp drives the inputs itself.
+    if bench != "tac_step":
+        for port in codes:
+            lines.append(f"E{port} {port.lower()} 0 vdd 0 1")
+    return lines + probe_lines(block, bench)
+
+
+def hbt_nodeset(block: dict) -> str:
+    """A .nodeset line that starts every HBT collector net at NODESET_V."""
+    nets = []
+    for collector, _ in measure.hbt_terminals(block):
+        probe = measure.voltage(collector, block["ports"])
+        if probe != "0" and probe not in nets:
+            nets.append(probe)
+    return ".nodeset " + " ".join(f"{net}={NODESET_V:g}" for net in nets) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def read_results(bench: str, folder: Path, cases=None) -> dict:
+    """The raw results of a bench's cases in a run folder, by case."""
+    folder = Path(folder)
+    cases = cases or list(BENCHES[bench])
+    return {case: measure.read_raw(folder / f"{BENCHES[bench][case]}.raw") for case in cases}
+
+
+def figures(bench: str, results: dict, block: dict, folder: Path) -> dict:
+    """Every figure of a bench from its raw results, by case."""
+    folder = Path(folder)
+    if bench == "dc":
+        found = measure.dc_figures(results["dc"], block)
+        if measure.tac_ports(block):
+            codes = {code: measure.read_raw(folder / name) for code, name in CODE_RAWS.items()}
+            found.update(measure.tac_figures({**codes, 3: results["dc"]}))
+    elif bench == "compliance":
+        found = measure.compliance_figures(results["compliance"], block)
+    elif bench == "mismatch":
+        found = measure.mismatch_figures(results["mismatch"], block)
+    elif bench == "tac_step":
+        found = measure.tac_step_figures(results["tac_step"], block, TAC_STEPS)
+    elif bench == "loop":
+        found = {}
+        for case, data in results.items():
+            found.update(measure.loop_figures(data, case))
+    elif bench == "line":
+        found = measure.line_figures(results["line"], block)
+    elif bench == "temp":
+        found = measure.temp_figures(results["temp"], block)
+    elif bench == "startup":
+        cases = {case: measure.startup_case(data, block, VALID[case])
+                 for case, data in results.items()}
+        found = measure.startup_figures(cases)
+        for case, result in cases.items():
+            for leg, (at_10, _) in result["legs"].items():
+                found[f"{case}_{leg.lower()}_ua"] = at_10
+            found[f"{case}_settle_us"] = result["settle_us"]
+    else:
+        raise JoltError(f"unknown bench {bench}")
+    return found

@@ -1,0 +1,8 @@
+# ==============================================================================
+# garbled.toml    Limits file that is not TOML
+# ==============================================================================
+
+[[corner]]
+name    = "tt"
+process = "tt
+vdd     = 3.3

@@ -1,0 +1,9 @@
+# ==============================================================================
+# no_rows.toml    Corners without any [[spec]] row
+# ==============================================================================
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27

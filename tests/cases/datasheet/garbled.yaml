@@ -1,0 +1,6 @@
+# ==============================================================================
+# garbled.yaml    Datasheet that is not YAML
+# ==============================================================================
+
+name: small
+parameters: {leg_current_min: [tool

@@ -1,6 +1,6 @@
 # jolt-bias
 
-jolt-bias is a Python tool that sizes current references and their bias distribution on the IHP SG13G2 process. It characterises the kit's devices in ngspice, sizes the reference with its mirrors, start-up and output legs over corners, and writes the SPICE netlist and a layout drawn with the kit's SG13_dev PCells in KLayout. Nothing in the tool is tied to one block, so that a second bias tree can be sized from its own specification.
+jolt-bias is a Python tool that sizes current references and their bias distribution on the IHP SG13G2 process. It characterises the kit's devices in ngspice, sizes the reference with its mirrors, start-up and output legs over corners, and writes xschem schematics and symbols of the block and its parts, the SPICE netlist that xschem makes of them, xschem testbenches, a CACE datasheet, and a layout drawn with the kit's SG13_dev PCells in KLayout. Nothing in the tool is tied to one block, so that a second bias tree can be sized from its own specification.
 
 ## 1 The dvbe_bias block
 
@@ -12,10 +12,10 @@ Two commands build and check the project from the repository's root.
 
 | Command | Action |
 |---|---|
-| `make` | Creates the virtual environment `.venv` if it is missing, installs the package, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, netlist and layout). |
-| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, runs the guard-ring check on the layout, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report and netlist equal the rebuilt ones. |
+| `make` | Creates the virtual environment `.venv` if it is missing, installs the package with CACE, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, schematics, netlist, testbenches, CACE datasheet and layout). |
+| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, runs the guard-ring check on the layout, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report, netlist, schematics, testbenches and CACE datasheet equal the rebuilt ones. |
 
-`make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make rings` runs the guard-ring check on `build/gds/dvbe_bias.gds`, `make redraw` remakes the circuit, netlist and layout from the committed sizing result without simulating (the build step of the planted faults), `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
+`make datasheet` runs every parameter of the CACE datasheet with CACE and again with plain ngspice, and draws the datasheet's plots from the last sign-off run into `build/datasheet/` (about an hour). `make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make rings` runs the guard-ring check on `build/gds/dvbe_bias.gds`, `make redraw` remakes the circuit, netlist and layout from the committed sizing result without simulating (the build step of the planted faults), `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
 
 The steps of `make` call the command line of the package, which is listed below.
 
@@ -23,7 +23,8 @@ The steps of `make` call the command line of the package, which is listed below.
 |---|---|
 | `jolt-bias size SPEC` | Sized result `sized.toml` and the sizing report `sizing_report.md` beside SPEC, and the circuit `build/BLOCK/circuit.json` |
 | `jolt-bias circuit SIZED` | The circuit `build/BLOCK/circuit.json` of a sized result, without simulating |
-| `jolt-bias views CIRCUIT` | SPICE netlist `netlist/BLOCK.spice` |
+| `jolt-bias views CIRCUIT` | xschem schematics and symbols of the block and each of its parts in `xschem/`, their netlist `netlist/BLOCK.spice` made by xschem, the testbenches in `xschem/testbenches/`, and the CACE datasheet `cace/BLOCK.yaml` with its corner files |
+| `jolt-bias datasheet [DATASHEET]` | Runs the CACE datasheet (default `cace/dvbe_bias.yaml`) with CACE, or with `--engine ngspice` with plain ngspice, and writes `build/datasheet/ENGINE/BLOCK.md`; `--parameter`, `--corner`, `--temperature` and `--samples` run a part of it |
 | `jolt-bias layout CIRCUIT --gds PATH` | GDS drawn by KLayout, with KLayout's exit status on failure |
 | `jolt-bias characterise` | Device tables in `tables/`, from at most three ngspice runs at a time |
 
@@ -34,13 +35,17 @@ Every error is printed as one line starting with `jolt-bias:`, and the command e
 The following tools must be installed on the machine:
 
 - ngspice 45
+- xschem 3.4
 - KLayout 0.30
 - Magic and Netgen
 - the IHP SG13G2 kit under `PDK_ROOT` (kit folder `ihp-sg13g2`)
 - `signoff`, the machine's sign-off command
 - Python 3.11 or newer and GNU Make
+- CACE 2.13.0, which `make` installs from PyPI into `.venv`
 
-The tool sets `PDK` to the kit's name for its own ngspice and KLayout runs, whatever value the shell holds.
+The tool sets `PDK` to the kit's name for its own ngspice, xschem and KLayout runs, whatever value the shell holds.
+
+The netlist `netlist/dvbe_bias.spice` is the one that xschem writes from `xschem/dvbe_bias.sch`, and signoff's lvs compares the layout with it. The testbenches share the control scripts in `benches/` (`*.ctl`) with the sign-off decks, and each run's figures are computed by `benches/figures.py` with the same code as the sign-off benches. The loop bench has no testbench, because no row of the specification is measured by it.
 
 ## 4 Sign-off
 
