@@ -13,4 +13,8 @@ VLEG  vleg  0  1.0
 
 .include compliance.ctl
 
+.control
+quit
+.endc
+
 .end

@@ -16,4 +16,8 @@ VLEG  vleg  0  1.0
 * code inputs then follow VDD with gain 0 (low) or 1 (high).
 .include dc.ctl
 
+.control
+quit
+.endc
+
 .end

@@ -16,4 +16,8 @@ VLEG  vleg  0  1.0
 
 .include line.ctl
 
+.control
+quit
+.endc
+
 .end

@@ -15,4 +15,8 @@ VINJ  brk_f  brk    dc 0 ac 1
 
 .include loop_ptat.ctl
 
+.control
+quit
+.endc
+
 .end

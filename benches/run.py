@@ -88,12 +88,15 @@ def simulate(folder: Path, deck: Path, environment: dict, step: str | None = Non
         raise JoltError("ngspice is not on PATH") from None
     output = result.stdout + result.stderr
     (folder / (deck.stem + ".out")).write_text(output)
-    if result.returncode != 0:
-        raise JoltError(f"{deck.name}: ngspice ended with status {result.returncode}")
+
+    # A run that stops on convergence also ends with a non-zero status, so its
+    # messages are read first and the next solver setting is tried.
     for line in output.splitlines():
         if _FAILURE.search(line):
             kind = ConvergenceError if _CONVERGENCE.search(output) else JoltError
             raise kind(f"{deck.name}: {line.strip()}")
+    if result.returncode != 0:
+        raise JoltError(f"{deck.name}: ngspice ended with status {result.returncode}")
 
 
 def simulate_with_fallback(folder: Path, deck: Path, environment: dict,

@@ -14,4 +14,8 @@ BLEG  vleg  0  v=min(v(vdd), 1.0)
 
 .include startup_ramp_1u.ctl
 
+.control
+quit
+.endc
+
 .end

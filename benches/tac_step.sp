@@ -19,4 +19,8 @@ VTAC_CODE1 tac_code1  0  pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)
 
 .include tac_step.ctl
 
+.control
+quit
+.endc
+
 .end

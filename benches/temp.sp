@@ -14,4 +14,8 @@ VLEG  vleg  0  1.0
 * The sweep replaces the corner's temperature, so every corner spans the same range.
 .include temp.ctl
 
+.control
+quit
+.endc
+
 .end
