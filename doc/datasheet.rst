@@ -38,7 +38,83 @@ The block has the following ports.
      - input
      - 3.3 V CMOS levels, code = 2·TAC_CODE1 + TAC_CODE0
 
-3 Start-up
+3 Operating conditions
+======================
+
+The block is specified from 3.0 V to 3.6 V and from -40 °C to 85 °C, with every output held
+between 0.3 V and 2.5 V. Every row of the specification is held on the extracted netlist at the
+five corners below, and most rows at -40, 27 and 85 °C at each corner. A corner without a resistor,
+HBT or capacitor corner takes the kit's typical one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temperature (°C)
+     - rppd
+     - npn13G2
+     - MIM
+   * - tt
+     - tt
+     - 3.3
+     - 27
+     - typical
+     - typical
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0
+     - -40
+     - wcs
+     - bcs
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.0
+     - 85
+     - bcs
+     - wcs
+     - bcs
+   * - slow_lowres
+     - ss
+     - 3.6
+     - 85
+     - bcs
+     - wcs
+     - bcs
+   * - fast_highres
+     - ff
+     - 3.6
+     - -40
+     - wcs
+     - wcs
+     - wcs
+
+The Monte Carlo rows use 100 samples with the kit's mismatch models and the seeds 1 to 100,
+at tt for leg_mismatch and leg_current_random and at slow_cold and fast_hot for
+leg_current_spread.
+
+4 Specification
+===============
+
+The specification table lists each row of the locked specification with its limit, the worst
+value of a sign-off run over every corner, temperature and sample, where it occurs, and the
+margin. It is generated from a run's ``spec/values.csv`` by ``python -m jolt_bias.specsheet``
+and is not yet part of this datasheet, because no complete sign-off run of the current block
+has passed since the views were added. Until then the open rows are those of
+``signoff/pending``: leg_current_spread and the three tac_step rows.
+
+5 Characteristics
+=================
+
+The plots of leg current against temperature at every corner, of the Monte Carlo histogram
+of leg_delta_pct and of a start-up waveform are drawn by ``make datasheet`` from the last
+sign-off run into ``build/datasheet/plots``. Each plot names its run in a footer. No plot is
+committed yet, for the reason given in section 4.
+
+6 Start-up
 ==========
 
 The block has two start-up detectors. The first compares a 1:1 copy of the PTAT current with a
@@ -89,7 +165,7 @@ The slowest supply ramp is the 1 µs ramp at fast_highres and -40 °C (7.62 µs)
 state the first detector's injectors carry at most 1.24 pA and the second's at most 0.98 pA, and
 D and D2 sit at most 19 mV and 0.37 µV above VSS (the same CI run).
 
-4 Layout and guard rings
+7 Layout and guard rings
 ========================
 
 The layout contains four regions. The HBT array and the core (resistors, NMOS
@@ -105,7 +181,66 @@ DRC deck does not catch this fault. Its latch-up table, run with ``run_drc.py --
 on the faulted layout, has one rule (LU.b, the distance from NMOS N+ active to a p-well tie) and
 reports no violation, and the sign-off DRC passes on the same layout.
 
-5 TAC current
+8 TAC current
 =============
 
 .. include:: tac_current.rst
+
+9 Views and datasheet runs
+==========================
+
+The block is drawn as an xschem schematic and symbol (``xschem/dvbe_bias.sch``) that places
+one symbol for each of its seven parts (PTAT loop, CTAT generator, summing node, cascode bias,
+leg array, TAC steering and start-up), each with its own schematic of kit sg13g2_pr symbols.
+Every net that a bench probes is a port of the parts that hold it. xschem netlists the block
+into ``netlist/dvbe_bias.spice``, and signoff's lvs compares the layout with that netlist.
+
+The CACE datasheet ``cace/dvbe_bias.yaml`` holds every row of the locked specification as a
+parameter, with its limits, its corners and temperatures, and 100 Monte Carlo samples where the
+row uses them. Each parameter names one of seven xschem testbenches in ``xschem/testbenches``
+(dc, line, temp, compliance, mismatch, tac_step and startup, the last with the start case as a
+condition). A testbench draws the block, the supply, load and code sources of its sign-off deck
+and the output ammeters, and includes the deck's control script from ``benches/``. Its figures
+are computed by ``benches/figures.py`` with the code of the sign-off benches. The area row is
+measured by CACE's magic_area on the layout and is not run on the schematic.
+
+``jolt-bias datasheet`` runs the datasheet with CACE 2.13.0, and ``jolt-bias datasheet --engine
+ngspice`` runs the same testbenches with plain ngspice. At tt and 27 °C both engines give the
+same leg current, supply current, TAC current and HBT Vce as ``signoff sim`` of the dc bench on
+the schematic, within 0.5 % (``tests/test_engines.py``, run by CI).
+
+Both engines were run on every parameter from a clean clone of commit f197e1e, on the
+schematic netlist with three jobs. The ngspice engine took 23.5 minutes, because parameters of
+one testbench at the same conditions share one run, and CACE took 37 minutes. The two gave the
+same figure for every parameter that they measured, listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst value
+     - At
+   * - leg_mismatch
+     - σ at most 1 %
+     - 0.467 %
+     - tt, 100 samples
+   * - leg_current_random
+     - σ/mean at most 0.02
+     - 0.0191
+     - tt, 100 samples
+   * - output_compliance
+     - at most 1 %
+     - 0.051 %
+     - fast_hot, 85 °C
+   * - temperature_coefficient (stretch)
+     - at most 100 ppm/K
+     - 40.5 ppm/K
+     - slow_lowres
+
+The other parameters were not measured by either engine. The testbenches have no solver
+fallback, while the sign-off runner tries up to fourteen solver settings, so runs that stop on
+convergence void their parameter: the dc testbench at tt and 85 °C, the line testbench at
+slow_cold and -40 °C, ten start-up runs and fourteen Monte Carlo samples at slow_cold. The
+tac_step parameters are not measured, because the tac_step bench does not print
+leg_disturb_pct yet. This is listed in ``signoff/pending``.
