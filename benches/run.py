@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -17,21 +16,10 @@ sys.path.insert(0, str(ROOT / "src"))
 from jolt_bias import JoltError                 # noqa: E402
 from jolt_bias import bench, measure            # noqa: E402
 from jolt_bias.bench import (                   # noqa: E402
-    BENCHES, CODE_RAWS, LOOPS, SETTINGS, TAC_STEPS, VALID, ZERO_SETTINGS, dut_lines, hbt_nodeset)
+    BENCHES, CODE_RAWS, LOOPS, SETTINGS, TAC_STEPS, VALID, ZERO_SETTINGS, ConvergenceError,
+    dut_lines, hbt_nodeset, run_problem, with_step)
 
 NODESET_V = bench.NODESET_V
-_TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(\s+uic)?\s*$", re.MULTILINE)
-
-_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|iteration limit"
-                      r"|no such vector|unknown subckt|unknown model|could not find|can't open",
-                      re.IGNORECASE)
-_CONVERGENCE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed"
-                          r"|iteration limit", re.IGNORECASE)
-
-
-class ConvergenceError(JoltError):
-    pass
-
 
 # ------------------------------------------------------------------------------
 # Run folder
@@ -72,13 +60,7 @@ def simulate(folder: Path, deck: Path, environment: dict, step: str | None = Non
     files = [deck] + ([control_of(deck)] if control_of(deck) else [])
     texts = {path.name: path.read_text() for path in files}
     if step is not None:
-        count = 0
-        for name, text in texts.items():
-            texts[name], found = _TRAN.subn(lambda m: f"tran {m.group(1)} {m.group(2)} 0 {step}"
-                                            + (m.group(3) or ""), text)
-            count += found
-        if count != 1:
-            raise JoltError(f"{deck.name}: expected one tran line, found {count}")
+        texts = with_step(texts, step, deck.name)
     for name, text in texts.items():
         (folder / name).write_text(text)
     try:
@@ -89,14 +71,9 @@ def simulate(folder: Path, deck: Path, environment: dict, step: str | None = Non
     output = result.stdout + result.stderr
     (folder / (deck.stem + ".out")).write_text(output)
 
-    # A run that stops on convergence also ends with a non-zero status, so its
-    # messages are read first and the next solver setting is tried.
-    for line in output.splitlines():
-        if _FAILURE.search(line):
-            kind = ConvergenceError if _CONVERGENCE.search(output) else JoltError
-            raise kind(f"{deck.name}: {line.strip()}")
-    if result.returncode != 0:
-        raise JoltError(f"{deck.name}: ngspice ended with status {result.returncode}")
+    problem = run_problem(output, result.returncode)
+    if problem:
+        raise problem.__class__(f"{deck.name}: {problem}")
 
 
 def simulate_with_fallback(folder: Path, deck: Path, environment: dict,

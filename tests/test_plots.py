@@ -93,6 +93,12 @@ def test_footer_names_the_run_and_its_layout():
     assert "gds 81727c64c517" in text
 
 
+def test_footer_names_a_given_source_instead_of_the_folder():
+    text = plots.footer_text(RUN, "CI run of abc1234")
+    assert text.startswith("Run CI run of abc1234, dvbe_bias layout netlist,")
+    assert str(RUN) not in text
+
+
 def test_footer_of_a_schematic_run_gives_the_netlist_digest(run):
     values = run / "spec" / "values.csv"
     values.write_text(values.read_text().replace(",layout", ",schematic"))

@@ -2,6 +2,7 @@
 # bench.py    Bench cases, fixtures and figures shared by decks and testbenches
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 from jolt_bias import JoltError, measure
@@ -74,6 +75,47 @@ SETTINGS = (
 ZERO_SETTINGS = (tuple(setting for setting in SETTINGS if "rshunt" in setting[0])
                  + tuple(setting for setting in SETTINGS if "rshunt" not in setting[0]))
 NODESET_V = 0.3
+
+
+_TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)(\s+uic)?\s*$", re.MULTILINE)
+
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|iteration limit"
+                      r"|no such vector|unknown subckt|unknown model|could not find|can't open",
+                      re.IGNORECASE)
+_CONVERGENCE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed"
+                          r"|iteration limit", re.IGNORECASE)
+
+
+class ConvergenceError(JoltError):
+    """A run that stopped on convergence, for which the next solver setting is tried."""
+
+
+def run_problem(output: str, status: int) -> JoltError | None:
+    """Why an ngspice run failed, from its output and exit status, or None.
+
+    A run that stops on convergence also ends with a non-zero status, so its
+    messages are read first: they give a ConvergenceError, after which the next
+    solver setting is tried, and any other failure a JoltError.
+    """
+    for line in output.splitlines():
+        if _FAILURE.search(line):
+            kind = ConvergenceError if _CONVERGENCE.search(output) else JoltError
+            return kind(line.strip())
+    if status != 0:
+        return JoltError(f"ngspice ended with status {status}")
+    return None
+
+
+def with_step(texts: dict, step: str, name: str) -> dict:
+    """Texts by file name with the largest step of their one tran line set to step."""
+    count, changed = 0, {}
+    for key, text in texts.items():
+        changed[key], found = _TRAN.subn(lambda m: f"tran {m.group(1)} {m.group(2)} 0 {step}"
+                                         + (m.group(3) or ""), text)
+        count += found
+    if count != 1:
+        raise JoltError(f"{name}: expected one tran line, found {count}")
+    return changed
 
 
 def settings(case: str) -> tuple:

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jolt_bias import JoltError, kit, measure, schematic
+from jolt_bias import JoltError, bench, kit, measure, schematic
 
 ENGINES  = ("cace", "ngspice")
 RESERVED = ("root", "DUT_path", "simpath", "filename", "N", "DUT_name", "templates", "PDK",
@@ -184,9 +184,135 @@ def _primitive_symbol(sheet: dict, root: Path, folder: Path) -> None:
     (folder / symbol.name).write_text(text.replace("type=subcircuit", "type=primitive"))
 
 
+_FIGURES_CALL = re.compile(r"figures\.py\s+(\S+)\s+--case\s+(\S+)\s+--cell\s+(\S+)"
+                           r"\s+--netlist\s+(\S+)")
+_DATA_ARG = re.compile(r"--data\s+(\S+)")
+_CONTROL_INCLUDE = re.compile(r"^\.include\s+(\S+\.ctl)\s*$", re.MULTILINE)
+
+
+def solver_order(netlist_text: str) -> tuple[str, str, list]:
+    """The bench, the case and the solver settings to try for one testbench
+    netlist: the testbench's own options line first, then the settings of its
+    case in the order that the sign-off runner tries them."""
+    found = _FIGURES_CALL.search(netlist_text)
+    if not found:
+        raise DatasheetError("the testbench does not call benches/figures.py")
+    bench_name, case = found.group(1), found.group(2)
+    if case not in bench.BENCHES.get(bench_name, {}):
+        raise DatasheetError(f"the testbench runs an unknown case {bench_name} {case}")
+    lines = [line for line in netlist_text.splitlines() if line.startswith(".options ")]
+    if len(lines) != 1:
+        raise DatasheetError(f"the testbench has {len(lines)} .options lines, not one")
+    order = [(lines[0], None, False)]
+    for setting in bench.settings(case):
+        if setting not in order:
+            order.append(setting)
+    return bench_name, case, order
+
+
+def solver_texts(netlist_text: str, control: tuple | None, setting: tuple,
+                 nodeset: str, where: Path | None = None) -> tuple[str, dict]:
+    """The netlist and local control script of one solver setting.
+
+    control is (included path, its text) of the testbench's control script, or
+    None; a setting with a time step gets a copy of the control script in the
+    run folder (where, if given, is its folder in the netlist's include line), its
+    tran line limited to the step."""
+    options, step, guided = setting
+    lines = netlist_text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith(".options "))
+    lines[index] = options + ("\n" + nodeset.rstrip("\n") if guided else "")
+    text = "\n".join(lines) + "\n"
+    files = {}
+    if step is not None and control is not None and "\ntran " in control[1]:
+        path, script = control
+        name = Path(path).name
+        files = bench.with_step({name: script}, step, name)
+        local = (Path(where) / name).as_posix() if where is not None else name
+        text = text.replace(f".include {path}\n", f".include {local}\n")
+    return text, files
+
+
+def simulate_settings(netlist: Path, command: list[str], env: dict, cwd: Path) -> tuple:
+    """Runs one testbench netlist under each solver setting of solver_order in turn
+    until one converges and gives its figures, as the sign-off runner does.
+
+    The netlist file is rewritten for each setting, and a setting with a time step
+    gets a copy of the control script beside it. A run that stops on convergence,
+    or a zero-state run that figures.py refuses, counts as not converged; any other
+    failure stops at once. Returns the index of the setting, its label and
+    ngspice's output, and writes the setting into a file named setting beside the
+    netlist.
+    """
+    netlist = Path(netlist)
+    try:
+        original = netlist.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{netlist}: cannot be read ({error.strerror})") from None
+    _, _, order = solver_order(original)
+    call = _FIGURES_CALL.search(original)
+    data_arg = _DATA_ARG.search(original, call.end())
+    if not data_arg:
+        raise DatasheetError(f"{netlist}: the testbench gives figures.py no --data file")
+    data = Path(cwd) / data_arg.group(1)
+    cell, dut = call.group(3), Path(call.group(4))
+    try:
+        block = measure.read_subckt(measure.flatten(dut.read_text(), cell), cell)
+    except OSError as error:
+        raise DatasheetError(f"{dut}: cannot be read ({error.strerror})") from None
+    nodeset = bench.hbt_nodeset(block)
+    include = _CONTROL_INCLUDE.search(original)
+    control = None
+    if include:
+        try:
+            control = (include.group(1), (Path(cwd) / include.group(1)).read_text())
+        except OSError as error:
+            raise DatasheetError(f"{include.group(1)}: cannot be read ({error.strerror})") \
+                from None
+
+    tried, seen = [], set()
+    for index, setting in enumerate(order):
+        text, files = solver_texts(original, control, setting, nodeset,
+                                   netlist.parent.resolve())
+        if (text, tuple(sorted(files.items()))) in seen:
+            continue        # a time step of an operating-point bench changes nothing
+        seen.add((text, tuple(sorted(files.items()))))
+        netlist.write_text(text)
+        for name, script in files.items():
+            (netlist.parent / name).write_text(script)
+        data.unlink(missing_ok=True)
+        try:
+            result = subprocess.run(command + [str(netlist.resolve())], cwd=cwd,
+                                    capture_output=True, text=True, env=env)
+        except FileNotFoundError:
+            raise DatasheetError(f"{command[0]} is not on PATH") from None
+        output = result.stdout + result.stderr
+        label = f"[{setting[0]}, step {setting[1]}, nodeset {setting[2]}]"
+        figures_line = next((line for line in output.splitlines()
+                             if line.startswith("figures.py:")), None)
+        if figures_line and "zero-state run refused" in figures_line:
+            tried.append(f"{label} {figures_line}")
+            continue
+        problem = bench.run_problem(output, result.returncode)
+        if isinstance(problem, bench.ConvergenceError):
+            tried.append(f"{label} {problem}")
+            continue
+        if problem:
+            raise DatasheetError(f"{netlist.parent}: {problem}", output)
+        if not data.is_file():
+            raise DatasheetError(f"{netlist.parent}: "
+                                 f"{figures_line or 'the testbench printed no figure'}", output)
+        (netlist.parent / "setting").write_text(f"{index} {label}\n")
+        return index, label, output
+    raise DatasheetError(f"{netlist.parent}: no solver setting converged: " + " | ".join(tried),
+                         output if tried else "")
+
+
 def run_one(sheet: dict, root: Path, template: Path, folder: Path, values: dict,
-            dut: Path, process_kit) -> None:
-    """One testbench run: substitute, netlist with xschem, simulate, check its result file."""
+            dut: Path, process_kit) -> int:
+    """One testbench run: substitute, netlist with xschem, then simulate under each
+    solver setting in turn (simulate_settings). Returns the index of the setting
+    that converged, in the order of solver_order."""
     folder.mkdir(parents=True, exist_ok=True)
     stem = template.stem
     (folder / "conditions.json").write_text(json.dumps(values, indent=1) + "\n")
@@ -198,20 +324,15 @@ def run_one(sheet: dict, root: Path, template: Path, folder: Path, values: dict,
     netlist = schematic.netlist(substituted, folder / f"{stem}.spice", folder / "xschem",
                                 subcircuit=False)
     process_kit.write_spiceinit(folder)
-    data = folder / f"{stem}_{values['N']}.data"
-    data.unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", netlist.name], cwd=folder, capture_output=True,
-                                text=True, env=process_kit.ngspice_env())
-    except FileNotFoundError:
-        raise DatasheetError("ngspice is not on PATH") from None
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DatasheetError(f"{folder}: ngspice ended with status {result.returncode}")
-    if not data.is_file():
-        reason = next((line for line in (result.stdout + result.stderr).splitlines()
-                       if line.startswith("figures.py:")), "the testbench printed no figure")
-        raise DatasheetError(f"{folder}: {reason}")
+        index, _, output = simulate_settings(netlist, ["ngspice", "-b"],
+                                             process_kit.ngspice_env(), folder)
+    except DatasheetError as error:
+        if len(error.args) > 1:
+            (folder / "ngspice.out").write_text(error.args[1])
+        raise DatasheetError(error.args[0]) from None
+    (folder / "ngspice.out").write_text(output)
+    return index
 
 
 def run_ngspice(sheet: dict, out: Path, jobs: int) -> dict:
@@ -299,6 +420,24 @@ def cace_command() -> list[str]:
                          f"run jolt-bias datasheet --engine ngspice instead")
 
 
+def fallback_env(bin_dir: Path, env: dict) -> dict:
+    """CACE's environment: a script named ngspice first on PATH that runs
+    jolt_bias.solver_ngspice, so that CACE's runs fall back through the solver
+    settings as the plain ngspice engine does, with the real ngspice named by
+    JOLT_BIAS_NGSPICE."""
+    real = shutil.which("ngspice", path=env.get("PATH"))
+    if real is None:
+        raise DatasheetError("ngspice is not on PATH")
+    bin_dir.mkdir(parents=True, exist_ok=True)
+    script = bin_dir / "ngspice"
+    script.write_text("#!/bin/sh\n# written by jolt_bias.datasheet: ngspice with the solver "
+                      "fallback, for CACE\n"
+                      f"exec '{sys.executable}' -m jolt_bias.solver_ngspice \"$@\"\n")
+    script.chmod(0o755)
+    return dict(env, PATH=f"{bin_dir}{os.pathsep}{env.get('PATH', '')}",
+                JOLT_BIAS_NGSPICE=real)
+
+
 def run_cace(sheet: dict, out: Path, jobs: int) -> Path:
     """Runs CACE on a written copy of the datasheet and returns its run folder."""
     command = cace_command()
@@ -315,7 +454,8 @@ def run_cace(sheet: dict, out: Path, jobs: int) -> Path:
     result = subprocess.run(command + [str(sheet_path), "-s", "schematic", "--no-plot",
                                        "--no-progress-bar", "-j", str(jobs), "--nofail",
                                        "--run-path", str(runs)],
-                            capture_output=True, text=True, env=kit.find().ngspice_env())
+                            capture_output=True, text=True,
+                            env=fallback_env(out / "bin", kit.find().ngspice_env()))
     (out / "cace.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise DatasheetError(f"CACE ended with status {result.returncode}, see {out / 'cace.log'}")

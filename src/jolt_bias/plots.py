@@ -121,11 +121,13 @@ def run_identity(report: dict, kind: str, source: str = "report.json") -> str:
     return f"{label} {digest[:DIGEST_SHOWN]}"
 
 
-def footer_text(run_dir) -> str:
+def footer_text(run_dir, source: str | None = None) -> str:
+    """The footer of a plot: the run (source, where given, names it instead of its
+    folder), the netlist kind, the run's identity and its verdict."""
     report = read_report(run_dir)
     kind = netlist_kind(run_dir)
     verdict = report.get("verdict", "unknown")
-    return (f"Run {Path(run_dir)}, {report['name']} {kind} netlist, "
+    return (f"Run {source or Path(run_dir)}, {report['name']} {kind} netlist, "
             f"{run_identity(report, kind, str(Path(run_dir) / 'report.json'))}, verdict {verdict}")
 
 
@@ -220,20 +222,20 @@ def startup_run(path: Path) -> tuple[list[float], list[float], list[float]]:
 # Figures
 # ------------------------------------------------------------------------------
 
-def _figure(run_dir, rows: int = 1) -> tuple[Figure, list]:
+def _figure(run_dir, rows: int = 1, source: str | None = None) -> tuple[Figure, list]:
     figure = Figure(figsize=FIGURE_SIZE, dpi=DPI, layout="constrained")
     FigureCanvasAgg(figure)
     figure.get_layout_engine().set(rect=(0, 0.04, 1, 0.96))
-    figure.text(0.01, 0.012, footer_text(run_dir), fontsize=FOOTER_SIZE, color="0.35")
+    figure.text(0.01, 0.012, footer_text(run_dir, source), fontsize=FOOTER_SIZE, color="0.35")
     axes = figure.subplots(rows, 1, squeeze=False)[:, 0]
     for ax in axes:
         ax.grid(True, color="0.85", linewidth=0.6)
     return figure, list(axes)
 
 
-def leg_temperature_figure(run_dir) -> Figure:
+def leg_temperature_figure(run_dir, source: str | None = None) -> Figure:
     sweeps = {corner: temperature_sweep(run_dir, corner) for corner in CORNERS}
-    figure, (ax,) = _figure(run_dir)
+    figure, (ax,) = _figure(run_dir, source=source)
 
     for corner, (degrees, current) in sweeps.items():
         ax.plot(degrees, current, linewidth=1.4, label=corner)
@@ -252,10 +254,10 @@ def leg_temperature_figure(run_dir) -> Figure:
     return figure
 
 
-def mismatch_figure(run_dir) -> Figure:
+def mismatch_figure(run_dir, source: str | None = None) -> Figure:
     values = mismatch_samples(run_dir)
     count, mean, sigma = mismatch_statistics(values)
-    figure, (ax,) = _figure(run_dir)
+    figure, (ax,) = _figure(run_dir, source=source)
 
     bins = max(5, math.ceil(math.sqrt(count)))
     _, edges, _ = ax.hist(values, bins=bins, color="steelblue", edgecolor="white",
@@ -278,11 +280,11 @@ def mismatch_figure(run_dir) -> Figure:
     return figure
 
 
-def startup_figure(run_dir) -> Figure:
+def startup_figure(run_dir, source: str | None = None) -> Figure:
     folder = _folder(Path(run_dir) / "spec" / "startup" / STARTUP_FOLDER, "startup bench")
     cases = [STARTUP_RAMP] + ([STARTUP_ZERO] if (folder / STARTUP_ZERO[0]).exists() else [])
     runs = [(title, startup_run(folder / name)) for name, title in cases]
-    figure, axes = _figure(run_dir, rows=len(runs))
+    figure, axes = _figure(run_dir, rows=len(runs), source=source)
 
     for ax, (title, (times, supply, current)) in zip(axes, runs):
         supply_line, = ax.plot(times, supply, color="tab:blue", linewidth=1.2, label="V(VDD)")
@@ -309,7 +311,7 @@ PLOTS = {
 }
 
 
-def write_plot(name: str, run_dir, out_dir) -> Path:
+def write_plot(name: str, run_dir, out_dir, source: str | None = None) -> Path:
     """Draws one plot of PLOTS into out_dir.
 
     An old file of the same name is removed first, so that a failed plot leaves
@@ -319,7 +321,7 @@ def write_plot(name: str, run_dir, out_dir) -> Path:
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.unlink(missing_ok=True)
-        figure = PLOTS[name](run_dir)
+        figure = PLOTS[name](run_dir, source)
         figure.savefig(path, dpi=DPI, metadata={"Software": None})
     except OSError as error:
         raise PlotError(f"{path}: cannot be written ({error.strerror})") from None
@@ -335,6 +337,7 @@ def parser() -> argparse.ArgumentParser:
                                   description="Draw the datasheet plots of a sign-off run.")
     top.add_argument("run_dir", metavar="RUN_DIR", help="run folder, e.g. build/signoff/dvbe_bias")
     top.add_argument("--out", required=True, metavar="OUT_DIR", help="folder for the PNG files")
+    top.add_argument("--source", help="run named in the footer (default: RUN_DIR)")
     return top
 
 
@@ -342,7 +345,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     out_dir = Path(arguments.out)
     try:
-        footer_text(arguments.run_dir)
+        footer_text(arguments.run_dir, arguments.source)
         out_dir.mkdir(parents=True, exist_ok=True)
     except OSError as error:
         print(f"jolt-bias: {out_dir}: cannot be made ({error.strerror})", file=sys.stderr)
@@ -355,7 +358,7 @@ def main(argv: list[str] | None = None) -> int:
     status = 0
     for name in PLOTS:
         try:
-            write_plot(name, arguments.run_dir, out_dir)
+            write_plot(name, arguments.run_dir, out_dir, arguments.source)
         except JoltError as error:
             print(f"jolt-bias: {name}: {error}", file=sys.stderr)
             status = 1
