@@ -99,20 +99,38 @@ leg_current_spread.
 4 Specification
 ===============
 
-The specification table lists each row of the locked specification with its limit, the worst
-value of a sign-off run over every corner, temperature and sample, where it occurs, and the
-margin. It is generated from a run's ``spec/values.csv`` by ``python -m jolt_bias.specsheet``
-and is not yet part of this datasheet, because no complete sign-off run of the current block
-has passed since the views were added. Until then the open rows are those of
-``signoff/pending``: leg_current_spread and the three tac_step rows.
+The table lists each row of the locked specification with its limit, the worst value of the
+sign-off run over every corner, temperature and sample, where it occurs, and the margin
+(negative where the limit is missed). It comes from the run of ``.ci/run`` on a clean clone of
+commit bd2e57d on 2026-12-23, on the extracted netlist, and is generated from that run's
+``spec/values.csv`` by ``python -m jolt_bias.specsheet`` into ``doc/specification.rst``. The
+run's verdict is SIGNOFF OPEN: the rows that the block misses are those of
+``signoff/pending``: leg_current_spread and the three tac_step rows. The stretch row area
+(84,060 µm² against 40,000 µm²) is also missed; as a stretch row it does not fail the run.
+
+.. include:: specification.rst
 
 5 Characteristics
 =================
 
-The plots of leg current against temperature at every corner, of the Monte Carlo histogram
-of leg_delta_pct and of a start-up waveform are drawn by ``make datasheet`` from the last
-sign-off run into ``build/datasheet/plots``. Each plot names its run in a footer. No plot is
-committed yet, for the reason given in section 4.
+``make datasheet`` draws the plots of a sign-off run into ``build/datasheet/plots`` with
+``python -m jolt_bias.plots``; each names its run in a footer. The three below are drawn from
+the same run as the table of section 4 and committed in ``doc/plots``.
+
+.. figure:: plots/leg_vs_temperature.png
+
+   Leg current OUT1 against temperature at the five corners, from the temp bench.
+
+.. figure:: plots/mismatch_histogram.png
+
+   Histogram of leg_delta_pct, the difference of OUT1 and OUT12 over their mean, in 100
+   Monte Carlo samples at tt.
+
+.. figure:: plots/startup.png
+
+   Supply ramp of 10 µs and release from the zero state, at tt and 27 °C. In the release the
+   start-up injectors drive OUT1 to a peak of about 50 µA within the first 0.2 µs; it falls
+   below 5 µA within about 1 µs and settles at 2 µA.
 
 6 Start-up
 ==========
@@ -209,10 +227,20 @@ ngspice`` runs the same testbenches with plain ngspice. At tt and 27 °C both en
 same leg current, supply current, TAC current and HBT Vce as ``signoff sim`` of the dc bench on
 the schematic, within 0.5 % (``tests/test_engines.py``, run by CI).
 
-Both engines were run on every parameter from a clean clone of commit f197e1e, on the
-schematic netlist with three jobs. The ngspice engine took 23.5 minutes, because parameters of
-one testbench at the same conditions share one run, and CACE took 37 minutes. The two gave the
-same figure for every parameter that they measured, listed below.
+A run of a testbench that stops on convergence is repeated under the next solver setting, in
+the order of the sign-off runner, and a zero-state run whose gate lines do not start at VDD
+counts as not converged. The ngspice engine does this itself; for CACE, ``jolt-bias
+datasheet`` puts an ``ngspice`` script first on CACE's PATH that runs
+``jolt_bias.solver_ngspice``. Each run folder keeps the setting that converged in a file named
+``setting``.
+
+Both engines were run on every parameter from a clean clone of commit bd2e57d on the schematic
+netlist with three jobs, first the ngspice engine while ``.ci/run`` ran beside it, then CACE.
+The ngspice engine took 34 minutes, with the install of the environment, and CACE 64, since CACE repeats a run for every parameter that uses it. The two gave
+the same worst value, to the five digits printed, for every parameter that they measured, and
+left out the same seven parameters for the same reasons. Of the 840 distinct runs of the ngspice
+engine, 822 gave their figures, 799 of them under the testbench's own setting; 3 converged
+under no setting and the 15 tac_step runs printed no figure. Their worst values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +249,14 @@ same figure for every parameter that they measured, listed below.
      - Limit
      - Worst value
      - At
+   * - leg_current_min
+     - at least 1.7 µA
+     - 1.780 µA
+     - slow_cold, 85 °C
+   * - leg_current_max
+     - at most 2.3 µA
+     - 2.220 µA
+     - fast_hot, 27 °C
    * - leg_mismatch
      - σ at most 1 %
      - 0.467 %
@@ -229,18 +265,49 @@ same figure for every parameter that they measured, listed below.
      - σ/mean at most 0.02
      - 0.0191
      - tt, 100 samples
+   * - line_sensitivity
+     - -2 to 2 %/V
+     - 0.0093 to 0.0199 %/V
+     - slow_lowres 85 °C, slow_cold -40 °C
    * - output_compliance
      - at most 1 %
      - 0.051 %
      - fast_hot, 85 °C
+   * - tac_current_min
+     - 0.561 to 0.759 µA
+     - 0.593 to 0.740 µA
+     - slow_cold 85 °C, fast_hot 27 °C
+   * - tac_current_max
+     - 2.244 to 3.036 µA
+     - 2.373 to 2.961 µA
+     - slow_cold 85 °C, fast_hot 27 °C
+   * - tac_range_ratio
+     - 3.92 to 4.08
+     - 3.999 to 4.000
+     - fast_hot -40 °C, tt -40 °C
+   * - supply_current
+     - at most 45 µA
+     - 41.0 µA
+     - fast_hot, 85 °C
+   * - hbt_vce
+     - at most 1 V
+     - 0.746 V
+     - fast_hot, -40 °C
+   * - leg_current_spread
+     - mean ∓ 3σ within 1.7 to 2.3 µA
+     - 1.678 to 2.348 µA (missed)
+     - slow_cold 85 °C, fast_hot 27 °C
    * - temperature_coefficient (stretch)
      - at most 100 ppm/K
      - 40.5 ppm/K
      - slow_lowres
 
-The other parameters were not measured by either engine. The testbenches have no solver
-fallback, while the sign-off runner tries up to fourteen solver settings, so runs that stop on
-convergence void their parameter: the dc testbench at tt and 85 °C, the line testbench at
-slow_cold and -40 °C, ten start-up runs and fourteen Monte Carlo samples at slow_cold. The
-tac_step parameters are not measured, because the tac_step bench does not print
-leg_disturb_pct yet. This is listed in ``signoff/pending``.
+Seven parameters have no figure. The four start-up rows lack three zero-state runs
+(fast_hot at -40 and 85 °C, fast_highres at 27 °C): under every setting the operating point
+with the gate lines held fails in gmin and source stepping, and ngspice 45 then finds it by its
+transient operating point, which does not hold the ``.ic`` lines, so the block starts already
+on and the run is refused. ``signoff sim`` of the startup bench on the schematic fails at
+fast_hot and -40 °C in the same way; on the extracted netlist every point converges (section
+6). The three tac_step parameters have no figure because the tac_step bench does not print
+leg_disturb_pct yet. area is a layout figure and is not run on the schematic. Both are listed
+in ``signoff/pending``.

@@ -24,7 +24,7 @@ The steps of `make` call the command line of the package, which is listed below.
 | `jolt-bias size SPEC` | Sized result `sized.toml` and the sizing report `sizing_report.md` beside SPEC, and the circuit `build/BLOCK/circuit.json` |
 | `jolt-bias circuit SIZED` | The circuit `build/BLOCK/circuit.json` of a sized result, without simulating |
 | `jolt-bias views CIRCUIT` | xschem schematics and symbols of the block and each of its parts in `xschem/`, their netlist `netlist/BLOCK.spice` made by xschem, the testbenches in `xschem/testbenches/`, and the CACE datasheet `cace/BLOCK.yaml` with its corner files |
-| `jolt-bias datasheet [DATASHEET]` | Runs the CACE datasheet (default `cace/dvbe_bias.yaml`) with CACE, or with `--engine ngspice` with plain ngspice, and writes `build/datasheet/ENGINE/BLOCK.md`; `--parameter`, `--corner`, `--temperature` and `--samples` run a part of it |
+| `jolt-bias datasheet [DATASHEET]` | Runs the CACE datasheet (default `cace/dvbe_bias.yaml`) with CACE, or with `--engine ngspice` with plain ngspice, and writes `build/datasheet/ENGINE/BLOCK.md`. With either engine a run that stops on convergence is repeated under the sign-off runner's next solver setting (for CACE through an `ngspice` script that the tool puts first on CACE's PATH). `--parameter`, `--corner`, `--temperature` and `--samples` run a part of it |
 | `jolt-bias layout CIRCUIT --gds PATH` | GDS drawn by KLayout, with KLayout's exit status on failure |
 | `jolt-bias characterise` | Device tables in `tables/`, from at most three ngspice runs at a time |
 
