@@ -259,8 +259,10 @@ def test_cace_run_falls_back_and_keeps_the_converged_netlist(tmp_path, monkeypat
 def test_cace_run_where_nothing_converges_fails(tmp_path, monkeypatch, capsys):
     status = cace_run(tmp_path, monkeypatch,
                       'echo "Error: gmin stepping failed"; exit 1\n')
+    out = capsys.readouterr()
     assert status == 1
-    assert "no solver setting converged" in capsys.readouterr().err
+    assert "no solver setting converged" in out.err
+    assert "gmin stepping failed" in out.out
 
 
 @pytest.mark.parametrize("argv", [[], ["tb.spice"], ["--batch"], ["-i", "tb.spice"]])

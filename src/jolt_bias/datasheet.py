@@ -241,8 +241,8 @@ def simulate_settings(netlist: Path, command: list[str], env: dict, cwd: Path) -
     gets a copy of the control script beside it. A run that stops on convergence,
     or a zero-state run that figures.py refuses, counts as not converged; any other
     failure stops at once. Returns the index of the setting, its label and
-    ngspice's output, and writes the setting into a file named setting beside the
-    netlist.
+    ngspice's output; the output of the last try goes into ngspice.out and the
+    setting that converged into a file named setting, both beside the netlist.
     """
     netlist = Path(netlist)
     try:
@@ -270,13 +270,17 @@ def simulate_settings(netlist: Path, command: list[str], env: dict, cwd: Path) -
             raise DatasheetError(f"{include.group(1)}: cannot be read ({error.strerror})") \
                 from None
 
+    # As in the sign-off runner, a time step counts only where the testbench
+    # runs a transient, so each distinct setting is run once.
+    transient = control is not None and "\ntran " in control[1]
     tried, seen = [], set()
     for index, setting in enumerate(order):
+        key = (setting[0], setting[1] if transient else None, setting[2])
+        if key in seen:
+            continue
+        seen.add(key)
         text, files = solver_texts(original, control, setting, nodeset,
                                    netlist.parent.resolve())
-        if (text, tuple(sorted(files.items()))) in seen:
-            continue        # a time step of an operating-point bench changes nothing
-        seen.add((text, tuple(sorted(files.items()))))
         netlist.write_text(text)
         for name, script in files.items():
             (netlist.parent / name).write_text(script)
@@ -287,7 +291,8 @@ def simulate_settings(netlist: Path, command: list[str], env: dict, cwd: Path) -
         except FileNotFoundError:
             raise DatasheetError(f"{command[0]} is not on PATH") from None
         output = result.stdout + result.stderr
-        label = f"[{setting[0]}, step {setting[1]}, nodeset {setting[2]}]"
+        (netlist.parent / "ngspice.out").write_text(output)
+        label = f"[{setting[0]}, step {key[1]}, nodeset {setting[2]}]"
         figures_line = next((line for line in output.splitlines()
                              if line.startswith("figures.py:")), None)
         if figures_line and "zero-state run refused" in figures_line:
@@ -298,14 +303,13 @@ def simulate_settings(netlist: Path, command: list[str], env: dict, cwd: Path) -
             tried.append(f"{label} {problem}")
             continue
         if problem:
-            raise DatasheetError(f"{netlist.parent}: {problem}", output)
+            raise DatasheetError(f"{netlist.parent}: {problem}")
         if not data.is_file():
             raise DatasheetError(f"{netlist.parent}: "
-                                 f"{figures_line or 'the testbench printed no figure'}", output)
+                                 f"{figures_line or 'the testbench printed no figure'}")
         (netlist.parent / "setting").write_text(f"{index} {label}\n")
         return index, label, output
-    raise DatasheetError(f"{netlist.parent}: no solver setting converged: " + " | ".join(tried),
-                         output if tried else "")
+    raise DatasheetError(f"{netlist.parent}: no solver setting converged: " + " | ".join(tried))
 
 
 def run_one(sheet: dict, root: Path, template: Path, folder: Path, values: dict,
@@ -324,14 +328,8 @@ def run_one(sheet: dict, root: Path, template: Path, folder: Path, values: dict,
     netlist = schematic.netlist(substituted, folder / f"{stem}.spice", folder / "xschem",
                                 subcircuit=False)
     process_kit.write_spiceinit(folder)
-    try:
-        index, _, output = simulate_settings(netlist, ["ngspice", "-b"],
-                                             process_kit.ngspice_env(), folder)
-    except DatasheetError as error:
-        if len(error.args) > 1:
-            (folder / "ngspice.out").write_text(error.args[1])
-        raise DatasheetError(error.args[0]) from None
-    (folder / "ngspice.out").write_text(output)
+    index, _, _ = simulate_settings(netlist, ["ngspice", "-b"], process_kit.ngspice_env(),
+                                    folder)
     return index
 
 

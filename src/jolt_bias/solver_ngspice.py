@@ -32,9 +32,10 @@ def main(argv=None) -> int:
         index, label, output = simulate_settings(netlist, [real, "-b"], dict(os.environ),
                                                  Path.cwd())
     except JoltError as error:
-        if len(error.args) > 1:
-            sys.stdout.write(error.args[1])
-        print(f"jolt-bias ngspice: {error.args[0]}", file=sys.stderr)
+        log = Path(argv[1]).parent / "ngspice.out" if len(argv) == 2 else None
+        if log is not None and log.is_file():
+            sys.stdout.write(log.read_text())
+        print(f"jolt-bias ngspice: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(output)
     print(f"jolt-bias ngspice: solver setting {index} {label}", file=sys.stderr)
