@@ -26,12 +26,14 @@ def run(bench_name: str, case: str, cell: str, netlist: Path, folder: Path,
     except OSError as error:
         raise JoltError(f"{netlist}: cannot be read ({error.strerror})") from None
     block = measure.read_subckt(measure.flatten(text, cell), cell)
-    results = bench.read_results(bench_name, folder, [case])
-    if case == "zero":
-        problem = measure.zero_start_problem(results[case], block)
-        if problem:
-            raise JoltError(f"zero-state run refused: {problem}")
-    found = bench.figures(bench_name, results, block, folder)
+    bench.check_case(block, case)
+    results = {name: measure.flat_names(data)
+               for name, data in bench.read_results(bench_name, folder, [case]).items()}
+    problem = bench.start_problem(case, results[case], block)
+    if problem:
+        raise JoltError(f"zero-state run refused: {problem}")
+    leg_ua = bench.nominal_leg_ua(cell, ROOT) if bench_name == "startup" else None
+    found = bench.figures(bench_name, results, block, folder, leg_ua)
     missing = [name for name in names if name not in found]
     if missing:
         raise JoltError(f"bench {bench_name} gives no figure {', '.join(missing)}")

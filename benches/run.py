@@ -136,6 +136,10 @@ def main(argv=None) -> int:
             write_loop_files(folder, netlist, block, args.cell)
         environment = dict(os.environ, PDK="ihp-sg13g2")
 
+        for case in BENCHES[args.bench]:
+            bench.check_case(block, case)
+        leg_ua = bench.nominal_leg_ua(args.cell) if args.bench == "startup" else None
+
         results, settings = {}, {}
         for name in CODE_RAWS.values():
             (folder / name).unlink(missing_ok=True)
@@ -143,14 +147,15 @@ def main(argv=None) -> int:
             raw = folder / f"{stem}.raw"
             raw.unlink(missing_ok=True)
             order, accept = bench.settings(case), None
-            if case == "zero":
-                accept = lambda raw=raw: measure.zero_start_problem(measure.read_raw(raw), block)
+            if case in bench.ZERO_CASES:
+                accept = (lambda case=case, raw=raw:
+                          bench.start_problem(case, measure.read_raw(raw), block))
             settings[case] = SETTINGS.index(
                 simulate_with_fallback(folder, ROOT / "benches" / f"{stem}.sp", environment,
                                        hbt_nodeset(block), order, accept))
             results[case] = measure.read_raw(raw)
 
-        figures = bench.figures(args.bench, results, block, folder)
+        figures = bench.figures(args.bench, results, block, folder, leg_ua)
     except (JoltError, OSError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

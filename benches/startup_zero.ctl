@@ -2,9 +2,10 @@
 * startup_zero.ctl    Release from the zero state
 * ==============================================================================
 
-* flat supply, and the gate lines held for the operating point, then released
+* flat supply, and the gate and cascode lines held for the operating point,
+* then released
 .param vdd_start={vdd} ramp=1u
-.ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pg)={vdd}
+.ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pct)={vdd} v(xdut.pg)={vdd}
 .control
 set num_threads=1
 set filetype=ascii

@@ -4,6 +4,6 @@
 .control
 set num_threads=1
 set filetype=ascii
-tran 5n 26.2u
+tran 5n 18.2u
 write tac_step.raw
 .endc

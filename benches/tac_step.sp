@@ -10,10 +10,9 @@ dvbe_bias TAC code steps 0 to 3 and 3 to 0, every output held at 1.0 V
 VDD        vdd        0  {vdd}
 VLEG       vleg       0  1.0
 
-* Both code inputs have 10 ns edges at 2 us and 14 us. Each step gets 12 us,
-* because the extracted block takes up to about 5.5 us to settle to 1 %.
-VTAC_CODE0 tac_code0  0  pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)
-VTAC_CODE1 tac_code1  0  pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)
+* Both code inputs have 10 ns edges at 2 us and 10 us, and each step gets 8 us.
+VTAC_CODE0 tac_code0  0  pwl(0 0 2u 0 2.01u {vdd} 10u {vdd} 10.01u 0)
+VTAC_CODE1 tac_code1  0  pwl(0 0 2u 0 2.01u {vdd} 10u {vdd} 10.01u 0)
 
 .include options.inc
 

@@ -107,6 +107,9 @@ commit bd2e57d on 2026-12-23, on the extracted netlist, and is generated from th
 run's verdict is SIGNOFF OPEN: the rows that the block misses are those of
 ``signoff/pending``: leg_current_spread and the three tac_step rows. The stretch row area
 (84,060 µm² against 40,000 µm²) is also missed; as a stretch row it does not fail the run.
+The table describes the design of that commit. The present design, with the cascode line PCT,
+meets the two tac_step settling rows, misses tac_step_disturbance and covers 106,564 µm²
+(sections 6 and 8).
 
 .. include:: specification.rst
 
@@ -136,20 +139,28 @@ the same run as the table of section 4 and committed in ``doc/plots``.
 ==========
 
 The block has two start-up detectors. The first compares a 1:1 copy of the PTAT current with a
-weak always-on current of about 50 nA on node D. While the copy is smaller, its injectors pull
-the PTAT loop's gate line PGP and the cascode line PC toward VSS. The second compares one sense
-unit on the leg gate line PG with a sink of 80 % of one unit's share of the summing current on
-node S2. While the sense unit is short, D2 is driven high and its injectors pull PG and PC toward
-VSS. The sink's cascode is biased from NC, which a copy of the PTAT current sets, so the sink
-draws no current until the PTAT loop runs. In steady state every injector is off, D and D2 are
-low and S2 is high.
+weak always-on current of about 50 nA on node D. The weak current is set by a stack of 22
+sg13_hv_nmos of 0.3/10 µm with their gates at VDD, which carries ten times that current into a
+diode of ten PMOS units, and one more unit mirrors it onto D. The stack's channel charge
+therefore stays off D, and a MIM capacitor of about 100 fF from VDD to D lifts D with a supply
+ramp. While the copy is smaller than the weak current, the injectors on D pull the PTAT loop's
+gate line PGP and the cascode lines PC and PCT toward VSS. The second detector compares one
+sense unit on the leg gate line PG with a sink of 80 % of one unit's share of the summing
+current on node S2. While the sense unit is short, D2 is driven high and its injectors pull PG,
+PC and PCT toward VSS. The sink's cascode is biased from NC, which a copy of the PTAT current
+sets, so the sink draws no current until the PTAT loop runs. In steady state every injector is
+off, D and D2 are low and S2 is high.
 
-The startup bench runs supply ramps of 1 µs, 5 µs, 10 µs and 100 µs and a release from the
-zero state with PG, PGP and PC held at VDD. A zero-state run whose first point does not find
-the three lines at VDD is refused and repeated under the next solver setting. The release with
-D held at VSS is not run yet. The figures below were measured on the extracted netlist at the
-five corners and -40, 27 and 85 °C by the CI run of issue 5 on a clean clone, and the same
-figures by ``signoff sim signoff/dvbe_bias.toml startup`` before it.
+The startup bench runs supply ramps of 1 µs, 5 µs, 10 µs and 100 µs, a release from the zero
+state with PG, PGP, PC and PCT held at VDD, and the same release with D also held at VSS. A
+zero-state run whose first point does not find these lines at VDD (and D at VSS) is refused and
+repeated under the next solver setting. A leg whose final current is below a quarter of the
+design's leg current has not started, and its settling time is reported as the whole 12 µs
+window. The release with D at VSS does not meet the start-up rows yet: it is run and printed at
+every point (figures ``zero_dlow_*``), but the rows below are taken over the other five cases,
+as the design review record explains. The figures below come from a sign-off run of this
+design on the extracted netlist at the five corners and -40, 27 and 85 °C, made before it was
+committed.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +171,7 @@ figures by ``signoff sim signoff/dvbe_bias.toml startup`` before it.
      - At
    * - startup_current_min
      - at least 1.7 µA
-     - 1.780 µA
+     - 1.777 µA
      - slow_cold, 85 °C
    * - startup_current_max
      - at most 2.3 µA
@@ -168,20 +179,21 @@ figures by ``signoff sim signoff/dvbe_bias.toml startup`` before it.
      - fast_hot, 27 °C
    * - startup_settling
      - at most 1 %
-     - 0.41 %
+     - 0.68 %
      - fast_highres, -40 °C
    * - hbt_vce_startup
      - at most 1 V
-     - 0.808 V
+     - 0.818 V
      - fast_highres, -40 °C
    * - startup_time (project row)
      - at most 10 µs
-     - 9.69 µs, release from the zero state
+     - 9.67 µs
      - fast_highres, -40 °C
 
-The slowest supply ramp is the 1 µs ramp at fast_highres and -40 °C (7.62 µs). In steady
-state the first detector's injectors carry at most 1.24 pA and the second's at most 0.98 pA, and
-D and D2 sit at most 19 mV and 0.37 µV above VSS (the same CI run).
+In the same run the release with D at VSS takes 2.96 µs to 6.85 µs for D to reach the
+injector threshold and 10.8 µs to 11.97 µs to settle to 1 %. In steady state the first
+detector's injectors carry at most 1.22 pA and the second's at most 0.98 pA, and D and D2 sit
+at most 18.8 mV and 0.37 µV above VSS.
 
 7 Layout and guard rings
 ========================
@@ -203,6 +215,15 @@ reports no violation, and the sign-off DRC passes on the same layout.
 =============
 
 .. include:: tac_current.rst
+
+The steered units 1 to 3 keep their mirror devices saturated and switch their second cascodes
+between TAC_OUT and VSS. Their cascode gates are switched between VDD and a cascode line PCT of
+their own, a copy of the legs' cascode bias with a 7.31 pF MIM capacitor, so that no switched
+gate touches the line PC that biases the legs and the PTAT loop. In the sign-off run above,
+TAC_OUT settles to 1 % within 0.048 µs after the code steps from 0 to 3 and within 0.92 µs
+after it steps back, and PCT lifts by at most 76 mV. The other legs still move by 0.75 % to
+1.78 % in 100 ns averages after a step, above the 1 % of tac_step_disturbance, because the
+decode nets couple into analog nodes in the present layout.
 
 9 Views and datasheet runs
 ==========================
@@ -308,6 +329,6 @@ with the gate lines held fails in gmin and source stepping, and ngspice 45 then 
 transient operating point, which does not hold the ``.ic`` lines, so the block starts already
 on and the run is refused. ``signoff sim`` of the startup bench on the schematic fails at
 fast_hot and -40 °C in the same way; on the extracted netlist every point converges (section
-6). The three tac_step parameters have no figure because the tac_step bench does not print
-leg_disturb_pct yet. area is a layout figure and is not run on the schematic. Both are listed
-in ``signoff/pending``.
+6). The three tac_step parameters had no figure because the tac_step bench of that commit
+did not print leg_disturb_pct; it does now, and the datasheet has not been run again since.
+area is a layout figure and is not run on the schematic.

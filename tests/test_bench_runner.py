@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from jolt_bias import JoltError, measure
+from jolt_bias import JoltError, bench, measure
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
@@ -71,7 +71,9 @@ def test_dc_lines_of_dvbe_bias(block):
     assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
 
     injectors = (("xstartup_mi1", "xdut.d", "xdut.pgp"), ("xstartup_mi2", "xdut.d", "xdut.pc"),
-                 ("xstartup_mi3", "xdut.d2", "xdut.pg"), ("xstartup_mi4", "xdut.d2", "xdut.pc"))
+                 ("xstartup_mi5", "xdut.d", "xdut.pct"),
+                 ("xstartup_mi3", "xdut.d2", "xdut.pg"), ("xstartup_mi4", "xdut.d2", "xdut.pc"),
+                 ("xstartup_mi6", "xdut.d2", "xdut.pct"))
     for tag, gate, drain in injectors:
         assert (f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
                 in lines)
@@ -80,21 +82,37 @@ def test_dc_lines_of_dvbe_bias(block):
         assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
 
     assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xstartup_mi1) "
-                         "i(vrep_xstartup_mi2) v(xdut.d2) i(vrep_xstartup_mi3) "
-                         "i(vrep_xstartup_mi4)")
+                         "i(vrep_xstartup_mi2) i(vrep_xstartup_mi5) v(xdut.d2) "
+                         "i(vrep_xstartup_mi3) i(vrep_xstartup_mi4) i(vrep_xstartup_mi6)")
     assert sum(line.startswith(".save") for line in lines) == 1
 
 
-def test_startup_lines_save_the_supply_and_the_held_gate_lines(block):
+def test_startup_lines_save_the_supply_the_held_gate_lines_and_the_detector(block):
     save = run.dut_lines(block, "dvbe_bias", "startup")[-1].split()
-    assert {"v(vdd)", "v(xdut.pgp)", "v(xdut.pc)", "v(xdut.pg)"} <= set(save)
+    assert {"v(vdd)", "v(xdut.pgp)", "v(xdut.pc)", "v(xdut.pct)", "v(xdut.pg)",
+            "v(xdut.d)"} <= set(save)
 
 
-def test_startup_lines_have_no_replicas(block):
+def test_startup_lines_replicate_the_first_injector_of_the_first_detector(block):
     lines = run.dut_lines(block, "dvbe_bias", "startup")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
+    tag = "xstartup_mi1"
+    assert [line for line in lines if line.upper().startswith(("XTRIP", "ETRIP", "VTRIP"))] == [
+        f"XTRIP_{tag} trip_d_{tag} trip_g_{tag} 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1",
+        f"ETRIPG_{tag} trip_g_{tag} 0 xdut.d 0 1",
+        f"VTRIP_{tag} trip_d_{tag} 0 1",
+    ]
     assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
-    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(vdd) v(xdut.pgp) v(xdut.pc) v(xdut.pg)"
+    assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(vdd) v(xdut.pgp) v(xdut.pc) "
+                         f"v(xdut.pct) v(xdut.pg) v(xdut.d) i(vtrip_{tag})")
+
+
+def test_startup_lines_of_a_block_without_a_detector_have_no_replica():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "XQ1 A A VSS VSS npn13G2 Nx=1",
+                      "XL1 OUT1 PGP VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1", ".ends"])
+    lines = run.dut_lines(measure.read_subckt(text, "blk"), "blk", "startup")
+    assert not any("trip" in line.lower() for line in lines)
+    assert lines[-1] == ".save i(vdd) i(vout1) v(xdut.a) v(vdd) v(xdut.pgp)"
 
 
 def test_lines_map_every_leg_port():
@@ -102,8 +120,9 @@ def test_lines_map_every_leg_port():
     lines = run.dut_lines(block, "blk", "startup")
     assert lines[1] == "XDUT vdd 0 out1 out2 blk"
     assert "VOUT1 out1 vleg 0" in lines and "VOUT2 out2 vleg 0" in lines
-    assert not any(line.startswith("E") for line in lines)
-    assert lines[-1] == ".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c) v(vdd) v(xdut.pgp) v(xdut.pc)"
+    assert not any(line.startswith("ETAC") for line in lines)
+    assert lines[-1] == (".save i(vdd) i(vout1) i(vout2) v(xdut.a) v(xdut.c) v(vdd) v(xdut.pgp) "
+                         "v(xdut.pc) v(xdut.d) i(vtrip_xmi1)")
 
 
 def test_line_lines_save_the_supply_and_have_no_replicas(block):
@@ -140,7 +159,20 @@ def test_tac_step_lines_leave_the_code_inputs_to_the_deck(block):
                if line.startswith("VTAC_CODE")}
     assert sources == {"VTAC_CODE0": ["tac_code0", "0", "pwl(0"],
                        "VTAC_CODE1": ["tac_code1", "0", "pwl(0"]}
-    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT}"
+    steered = "v(xdut.xlegs_t_1_s) v(xdut.xlegs_t_2_s) v(xdut.xlegs_t_3_s)"
+    assert lines[-1] == f".save i(vdd) {OUTPUTS} {HBT} v(vdd) {steered} v(xdut.pct)"
+
+
+def test_tac_step_lines_save_the_cascode_line_of_a_block_with_pct(block):
+    block["devices"].append({"name": "XSA1P", "model": "sg13_hv_pmos",
+                             "nets": ["CA1", "ENB1", "PCT", "VDD"], "params": {}})
+    assert run.dut_lines(block, "dvbe_bias", "tac_step")[-1].endswith(" v(xdut.pct)")
+
+
+def test_tac_step_lines_of_a_block_without_steered_units_fail():
+    block = measure.read_subckt((CASES / "bench_tac_block.spice").read_text(), "tac")
+    with pytest.raises(JoltError, match="no steered mirror"):
+        run.dut_lines(block, "tac", "tac_step")
 
 
 def test_tac_step_lines_of_a_block_without_a_tac_leg_fail():
@@ -175,9 +207,23 @@ def test_dc_deck_steps_the_code_sources_that_the_lines_write(block):
 
 def test_tac_step_deck_edges_match_the_windows():
     deck = (ROOT / "benches" / "tac_step.sp").read_text()
-    assert "pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)" in deck
-    assert run.TAC_STEPS == {"up": (2e-6, 14e-6), "down": (14e-6, 26e-6)}
-    assert "tran 5n 26.2u" in (ROOT / "benches" / "tac_step.ctl").read_text()
+    assert "pwl(0 0 2u 0 2.01u {vdd} 10u {vdd} 10.01u 0)" in deck
+    assert run.TAC_STEPS == {"up": (2e-6, 10e-6), "down": (10e-6, 18e-6)}
+    control = (ROOT / "benches" / "tac_step.ctl").read_text()
+    assert "tran 5n 18.2u" in control
+    assert run.TAC_STEPS["down"][1] < 18.2e-6
+
+
+def test_detector_low_deck_holds_the_zero_state_and_d_at_vss():
+    zero = (ROOT / "benches" / "startup_zero.ctl").read_text()
+    dlow = (ROOT / "benches" / "startup_zero_dlow.ctl").read_text()
+    held = ".ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pct)={vdd} v(xdut.pg)={vdd}"
+    assert f"{held}\n" in zero
+    assert f"{held} v(xdut.d)=0\n" in dlow
+    assert "uic" not in dlow
+    assert "write startup_zero_dlow.raw" in dlow
+    assert run.BENCHES["startup"]["zero_dlow"] == "startup_zero_dlow"
+    assert run.VALID["zero_dlow"] == 0.0
 
 
 @pytest.mark.parametrize("bench", ["line", "temp"])
@@ -301,6 +347,75 @@ def test_zero_case_tries_every_setting_once_shunted_first():
     assert len(run.ZERO_SETTINGS) == len(run.SETTINGS) and set(run.ZERO_SETTINGS) == set(run.SETTINGS)
     shunted = ["rshunt" in options for options, _, _ in run.ZERO_SETTINGS]
     assert shunted == sorted(shunted, reverse=True) and shunted[0] and not shunted[-1]
+
+
+@pytest.mark.parametrize("case", ["zero", "zero_dlow"])
+def test_zero_state_cases_take_the_zero_settings(case):
+    assert bench.settings(case) == run.ZERO_SETTINGS
+    assert bench.settings("ramp_1u") == run.SETTINGS
+
+
+def _held(d):
+    return {"v(vdd)": [3.3], "v(xdut.pgp)": [3.3], "v(xdut.pc)": [3.3], "v(xdut.pct)": [3.3],
+            "v(xdut.pg)": [3.3], "v(xdut.d)": [d]}
+
+
+def test_start_problem_checks_the_detector_only_in_the_dlow_case(block):
+    assert bench.start_problem("zero", _held(2.3), block) is None
+    assert bench.start_problem("zero_dlow", _held(2.3), block).startswith("D starts at 2.300 V")
+    assert bench.start_problem("zero_dlow", _held(0.0), block) is None
+    assert bench.start_problem("ramp_1u", {}, block) is None
+
+
+def test_dlow_case_of_a_block_without_a_detector_fails():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "XQ1 A A VSS VSS npn13G2 Nx=1",
+                      "XL1 OUT1 PGP VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1", ".ends"])
+    block = measure.read_subckt(text, "blk")
+    bench.check_case(block, "zero")
+    with pytest.raises(JoltError, match="case zero_dlow holds the detector node D at VSS, and "
+                                        "the block has no net D"):
+        bench.check_case(block, "zero_dlow")
+
+
+def test_startup_bench_of_a_block_without_a_detector_fails_before_simulating(
+        tmp_path, capsys, monkeypatch, no_signoff_environment):
+    netlist = tmp_path / "blk.spice"
+    netlist.write_text("\n".join([".subckt blk VDD VSS OUT1", "XQ1 A A VSS VSS npn13G2 Nx=1",
+                                  "XL1 OUT1 PGP VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1",
+                                  ".ends"]) + "\n")
+
+    def never(*args, **kwargs):
+        raise AssertionError("simulated a block that cannot run every case")
+
+    monkeypatch.setattr(run, "simulate_with_fallback", never)
+    argv = ["startup", "--cell", "blk", "--dir", str(tmp_path / "run"),
+            "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(netlist)]
+    assert run.main(argv) == 1
+    assert "case zero_dlow holds the detector node D at VSS" in capsys.readouterr().err
+
+
+def test_dlow_case_refuses_a_run_whose_detector_starts_high(tmp_path, capsys, monkeypatch,
+                                                            no_signoff_environment):
+    answers = {}
+
+    def fake(folder, deck, environment, nodeset="", order=run.SETTINGS, accept=None):
+        case = deck.stem.removeprefix("startup_")
+        _fake_raw(folder / f"{deck.stem}.raw", {"v(vdd)": 3.3, "v(xdut.pgp)": 3.3,
+                                                "v(xdut.pc)": 3.3, "v(xdut.pct)": 3.3,
+                                                "v(xdut.pg)": 3.3, "v(xdut.d)": 2.3})
+        answers[case] = (order, accept() if accept else None)
+        if case == "zero_dlow":
+            raise JoltError("stop")
+        return order[0]
+
+    monkeypatch.setattr(run, "simulate_with_fallback", fake)
+    argv = ["startup", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+            "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(NETLIST)]
+    assert run.main(argv) == 1
+    assert answers["ramp_1u"] == (run.SETTINGS, None)
+    assert answers["zero"] == (run.ZERO_SETTINGS, None)
+    assert answers["zero_dlow"][0] == run.ZERO_SETTINGS
+    assert answers["zero_dlow"][1].startswith("D starts at 2.300 V, not held at VSS")
 
 
 def test_fallback_does_not_retry_other_failures(tmp_path, monkeypatch):
@@ -519,6 +634,14 @@ def test_tac_step_bench_of_dvbe_bias(tmp_path):
     assert figures["tac_down_ratio"] == pytest.approx(0.25, rel=0.01)
     assert figures["tac_step_pct"] == max(figures["tac_step_up_pct"],
                                           figures["tac_step_down_pct"])
-    assert 0 < figures["tac_settle_up_us"] < 12
-    assert 0 < figures["tac_settle_down_us"] < 12
+    assert 0 < figures["tac_settle_up_us"] < 8
+    assert 0 < figures["tac_settle_down_us"] < 8
     assert figures["tac_step_setting"] == 0
+
+    # the 100 ns averages smooth the peaks, and the steered mirrors keep some headroom
+    for step in ("up", "down"):
+        assert 0 < figures[f"leg_disturb_{step}_pct"] <= figures[f"tac_step_{step}_pct"]
+        assert 0 < figures[f"steered_vsd_min_{step}_v"] < 3.3
+    assert figures["leg_disturb_pct"] == max(figures["leg_disturb_up_pct"],
+                                             figures["leg_disturb_down_pct"])
+    assert 0 < figures["pct_lift_up_mv"] < 1000 and 0 < figures["pct_lift_down_mv"] < 1000

@@ -197,7 +197,7 @@ def test_rows_at_temperatures_enumerate_them(limits, sheet):
 def test_startup_rows_enumerate_every_start_case(sheet):
     conditions = sheet["parameters"]["startup_settling"]["conditions"]
     assert conditions["case"] == {
-        "enumerate": ["ramp_1u", "ramp_5u", "ramp_10u", "ramp_100u", "zero"]}
+        "enumerate": ["ramp_1u", "ramp_5u", "ramp_10u", "ramp_100u", "zero", "zero_dlow"]}
 
 
 @pytest.mark.parametrize("name, change, message", [

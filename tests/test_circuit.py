@@ -11,6 +11,8 @@ import pytest
 from jolt_bias import circuit, sizing
 from jolt_bias.circuit import Circuit, CircuitError
 
+SIZE = {"w_um": 1.0, "l_um": 1.0, "ng": 1}
+
 ROOT    = Path(__file__).resolve().parents[1]
 SIZED   = ROOT / "designs" / "dvbe_bias" / "sized.toml"
 NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
@@ -29,8 +31,8 @@ def _nmos(drain, gate, source="VSS"):
 
 def _small(ports=("VDD", "VSS")) -> Circuit:
     small = Circuit("small", list(ports))
-    small.add("XM1", "sg13_hv_nmos", {}, _nmos("VDD", "A"), "core", "g")
-    small.add("XM2", "sg13_hv_nmos", {}, _nmos("A", "A"), "core", "g")
+    small.add("XM1", "sg13_hv_nmos", SIZE, _nmos("VDD", "A"), "core", "g")
+    small.add("XM2", "sg13_hv_nmos", SIZE, _nmos("A", "A"), "core", "g")
     return small
 
 
@@ -84,14 +86,14 @@ def test_connected_circuit_passes():
 
 def test_floating_net_fails():
     small = _small()
-    small.add("XM3", "sg13_hv_nmos", {}, _nmos("LOOSE", "A"), "core", "g")
+    small.add("XM3", "sg13_hv_nmos", SIZE, _nmos("LOOSE", "A"), "core", "g")
     with pytest.raises(CircuitError, match="LOOSE"):
         small.check()
 
 
 def test_net_on_one_instance_only_fails():
     small = _small()
-    small.add("XM3", "sg13_hv_nmos", {}, _nmos("DIODE", "DIODE"), "core", "g")
+    small.add("XM3", "sg13_hv_nmos", SIZE, _nmos("DIODE", "DIODE"), "core", "g")
     with pytest.raises(CircuitError, match="DIODE"):
         small.check()
 
@@ -176,6 +178,8 @@ def test_build_group_counts(built):
     assert counts["q3"] == sized.q3_units == 4
     assert counts["r2"] == sized.r2_strips
     assert counts["cc"] == 1
+    assert counts["ct"] == 1
+    assert counts["pweak"] == sizing.WEAK_MIRROR_RATIO + 1
     # PTAT mirror: P1, P2, P3, P5, P6, P7, P8 and the PTAT copy P9
     assert counts["pmir"] == 8
     # leg reference and legs of three units each, and the TAC leg of four
@@ -183,7 +187,8 @@ def test_build_group_counts(built):
     # each steered TAC unit has a second cascode
     assert counts["pcas"] == (counts["pmir"] + counts["pctat"] + counts["pleg"]
                               + sized.tac_units - 1)
-    assert counts["pswitch"] == 4 * (sized.tac_units - 1)
+    # per steered unit two switches to PCT and two weak ones to VDD
+    assert counts["pswitch"] == counts["pswitchv"] == 2 * (sized.tac_units - 1)
 
 
 def test_build_tac_decode_truth_table(built):
@@ -224,7 +229,33 @@ def test_build_second_detector_sink_is_cascoded_on_nc(built):
     assert by_name["XMSUC"].pins["d"] == "S2" and by_name["XMSU"].pins["g"] == "PG"
     injected = sorted(item.pins["d"] for item in built.instances
                       if item.group == "inj" and item.pins["g"] == "D2")
-    assert injected == ["PC", "PG"]
+    assert injected == ["PC", "PCT", "PG"]
+
+
+def test_build_steered_gates_switch_on_pct_alone(built):
+    """No switched gate touches PC, which biases the PTAT loop's cascodes; the
+    steered units' switches join their gates to PCT or VDD only."""
+    switches = [item for item in built.instances if item.group in ("pswitch", "pswitchv")]
+    assert {item.pins["s"] for item in switches} == {"PCT", "VDD"}
+    gates = {item.pins["d"] for item in switches}
+    assert not any(item.pins.get("g") == "PC" and item.name[:5] in ("XMT_1", "XMT_2", "XMT_3")
+                   for item in built.instances)
+    assert all(item.group not in ("pswitch", "pswitchv") for item in built.instances
+               if item.pins.get("d") == "PC" or item.pins.get("s") == "PC")
+    cascodes = [item for item in built.instances if item.pins.get("g") in gates]
+    assert len(cascodes) == 2 * (sized_design().tac_units - 1)
+    loop = {item.pins["g"] for item in built.instances if item.name in ("XMP1C", "XMP2C")}
+    assert loop == {"PC"}
+
+
+def test_build_weak_current_is_mirrored_onto_d(built):
+    """The weak stack ends on the mirror's diode node WG, so D carries the mirror's
+    output and no stack device."""
+    on_d = sorted(item.name for item in built.instances if "D" in item.pins.values())
+    assert "XMWM" in on_d and "XMS" in on_d
+    assert not any(name.startswith("XMW") and name[3:].isdigit() for name in on_d)
+    stack = [item for item in built.instances if item.group == "weak"]
+    assert stack[0].pins["d"] == "WG" and stack[-1].pins["s"] == "VSS"
 
 
 def _conducts(net, rail, gates, levels, evaluate, kind, seen=()):
@@ -258,3 +289,64 @@ def test_build_hbt_nets(built):
         if item.group in ("q1", "q2"):
             net = {"q1": "A", "q2": "C"}[item.group]
             assert item.pins == {"c": net, "b": net, "e": "VSS", "s": "VSS"}
+
+
+# ------------------------------------------------------------------------------
+# Model ranges
+# ------------------------------------------------------------------------------
+
+def _one(device, w_um, l_um, ng=1):
+    block = circuit.Circuit("one", ["A", "B"])
+    block.add("XM1", device, {"w_um": w_um, "l_um": l_um, "ng": ng},
+              {"d": "A", "g": "A", "s": "B", "b": "B"}, "core", "g")
+    block.add("XM2", device, {"w_um": 1.0, "l_um": 1.0, "ng": 1},
+              {"d": "A", "g": "A", "s": "B", "b": "B"}, "core", "g")
+    return block
+
+
+@pytest.mark.parametrize("device, w_um, l_um, ng", [
+    ("sg13_hv_nmos", 1.0, 10.0, 1),
+    ("sg13_hv_nmos", 1.0, 0.45, 1),
+    ("sg13_hv_pmos", 1.0, 0.40, 1),
+    ("sg13_hv_pmos", 0.3, 1.0, 1),
+    ("sg13_hv_nmos", 10.0, 1.0, 1),
+    ("sg13_hv_nmos", 20.0, 1.0, 2),
+])
+def test_devices_at_each_bound_are_accepted(device, w_um, l_um, ng):
+    _one(device, w_um, l_um, ng).check()
+
+
+@pytest.mark.parametrize("device, w_um, l_um, ng, message", [
+    ("sg13_hv_nmos", 1.0, 10.01, 1, "L = 10.01 um is outside the sg13_hv_nmos"),
+    ("sg13_hv_pmos", 1.0, 10.01, 1, "L = 10.01 um is outside the sg13_hv_pmos"),
+    ("sg13_hv_nmos", 1.0, 0.44, 1, "L = 0.44 um is outside the sg13_hv_nmos"),
+    ("sg13_hv_pmos", 1.0, 0.39, 1, "L = 0.39 um is outside the sg13_hv_pmos"),
+    ("sg13_hv_nmos", 0.29, 1.0, 1, "W = 0.29 um in 1 finger"),
+    ("sg13_hv_pmos", 10.01, 1.0, 1, "W = 10.01 um in 1 finger"),
+    ("sg13_hv_nmos", 20.02, 1.0, 2, "W = 20.02 um in 2 finger"),
+])
+def test_devices_just_past_each_bound_are_refused_by_name(device, w_um, l_um, ng, message):
+    with pytest.raises(CircuitError, match=f"XM1: {message}"):
+        _one(device, w_um, l_um, ng).check()
+
+
+@pytest.mark.parametrize("params", [{"w_um": 1.0}, {"w_um": 1.0, "l_um": "long"},
+                                    {"w_um": 1.0, "l_um": 1.0, "ng": 0},
+                                    {"w_um": 1.0, "l_um": 1.0, "ng": 1.5}])
+def test_device_of_garbled_size_is_refused(params):
+    with pytest.raises(CircuitError, match="XM1"):
+        circuit.out_of_range("XM1", "sg13_hv_nmos", params)
+
+
+def test_wide_device_is_drawn_with_fingers():
+    assert circuit._mos(10.8, 10) == {"w_um": 10.8, "l_um": 10.0, "ng": 2}
+    assert circuit._mos(10.0, 10) == {"w_um": 10.0, "l_um": 10.0, "ng": 1}
+
+
+def test_every_device_of_the_netlist_is_inside_its_model_range():
+    found = re.findall(r"^(X\S+) .* (sg13_hv_[np]mos) w=(\S+)u l=(\S+)u ng=(\d+)",
+                       NETLIST.read_text(), re.MULTILINE)
+    assert len(found) > 100
+    for name, device, width, length, fingers in found:
+        circuit.out_of_range(name, device, {"w_um": float(width), "l_um": float(length),
+                                            "ng": int(fingers)})

@@ -2,6 +2,7 @@
 # test_cli.py    Command line of jolt-bias
 # ==============================================================================
 
+import re
 import shutil
 from pathlib import Path
 
@@ -71,11 +72,11 @@ def test_circuit_of_the_committed_result_gives_the_committed_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("change, cause", [
-    (lambda text: text.replace("leg_units             = 3\n", ""), "no leg_units"),
+    (lambda text: re.sub(r"^leg_units +=.*\n", "", text, flags=re.M), "no leg_units"),
     (lambda text: text.replace("[sized]\n", "[sized]\nspare = 1\n"), "unknown key spare"),
-    (lambda text: text.replace("leg_units             = 3", "leg_units = 3.5"), "leg_units = 3.5 is not of type int"),
+    (lambda text: re.sub(r"^leg_units +=.*$", "leg_units = 3.5", text, flags=re.M), "leg_units = 3.5 is not of type int"),
     (lambda text: text.replace("leg_unit_w_um", "leg_unit_w_um = true\nold_w"), "unknown key old_w"),
-    (lambda text: text.replace('name                  = "dvbe_bias"', "name = 7"), "name = 7 is not of type str"),
+    (lambda text: re.sub(r'^name +=.*$', "name = 7", text, flags=re.M), "name = 7 is not of type str"),
     (lambda text: text.replace("[sized]", "[size]"), "single [sized] table"),
     (lambda text: text[: len(text) // 2] + "= =", "not TOML"),
 ])

@@ -51,6 +51,13 @@ def test_order_of_the_zero_case_tries_the_shunted_settings_first():
     assert order == list(bench.ZERO_SETTINGS)
 
 
+def test_order_of_the_detector_low_case_is_that_of_the_zero_case():
+    zero = bench.ZERO_SETTINGS[0][0]
+    _, case, order = datasheet.solver_order(netlist_text("startup", "zero_dlow", options=zero))
+    assert case == "zero_dlow"
+    assert order == list(bench.ZERO_SETTINGS)
+
+
 def test_order_of_a_ramp_keeps_the_testbench_line_first():
     zero = bench.ZERO_SETTINGS[0][0]
     _, _, order = datasheet.solver_order(netlist_text("startup", "ramp_1u", options=zero))

@@ -79,3 +79,90 @@ def test_failed_run_leaves_no_data_file(tmp_path, capsys, change, message, stale
     assert err.startswith("figures.py: ")
     assert message in err
     assert not data.exists()
+
+
+# ------------------------------------------------------------------------------
+# Zero-state and hierarchical runs
+# ------------------------------------------------------------------------------
+
+# a cell named as the design, whose spec.toml gives the nominal leg current
+HIERARCHY = """\
+.subckt dvbe_bias VDD VSS OUT1 TAC_OUT TAC_CODE0 TAC_CODE1
+XQ1 A A VSS VSS npn13G2 Nx=1
+XMI1 PGP D VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
+xlegs VDD VSS OUT1 TAC_OUT PG PC legs
+XIC0 C0B TAC_CODE0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XIC1 C1B TAC_CODE1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+.ends
+.subckt legs VDD VSS OUT1 TAC_OUT PG PC
+XL1 OUT1 PG VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1
+XMT_1 T_1_S PG VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1
+XMT_1A TAC_OUT CA1 T_1_S VDD sg13_hv_pmos w=6u l=1u ng=1 m=1
+XMT_1B VSS CB1 T_1_S VDD sg13_hv_pmos w=6u l=1u ng=1 m=1
+.ends
+"""
+
+
+def _write_raw(path: Path, vectors: dict) -> None:
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: written by tests/test_figures.py", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
+        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tac_step_run_on_a_hierarchical_netlist_reads_the_inner_nodes(tmp_path, capsys):
+    netlist = tmp_path / "dvbe_bias.spice"
+    netlist.write_text(HIERARCHY)
+    times = [index * 10e-9 for index in range(1821)]
+    _write_raw(tmp_path / "tac_step.raw", {
+        "time":                  times,
+        "i(vout1)":              [2e-6] * len(times),
+        "i(vtac_out)":           [0.66e-6 if 2e-6 < time < 10e-6 else 2.64e-6
+                                  for time in times],
+        "v(vdd)":                [3.3] * len(times),
+        "v(xdut.xlegs.t_1_s)":   [3.0] * len(times),
+    })
+    data = tmp_path / "tb_tac_step_0.data"
+    argv = ["tac_step", "--case", "tac_step", "--cell", "dvbe_bias", "--netlist", str(netlist),
+            "--data", str(data), "--figures", "leg_disturb_pct", "steered_vsd_min_up_v",
+            "--dir", str(tmp_path)]
+    assert figures.main(argv) == 0, capsys.readouterr().err
+    disturbance, headroom = (float(value) for value in data.read_text().split())
+    assert disturbance == pytest.approx(0, abs=1e-6)
+    assert headroom == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("case, refused", [("zero", False), ("zero_dlow", True)])
+def test_zero_state_run_with_the_detector_high(tmp_path, capsys, case, refused):
+    netlist = tmp_path / "dvbe_bias.spice"
+    netlist.write_text(HIERARCHY)
+    times = [index * 1e-6 for index in range(14)]
+    _write_raw(tmp_path / f"startup_{case}.raw", {
+        "time":              times,
+        "i(vout1)":          [2e-6] * len(times),
+        "i(vtac_out)":       [2.64e-6] * len(times),
+        "v(xdut.a)":         [0.7] * len(times),
+        "v(vdd)":            [3.3] * len(times),
+        "v(xdut.pgp)":       [3.3] + [2.4] * (len(times) - 1),
+        "v(xdut.pc)":        [3.3] + [2.1] * (len(times) - 1),
+        "v(xdut.pg)":        [3.3] + [2.4] * (len(times) - 1),
+        "v(xdut.d)":         [2.3] + [0.05] * (len(times) - 1),
+        "i(vtrip_xmi1)":     [-1e-6] + [0.0] * (len(times) - 1),
+    })
+    data = tmp_path / "tb_startup_0.data"
+    argv = ["startup", "--case", case, "--cell", "dvbe_bias", "--netlist", str(netlist),
+            "--data", str(data), "--figures", "settle_time_us", "--dir", str(tmp_path)]
+    if refused:
+        assert figures.main(argv) == 1
+        assert "zero-state run refused: D starts at 2.300 V" in capsys.readouterr().err
+        assert not data.exists()
+    else:
+        assert figures.main(argv) == 0, capsys.readouterr().err
+        assert data.read_text() == "0\n"

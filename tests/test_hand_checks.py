@@ -96,7 +96,10 @@ def test_lowest_ip_matches_the_block_at_its_corner(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_weak_current_matches_one_device_of_the_whole_length(tmp_path):
-    """Series devices of equal W with a common gate act as one device of the summed L."""
+    """Series devices of equal W with a common gate act as one device of the summed L;
+    the mirror's diode of WEAK_MIRROR_RATIO units and its one output unit divide the
+    current by that ratio. The hand deck takes one device of the whole length
+    (outside the model's range, as a check only) into an ideal divider."""
     sized = _sized()
     length = sized["weak_count"] * sized["weak_l_um"]
     process_kit = kit_module.find()
@@ -104,10 +107,11 @@ def test_weak_current_matches_one_device_of_the_whole_length(tmp_path):
         "one long weak device",
         process_kit.mos_hv.line("tt"),
         "VDD vdd 0 3.3",
-        f"VD d 0 {sizing.DETECTOR_HOLD_V:g}",
-        f"XW vdd vdd d 0 sg13_hv_nmos w={sized['weak_w_um']:g}u l={length:g}u ng=1 m=1",
+        "VW vdd wg 0.8",
+        f"XW wg vdd 0 0 sg13_hv_nmos w={sized['weak_w_um']:g}u l={length:g}u ng=1 m=1",
         ".control", "set num_threads=1", "option temp=27", "op",
-        "let weak_na = abs(i(VD)) * 1e9", "print weak_na", "quit", ".endc", ".end", ""])
+        f"let weak_na = abs(i(VW)) * 1e9 / {sizing.WEAK_MIRROR_RATIO}", "print weak_na", "quit",
+        ".endc", ".end", ""])
     single = _value(_ngspice(tmp_path, deck), "weak_na")
     assert single == pytest.approx(sized["weak_typ_na"], rel=0.15)
 
@@ -184,11 +188,14 @@ def test_rppd_accuracy_term_matches_the_sheet_resistance_corners():
 def test_supply_budget_matches_the_dc_bench_at_its_corner(tmp_path):
     """The sum of the report's supply branches against the dc bench's idd at that corner."""
     sized = _sized()
-    assert sized["extras"]["idd_corner_max_at"] == "fast_hot, 85 C"
+    name, temp = sized["extras"]["idd_corner_max_at"].split(", ")
+    corner = next(item for item in sizing.limits_corners(ROOT / "signoff" / "dvbe_bias.limits.toml")
+                  if item["name"] == name)
     rows = [line for line in REPORT.read_text().split("## 4")[1].split("## 5")[0].splitlines()
             if line.startswith("| Sum |")]
     budget = float(rows[0].split("|")[2])
-    header = _header(tmp_path / "h.spice", "ff", "bcs", "wcs", 85, 3.0)
+    header = _header(tmp_path / "h.spice", corner["process"], corner.get("res", "typ"),
+                     corner.get("hbt", "typ"), float(temp.split()[0]), corner["vdd"])
     figures = _bench(tmp_path, "dc", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
     assert figures["idd_ua"] == pytest.approx(budget, rel=0.01)
 
@@ -200,3 +207,26 @@ def test_reported_line_sensitivity_matches_the_line_bench(tmp_path):
     header = _header(tmp_path / "h.spice", "tt", "typ", "typ", 27, 3.3)
     figures = _bench(tmp_path, "line", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice", header)
     assert figures["line_pct_per_v"] == pytest.approx(float(match.group(1)), abs=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Lift of the steered units' cascode line against the charge over the capacitance
+# ------------------------------------------------------------------------------
+
+def test_pct_lift_of_the_tac_step_bench_matches_charge_over_capacitance(tmp_path):
+    """The tac_step bench measures PCT's lift on the schematic at tt; the estimate is the
+    charge of the steered units, simulated one unit at a time on a test capacitor
+    without the sizing's wiring allowance, which the schematic does not have, over
+    the MIM capacitor on PCT."""
+    sized = _sized()
+    corner = next(item for item in sizing.limits_corners(
+        ROOT / "signoff" / "dvbe_bias.limits.toml") if item["name"] == "tt")
+    charge = sizing.steered_charge(kit_module.find(), [corner], (27,), 0.5e-6,
+                                   sized["leg_current_ua"] / sized["leg_units"] * 1e-6,
+                                   sized["leg_unit_w_um"], tmp_path / "charge", wire_f=0.0)
+    estimate_mv = ((sized["tac_units"] - 1) * charge
+                   / sizing.mim_capacitance(sized["pct_cap_w_um"]) * 1e3)
+    header = _header(tmp_path / "h.spice", "tt", "typ", "typ", 27, 3.3)
+    figures = _bench(tmp_path, "tac_step", "dvbe_bias", ROOT / "netlist" / "dvbe_bias.spice",
+                     header)
+    assert estimate_mv / 1.5 < figures["pct_lift_up_mv"] < estimate_mv * 1.5

@@ -116,6 +116,103 @@ def test_probe_and_voltage_names():
     assert measure.voltage("D", ports) == "v(xdut.d)"
 
 
+HIERARCHY = """\
+.subckt top VDD VSS OUT1
+xlegs VDD VSS OUT1 PG legs
+XMP PG PG VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends
+.subckt legs VDD VSS OUT PG
+xunit VDD OUT PG unit
+XC N1 PG VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends
+.subckt unit VDD OUT PG
+XM OUT PG S VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+XS S PG VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_inner_nets_keep_their_hierarchical_names():
+    block = measure.read_subckt(HIERARCHY, "top")
+    assert block["paths"] == {"XLEGS_N1": "xlegs.N1", "XLEGS_XUNIT_S": "xlegs.xunit.S"}
+    nets = [net for device in block["devices"] for net in device["nets"]]
+    assert "xlegs_xunit_S" in nets and "xlegs_N1" in nets
+
+
+def test_inner_net_probes_flat_and_through_its_parts():
+    block = measure.read_subckt(HIERARCHY, "top")
+    ports, paths = block["ports"], block["paths"]
+    assert measure.voltage("xlegs_xunit_S", ports) == "v(xdut.xlegs_xunit_s)"
+    assert measure.voltage("xlegs_xunit_S", ports, paths) == "v(xdut.xlegs.xunit.s)"
+    assert measure.voltage("OUT1", ports, paths) == "v(out1)"
+    assert measure.voltage("PG", ports, paths) == "v(xdut.pg)"
+
+
+def test_a_flat_netlist_has_no_paths():
+    flat = measure.flatten(HIERARCHY, "top")
+    assert measure.read_subckt(flat, "top")["paths"] == {}
+
+
+def test_vectors_of_a_hierarchical_run_take_the_flat_names():
+    data = {"time": [0.0], "v(xdut.xlegs.xunit.s)": [1.0], "v(xdut.pg)": [2.0],
+            "i(vout1)": [3.0]}
+    assert measure.flat_names(data) == {"time": [0.0], "v(xdut.xlegs_xunit_s)": [1.0],
+                                        "v(xdut.pg)": [2.0], "i(vout1)": [3.0]}
+
+
+def test_vectors_that_clash_once_made_flat_fail():
+    with pytest.raises(MeasureError, match="two vectors are named v\\(xdut.a_b\\)"):
+        measure.flat_names({"v(xdut.a.b)": [1.0], "v(xdut.a_b)": [2.0]})
+
+
+def _steered_block():
+    return measure.read_subckt((CASES / "bench_steered_block.spice").read_text(), "steer")
+
+
+def test_steered_nodes_have_a_cascode_to_tac_out_and_one_to_ground():
+    assert measure.steered_nodes(_steered_block()) == ["T_1_S", "T_2_S"]
+
+
+def test_steered_nodes_of_dvbe_bias():
+    text = (Path(__file__).resolve().parents[1] / "netlist" / "dvbe_bias.spice").read_text()
+    block = measure.read_subckt(text, "dvbe_bias")
+    assert measure.steered_nodes(block) == ["XLEGS_T_1_S", "XLEGS_T_2_S", "XLEGS_T_3_S"]
+
+
+def test_steered_nodes_fail_without_a_steered_unit():
+    block = measure.read_subckt((CASES / "bench_tac_block.spice").read_text(), "tac")
+    with pytest.raises(MeasureError, match="no steered mirror"):
+        measure.steered_nodes(block)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1u", 1e-6), ("4U", 4e-6), ("0.5u", 0.5e-6), ("2.2meg", 2.2e6), ("3m", 3e-3),
+    ("10", 10.0), ("1e-6", 1e-6), ("5n", 5e-9), ("7um", 7e-6), (".5p", 0.5e-12),
+])
+def test_spice_numbers_take_their_scale(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1..2u", "w"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        measure.spice_number(text)
+
+
+def test_trip_current_is_100_na_per_square():
+    device = measure.trip_injector(_block())
+    assert device["name"] == "XMI1"
+    assert measure.trip_current(device) == pytest.approx(25e-9)
+    doubled = dict(device, params=dict(device["params"], m="2"))
+    assert measure.trip_current(doubled) == pytest.approx(50e-9)
+
+
+def test_trip_current_without_a_length_fails():
+    device = dict(measure.trip_injector(_block()), params={"w": "1u"})
+    with pytest.raises(MeasureError, match="no l to size its threshold"):
+        measure.trip_current(device)
+
+
 # ------------------------------------------------------------------------------
 # Raw files
 # ------------------------------------------------------------------------------
@@ -399,7 +496,7 @@ def _start_data(scale=1.0):
 
 
 def test_startup_case_reads_legs_after_valid():
-    case = measure.startup_case(_start_data(), _block(), valid=0.0)
+    case = measure.startup_case(_start_data(), _block(), valid=0.0, nominal_ua=2.0)
     assert case["legs"]["OUT1"] == pytest.approx((2.0, 2.0))
     assert case["legs"]["OUT2"] == pytest.approx((2.0, 2.2))
     assert case["vce_max_v"] == pytest.approx(0.8)
@@ -407,14 +504,50 @@ def test_startup_case_reads_legs_after_valid():
 
 def test_startup_case_past_the_run_fails():
     with pytest.raises(MeasureError, match="outside the run"):
-        measure.startup_case(_start_data(), _block(), valid=3.1e-6)
+        measure.startup_case(_start_data(), _block(), valid=3.1e-6, nominal_ua=2.0)
 
 
 def test_startup_case_missing_time_fails():
     data = _start_data()
     del data["time"]
     with pytest.raises(MeasureError, match="no vector time"):
-        measure.startup_case(data, _block(), valid=0.0)
+        measure.startup_case(data, _block(), valid=0.0, nominal_ua=2.0)
+
+
+def _late_leg(final_ua):
+    """OUT1 half-way to its final current at 5 us and there from 10 us, OUT2 settled at 5 us."""
+    data = _start_data()
+    data["i(vout1)"] = [0.0, final_ua * 0.5e-6, final_ua * 1e-6, final_ua * 1e-6]
+    data["i(vout2)"] = [0.0, 2e-6, 2e-6, 2e-6]
+    return data
+
+
+@pytest.mark.parametrize("share, settle_us", [(0.24, 12.0), (0.26, 5.0)])
+def test_startup_leg_below_a_quarter_of_nominal_has_not_started(share, settle_us):
+    case = measure.startup_case(_late_leg(share * 2.0), _block(), valid=0.0, nominal_ua=2.0)
+    assert case["settle_us"] == pytest.approx(settle_us)
+
+
+def test_startup_never_started_leg_gives_the_whole_window():
+    data = _start_data()
+    data["i(vout1)"] = [1e-12] * 4
+    data["i(vout2)"] = [1e-12] * 4
+    case = measure.startup_case(data, _block(), valid=0.0, nominal_ua=2.0)
+    assert case["settle_us"] == pytest.approx(12.0)
+
+
+def test_startup_rule_follows_the_nominal_current():
+    # a leg that ends at 0.9 uA has started for a 2 uA design, not for a 4 uA one
+    two = measure.startup_case(_late_leg(0.9), _block(), valid=0.0, nominal_ua=2.0)
+    four = measure.startup_case(_late_leg(0.9), _block(), valid=0.0, nominal_ua=4.0)
+    assert two["settle_us"] == pytest.approx(5.0)
+    assert four["settle_us"] == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("nominal", [None, 0.0, -2.0, math.nan, True])
+def test_startup_case_without_a_nominal_current_fails(nominal):
+    with pytest.raises(MeasureError, match="nominal leg current"):
+        measure.startup_case(_start_data(), _block(), valid=0.0, nominal_ua=nominal)
 
 
 _SLOW = {"legs": {"OUT1": (1.9, 1.91)}, "settle_us": 7.5, "vce_max_v": 0.7}
@@ -794,10 +927,26 @@ def test_break_loop_moves_one_gate_and_adds_ports():
 
 def test_break_loop_needs_exactly_one_device():
     text = "\n".join([".subckt blk VDD VSS OUT1", "XA O1 R2T TA VDD sg13_hv_pmos w=2u l=10u",
-                      "XB O1 R2T TA VDD sg13_hv_pmos w=2u l=10u", ".ends"])
+                      "XB O1 R2T TB VDD sg13_hv_pmos w=2u l=10u", ".ends"])
     with pytest.raises(MeasureError, match="2 devices"):
         measure.break_loop(text, "blk", "R2T", "O1")
     with pytest.raises(MeasureError, match="0 devices"):
+        measure.break_loop(text, "blk", "X1", "Y2")
+
+
+def test_break_loop_moves_every_finger_of_one_device():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "X1 y2 x1 b VSS sg13_hv_nmos w=5.4u l=10u",
+                      "X2 b x1 y2 VSS sg13_hv_nmos w=5.4u l=10u",
+                      "X3 x1 x1 a VSS sg13_hv_nmos w=5.4u l=10u", ".ends"])
+    broken = measure.break_loop(text, "blk", "X1", "Y2")
+    assert "X1 y2 brk_f b VSS" in broken and "X2 b brk_f y2 VSS" in broken
+    assert "X3 x1 x1 a VSS" in broken
+
+
+def test_break_loop_refuses_two_devices_of_other_lengths():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "X1 y2 x1 b VSS sg13_hv_nmos w=5.4u l=10u",
+                      "X2 y2 x1 b VSS sg13_hv_nmos w=5.4u l=5u", ".ends"])
+    with pytest.raises(MeasureError, match="2 devices"):
         measure.break_loop(text, "blk", "X1", "Y2")
 
 
@@ -1084,12 +1233,13 @@ _TAC        = [0.66e-6, 0.66e-6, 0.66e-6, 2.5e-6, 2.64e-6, 2.64e-6, 0.70e-6, 0.6
 
 def _step_data(leg_1=_STEADY, leg_2=_STEADY, tac=_TAC):
     return {"time": list(_STEP_TIMES), "i(vout1)": list(leg_1), "i(vout2)": list(leg_2),
-            "i(vtac_out)": list(tac)}
+            "i(vtac_out)": list(tac), "v(vdd)": [3.3] * 9, "v(xdut.t_1_s)": [3.0] * 9,
+            "v(xdut.t_2_s)": [2.9] * 9}
 
 
 def test_tac_step_figures_of_each_step():
     leg_1 = [2.0e-6, 2.0e-6, 2.0e-6, 1.95e-6, 2.0e-6, 2.0e-6, 2.02e-6, 2.0e-6, 2.0e-6]
-    figures = measure.tac_step_figures(_step_data(leg_1=leg_1), _tac_block(), _STEPS)
+    figures = measure.tac_step_figures(_step_data(leg_1=leg_1), _steered_block(), _STEPS)
     assert figures["tac_step_up_pct"] == pytest.approx(2.5)
     assert figures["tac_step_down_pct"] == pytest.approx(1.0)
     assert figures["tac_step_pct"] == pytest.approx(2.5)
@@ -1098,6 +1248,8 @@ def test_tac_step_figures_of_each_step():
     # 2.5 uA at 3 us lies outside 1 % of 2.64 uA, and 0.70 uA at 6 us outside 1 % of 0.66 uA
     assert figures["tac_settle_up_us"] == pytest.approx(1.0)
     assert figures["tac_settle_down_us"] == pytest.approx(1.0)
+    assert figures["steered_vsd_min_up_v"] == pytest.approx(0.3)
+    assert "pct_lift_up_mv" not in figures
 
 
 @pytest.mark.parametrize("leg_1, leg_2", [
@@ -1105,7 +1257,7 @@ def test_tac_step_figures_of_each_step():
     ([2.0e-6] * 6 + [2.06e-6] + [2.0e-6] * 2, [2.0e-6] * 3 + [1.9e-6] + [2.0e-6] * 5),
 ], ids=["first_leg_worst", "second_leg_worst"])
 def test_tac_step_figures_pick_the_worst_leg_in_both_orders(leg_1, leg_2):
-    figures = measure.tac_step_figures(_step_data(leg_1, leg_2), _tac_block(), _STEPS)
+    figures = measure.tac_step_figures(_step_data(leg_1, leg_2), _steered_block(), _STEPS)
     assert figures["tac_step_pct"] == pytest.approx(5.0)
     assert figures["tac_step_up_pct"] == pytest.approx(5.0)
     assert figures["tac_step_down_pct"] == pytest.approx(3.0)
@@ -1118,16 +1270,19 @@ def test_tac_step_figures_pick_the_worst_leg_in_both_orders(leg_1, leg_2):
 def test_tac_step_figures_pick_the_worst_step_in_both_orders(steps):
     leg_1 = [2.0e-6] * 7 + [2.1e-6, 2.0e-6]
     leg_2 = [2.0e-6] * 3 + [1.96e-6] + [2.0e-6] * 5
-    figures = measure.tac_step_figures(_step_data(leg_1, leg_2), _tac_block(), steps)
+    figures = measure.tac_step_figures(_step_data(leg_1, leg_2), _steered_block(), steps)
     assert figures["tac_step_pct"] == pytest.approx(5.0)
     assert figures["tac_step_down_pct"] == pytest.approx(5.0)
     assert figures["tac_step_up_pct"] == pytest.approx(2.0)
+    assert figures["leg_disturb_pct"] == max(figures["leg_disturb_up_pct"],
+                                             figures["leg_disturb_down_pct"])
+    assert figures["leg_disturb_pct"] == figures["leg_disturb_down_pct"]
 
 
 def test_tac_step_figures_measure_from_the_value_at_the_edge():
     # a leg that drifted before the step is measured from its value at the edge
     leg_1 = [1.9e-6, 1.9e-6, 2.0e-6] + [2.0e-6] * 6
-    figures = measure.tac_step_figures(_step_data(leg_1=leg_1), _tac_block(), _STEPS)
+    figures = measure.tac_step_figures(_step_data(leg_1=leg_1), _steered_block(), _STEPS)
     assert figures["tac_step_pct"] == 0.0
 
 
@@ -1136,9 +1291,14 @@ def test_tac_step_figures_of_a_block_without_a_tac_leg_fail():
         measure.tac_step_figures(_step_data(), _block(), _STEPS)
 
 
+def test_tac_step_figures_of_a_block_without_steered_units_fail():
+    with pytest.raises(MeasureError, match="no steered mirror"):
+        measure.tac_step_figures(_step_data(), _tac_block(), _STEPS)
+
+
 def test_tac_step_figures_without_steps_fail():
     with pytest.raises(MeasureError, match="no code step"):
-        measure.tac_step_figures(_step_data(), _tac_block(), {})
+        measure.tac_step_figures(_step_data(), _steered_block(), {})
 
 
 @pytest.mark.parametrize("missing", sorted(_step_data()))
@@ -1146,18 +1306,27 @@ def test_tac_step_figures_missing_vector_fails(missing):
     data = _step_data()
     del data[missing]
     with pytest.raises(MeasureError, match="no vector"):
-        measure.tac_step_figures(data, _tac_block(), _STEPS)
+        measure.tac_step_figures(data, _steered_block(), _STEPS)
 
 
-def test_tac_step_figures_of_a_window_past_the_run_fail():
-    steps = {"up": (2e-6, 5e-6), "down": (5e-6, 8e-6 + 1e-9)}
+@pytest.mark.parametrize("steps", [
+    {"up": (2e-6, 5e-6), "down": (5e-6, 8e-6 + 1e-9)},
+    {"up": (0.05e-6, 5e-6)},
+], ids=["past_the_end", "before_the_start"])
+def test_tac_step_figures_of_a_window_outside_the_run_fail(steps):
     with pytest.raises(MeasureError, match="outside the run"):
-        measure.tac_step_figures(_step_data(), _tac_block(), steps)
+        measure.tac_step_figures(_step_data(), _steered_block(), steps)
 
 
-def test_tac_step_figures_of_an_empty_window_fail():
-    with pytest.raises(MeasureError, match="empty"):
-        measure.tac_step_figures(_step_data(), _tac_block(), {"up": (5e-6, 5e-6)})
+@pytest.mark.parametrize("window", [(5e-6, 5e-6), (5e-6, 5e-6 + 99e-9)], ids=["empty", "short"])
+def test_tac_step_figures_of_an_empty_or_short_window_fail(window):
+    with pytest.raises(MeasureError, match="empty or shorter than the 100 ns average"):
+        measure.tac_step_figures(_step_data(), _steered_block(), {"up": window})
+
+
+def test_tac_step_figures_of_a_window_without_samples_fail():
+    with pytest.raises(MeasureError, match="no samples"):
+        measure.tac_step_figures(_step_data(), _steered_block(), {"up": (2.2e-6, 2.7e-6)})
 
 
 @pytest.mark.parametrize("leg_1, tac, message", [
@@ -1168,16 +1337,107 @@ def test_tac_step_figures_of_an_empty_window_fail():
 ])
 def test_tac_step_figures_of_bad_currents_fail(leg_1, tac, message):
     with pytest.raises(MeasureError, match=message):
-        measure.tac_step_figures(_step_data(leg_1=leg_1, tac=tac), _tac_block(), _STEPS)
+        measure.tac_step_figures(_step_data(leg_1=leg_1, tac=tac), _steered_block(), _STEPS)
+
+
+# Leg disturbance over 100 ns averages, on a 5 ns grid with sharp edges
+_FINE_STEPS = {"up": (2e-6, 4e-6), "down": (4e-6, 6e-6)}
+_EDGE       = 0.01e-9
+
+
+def _pulse(start, width, share):
+    """Breakpoints of a rectangular pulse of share of 2 uA on a 2 uA leg."""
+    return [(start, 2e-6), (start + _EDGE, 2e-6 * (1 + share)),
+            (start + width, 2e-6 * (1 + share)), (start + width + _EDGE, 2e-6)]
+
+
+def _fine_data(leg_1=(), leg_2=(), steered_1=(), steered_2=(), pct=None):
+    """Steady vectors with the breakpoints of each waveform added, from 0 to 6 us."""
+    grid = [index * 5e-9 for index in range(1201)]
+    waves = {"i(vout1)": (2e-6, leg_1), "i(vout2)": (2e-6, leg_2),
+             "v(xdut.t_1_s)": (2.9, steered_1), "v(xdut.t_2_s)": (2.9, steered_2)}
+    if pct is not None:
+        waves["v(xdut.pct)"] = (1.5, pct)
+    times = sorted(set(grid) | {time for _, points in waves.values() for time, _ in points})
+    data = {"time": times, "v(vdd)": [3.3] * len(times),
+            "i(vtac_out)": [0.66e-6 if time < 2e-6 or time > 4e-6 else 2.64e-6
+                            for time in times]}
+    for name, (steady, points) in waves.items():
+        corners = [(0.0, steady)] + list(points) + [(times[-1], steady)]
+        data[name] = [measure.value_at([time for time, _ in corners],
+                                       [value for _, value in corners], time) for time in times]
+    return data
+
+
+def test_a_short_spike_on_a_leg_passes():
+    figures = measure.tac_step_figures(_fine_data(leg_1=_pulse(2.3e-6, 1e-9, 0.5)),
+                                       _steered_block(), _FINE_STEPS)
+    assert figures["tac_step_up_pct"] == pytest.approx(50)
+    assert figures["leg_disturb_pct"] == pytest.approx(0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("delay", [0.0, 50e-9, 55e-9], ids=["at_edge", "50ns", "55ns"])
+def test_a_held_step_on_a_leg_fails(delay):
+    figures = measure.tac_step_figures(_fine_data(leg_1=_pulse(2e-6 + delay, 200e-9, 0.011)),
+                                       _steered_block(), _FINE_STEPS)
+    assert figures["leg_disturb_up_pct"] == pytest.approx(1.1, rel=1e-3)
+    assert figures["leg_disturb_pct"] > 1.0
+    assert figures["leg_disturb_down_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.015, 0.008), (0.008, 0.015)])
+def test_leg_disturbance_picks_the_worst_leg_in_both_orders(first, second):
+    data = _fine_data(leg_1=_pulse(2.5e-6, 300e-9, first), leg_2=_pulse(4.5e-6, 300e-9, second))
+    figures = measure.tac_step_figures(data, _steered_block(), _FINE_STEPS)
+    assert figures["leg_disturb_up_pct"] == pytest.approx(first * 100, rel=1e-3)
+    assert figures["leg_disturb_down_pct"] == pytest.approx(second * 100, rel=1e-3)
+    assert figures["leg_disturb_pct"] == pytest.approx(max(first, second) * 100, rel=1e-3)
+
+
+def test_leg_disturbance_is_measured_from_the_average_before_the_edge():
+    # a leg 1 % low through the 100 ns before the edge and back at 2 uA after it
+    before = [(1.9e-6, 2e-6), (1.9e-6 + _EDGE, 1.98e-6), (2e-6, 1.98e-6), (2e-6 + _EDGE, 2e-6)]
+    figures = measure.tac_step_figures(_fine_data(leg_1=before), _steered_block(), _FINE_STEPS)
+    assert figures["leg_disturb_up_pct"] == pytest.approx(2 / 1.98, rel=1e-3)
+
+
+def _dip(start, low):
+    return [(start, 2.9), (start + 100e-9, low), (start + 200e-9, 2.9)]
+
+
+@pytest.mark.parametrize("first, second", [(2.9, 3.1), (3.1, 2.9)])
+def test_steered_headroom_picks_the_lowest_node_in_both_orders(first, second):
+    data = _fine_data(steered_1=_dip(2.5e-6, first) + _dip(4.5e-6, 3.0),
+                      steered_2=_dip(2.7e-6, second) + _dip(4.7e-6, 3.05))
+    figures = measure.tac_step_figures(data, _steered_block(), _FINE_STEPS)
+    assert figures["steered_vsd_min_up_v"] == pytest.approx(0.2)
+    assert figures["steered_vsd_min_down_v"] == pytest.approx(0.25)
+
+
+def test_cascode_line_lift_of_a_block_with_pct():
+    block = _steered_block()
+    block["devices"].append({"name": "XSA1P", "model": "sg13_hv_pmos",
+                             "nets": ["CA1", "ENB1", "PCT", "VDD"], "params": {}})
+    data = _fine_data(pct=[(2.1e-6, 1.5), (2.2e-6, 1.52), (2.4e-6, 1.5),
+                           (4.1e-6, 1.5), (4.2e-6, 1.493), (4.4e-6, 1.5)])
+    figures = measure.tac_step_figures(data, block, _FINE_STEPS)
+    assert figures["pct_lift_up_mv"] == pytest.approx(20)
+    assert figures["pct_lift_down_mv"] == pytest.approx(7)
+    del data["v(xdut.pct)"]
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.pct\\)"):
+        measure.tac_step_figures(data, block, _FINE_STEPS)
 
 
 # ------------------------------------------------------------------------------
 # Zero-state start
 # ------------------------------------------------------------------------------
 
-def _zero_start(pgp=3.3, pc=3.3, pg=3.3):
-    return {"v(vdd)": [3.3, 3.3], "v(xdut.pgp)": [pgp, 2.4], "v(xdut.pc)": [pc, 2.1],
+def _zero_start(pgp=3.3, pc=3.3, pg=3.3, d=None):
+    data = {"v(vdd)": [3.3, 3.3], "v(xdut.pgp)": [pgp, 2.4], "v(xdut.pc)": [pc, 2.1],
             "v(xdut.pg)": [pg, 2.4]}
+    if d is not None:
+        data["v(xdut.d)"] = [d, 0.05]
+    return data
 
 
 def test_zero_start_held_at_vdd_passes():
@@ -1203,3 +1463,85 @@ def test_zero_start_missing_vector_fails(missing):
     with pytest.raises(MeasureError, match="no vector"):
         measure.zero_start_problem(data, _block())
 
+
+@pytest.mark.parametrize("d", [0.0, 0.0099, -0.0099])
+def test_zero_start_with_the_detector_at_vss_passes(d):
+    assert measure.zero_start_problem(_zero_start(d=d), _block(), detector_low=True) is None
+
+
+@pytest.mark.parametrize("d", [0.0101, -0.0101, 3.3])
+def test_zero_start_with_the_detector_off_vss_fails(d):
+    problem = measure.zero_start_problem(_zero_start(d=d), _block(), detector_low=True)
+    assert problem.startswith(f"D starts at {d:.3f} V, not held at VSS")
+
+
+def test_zero_start_checks_the_gate_lines_before_the_detector():
+    problem = measure.zero_start_problem(_zero_start(pc=2.0, d=3.3), _block(), detector_low=True)
+    assert problem.startswith("PC")
+
+
+def test_zero_start_leaves_the_detector_alone_without_detector_low():
+    assert measure.zero_start_problem(_zero_start(d=3.3), _block()) is None
+
+
+def test_zero_start_with_detector_low_needs_the_detector_vector():
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.d\\)"):
+        measure.zero_start_problem(_zero_start(), _block(), detector_low=True)
+
+
+# ------------------------------------------------------------------------------
+# Detector crossing
+# ------------------------------------------------------------------------------
+
+def _trip(current, times=(0.0, 1e-6, 2e-6, 3e-6)):
+    # the replica's drain current leaves its source at VTRIP, so ngspice gives it negative
+    return {"time": list(times), "i(vtrip_xmi1)": [-value for value in current]}
+
+
+def test_detector_crossing_is_interpolated():
+    # XMI1 is 1u / 4u, so the threshold is 25 nA
+    data = _trip([0.0, 0.0, 10e-9, 40e-9])
+    assert measure.detector_crossing(data, _block(), 0.0) == pytest.approx(2.5e-6)
+    assert measure.detector_crossing(data, _block(), 0.5e-6) == pytest.approx(2.0e-6)
+
+
+def test_detector_crossing_from_a_release_between_samples():
+    data = _trip([0.0, 20e-9, 30e-9, 40e-9])
+    # 22 nA at the release, 25 nA at 1.5 us
+    assert measure.detector_crossing(data, _block(), 1.2e-6) == pytest.approx(0.3e-6)
+
+
+def test_detector_above_the_threshold_at_release_crosses_at_once():
+    assert measure.detector_crossing(_trip([30e-9] * 4), _block(), 0.0) == 0.0
+
+
+def test_detector_that_never_crosses_gives_the_span_after_release():
+    data = _trip([0.0, 10e-9, 24e-9, 24.9e-9])
+    assert measure.detector_crossing(data, _block(), 0.0) == pytest.approx(3e-6)
+    assert measure.detector_crossing(data, _block(), 1e-6) == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no_time",    "no vector time"),
+    ("no_replica", "no vector i\\(vtrip_xmi1\\)"),
+    ("late",       "outside the run"),
+    ("short",      "mismatched"),
+])
+def test_detector_crossing_of_a_bad_run_fails(change, message):
+    data, release = _trip([0.0, 0.0, 10e-9, 40e-9]), 0.0
+    if change == "no_time":
+        del data["time"]
+    elif change == "no_replica":
+        del data["i(vtrip_xmi1)"]
+    elif change == "late":
+        release = 3.5e-6
+    else:
+        data["i(vtrip_xmi1)"].pop()
+    with pytest.raises(MeasureError, match=message):
+        measure.detector_crossing(data, _block(), release)
+
+
+def test_detector_crossing_of_a_block_without_an_injector_fails():
+    block = measure.read_subckt((CASES / "bench_steered_block.spice").read_text(), "steer")
+    with pytest.raises(MeasureError, match="gate on D"):
+        measure.detector_crossing(_trip([0.0] * 4), block, 0.0)

@@ -139,15 +139,54 @@ def test_r1_just_below_the_shortest_strip_fails(tables):
 
 def test_weak_stack_lines_chain_the_devices():
     assert sizing.weak_stack_lines(3).splitlines() == [
-        "XW0 vdd vdd s1 0 sg13_hv_nmos w=0.3u l=100u ng=1 m=1",
-        "XW1 s1 vdd s2 0 sg13_hv_nmos w=0.3u l=100u ng=1 m=1",
-        "XW2 s2 vdd d 0 sg13_hv_nmos w=0.3u l=100u ng=1 m=1",
+        "XW0 wg vdd s1 0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1",
+        "XW1 s1 vdd s2 0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1",
+        "XW2 s2 vdd 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 m=1",
     ]
 
 
 def test_weak_stack_of_one_device():
-    assert sizing.weak_stack_lines(1, w_um=0.5, l_um=20) == (
-        "XW0 vdd vdd d 0 sg13_hv_nmos w=0.5u l=20u ng=1 m=1")
+    assert sizing.weak_stack_lines(1, w_um=0.5, l_um=2, top="x") == (
+        "XW0 x vdd 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 m=1")
+
+
+def test_weak_mirror_has_its_ratio_of_diode_units():
+    lines = sizing.weak_mirror_lines("dm").splitlines()
+    assert len(lines) == sizing.WEAK_MIRROR_RATIO + 1
+    assert all(line.split()[1:4] == ["wg", "wg", "vdd"] for line in lines[:-1])
+    assert lines[-1].split()[:4] == ["XWM", "dm", "wg", "vdd"]
+
+
+def test_pct_capacitor_side_by_hand():
+    # 110 fC over 50 mV is 2.2 pF, 1466.7 um2 at 1.5 fF/um2, a side of 38.30 um
+    assert sizing.pct_capacitor_side(110e-15) == pytest.approx(38.3)
+    assert sizing.mim_capacitance(38.3) * 1e12 == pytest.approx(2.2003, abs=1e-4)
+
+
+def test_pct_capacitor_side_rounds_up():
+    side = sizing.pct_capacitor_side(110.1e-15)
+    assert side == pytest.approx(38.4)
+    assert 110.1e-15 / sizing.mim_capacitance(side) < sizing.PCT_LIFT_V
+
+
+@pytest.mark.parametrize("charge", [0.0, -1e-15, float("nan")])
+def test_pct_capacitor_of_no_charge_fails(charge):
+    with pytest.raises(SizingError, match="not positive"):
+        sizing.pct_capacitor_side(charge)
+
+
+def test_detector_crossing_inside_the_budget():
+    assert sizing.crossing_margin(1.99e-6) == pytest.approx(0.01)
+
+
+def test_detector_crossing_just_past_the_budget_is_negative():
+    assert sizing.crossing_margin(2.01e-6) == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("value", [0.0, float("nan"), -1e-7])
+def test_detector_crossing_of_no_time_fails(value):
+    with pytest.raises(SizingError, match="not a positive time"):
+        sizing.crossing_margin(value)
 
 
 def test_weak_stack_current_matches_the_sized_record(tmp_path):
@@ -157,7 +196,8 @@ def test_weak_stack_current_matches_the_sized_record(tmp_path):
         "weak_tt", "weak_stack.sp",
         {"libraries": process_kit.mos_hv.line("tt"), "temperatures": "27", "supplies": "3.3",
          "v_detector": f"{sizing.DETECTOR_HOLD_V:g}",
-         "stack": sizing.weak_stack_lines(sized["weak_count"])},
+         "stack": sizing.weak_stack_lines(sized["weak_count"]),
+         "mirror": sizing.weak_mirror_lines()},
         ("t_c", "vdd_v", "weak_a"))
     rows, _ = devices.run_deck(process_kit, run, tmp_path)
     assert len(rows) == 1

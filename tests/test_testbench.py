@@ -79,7 +79,7 @@ def test_sources_of_the_line_deck():
 def test_sources_of_the_tac_step_deck():
     sources = testbench.deck_sources(BENCHES / "tac_step.sp")
     assert [item["name"] for item in sources] == ["VDD", "VLEG", "VTAC_CODE0", "VTAC_CODE1"]
-    pwl = "pwl(0 0 2u 0 2.01u {vdd} 14u {vdd} 14.01u 0)"
+    pwl = "pwl(0 0 2u 0 2.01u {vdd} 10u {vdd} 10.01u 0)"
     for item, plus in zip(sources[2:], ("tac_code0", "tac_code1")):
         assert item == {"name": item["name"], "plus": plus, "minus": "0", "kind": "vsource",
                         "value": pwl}
@@ -97,7 +97,7 @@ def test_sources_of_the_startup_deck():
 def test_every_startup_deck_has_the_same_sources():
     # the one startup testbench draws the sources of startup_ramp_1u for all cases
     decks = [BENCHES / f"{stem}.sp" for stem in bench.BENCHES["startup"].values()]
-    assert len(decks) == 5
+    assert len(decks) == 6
     first = testbench.deck_sources(decks[0])
     for deck in decks[1:]:
         assert testbench.deck_sources(deck) == first, deck.name
@@ -191,9 +191,22 @@ def test_control_scripts_of_a_testbench_exist(name, block):
 
 def test_tac_step_testbench_draws_the_code_sources_of_its_deck(block):
     text = _draw("tb_tac_step", block)
-    assert "{name=VTAC_CODE0 value=\"pwl(0 0 2u 0 2.01u \\{vdd\\} 14u" in text
+    assert "{name=VTAC_CODE0 value=\"pwl(0 0 2u 0 2.01u \\{vdd\\} 10u" in text
     assert "devices/vcvs.sym" not in text
     assert "{name=ETAC_CODE0 value=1}" in _draw("tb_dc", block)
+
+
+def test_tac_step_testbench_saves_the_steered_nodes_through_their_parts(block):
+    save = next(line for line in _draw("tb_tac_step", block).splitlines()
+                if line.startswith(".save "))
+    assert save.endswith(" v(vdd) v(xdut.xlegs.t_1_s) v(xdut.xlegs.t_2_s) v(xdut.xlegs.t_3_s)"
+                         " v(xdut.pct)")
+
+
+def test_startup_testbench_holds_the_injector_replica(block):
+    text = _draw("tb_startup", block)
+    assert "ETRIPG_xstartup_mi1 trip_g_xstartup_mi1 0 xdut.d 0 1" in text
+    assert " v(xdut.d) i(vtrip_xstartup_mi1)" in text
 
 
 def test_startup_testbench_draws_the_leg_supply_as_a_b_source(block):

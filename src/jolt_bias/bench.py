@@ -5,7 +5,9 @@
 import re
 from pathlib import Path
 
-from jolt_bias import JoltError, measure
+from jolt_bias import JoltError, measure, spec
+
+ROOT = Path(__file__).resolve().parents[2]
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -19,7 +21,8 @@ BENCHES = {
                    "ramp_5u":   "startup_ramp_5u",
                    "ramp_10u":  "startup_ramp_10u",
                    "ramp_100u": "startup_ramp_100u",
-                   "zero":      "startup_zero"},
+                   "zero":      "startup_zero",
+                   "zero_dlow": "startup_zero_dlow"},
     "line":       {"line": "line"},
     "loop":       {"ctat": "loop_ctat", "ptat": "loop_ptat"},
     "temp":       {"temp": "temp"},
@@ -28,18 +31,29 @@ BENCHES = {
     "tac_step":   {"tac_step": "tac_step"},
 }
 
+# Start cases that the bench runs and prints but leaves out of the figures that
+# the start-up rows read: the release with D at VSS misses those rows on the
+# extracted block, which the design review record lists as open.
+PRINTED_ONLY = ("zero_dlow",)
+
 # raw files that dc.ctl writes after its first one, by TAC code
 CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
 
 # code steps of tac_step.ctl, each as (start of the edge, end of its window)
-TAC_STEPS = {"up": (2e-6, 14e-6), "down": (14e-6, 26e-6)}
+TAC_STEPS = {"up": (2e-6, 10e-6), "down": (10e-6, 18e-6)}
 
 # loops broken for the loop bench, as (gate net, drain net) of the device whose
 # gate is moved to the injection port
 LOOPS = {"ctat": ("R2T", "O1"), "ptat": ("X1", "Y2")}
 
 # time at which the supply of each start case is valid
-VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-6, "zero": 0.0}
+VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-6, "zero": 0.0,
+         "zero_dlow": 0.0}
+
+# start cases released from the zero state, and those of them that also hold
+# the detector node at VSS
+ZERO_CASES     = ("zero", "zero_dlow")
+DETECTOR_LOW   = ("zero_dlow",)
 
 # Solver settings tried in this order when a run does not converge, each an
 # options line, a largest time step and whether the HBT nets get a .nodeset.
@@ -68,7 +82,7 @@ SETTINGS = (
     (".options method=gear reltol=1e-4 klu rshunt=1e14", None, True),
     (".options method=gear reltol=1e-4 klu rshunt=1e12", None, False),
 )
-# The zero-state case tries the shunted settings first. Without a shunt the
+# The zero-state cases try the shunted settings first. Without a shunt the
 # held operating point fails at -40 C at every corner, and ngspice's own
 # transient operating point then starts the run with the block on, which the
 # bench refuses; each refused run costs about a minute.
@@ -120,7 +134,26 @@ def with_step(texts: dict, step: str, name: str) -> dict:
 
 def settings(case: str) -> tuple:
     """The solver settings of one case, in the order they are tried."""
-    return ZERO_SETTINGS if case == "zero" else SETTINGS
+    return ZERO_SETTINGS if case in ZERO_CASES else SETTINGS
+
+
+def check_case(block: dict, case: str) -> None:
+    """Fails where the block cannot run a case."""
+    if case in DETECTOR_LOW and not measure.has_net(block, measure.DETECTOR_NET):
+        raise JoltError(f"case {case} holds the detector node {measure.DETECTOR_NET} at VSS, "
+                        f"and the block has no net {measure.DETECTOR_NET}")
+
+
+def start_problem(case: str, data: dict, block: dict) -> str | None:
+    """Why the run of a zero-state case did not start from its zero state, or None."""
+    if case not in ZERO_CASES:
+        return None
+    return measure.zero_start_problem(data, block, detector_low=case in DETECTOR_LOW)
+
+
+def nominal_leg_ua(cell: str, root: Path = ROOT) -> float:
+    """The design's leg current, from designs/CELL/spec.toml."""
+    return spec.load(Path(root) / "designs" / cell / "spec.toml").legs.current_ua
 
 
 def bench_of(case: str) -> str:
@@ -149,15 +182,27 @@ def code_ports(block: dict) -> list[str]:
     return [port for port in measure.tac_ports(block) if port in measure.TAC_CODE_PORTS]
 
 
-def probe_lines(block: dict, bench: str) -> list[str]:
+def probe_lines(block: dict, bench: str, hierarchical: bool = False) -> list[str]:
     """Lines that a bench adds beside the drawn circuit: the TAC flag, the
-    injector replicas of the dc bench and the saved vectors, last."""
+    injector replicas of the dc and startup benches and the saved vectors, last.
+
+    hierarchical names inner nets through their parts, for a bench that holds
+    the hierarchical netlist that the block was read from.
+    """
     ports = block["ports"]
+    paths = block.get("paths") if hierarchical else None
+
+    def node(net: str) -> str:
+        return measure.probe(net, ports, paths=paths)
+
+    def voltage(net: str) -> str:
+        return measure.voltage(net, ports, paths)
+
     lines = []
     saves = ["i(vdd)"] + [f"i(v{port.lower()})" for port in measure.output_ports(block)]
     for collector, emitter in measure.hbt_terminals(block):
         for net in (collector, emitter):
-            probe = measure.voltage(net, ports)
+            probe = voltage(net)
             if probe != "0" and probe not in saves:
                 saves.append(probe)
 
@@ -165,7 +210,25 @@ def probe_lines(block: dict, bench: str) -> list[str]:
         saves.append("v(vdd)")
         for net in measure.ZERO_HELD_NETS:
             if measure.has_net(block, net):
-                saves.append(measure.voltage(net, ports))
+                saves.append(voltage(net))
+
+        # replica of the first detector's injector, its drain held at 1 V
+        if measure.has_net(block, measure.DETECTOR_NET):
+            saves.append(voltage(measure.DETECTOR_NET))
+            device = measure.trip_injector(block)
+            tag = device["name"].lower()
+            params = " ".join(f"{key}={value}" for key, value in device["params"].items())
+            lines += [
+                f"XTRIP_{tag} trip_d_{tag} trip_g_{tag} 0 0 {device['model']} {params}",
+                f"ETRIPG_{tag} trip_g_{tag} 0 {node(measure.DETECTOR_NET)} 0 1",
+                f"VTRIP_{tag} trip_d_{tag} 0 {measure.TRIP_DRAIN_V:g}",
+            ]
+            saves.append(f"i(vtrip_{tag})")
+    if bench == "tac_step":
+        saves.append("v(vdd)")
+        saves += [voltage(net) for net in measure.steered_nodes(block)]
+        if measure.has_net(block, measure.TAC_CASCODE_NET):
+            saves.append(voltage(measure.TAC_CASCODE_NET))
     if bench == "line":
         saves += ["v(vdd)", "v(vnom)"]
     if bench == "compliance":
@@ -174,14 +237,14 @@ def probe_lines(block: dict, bench: str) -> list[str]:
     if bench == "dc":
         lines.append(f".csparam tac_codes={1 if code_ports(block) else 0}")
         for _, net in measure.detectors(block):
-            saves.append(measure.voltage(net, ports))
+            saves.append(voltage(net))
             for device in measure.injectors(block, net):
                 tag = device["name"].lower()
-                drain = measure.probe(device["load"], ports)
+                drain = node(device["load"])
                 params = " ".join(f"{key}={value}" for key, value in device["params"].items())
                 lines += [
                     f"XREP_{tag} rep_d_{tag} rep_g_{tag} 0 0 {device['model']} {params}",
-                    f"EREPG_{tag} rep_g_{tag} 0 {measure.probe(net, ports)} 0 1",
+                    f"EREPG_{tag} rep_g_{tag} 0 {node(net)} 0 1",
                     f"VREP_{tag} rep_d_{tag} rep_x_{tag} 0",
                     f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1",
                 ]
@@ -231,8 +294,12 @@ def read_results(bench: str, folder: Path, cases=None) -> dict:
     return {case: measure.read_raw(folder / f"{BENCHES[bench][case]}.raw") for case in cases}
 
 
-def figures(bench: str, results: dict, block: dict, folder: Path) -> dict:
-    """Every figure of a bench from its raw results, by case."""
+def figures(bench: str, results: dict, block: dict, folder: Path,
+            leg_ua: float | None = None) -> dict:
+    """Every figure of a bench from its raw results, by case.
+
+    leg_ua, the design's nominal leg current, is needed by the startup bench.
+    """
     folder = Path(folder)
     if bench == "dc":
         found = measure.dc_figures(results["dc"], block)
@@ -254,13 +321,24 @@ def figures(bench: str, results: dict, block: dict, folder: Path) -> dict:
     elif bench == "temp":
         found = measure.temp_figures(results["temp"], block)
     elif bench == "startup":
-        cases = {case: measure.startup_case(data, block, VALID[case])
+        if leg_ua is None:
+            raise JoltError("the startup bench needs the nominal leg current")
+        cases = {case: measure.startup_case(data, block, VALID[case], leg_ua)
                  for case, data in results.items()}
-        found = measure.startup_figures(cases)
+        judged = {case: result for case, result in cases.items() if case not in PRINTED_ONLY}
+        found = measure.startup_figures(judged)
         for case, result in cases.items():
             for leg, (at_10, _) in result["legs"].items():
                 found[f"{case}_{leg.lower()}_ua"] = at_10
             found[f"{case}_settle_us"] = result["settle_us"]
+        for case in cases.keys() - judged.keys():
+            alone = measure.startup_figures({case: cases[case]})
+            for name in ("ileg_min_ua", "ileg_max_ua", "settle_pct"):
+                found[f"{case}_{name}"] = alone[name]
+        for case in results:
+            if case in DETECTOR_LOW:
+                crossing = measure.detector_crossing(results[case], block, VALID[case])
+                found[f"{case}_d_cross_us"] = crossing * 1e6
     else:
         raise JoltError(f"unknown bench {bench}")
     return found

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from jolt_bias import JoltError
+from jolt_bias.bench import BENCHES
 from jolt_bias.testbench import TESTBENCHES
 
 FORMAT        = 5.2
@@ -145,7 +146,7 @@ def parameter(row: dict, corners: list[dict], cell: str, layout: bool) -> dict:
     if extra:
         raise CaceError(f"row {row['name']}: condition {', '.join(sorted(extra))} is not drawn")
     if bench == "startup":
-        conditions["case"] = {"enumerate": ["ramp_1u", "ramp_5u", "ramp_10u", "ramp_100u", "zero"]}
+        conditions["case"] = {"enumerate": list(BENCHES["startup"])}
 
     ngspice = {"template": f"{testbench}.sch", "format": "ascii", "suffix": ".data",
                "variables": list(figures)}

@@ -24,6 +24,10 @@ PINS = {
 
 REGIONS = ("hbt", "core", "leg")
 
+# valid range of the sg13_hv models, in um: L by device, W per finger
+MOS_L_RANGE = {"sg13_hv_nmos": (0.45, 10.0), "sg13_hv_pmos": (0.40, 10.0)}
+MOS_W_RANGE = (0.3, 10.0)
+
 # parts of the block, each drawn as a schematic of its own
 PARTS = {
     "ptat":    "PTAT loop",
@@ -98,6 +102,12 @@ class Circuit:
                           if count < 2 and net not in self.ports)
         if floating:
             raise CircuitError(f"nets on a single instance: {', '.join(floating)}")
+        self.check_ranges()
+
+    def check_ranges(self):
+        for item in self.instances:
+            if item.device in MOS_L_RANGE:
+                out_of_range(item.name, item.device, item.params)
 
     def as_dict(self) -> dict:
         return {"name": self.name, "ports": list(self.ports),
@@ -111,6 +121,24 @@ class Circuit:
         data.update(self.as_dict())
         path.write_text(json.dumps(data, indent=1) + "\n")
         return path
+
+
+def out_of_range(name: str, device: str, params: dict):
+    """Refuses a MOS device whose L or W per finger is outside its model's range."""
+    try:
+        length, width, fingers = float(params["l_um"]), float(params["w_um"]), params.get("ng", 1)
+    except (KeyError, TypeError, ValueError):
+        raise CircuitError(f"{name}: no valid w_um and l_um") from None
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise CircuitError(f"{name}: ng = {fingers!r} is not a whole number of fingers")
+    low, high = MOS_L_RANGE[device]
+    if not low <= length <= high:
+        raise CircuitError(f"{name}: L = {length:g} um is outside the {device} model's range "
+                           f"of {low:g} to {high:g} um")
+    low, high = MOS_W_RANGE
+    if not low <= width / fingers <= high:
+        raise CircuitError(f"{name}: W = {width:g} um in {fingers} finger(s) is outside the "
+                           f"{device} model's range of {low:g} to {high:g} um per finger")
 
 
 def read_json(path) -> dict:
@@ -199,7 +227,19 @@ def hbt_grid(groups: list[tuple[str, int]], ring: int = 1) -> dict:
 # ------------------------------------------------------------------------------
 
 def _mos(width, length):
-    return {"w_um": float(width), "l_um": float(length), "ng": 1}
+    """A MOS size, drawn with as many fingers as its width needs."""
+    fingers = max(1, math.ceil(round(width / MOS_W_RANGE[1], 6)))
+    return {"w_um": float(width), "l_um": float(length), "ng": fingers}
+
+
+def _series(add, prefix, device, size, count, top, bottom, gate, bulk, region, group, node=None):
+    """A long channel as count in-range devices in series from top (drain) to bottom (source)."""
+    node = node or prefix
+    nodes = [top] + [f"{node}{index}" for index in range(1, count)] + [bottom]
+    for index in range(count):
+        add(f"X{prefix}{index + 1}", device, size,
+            {"d": nodes[index], "g": gate, "s": nodes[index + 1], "b": bulk}, region, group,
+            order=index + 1)
 
 
 def _strips(add, prefix, count, strip, first, last, group):
@@ -211,17 +251,18 @@ def _strips(add, prefix, count, strip, first, last, group):
 
 
 def _steering(add, unit, rules):
-    """Gate switches of one steered TAC unit: on puts CA at PC and CB at VDD."""
+    """Gate switches of one steered TAC unit: on puts CA at PCT and CB at VDD."""
     switch = _mos(rules.SWITCH_W_UM, rules.SWITCH_L_UM)
+    weak = _mos(rules.SWITCH_VDD_W_UM, rules.SWITCH_VDD_L_UM)
     pmos = "sg13_hv_pmos"
-    add(f"XSA{unit}P", pmos, switch, {"d": f"CA{unit}", "g": f"ENB{unit}", "s": "PC", "b": "VDD"},
+    add(f"XSA{unit}P", pmos, switch, {"d": f"CA{unit}", "g": f"ENB{unit}", "s": "PCT", "b": "VDD"},
         "leg", "pswitch")
-    add(f"XSA{unit}V", pmos, switch, {"d": f"CA{unit}", "g": f"EN{unit}", "s": "VDD", "b": "VDD"},
+    add(f"XSA{unit}V", pmos, weak, {"d": f"CA{unit}", "g": f"EN{unit}", "s": "VDD", "b": "VDD"},
+        "leg", "pswitchv")
+    add(f"XSB{unit}P", pmos, switch, {"d": f"CB{unit}", "g": f"EN{unit}", "s": "PCT", "b": "VDD"},
         "leg", "pswitch")
-    add(f"XSB{unit}P", pmos, switch, {"d": f"CB{unit}", "g": f"EN{unit}", "s": "PC", "b": "VDD"},
-        "leg", "pswitch")
-    add(f"XSB{unit}V", pmos, switch, {"d": f"CB{unit}", "g": f"ENB{unit}", "s": "VDD", "b": "VDD"},
-        "leg", "pswitch")
+    add(f"XSB{unit}V", pmos, weak, {"d": f"CB{unit}", "g": f"ENB{unit}", "s": "VDD", "b": "VDD"},
+        "leg", "pswitchv")
 
 
 def _decode(add, rules):
@@ -323,23 +364,44 @@ def build(sized) -> Circuit:
     pmos_pair("P5", "MD")
     detector = _mos(rules.DETECTOR_W_UM, rules.DETECTOR_L_UM)
     add("XMD", nmos, detector, {"d": "MD", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
-    add("XMS", nmos, detector, {"d": "D", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
+    # PC bias, and PCT, a copy of it for the steered TAC units alone, whose
+    # capacitor takes the charge of the steered cascode gates
     circuit.part = "cbias"
+    diode = _mos(rules.PC_DIODE_W_UM, rules.PC_DIODE_L_UM)
     add("XMB", nmos, detector, {"d": "PC", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
-    add("XMPB", pmos, _mos(rules.PC_DIODE_W_UM, rules.PC_DIODE_L_UM),
-        {"d": "PC", "g": "PC", "s": "VDD", "b": "VDD"}, "leg", "pbias")
+    _series(add, "MPB", pmos, diode, rules.PC_DIODE_COUNT, "PC", "VDD", "PC", "VDD", "leg",
+            "pbias", node="PB")
+    if sized.tac_units:
+        circuit.part = "tac"
+        add("XMBT", nmos, detector, {"d": "PCT", "g": "MD", "s": "VSS", "b": "VSS"}, "core",
+            "nmir")
+        _series(add, "MPBT", pmos, diode, rules.PC_DIODE_COUNT, "PCT", "VDD", "PCT", "VDD",
+                "leg", "pbias", node="PBT")
+        add("XCT", "cap_cmim", {"w_um": sized.pct_cap_w_um, "l_um": sized.pct_cap_l_um},
+            {"p": "PCT", "m": "VSS"}, "core", "ct")
 
-    # weak pull-up of the detector node and the injectors
+    # weak current, a stack of in-range devices into a PMOS diode, mirrored onto
+    # the detector node so that the stack's channel charge stays off D
     circuit.part = "startup"
-    weak = _mos(sized.weak_w_um, sized.weak_l_um)
-    stack = ["VDD"] + [f"W{index}" for index in range(1, sized.weak_count)] + ["D"]
-    for index in range(sized.weak_count):
-        add(f"XMW{index + 1}", nmos, weak,
-            {"d": stack[index], "g": "VDD", "s": stack[index + 1], "b": "VSS"}, "core", "weak",
-            order=index + 1)
+    _series(add, "MW", nmos, _mos(sized.weak_w_um, sized.weak_l_um), sized.weak_count, "WG",
+            "VSS", "VDD", "VSS", "core", "weak", node="W")
+    weak_mirror = _mos(rules.WEAK_MIRROR_W_UM, rules.WEAK_MIRROR_L_UM)
+    for index in range(1, rules.WEAK_MIRROR_RATIO + 1):
+        add(f"XMWD{index}", pmos, weak_mirror, {"d": "WG", "g": "WG", "s": "VDD", "b": "VDD"},
+            "leg", "pweak")
+    add("XMWM", pmos, weak_mirror, {"d": "D", "g": "WG", "s": "VDD", "b": "VDD"}, "leg", "pweak")
+
+    # D follows a supply ramp through this capacitor, because the weak current
+    # alone lags a ramp of 5 us to 10 us by several microseconds
+    add("XCK", "cap_cmim", {"w_um": rules.KICK_CAP_W_UM, "l_um": rules.KICK_CAP_W_UM},
+        {"p": "VDD", "m": "D"}, "core", "ck")
+    # the detector's sink beside the injectors, to keep the wiring of D short
+    add("XMS", nmos, detector, {"d": "D", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "ndet")
     injector = _mos(rules.INJECTOR_W_UM, rules.INJECTOR_L_UM)
     add("XMI1", nmos, injector, {"d": "PGP", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
     add("XMI2", nmos, injector, {"d": "PC", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
+    if sized.tac_units:
+        add("XMI5", nmos, injector, {"d": "PCT", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
 
     # Second detector: a sense unit on PG and its cascode, against a sink of
     # SENSE_FRACTION of one unit's share of the summing current. S2 falls while
@@ -363,6 +425,9 @@ def build(sized) -> Circuit:
         {"d": "D2", "g": "S2", "s": "VSS", "b": "VSS"}, "core", "nlogic")
     add("XMI3", nmos, injector, {"d": "PG", "g": "D2", "s": "VSS", "b": "VSS"}, "core", "inj")
     add("XMI4", nmos, injector, {"d": "PC", "g": "D2", "s": "VSS", "b": "VSS"}, "core", "inj")
+    if sized.tac_units:
+        add("XMI6", nmos, injector, {"d": "PCT", "g": "D2", "s": "VSS", "b": "VSS"}, "core",
+            "inj")
 
     # CTAT generator: Q3 bias, two-stage amplifier, pass device into R2
     circuit.part = "ctat"

@@ -105,8 +105,13 @@ LONG_RATIO    = 10      # ... and this many times its width is drawn turned
 SEARCH_LIMIT  = 100000  # trials of the leg array's centroid search
 
 # leg array
-ARRAY_GROUP   = "pleg"  # group of the leg array's units
-NAME_PROPERTY = 1       # GDS property that holds each device's instance name
+ARRAY_GROUP    = "pleg"  # group of the leg array's units
+NAME_PROPERTY  = 1       # GDS property that holds each device's instance name
+
+# spine order
+LOGIC_GROUPS   = ("plogic", "nlogic", "pswitch", "pswitchv")
+INJECTOR_GROUP = "inj"
+LOGIC_GAP      = 1       # empty tracks and spine places beside logic and quiet nets
 
 DBU = 0.001
 INNER = TAP + CLEAR     # ring's outer edge to the first device outline
@@ -1226,8 +1231,12 @@ def contact_positions(start, end, rules):
     return [start + margin + round(i * step / 5) * 5 for i in range(count)]
 
 
-def assign_tracks(channel, spine_x):
-    """Left-edge assignment: nets whose spans do not overlap share a track."""
+def assign_tracks(channel, spine_x, logic=()):
+    """Left-edge assignment: nets whose spans do not overlap share a track.
+
+    The nets in logic get tracks of their own beyond the others, LOGIC_GAP empty
+    tracks away, so that a switched net never runs beside an analog one.
+    """
     spans = {}
     for net, x, *_ in channel.stubs:
         low, high = spans.get(net, (x, x))
@@ -1239,16 +1248,22 @@ def assign_tracks(channel, spine_x):
         if high - low < MIN_TRACK:
             high = low + MIN_TRACK
         spans[net] = (low, high)
-    ends = []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if end + WIRE + PITCH <= low:
-                channel.tracks[net] = index
-                ends[index] = high
-                break
-        else:
-            channel.tracks[net] = len(ends)
-            ends.append(high)
+    ends, first = [], 0
+    for switched in (False, True):
+        chosen = sorted((item for item in spans.items() if (item[0] in logic) == switched),
+                        key=lambda item: (item[1][0], item[0]))
+        if switched and chosen and ends:
+            ends += [None] * LOGIC_GAP
+            first = len(ends)
+        for net, (low, high) in chosen:
+            for index in range(first, len(ends)):
+                if ends[index] is not None and ends[index] + WIRE + PITCH <= low:
+                    channel.tracks[net] = index
+                    ends[index] = high
+                    break
+            else:
+                channel.tracks[net] = len(ends)
+                ends.append(high)
     channel.count = len(ends)
     channel.spans = spans
 
@@ -1287,12 +1302,15 @@ class Contents:
         placed = {id(device) for row in self.array_placements[0] for device, _ in row}
         pmos = [d for d in pmos if id(d) not in placed]
         self.core_tall = chain(matched_blocks([d for d in nmos if is_long(d.instance)]))
-        self.core_short = (chain(strip_banks(kinds.get("rppd", [])) + matched_blocks(kinds.get("cap_cmim", [])))
-                           + paired(matched_blocks([d for d in nmos if not is_long(d.instance)]), devices))
+        self.core_short = logic_last(
+            chain(strip_banks(kinds.get("rppd", [])) + matched_blocks(kinds.get("cap_cmim", [])))
+            + paired(matched_blocks([d for d in nmos if not is_long(d.instance)]), devices))
         self.leg_tall = chain(matched_blocks([d for d in pmos if is_long(d.instance)]))
-        self.leg_short = paired(matched_blocks([d for d in pmos if not is_long(d.instance)]), devices)
+        self.leg_short = logic_last(
+            paired(matched_blocks([d for d in pmos if not is_long(d.instance)]), devices))
         self.names = [name for name, present in (("hbt", self.hbts), ("core", self.core_tall + self.core_short),
                                                  ("leg", self.leg_tall + self.leg_short), ("array", placed)) if present]
+        self.logic, self.quiet = spine_classes(devices)
         self.hbt_width = max((row.width for row in placed_rows(self.hbt_placements)), default=0)
         self.array_width = max((row.width for row in placed_rows(self.array_placements)), default=0)
         self.widest = max((d.width for d in devices if d.kind != "npn13G2" and id(d) not in placed), default=0)
@@ -1311,6 +1329,48 @@ class Contents:
             region.rows = shelved_rows(self.leg_tall, self.leg_short, width, region)
         region.width = max(row.width for row in region.rows)
         return region
+
+
+def logic_last(sequence):
+    """The sequence with the logic devices moved to its end, which lies next to the
+    spines, so that their tracks are short and cross few analog stubs."""
+    return ([d for d in sequence if d.instance["group"] not in LOGIC_GROUPS]
+            + [d for d in sequence if d.instance["group"] in LOGIC_GROUPS])
+
+
+def spine_classes(devices):
+    """Nets that logic drives or that drive logic from outside, and the sensitive nets:
+    the detector nets on the injector gates and the inputs of logic gates that an
+    analog node drives.
+
+    A detector or sense net next to a switched wire picks up a swing of a volt or
+    more through the wire capacitance, so spines and tracks keep them apart.
+    """
+    driven = {device.instance["pins"]["d"] for device in devices
+              if device.instance["group"] in LOGIC_GROUPS}
+    inputs = {device.instance["pins"]["g"] for device in devices
+              if device.instance["group"] in LOGIC_GROUPS}
+    analog = {net for device in devices if device.instance["group"] not in LOGIC_GROUPS
+              for net in device.instance["pins"].values()}
+    gates = {device.instance["pins"]["g"] for device in devices
+             if device.instance["group"] == INJECTOR_GROUP}
+    sensed = {net for net in inputs - driven if net in analog}
+    quiet = gates | sensed
+    logic = (driven | inputs) - quiet - {"VDD", "VSS"}
+    return logic, quiet
+
+
+def spine_order(nets, logic, quiet, supplies):
+    """nets with the logic nets first and the quiet nets last, or next to the supplies
+    where the group holds them."""
+    if any(net in supplies for net in nets):
+        ties = [net for net in nets if net in supplies]
+        rest = [net for net in nets if net not in supplies and net not in quiet]
+        calm = [net for net in nets if net in quiet]
+        return ties + calm + rest if nets and nets[0] in supplies else rest + calm + ties
+    return ([net for net in nets if net in logic]
+            + [net for net in nets if net not in logic and net not in quiet]
+            + [net for net in nets if net in quiet])
 
 
 class Column:
@@ -1433,11 +1493,28 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     both = [net for net in needed if net in used[0] and net in used[1]]
     middle = [net for net in both if net not in ties and net not in jumpers]
     jumpers = [net for net in both if net not in middle]
-    order = ([net for net in needed if net in used[0] and net not in middle] + middle
-             + [net for net in reversed(needed) if net in used[1] and net not in middle])
+    supplies = {contents.substrate, contents.nwell}
+    left_only = [net for net in needed if net in used[0] and net not in middle]
+    right_only = [net for net in reversed(needed) if net in used[1] and net not in middle]
+    order = (spine_order(left_only, contents.logic, contents.quiet, supplies)
+             + spine_order(middle, contents.logic, contents.quiet, set())
+             + spine_order(right_only, contents.logic, contents.quiet, supplies))
+
+    # empty spine places on each side of every run of logic spines and beside
+    # every quiet spine
+    spaced = []
+    for net in order:
+        switched = net in contents.logic
+        if spaced and spaced[-1] is not None and (
+                (spaced[-1] in contents.logic) != switched
+                or net in contents.quiet or spaced[-1] in contents.quiet):
+            spaced += [None] * LOGIC_GAP
+        spaced.append(net)
     x = {}
-    for index, net in enumerate(order):
-        x.setdefault(net, []).append(left.width + SPINE_GAP + index * PITCH + WIRE // 2)
+    for index, net in enumerate(spaced):
+        if net is not None:
+            x.setdefault(net, []).append(left.width + SPINE_GAP + index * PITCH + WIRE // 2)
+    order = spaced
     last = left.width + SPINE_GAP + (len(order) - 1) * PITCH + WIRE // 2
     left.spines = [net for net in needed if net in used[0]]
     left.spine_x = {net: x[net][0] for net in left.spines}
@@ -1452,13 +1529,17 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     # tracks, then rows and regions from the bottom up
     for column in columns:
         for channel in column.channels():
-            assign_tracks(channel, column.spine_x)
+            assign_tracks(channel, column.spine_x, contents.logic)
         for region in column.regions:
             even_channels(region)
         y = 0
         for region in column.regions:
             y = stack_rows(region, y) + REGION_GAP
         column.top = y - REGION_GAP if column.regions else 0
+    # jumpers of logic nets above the others, LOGIC_GAP places apart
+    analog = [net for net in jumpers if net not in contents.logic]
+    switched = [net for net in jumpers if net in contents.logic]
+    jumpers = analog + ([None] * LOGIC_GAP if analog and switched else []) + switched
     return Plan(columns, ports, jumpers, mirror, right_edge)
 
 
@@ -1642,6 +1723,8 @@ def draw_plan(builder, top, chosen, rules):
     drawing = Drawing(builder, top)
     jumper_y = {}
     for index, net in enumerate(chosen.jumpers):
+        if net is None:
+            continue
         y = chosen.top + (index + 1) * PITCH
         jumper_y[net] = y
         x1, x2 = chosen.spine(left, net), chosen.spine(right, net)

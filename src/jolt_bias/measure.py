@@ -2,6 +2,7 @@
 # measure.py    Bench figures from ngspice results
 # ==============================================================================
 
+import bisect
 import math
 import re
 from pathlib import Path
@@ -22,9 +23,21 @@ SUPPLY_PORT   = "VDD"
 # Band of the start-up settling time, as a fraction of the final leg current
 SETTLE_BAND  = 0.01
 
+# Leg currents are read 10 us and 12 us after the supply is valid. A leg that
+# ends below a quarter of its nominal current has not started.
+STARTUP_READ      = 10e-6
+STARTUP_WINDOW    = 12e-6
+NOT_STARTED_SHARE = 0.25
+
+# Replica of the first detector's injector: drain voltage (V) and the
+# constant-current threshold per square (A)
+TRIP_DRAIN_V    = 1.0
+TRIP_CURRENT_SQ = 100e-9
+
 # Gate lines that the zero-state start case holds at VDD for its operating
 # point, and how far below VDD the first point of the run may find them (V)
-ZERO_HELD_NETS  = ("PGP", "PC", "PG")
+ZERO_HELD_NETS  = ("PGP", "PC", "PCT", "PG")
+ZERO_OPTIONAL   = ("PCT",)
 ZERO_HOLD_SLACK = 0.01
 
 # Line and temperature sweeps (V, C)
@@ -40,6 +53,13 @@ SWEEP_SLACK  = 1e-6
 TAC_PORT       = "TAC_OUT"
 TAC_CODE_PORTS = ("TAC_CODE0", "TAC_CODE1")
 TAC_CODES      = (0, 1, 2, 3)
+
+# Cascode line of the steered TAC units, where the block has one
+TAC_CASCODE_NET = "PCT"
+
+# Leg-current average after a TAC code step, and the spacing of its windows (s)
+DISTURB_WINDOW = 100e-9
+DISTURB_STRIDE = 10e-9
 
 # Output compliance sweep and its reference point (V)
 COMPLIANCE_SPAN      = (0.3, 2.5)
@@ -67,9 +87,15 @@ def _logical_lines(text: str) -> list[str]:
 
 def read_subckt(text: str, name: str) -> dict:
     """Ports and kit-device instances of one subcircuit of a SPICE netlist, its
-    calls of other subcircuits of the netlist made flat."""
+    calls of other subcircuits of the netlist made flat.
+
+    "paths" gives the hierarchical name (xpart.net) of each inner net that the
+    flattening renamed, by its flat name in upper case.
+    """
+    paths = {}
     if any(line.split()[:2] and line.split()[0].lower() == ".subckt"
            and line.split()[1].lower() == name.lower() for line in _logical_lines(text)):
+        paths = net_paths(text, name)
         text = flatten(text, name)
     ports, devices, inside = None, [], False
     for line in _logical_lines(text):
@@ -92,7 +118,7 @@ def read_subckt(text: str, name: str) -> dict:
         raise MeasureError(f"no subcircuit {name} in the netlist")
     if inside:
         raise MeasureError(f"subcircuit {name} has no .ends")
-    return {"ports": ports, "devices": devices}
+    return {"ports": ports, "devices": devices, "paths": paths}
 
 
 # elements with two nets, which a part may hold beside its subcircuit calls
@@ -124,8 +150,12 @@ def _subckts(text: str) -> dict:
     return found
 
 
-def _expanded(lines: list[str], subckts: dict, depth: int = 0) -> list[str]:
-    """Lines with every call of a subcircuit of the same netlist replaced by its devices."""
+def _expanded(lines: list[str], subckts: dict, depth: int = 0,
+              paths: dict | None = None) -> list[str]:
+    """Lines with every call of a subcircuit of the same netlist replaced by its devices.
+
+    Where paths is given, it receives the hierarchical name of each renamed net.
+    """
     if depth > 20:
         raise MeasureError("subcircuits nest more than 20 deep")
     out = []
@@ -146,8 +176,8 @@ def _expanded(lines: list[str], subckts: dict, depth: int = 0) -> list[str]:
             raise MeasureError(f"{instance}: {len(nets) - 1} nets for the "
                                f"{len(part['ports'])} ports of {part['name']}")
         mapping = {port.upper(): net for port, net in zip(part["ports"], nets[:-1])}
-        inner = []
-        for body in _expanded(part["lines"], subckts, depth + 1):
+        inner, inner_paths = [], {}
+        for body in _expanded(part["lines"], subckts, depth + 1, inner_paths):
             head, *rest = body.split()
             kind = head[0].lower()
             if kind == "x":
@@ -169,6 +199,9 @@ def _expanded(lines: list[str], subckts: dict, depth: int = 0) -> list[str]:
                     renamed.append(word)
                 else:
                     renamed.append(f"{instance}_{word}")
+                    if paths is not None:
+                        paths[f"{instance}_{word}".upper()] = (
+                            f"{instance}.{inner_paths.get(word.upper(), word)}")
             inner.append(" ".join(renamed))
         out += inner
     return out
@@ -193,6 +226,17 @@ def flatten(text: str, name: str) -> str:
     body = _expanded(top["lines"], subckts)
     return "\n".join([f"* {top['name']} made flat by jolt_bias.measure from a hierarchical netlist",
                       f".subckt {top['name']} {' '.join(top['ports'])}", *body, ".ends", ""])
+
+
+def net_paths(text: str, name: str) -> dict:
+    """Hierarchical name (xpart.net) of each inner net of subcircuit name, by the
+    upper-case flat name that flatten gives it."""
+    subckts = _subckts(text)
+    if name.lower() not in subckts:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    paths = {}
+    _expanded(subckts[name.lower()]["lines"], subckts, paths=paths)
+    return paths
 
 
 def hbt_terminals(block: dict) -> list[tuple[str, str]]:
@@ -254,17 +298,80 @@ def detectors(block: dict) -> list[tuple[str, str]]:
     return found
 
 
-def probe(net: str, ports: list[str], instance: str = "xdut") -> str:
-    """ngspice name of a block net seen from the bench (extraction lower-cases inner nets)."""
+def steered_nodes(block: dict) -> list[str]:
+    """Drain nets of the steered TAC mirrors, in netlist order.
+
+    Each is the source of one PMOS cascode that drains to TAC_OUT and of one that
+    drains to VSS, both gated by neither supply. Extraction may swap drain and
+    source, so either channel end may be the shared one.
+    """
+    def shared(far_end: str) -> list[str]:
+        found = []
+        for device in block["devices"]:
+            if device["model"].lower() != "sg13_hv_pmos" or len(device["nets"]) != 4:
+                continue
+            drain, gate, source, _ = (net.upper() for net in device["nets"])
+            if gate in (SUPPLY_PORT, GROUND_PORT) or far_end not in (drain, source):
+                continue
+            near = source if drain == far_end else drain
+            if near not in (SUPPLY_PORT, GROUND_PORT, TAC_PORT) and near not in found:
+                found.append(near)
+        return found
+
+    to_ground = shared(GROUND_PORT)
+    nodes = [net for net in shared(TAC_PORT) if net in to_ground]
+    if not nodes:
+        raise MeasureError(f"no steered mirror: no net is the source of a PMOS cascode to "
+                           f"{TAC_PORT} and of one to {GROUND_PORT}")
+    return nodes
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value with its scale suffix (1u, 4.5meg)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not found:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    scale = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[found.group(2)]
+    return float(found.group(1)) * scale
+
+
+def trip_injector(block: dict) -> dict:
+    """The first injector of the first detector, which the start-up replica copies."""
+    return injectors(block, DETECTOR_NET)[0]
+
+
+def trip_current(device: dict) -> float:
+    """Constant-current threshold of an NMOS: 100 nA per square, times its multiplier."""
+    params = {key.lower(): value for key, value in device["params"].items()}
+    missing = [key for key in ("w", "l") if key not in params]
+    if missing:
+        raise MeasureError(f"{device['name']}: no {' or '.join(missing)} to size its threshold")
+    width, length = spice_number(params["w"]), spice_number(params["l"])
+    multiplier = spice_number(params.get("m", "1"))
+    if not (width > 0 and length > 0 and multiplier > 0):
+        raise MeasureError(f"{device['name']}: w, l and m must be positive")
+    return TRIP_CURRENT_SQ * width / length * multiplier
+
+
+def probe(net: str, ports: list[str], instance: str = "xdut", paths: dict | None = None) -> str:
+    """ngspice name of a block net seen from the bench (extraction lower-cases inner nets).
+
+    paths, the "paths" of a block read from a hierarchical netlist, names an inner
+    net through its parts (xdut.xpart.net) for a bench that holds that netlist.
+    """
     if net.upper() == GROUND_PORT:
         return "0"
     if net.upper() in (port.upper() for port in ports):
         return net.lower()
+    if paths and net.upper() in paths:
+        return f"{instance}.{paths[net.upper()]}".lower()
     return f"{instance}.{net}".lower()
 
 
-def voltage(net: str, ports: list[str]) -> str:
-    node = probe(net, ports)
+def voltage(net: str, ports: list[str], paths: dict | None = None) -> str:
+    node = probe(net, ports, paths=paths)
     return "0" if node == "0" else f"v({node})"
 
 
@@ -329,6 +436,20 @@ def read_raw(path) -> dict[str, list[float]]:
     if len(numbers) != variables * points:
         raise MeasureError(f"{path}: {len(numbers)} values, expected {variables * points}")
     return {name: numbers[column::variables] for column, name in enumerate(names)}
+
+
+def flat_names(data: dict, instance: str = "xdut") -> dict:
+    """Vectors of a run on a hierarchical netlist under the names of the flat one,
+    v(xdut.xpart.net) as v(xdut.xpart_net)."""
+    renamed = {}
+    for name, values in data.items():
+        found = re.fullmatch(rf"([a-z]+)\({re.escape(instance.lower())}\.(.+)\)", name)
+        if found and "." in found.group(2):
+            name = f"{found.group(1)}({instance.lower()}.{found.group(2).replace('.', '_')})"
+        if name in renamed:
+            raise MeasureError(f"two vectors are named {name} once made flat")
+        renamed[name] = values
+    return renamed
 
 
 def vector(data: dict, name: str) -> list[float]:
@@ -483,38 +604,81 @@ def settling_time(times: list[float], values: list[float], start: float, end: fl
     return last_outside - start
 
 
-def zero_start_problem(data: dict, block: dict) -> str | None:
+def zero_start_problem(data: dict, block: dict, detector_low: bool = False) -> str | None:
     """Why a zero-state run did not start from the zero state, or None where it did.
 
     ngspice can miss the held operating point and fall back on its own transient
     operating point, which ignores the .ic and starts the run with the block on.
+    A run with detector_low must also start with the detector node at VSS.
     """
     ports = block["ports"]
     supply = vector(data, f"v({SUPPLY_PORT.lower()})")[0]
     for net in ZERO_HELD_NETS:
+        if net in ZERO_OPTIONAL and not has_net(block, net):
+            continue
         start = node_voltage(data, voltage(net, ports))[0]
         if supply - start > ZERO_HOLD_SLACK:
             return f"{net} starts at {start:.3f} V, not held at VDD ({supply:.3f} V)"
+    if detector_low:
+        start = node_voltage(data, voltage(DETECTOR_NET, ports))[0]
+        if abs(start) > ZERO_HOLD_SLACK:
+            return f"{DETECTOR_NET} starts at {start:.3f} V, not held at {GROUND_PORT}"
     return None
 
 
-def startup_case(data: dict, block: dict, valid: float) -> dict:
+def startup_case(data: dict, block: dict, valid: float, nominal_ua: float) -> dict:
     """Leg currents 10 us and 12 us after the supply is valid, the 1 % settling
-    time of the slowest leg and the highest Vce."""
+    time of the slowest leg and the highest Vce.
+
+    A leg that ends below a quarter of nominal_ua has not started. Its settling
+    time is the whole 12 us window, because a band around a final value near zero
+    would read as a short one.
+    """
+    if (isinstance(nominal_ua, bool) or not isinstance(nominal_ua, (int, float))
+            or not math.isfinite(nominal_ua) or nominal_ua <= 0):
+        raise MeasureError(f"nominal leg current {nominal_ua!r} uA is not a positive number")
     ports = block["ports"]
     times = vector(data, "time")
     legs, settle = {}, {}
     for port in leg_ports(block):
         current = vector(data, f"i(v{port.lower()})")
-        legs[port] = (value_at(times, current, valid + 10e-6) * 1e6,
-                      value_at(times, current, valid + 12e-6) * 1e6)
-        settle[port] = settling_time(times, current, valid, valid + 12e-6) * 1e6
+        at_read = value_at(times, current, valid + STARTUP_READ) * 1e6
+        at_end = value_at(times, current, valid + STARTUP_WINDOW) * 1e6
+        legs[port] = (at_read, at_end)
+        if at_end < NOT_STARTED_SHARE * nominal_ua:
+            settle[port] = STARTUP_WINDOW * 1e6
+        else:
+            settle[port] = settling_time(times, current, valid, valid + STARTUP_WINDOW) * 1e6
     vce = {}
     for collector, emitter in hbt_terminals(block):
         top = node_voltage(data, voltage(collector, ports))
         bottom = node_voltage(data, voltage(emitter, ports))
         vce[f"{collector}-{emitter}"] = max(a - b for a, b in zip(top, bottom))
     return {"legs": legs, "settle_us": greatest(settle)[1], "vce_max_v": greatest(vce)[1]}
+
+
+def detector_crossing(data: dict, block: dict, release: float) -> float:
+    """Time after release at which the replica of the first detector's injector
+    first conducts its constant-current threshold (s)."""
+    device = trip_injector(block)
+    threshold = trip_current(device)
+    times = vector(data, "time")
+    current = [-value for value in vector(data, f"i(vtrip_{device['name'].lower()})")]
+    previous = value_at(times, current, release)
+    if previous >= threshold:
+        return 0.0
+    previous_time = release
+    for time, value in zip(times, current):
+        if time <= release:
+            continue
+        if value >= threshold:
+            share = (threshold - previous) / (value - previous)
+            return previous_time + share * (time - previous_time) - release
+        previous_time, previous = time, value
+
+    # A detector that never reaches the threshold gets the whole run after
+    # release, so that the figure never reads as a short time.
+    return times[-1] - release
 
 
 def startup_figures(cases: dict) -> dict:
@@ -655,39 +819,132 @@ def mismatch_figures(data: dict, block: dict) -> dict:
     }
 
 
+def _running_integral(times: list[float], values: list[float]) -> list[float]:
+    """Trapezoidal integral of values from the first sample to each sample."""
+    total, running = 0.0, [0.0]
+    for index in range(1, len(times)):
+        total += (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2
+        running.append(total)
+    return running
+
+
+def _integral_to(times: list[float], values: list[float], running: list[float],
+                 when: float) -> float:
+    """Integral of the piecewise-linear values from the first sample to when."""
+    index = min(max(bisect.bisect_right(times, when) - 1, 0), len(times) - 2)
+    t0, t1 = times[index], times[index + 1]
+    if t1 == t0:
+        return running[index]
+    span = when - t0
+    slope = (values[index + 1] - values[index]) / (t1 - t0)
+    return running[index] + values[index] * span + slope * span * span / 2
+
+
+def step_window(times: list[float], name: str, start: float, end: float) -> None:
+    """Fails unless a step's window holds samples, is no shorter than the average
+    and lies in the run with the average before its edge."""
+    if not end - start >= DISTURB_WINDOW:
+        raise MeasureError(f"step {name}: window {start:g} s to {end:g} s is empty or shorter "
+                           f"than the {DISTURB_WINDOW * 1e9:g} ns average")
+    if start - DISTURB_WINDOW < times[0] or end > times[-1]:
+        raise MeasureError(f"step {name}: window {start - DISTURB_WINDOW:g} s to {end:g} s is "
+                           f"outside the run ({times[0]:g} to {times[-1]:g} s)")
+    if bisect.bisect_right(times, end) == bisect.bisect_left(times, start):
+        raise MeasureError(f"step {name}: no samples from {start:g} s to {end:g} s")
+
+
+def average_change(times: list[float], values: list[float], start: float,
+                   end: float) -> tuple[float, float]:
+    """The 100 ns average just before start, and the largest move from it of a
+    100 ns average that starts between start and end - 100 ns.
+
+    The windows slide in steps of 10 ns and over a running integral, so that a
+    change that falls across two fixed tiles is still seen whole.
+    """
+    running = _running_integral(times, values)
+
+    def average(begin: float) -> float:
+        return (_integral_to(times, values, running, begin + DISTURB_WINDOW)
+                - _integral_to(times, values, running, begin)) / DISTURB_WINDOW
+
+    before = average(start - DISTURB_WINDOW)
+    last = end - DISTURB_WINDOW
+    count = int((last - start) / DISTURB_STRIDE + 1e-9)
+    begins = [start + index * DISTURB_STRIDE for index in range(count + 1)] + [last]
+    return before, max(abs(average(begin) - before) for begin in begins)
+
+
+def _in_window(times: list[float], values: list[float], start: float, end: float) -> list[float]:
+    inside = [value for time, value in zip(times, values) if start < time < end]
+    return [value_at(times, values, start)] + inside + [value_at(times, values, end)]
+
+
 def tac_step_figures(data: dict, block: dict, steps: dict) -> dict:
-    """Leg excursions and TAC_OUT settling after each code step.
+    """Leg disturbance and excursions, steered-mirror headroom and TAC_OUT
+    settling after each code step.
 
     steps maps each step's name to (start, end). The code starts to move at start,
-    and the step's window closes at end, before the next step.
+    and the step's window closes at end, before the next step. TAC_OUT is no other
+    leg, so it takes no part in the leg figures.
     """
     if not tac_ports(block):
         raise MeasureError(f"the block has no {TAC_PORT}")
     if not steps:
         raise MeasureError("no code step")
+    ports = block["ports"]
     times = vector(data, "time")
     tac = vector(data, f"i(v{TAC_PORT.lower()})")
     legs = {port: vector(data, f"i(v{port.lower()})") for port in leg_ports(block)}
-    excursions, figures = {}, {}
+    supply = vector(data, f"v({SUPPLY_PORT.lower()})")
+    steered = {net: node_voltage(data, voltage(net, ports)) for net in steered_nodes(block)}
+    cascode = (node_voltage(data, voltage(TAC_CASCODE_NET, ports))
+               if has_net(block, TAC_CASCODE_NET) else None)
+    series = [tac, supply, *legs.values(), *steered.values()]
+    if cascode is not None:
+        series.append(cascode)
+    if len(times) < 2 or any(len(values) != len(times) for values in series):
+        raise MeasureError("empty or mismatched time vector")
+
+    excursions, disturbances, figures = {}, {}, {}
     for name, (start, end) in steps.items():
-        moved = {}
+        step_window(times, name, start, end)
+
+        # other legs, peak and 100 ns average
+        moved, disturbed = {}, {}
         for port, current in legs.items():
             before = value_at(times, current, start)
-            if before == 0:
+            average_before, change = average_change(times, current, start, end)
+            if before == 0 or average_before == 0:
                 raise MeasureError(f"{port} carries no current before step {name}")
             window = [before] + [value for time, value in zip(times, current)
                                  if start <= time <= end]
             largest = max(abs(value - before) for value in window)
             moved[f"{name}:{port}"] = largest / abs(before) * 100
+            disturbed[f"{name}:{port}"] = change / abs(average_before) * 100
         excursions.update(moved)
+        disturbances.update(disturbed)
+        figures[f"tac_step_{name}_pct"] = greatest(moved)[1]
+        figures[f"leg_disturb_{name}_pct"] = greatest(disturbed)[1]
 
+        # steered mirrors and their cascode line
+        headroom = {}
+        for net, node in steered.items():
+            drop = [high - low for high, low in zip(supply, node)]
+            headroom[f"{name}:{net}"] = min(_in_window(times, drop, start, end))
+        figures[f"steered_vsd_min_{name}_v"] = least(headroom)[1]
+        if cascode is not None:
+            before = value_at(times, cascode, start)
+            figures[f"pct_lift_{name}_mv"] = max(abs(value - before) for value in
+                                                 _in_window(times, cascode, start, end)) * 1e3
+
+        # TAC_OUT
         tac_before = value_at(times, tac, start)
         if tac_before == 0:
             raise MeasureError(f"{TAC_PORT} carries no current before step {name}")
-        figures[f"tac_step_{name}_pct"] = greatest(moved)[1]
         figures[f"tac_{name}_ratio"] = value_at(times, tac, end) / tac_before
         figures[f"tac_settle_{name}_us"] = settling_time(times, tac, start, end) * 1e6
     figures["tac_step_pct"] = greatest(excursions)[1]
+    figures["leg_disturb_pct"] = greatest(disturbances)[1]
     return figures
 
 
@@ -698,8 +955,10 @@ def tac_step_figures(data: dict, block: dict, steps: dict) -> dict:
 def break_loop(text: str, cell: str, gate: str, drain: str) -> str:
     """The netlist with the gate of the one device with its gate on gate and a
     channel end on drain moved to a new port brk_f, and the gate net itself made a
-    port, for voltage injection."""
-    lines, inside, found, header = [], False, 0, None
+    port, for voltage injection. Extraction gives each finger of a device a line of
+    its own, so lines that join the same nets with the same model and L are taken as
+    fingers of that one device and all moved."""
+    lines, inside, found, header = [], False, [], None
     for raw in text.splitlines():
         words = raw.split()
         head = words[0].lower() if words else ""
@@ -709,19 +968,21 @@ def break_loop(text: str, cell: str, gate: str, drain: str) -> str:
             continue
         if inside and head == ".ends":
             inside = False
-        elif inside and head.startswith("x") and len(words) > 4 and "=" not in words[2]:
+        elif inside and head.startswith("x") and len(words) > 5 and "=" not in words[2]:
             # extraction may swap drain and source
             if words[2].lower() == gate.lower() and drain.lower() in (words[1].lower(),
                                                                       words[3].lower()):
+                length = [word.lower() for word in words if word.lower().startswith("l=")]
+                found.append((frozenset((words[1].lower(), words[3].lower())),
+                              words[4].lower(), words[5].lower(), tuple(length)))
                 words[2] = "brk_f"
                 raw = " ".join(words)
-                found += 1
         lines.append(raw)
     if header is None:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
-    if found != 1:
-        raise MeasureError(f"{found} devices have their gate on {gate} and drain on {drain}, "
-                           f"expected one")
+    if len(set(found)) != 1:
+        raise MeasureError(f"{len(set(found))} devices have their gate on {gate} and drain on "
+                           f"{drain}, expected one")
     if any(line.lstrip().startswith("+") for line in lines):
         raise MeasureError("loop breaking does not read continuation lines")
     lines[header] = f"{lines[header]} {gate} brk_f"

@@ -20,8 +20,9 @@ ABETA = {"sg13_hv_nmos": 5e-3, "sg13_hv_pmos": 4e-3}
 
 # Devices whose drain moves by less than this share of the supply step, or that
 # carry less than this current, are left out of the line budget
-LINE_SHARE   = 0.05
-LINE_CURRENT = 100e-9
+LINE_SHARE    = 0.05
+LINE_CURRENT  = 100e-9
+REPORT_RELTOL = 1e-6
 
 # The second detector's sink is left out too, because its current reaches no leg
 LINE_SKIPPED = ("nsense",)
@@ -62,12 +63,15 @@ def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: s
         ]
         fields += [f"{kind}_{tag_name}" for kind in ("ids", "gm", "gds", "vds")]
 
+    # The leg moves by about 1e-4 of itself over the supply range, below ngspice's
+    # default reltol of 1e-3, so these runs solve to REPORT_RELTOL.
     failures = []
     for options in sizing.OP_SETTINGS:
         run = devices.Run(
             f"{tag}", "block_devices.sp",
             {"libraries": sizing.corner_libraries(kit, corner), "netlist": str(netlist),
-             "vdd": f"{corner['vdd']:g}", "dut": dut, "options": options,
+             "vdd": f"{corner['vdd']:g}", "dut": dut,
+             "options": f"{options} reltol={REPORT_RELTOL:g}",
              "temperature": f"{temperature:g}", "prints": "\n".join(prints)},
             tuple(fields))
         try:
@@ -331,6 +335,53 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
         add(f"| {term['name']} | {term['sigma'] * 100:.3f} |")
     add(f"| Root sum | {root_sum(term['sigma'] for term in random) * 100:.3f} |")
     add("")
+    add("## 6 Start-up")
+    add("")
+    add(f"The weak current is a stack of {sized.weak_count} sg13_hv_nmos of "
+        f"{sized.weak_w_um:g}/{sized.weak_l_um:g} um with their gates at VDD, mirrored "
+        f"{sizing.WEAK_MIRROR_RATIO}:1 onto the detector node D, so that the stack's channel "
+        "charge stays off D. D carries the mirror's output, the detector copy of I_P, the "
+        "injector gates and a MIM capacitor to VDD that lifts D with a supply ramp. Its capacitance is the charge that the mirrored current puts on D "
+        "from VSS until the injectors reach their threshold (100 nA per square), over D's "
+        "voltage then, from a release of D at VSS with the loop off.")
+    add("")
+    add("| Figure | Value |")
+    add("|---|---|")
+    for label, value in (
+        ("Weak current at tt, 27 C, " f"{spec.supply.vdd_nom:g} V", f"{sized.weak_typ_na:.2f} nA"),
+        ("Highest weak current", f"{sized.weak_max_na:.2f} nA ({sized.extras['weak_max_at']})"),
+        ("Lowest weak current", f"{sized.weak_min_na:.2f} nA ({sized.extras['weak_min_at']})"),
+        ("Lowest I_P over its trip ratio", f"{sized.ip_min_ua:.4f} uA, {sized.trip_ratio:.3f} "
+         f"against at least {sized.trip_margin:g}"),
+        ("Capacitance of D", f"{sized.d_cap_ff:.2f} fF"),
+        ("D to the injector threshold at tt", f"{sized.d_cross_typ_us:.3f} us"),
+        ("D to the injector threshold at the lowest weak current",
+         f"{sized.d_cross_max_us:.3f} us, "
+         + (f"within the budget of {sizing.D_CROSS_BUDGET_US:g} us"
+            if sizing.crossing_margin(sized.d_cross_max_us * 1e-6) >= 0 else
+            f"over the budget of {sizing.D_CROSS_BUDGET_US:g} us")),
+    ):
+        add(f"| {label} | {value} |")
+    add("")
+    if sized.tac_units > 1:
+        steered = sized.tac_units - 1
+        cap_pf = sizing.mim_capacitance(sized.pct_cap_w_um) * 1e12
+        add("## 7 Cascode line of the steered TAC units")
+        add("")
+        add("The steered units' cascode gates are switched between their own cascode line PCT "
+            "and VDD. The charge that one unit moves onto PCT when it is switched on is "
+            "simulated on a 10 pF test capacitor at every corner and temperature of the "
+            f"limits, with {sizing.STEERED_WIRE_F * 1e15:.0f} fF of wiring on each switched "
+            "gate net, and the largest is taken. PCT's MIM capacitor is sized for a lift below "
+            f"{sizing.PCT_LIFT_V * 1e3:g} mV when all {steered} steered units switch at once.")
+        add("")
+        add("| Figure | Value |")
+        add("|---|---|")
+        add(f"| Charge of one steered unit | {sized.steered_charge_fc:.2f} fC |")
+        add(f"| MIM capacitor on PCT | {sized.pct_cap_w_um:g} x {sized.pct_cap_l_um:g} um, "
+            f"{cap_pf:.3f} pF |")
+        add(f"| Lift of PCT, {steered} units over the MIM capacitor | {sized.pct_lift_mv:.2f} mV |")
+        add("")
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -37,11 +37,20 @@ NC_DIODE_L_UM     = 10.0
 DETECTOR_W_UM     = 2.0
 DETECTOR_L_UM     = 8.0
 PC_DIODE_W_UM     = 1.0
-PC_DIODE_L_UM     = 12.0
+PC_DIODE_L_UM     = 6.0
+PC_DIODE_COUNT    = 2
 INJECTOR_W_UM     = 1.0
 INJECTOR_L_UM     = 4.0
 WEAK_W_UM         = 0.3
-WEAK_L_UM         = 100.0
+WEAK_L_UM         = 10.0
+WEAK_MIRROR_W_UM  = 2.0
+WEAK_MIRROR_L_UM  = 10.0
+
+# The stack carries WEAK_MIRROR_RATIO times the weak current into as many diode
+# units as that, to keep it short: ngspice missed the operating point of a stack
+# of 200 devices at the ff and ss corners, and the block's at -40 C with stacks
+# of 24 to 30, while stacks of 20 to 22 converged at every corner.
+WEAK_MIRROR_RATIO = 10
 
 # CTAT generator and summing node, set from operating-point and loop-gain runs
 # at every corner (pass device in strong inversion to keep the loop's gain
@@ -64,6 +73,12 @@ LEG_UNIT_L_UM     = 6.3
 LEG_DUMMIES       = 6
 SWITCH_W_UM       = 1.0
 SWITCH_L_UM       = 0.5
+
+# The steered gates' switches to VDD are weak: both switches of a gate conduct for
+# a moment when the code changes, and strong ones then pour about four times the
+# gate charge from VDD onto PCT.
+SWITCH_VDD_W_UM   = 0.3
+SWITCH_VDD_L_UM   = 2.0
 LOGIC_PMOS_W_UM   = 1.0
 LOGIC_NMOS_W_UM   = 0.5
 LOGIC_L_UM        = 0.5
@@ -106,6 +121,25 @@ NMOS_AVT          = 7e-3
 # Detector node held low by the copy of I_P while the weak current is measured
 DETECTOR_HOLD_V   = 0.02
 
+# Detector node released from VSS: the injector threshold is taken where an
+# injector conducts this current per square, and D must reach it in this time
+# at the weakest corner.
+KICK_CAP_W_UM      = 8.2
+THRESHOLD_A_PER_SQ = 100e-9
+D_CROSS_BUDGET_US  = 2.0
+D_CROSS_STOP_US    = 20.0
+
+# Cascode line PCT of the steered TAC units: its MIM capacitor keeps the lift
+# from the steered gate charge of all switched units below PCT_LIFT_V. The
+# charge is measured on CTEST_F, large enough that the line hardly moves.
+PCT_LIFT_V        = 0.05
+CTEST_F           = 10e-12
+
+# Wiring of each switched gate net, which moves with the gate: the extracted CA
+# and CB nets of the drawn block carry 50 fF to 86 fF each.
+STEERED_WIRE_F    = 70e-15
+CMIM_F_PER_UM2    = 1.5e-15
+
 # Second detector: a sense unit on PG against this fraction of one unit's share
 # of the summing current, drawn as a narrower copy of the summing diode
 SENSE_FRACTION    = 0.8
@@ -146,8 +180,10 @@ class Sized:
     weak_l_um:             float
     weak_typ_na:           float
     weak_max_na:           float
-    weak_drawn_max_na:     float
-    weak_segmented_max_na: float
+    weak_min_na:           float
+    d_cap_ff:              float
+    d_cross_typ_us:        float
+    d_cross_max_us:        float
     ip_min_ua:             float
     trip_ratio:            float
     trip_margin:           float
@@ -166,6 +202,10 @@ class Sized:
     leg_sigma:             float
     leg_headroom_v:        float
     tac_units:             int
+    steered_charge_fc:     float
+    pct_cap_w_um:          float
+    pct_cap_l_um:          float
+    pct_lift_mv:           float
     mix_passes:            int
     leg_tt_ua:             dict
     leg_corner_min_ua:     float
@@ -360,17 +400,31 @@ def size_leg_unit(tables, unit_a: float, units: int, sigma_limit: float, headroo
 # Weak start-up current
 # ------------------------------------------------------------------------------
 
-def weak_stack_lines(count: int, w_um: float = WEAK_W_UM, l_um: float = WEAK_L_UM) -> str:
-    nodes = ["vdd"] + [f"s{index}" for index in range(1, count)] + ["d"]
+def mos_size(w_um: float, l_um: float, fingers: int = 1) -> str:
+    return f"w={w_um:g}u l={l_um:g}u ng={fingers} m=1"
+
+
+def weak_stack_lines(count: int, w_um: float = WEAK_W_UM, l_um: float = WEAK_L_UM,
+                     top: str = "wg") -> str:
+    """The weak stack, gates at VDD, from the mirror's diode node top to VSS."""
+    nodes = [top] + [f"s{index}" for index in range(1, count)] + ["0"]
     return "\n".join(
-        f"XW{index} {nodes[index]} vdd {nodes[index + 1]} 0 sg13_hv_nmos "
-        f"w={w_um:g}u l={l_um:g}u ng=1 m=1"
+        f"XW{index} {nodes[index]} vdd {nodes[index + 1]} 0 sg13_hv_nmos {mos_size(w_um, l_um)}"
         for index in range(count))
+
+
+def weak_mirror_lines(drain: str = "d", top: str = "wg") -> str:
+    """The mirror's diode units on top and its one output unit into drain."""
+    size = mos_size(WEAK_MIRROR_W_UM, WEAK_MIRROR_L_UM)
+    diode = [f"XWD{index} {top} {top} vdd vdd sg13_hv_pmos {size}"
+             for index in range(1, WEAK_MIRROR_RATIO + 1)]
+    return "\n".join(diode + [f"XWM {drain} {top} vdd vdd sg13_hv_pmos {size}"])
 
 
 def weak_currents(kit, count: int, temperatures, supplies, build_dir, workers=3,
                   l_um: float = WEAK_L_UM):
-    """Weak current at every MOS corner, temperature and supply, as {(corner, t, v): A}."""
+    """Mirrored weak current into the held detector node at every MOS corner,
+    temperature and supply, as {(corner, t, v): A}."""
     runs = []
     for corner in CORNERS_PROCESS:
         runs.append(devices.Run(
@@ -379,7 +433,8 @@ def weak_currents(kit, count: int, temperatures, supplies, build_dir, workers=3,
              "temperatures": " ".join(f"{t:g}" for t in temperatures),
              "supplies": " ".join(f"{v:g}" for v in supplies),
              "v_detector": f"{DETECTOR_HOLD_V:g}",
-             "stack": weak_stack_lines(count, l_um=l_um)},
+             "stack": weak_stack_lines(count, l_um=l_um),
+             "mirror": weak_mirror_lines()},
             ("t_c", "vdd_v", "weak_a")))
     results = devices._run_all(kit, runs, Path(build_dir), workers)
     currents = {}
@@ -392,7 +447,7 @@ def weak_currents(kit, count: int, temperatures, supplies, build_dir, workers=3,
 
 
 def size_weak_stack(kit, target_a: float, temperatures, supplies, t_nom, v_nom,
-                    build_dir, guess: int = 20):
+                    build_dir, guess: int = 22):
     """Stack length whose typical current is at or below the target."""
     first = weak_currents(kit, guess, temperatures, supplies, build_dir)
     typical = first[("tt", float(t_nom), float(v_nom))]
@@ -403,6 +458,100 @@ def size_weak_stack(kit, target_a: float, temperatures, supplies, t_nom, v_nom,
         count += 1
         currents = weak_currents(kit, count, temperatures, supplies, build_dir)
     return count, currents
+
+
+def detector_crossing(kit, count: int, points: dict, build_dir, injectors: int) -> dict:
+    """Release of the detector node from VSS at each named (corner, t, vdd) point:
+    the time until the injectors reach their threshold, D's voltage then, and the
+    mean charging current and charge, as {name: row}."""
+    width, length = INJECTOR_W_UM, INJECTOR_L_UM
+    threshold = injectors * THRESHOLD_A_PER_SQ * width / length
+    injector_lines = "\n".join(
+        f"XMI{index} injd d 0 0 sg13_hv_nmos {mos_size(width, length)}"
+        for index in range(1, injectors + 1))
+    runs = []
+    for name, (corner, t_c, vdd) in points.items():
+        runs.append(devices.Run(
+            f"detector_{name}_{count}", "detector_node.sp",
+            {"libraries": kit.mos_hv.line(corner) + f"\n.lib {kit.model_dir / 'cornerCAP.lib'} cap_typ",
+             "vdd": f"{vdd:g}", "temperature": f"{t_c:g}",
+             "stack": weak_stack_lines(count), "mirror": weak_mirror_lines("dm"),
+             "detector_size": mos_size(DETECTOR_W_UM, DETECTOR_L_UM),
+             "injectors": injector_lines, "threshold": f"{-threshold:.6g}",
+             "kick": f"XCK vdd d cap_cmim w={KICK_CAP_W_UM:g}u l={KICK_CAP_W_UM:g}u m=1",
+             "stop": f"{D_CROSS_STOP_US:g}u"},
+            ("t_c", "t_cross", "v_cross", "i_mean", "q_c")))
+    results = devices._run_all(kit, runs, Path(build_dir), min(len(runs), 3))
+    found = {}
+    for name, (rows, _) in zip(points, results):
+        if len(rows) != 1:
+            raise SizingError(f"detector run {name} returned {len(rows)} rows")
+        row = rows[0]
+        for key in ("t_cross", "v_cross", "q_c"):
+            if not math.isfinite(row[key]) or row[key] <= 0:
+                raise SizingError(f"detector run {name}: {key} = {row[key]:g}, D did not reach "
+                                  f"the injector threshold within {D_CROSS_STOP_US:g} us")
+        found[name] = row
+    return found
+
+
+def crossing_margin(t_cross_s: float, budget_us: float = D_CROSS_BUDGET_US) -> float:
+    """Budget left for D to reach the injector threshold, in us; negative when over."""
+    if not math.isfinite(t_cross_s) or t_cross_s <= 0:
+        raise SizingError(f"detector crossing time {t_cross_s!r} is not a positive time")
+    return budget_us - t_cross_s * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Cascode line of the steered TAC units
+# ------------------------------------------------------------------------------
+
+def steered_charge(kit, corners: list[dict], temperatures, bias_a: float, unit_a: float,
+                   unit_w_um: float, build_dir, wire_f: float = STEERED_WIRE_F) -> float:
+    """Largest charge that one steered unit moves onto its cascode line when it is
+    switched, over the corners of the limits and every temperature, in C, with
+    wire_f of wiring on each switched gate net."""
+    diode = "\n".join(
+        f"XD{index} {node} pct {source} vdd sg13_hv_pmos "
+        f"{mos_size(PC_DIODE_W_UM, PC_DIODE_L_UM)}"
+        for index, (node, source) in enumerate(
+            zip(["pct"] + [f"pb{i}" for i in range(1, PC_DIODE_COUNT)],
+                [f"pb{i}" for i in range(1, PC_DIODE_COUNT)] + ["vdd"]), start=1))
+    runs = [devices.Run(
+        f"steered_{corner['name']}", "steered_charge.sp",
+        {"libraries": corner_libraries(kit, corner), "vdd": f"{corner['vdd']:g}",
+         "temperatures": " ".join(f"{t:g}" for t in temperatures),
+         "bias": f"{bias_a:.6g}", "unit": f"{unit_a:.6g}", "diode": diode,
+         "ctest": f"{CTEST_F:g}", "wire": f"{wire_f:g}",
+         "unit_size": mos_size(unit_w_um, LEG_UNIT_L_UM),
+         "cascode_size": mos_size(unit_w_um, CASCODE_L_UM),
+         "switch_size": mos_size(SWITCH_W_UM, SWITCH_L_UM),
+         "switch_vdd_size": mos_size(SWITCH_VDD_W_UM, SWITCH_VDD_L_UM)},
+        ("t_c", "q_c", "v_line")) for corner in corners]
+    results = devices._run_all(kit, runs, Path(build_dir), min(len(runs), 3))
+    charges = []
+    for corner, (rows, _) in zip(corners, results):
+        if len(rows) != len(temperatures):
+            raise SizingError(f"steered-charge run at {corner['name']} returned {len(rows)} rows")
+        for row in rows:
+            if not math.isfinite(row["q_c"]) or row["q_c"] <= 0:
+                raise SizingError(f"steered-charge run at {corner['name']}, {row['t_c']:g} C: "
+                                  f"charge {row['q_c']:g} C is not positive")
+            charges.append(row["q_c"])
+    return max(charges)
+
+
+def mim_capacitance(side_um: float) -> float:
+    return CMIM_F_PER_UM2 * side_um * side_um
+
+
+def pct_capacitor_side(charge_c: float, lift_v: float = PCT_LIFT_V) -> float:
+    """Side of the square MIM capacitor on PCT, in um rounded up to 0.1 um, for
+    a lift below lift_v from charge_c."""
+    if not math.isfinite(charge_c) or charge_c <= 0:
+        raise SizingError(f"steered charge {charge_c!r} C is not positive")
+    side = math.sqrt(charge_c / lift_v / CMIM_F_PER_UM2)
+    return math.ceil(round(side * 10, 6)) / 10
 
 
 # ------------------------------------------------------------------------------
@@ -550,23 +699,26 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
     # start-up
     weak_count, weak = size_weak_stack(kit, start.weak_current_na * 1e-9, temperatures,
                                        supplies, t_nom, spec.supply.vdd_nom, build_dir)
-    # The drawn devices are longer than the model's valid range, so the trip is
-    # also checked on the same channel split into devices inside that range.
-    segments = math.ceil(WEAK_L_UM / MODEL_L_MAX_UM)
-    in_range = weak_currents(kit, weak_count * segments, temperatures, supplies, build_dir,
-                             l_um=WEAK_L_UM / segments)
-    weak_drawn_max = max(weak.values())
-    weak_range_max = max(in_range.values())
-    weak_max = max(weak_drawn_max, weak_range_max)
-    weak_where = max(in_range, key=in_range.get) if weak_range_max >= weak_drawn_max \
-        else max(weak, key=weak.get)
+    weak_where = max(weak, key=weak.get)
+    weak_least = min(weak, key=weak.get)
+    weak_max = weak[weak_where]
     ip_min, ip_where = lowest_ip(tables, strips, STRIP_W_UM, strip_l, q1, temperatures)
     ratio = check_trip(ip_min, weak_max, start.trip_margin)
+    typical = ("tt", float(t_nom), float(spec.supply.vdd_nom))
+    crossing = detector_crossing(kit, weak_count, {"typ": typical, "least": weak_least},
+                                 build_dir, 3 if legs.tac_units else 2)
+    d_cap = crossing["typ"]["q_c"] / crossing["typ"]["v_cross"]
 
     # leg units
     leg_w, leg_sigma, headroom = size_leg_unit(
         tables, legs.current_ua / legs.units * 1e-6, legs.units, legs.mismatch_sigma,
         spec.supply.vdd_min - legs.compliance_max, spec.temperature.max)
+
+    # cascode line of the steered TAC units
+    charge = steered_charge(kit, limits_corners(_limits_path(spec)), temperatures, branch,
+                            legs.current_ua / legs.units * 1e-6, leg_w, build_dir)
+    steered = max(legs.tac_units - 1, 0)
+    pct_side = pct_capacitor_side(steered * charge) if steered else 0.0
 
     values = dict(
         name=spec.block.name,
@@ -592,10 +744,12 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         weak_count=weak_count,
         weak_w_um=WEAK_W_UM,
         weak_l_um=WEAK_L_UM,
-        weak_typ_na=round(weak[("tt", float(t_nom), float(spec.supply.vdd_nom))] * 1e9, 2),
+        weak_typ_na=round(weak[typical] * 1e9, 2),
         weak_max_na=round(weak_max * 1e9, 2),
-        weak_drawn_max_na=round(weak_drawn_max * 1e9, 2),
-        weak_segmented_max_na=round(weak_range_max * 1e9, 2),
+        weak_min_na=round(weak[weak_least] * 1e9, 2),
+        d_cap_ff=round(d_cap * 1e15, 2),
+        d_cross_typ_us=round(crossing["typ"]["t_cross"] * 1e6, 3),
+        d_cross_max_us=round(crossing["least"]["t_cross"] * 1e6, 3),
         ip_min_ua=round(ip_min * 1e6, 4),
         trip_ratio=round(ratio, 3),
         trip_margin=start.trip_margin,
@@ -610,8 +764,14 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         leg_sigma=round(leg_sigma, 5),
         leg_headroom_v=round(headroom, 3),
         tac_units=legs.tac_units,
+        steered_charge_fc=round(charge * 1e15, 2),
+        pct_cap_w_um=pct_side,
+        pct_cap_l_um=pct_side,
+        pct_lift_mv=round(steered * charge / mim_capacitance(pct_side) * 1e3, 2) if steered
+        else 0.0,
         extras={"ip_min_at": ip_where,
-                "weak_max_at": f"mos {weak_where[0]}, {weak_where[1]:g} C, {weak_where[2]:g} V"},
+                "weak_max_at": f"mos {weak_where[0]}, {weak_where[1]:g} C, {weak_where[2]:g} V",
+                "weak_min_at": f"mos {weak_least[0]}, {weak_least[1]:g} C, {weak_least[2]:g} V"},
     )
     return size_mix(spec, kit, tables, values, strips, strip_l, q1, build_dir)
 

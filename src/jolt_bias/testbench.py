@@ -168,7 +168,7 @@ def code_text(name: str, block: dict, cell: str) -> str:
         ".temp CACE{temperature}",
         f".option seed={seed}",
         ".include CACE{DUT_path}",
-        *bench.probe_lines(block, bench_name),
+        *bench.probe_lines(block, bench_name, hierarchical=True),
         options,
         f".include CACE{{root}}/benches/{control}.ctl",
         ".control",
@@ -246,7 +246,7 @@ def draw(name: str, block: dict, cell: str, dut_symbol: Path, benches_dir: Path,
 def write(circuit_netlist: str, cell: str, schematic_dir: Path, out_dir: Path,
           benches_dir: Path, source: str) -> list[Path]:
     """Every testbench of the table into out_dir, from the block's netlist."""
-    block = measure.read_subckt(measure.flatten(circuit_netlist, cell), cell)
+    block = measure.read_subckt(circuit_netlist, cell)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []

@@ -1,4 +1,4 @@
-Weak start-up pull-up, a stack of long sg13_hv_nmos with gates at VDD
+Weak start-up current, a stack of long sg13_hv_nmos mirrored onto the detector node
 * ==============================================================================
 * weak_stack.sp    Weak current into a held detector node
 * ==============================================================================
@@ -12,6 +12,7 @@ Weak start-up pull-up, a stack of long sg13_hv_nmos with gates at VDD
 VDD  vdd  0    dc 3.3
 VD   d    0    dc {{v_detector}}
 {{stack}}
+{{mirror}}
 
 * ------------------------------------------------------------------------------
 * Sweep

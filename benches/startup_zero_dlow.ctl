@@ -1,0 +1,14 @@
+* ==============================================================================
+* startup_zero_dlow.ctl    Release from the zero state, D low
+* ==============================================================================
+
+* flat supply, the gate and cascode lines and the detector node held for the
+* operating point, then released
+.param vdd_start={vdd} ramp=1u
+.ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pct)={vdd} v(xdut.pg)={vdd} v(xdut.d)=0
+.control
+set num_threads=1
+set filetype=ascii
+tran 20n 12.2u
+write startup_zero_dlow.raw
+.endc

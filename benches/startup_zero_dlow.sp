@@ -1,0 +1,21 @@
+dvbe_bias start-up, release from the zero state with the detector node low
+* ==============================================================================
+* startup_zero_dlow.sp    Gate lines at VDD and D at VSS for the operating point
+* ==============================================================================
+
+.include header.spice
+.include cells.spice
+.include dut.inc
+
+VDD   vdd   0  pwl(0 {vdd_start} {ramp} {vdd})
+BLEG  vleg  0  v=min(v(vdd), 1.0)
+
+.include options.inc
+
+.include startup_zero_dlow.ctl
+
+.control
+quit
+.endc
+
+.end

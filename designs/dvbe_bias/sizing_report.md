@@ -11,12 +11,12 @@ The main sized values are listed below.
 | Value | Figure |
 |---|---|
 | R1 | 110.1 kOhm, 11 strips of 19.43 um |
-| R2 | 543.4 kOhm, 57 strips of 18.5 um |
+| R2 | 545.8 kOhm, 57 strips of 18.58 um |
 | Q1, Q2, Q3 units | 8, 64, 4 |
 | PTAT copy width | 10.34 um against 6 um units |
 | Mix passes | 2 |
-| Leg at tt, -40/27/85 C | 1.9756, 1.9799, 1.9757 uA |
-| Leg over corners | 1.7797 to 2.2204 uA |
+| Leg at tt, -40/27/85 C | 1.9759, 1.9802, 1.9760 uA |
+| Leg over corners | 1.7795 to 2.2209 uA |
 
 ## 2 Accuracy terms
 
@@ -25,105 +25,117 @@ Each term changes one factor of the typical corner and gives the change of the l
 | Source | High side (%) | Low side (%) |
 |---|---|---|
 | rppd sheet resistance, res bcs and wcs | +11.22 | -9.18 |
-| HBT corners, hbt bcs and wcs | +0.75 | -0.57 |
-| MOS corners, ff and ss | +0.09 | -0.07 |
-| supply, 3.6 V and 3 V | +0.00 | -0.00 |
+| HBT corners, hbt bcs and wcs | +0.74 | -0.57 |
+| MOS corners, ff and ss | +0.10 | -0.10 |
+| supply, 3.6 V and 3 V | +0.00 | -0.01 |
 | temperature, -40 C to 85 C at tt | +0.00 | -0.22 |
-| centring against 1.98 uA | -0.00 | -0.00 |
-| Sum | +12.06 | -10.06 |
+| centring against 1.98 uA | +0.01 | +0.01 |
+| Sum | +12.08 | -10.07 |
 | Limit against 1.98 uA | +16.16 | -14.14 |
 
 ## 3 Line budget
 
-Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0120 %/V.
+Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0123 %/V.
 
 | Device | dVds/dVDD | gds/ID (1/V) | Term (%/V) |
 |---|---|---|---|
-| XMA5 | +1.003 | 0.0224 | 2.2492 |
-| XMB | +0.997 | 0.0091 | 0.9092 |
-| Sum | | | 3.1584 |
+| XMA5 | +1.003 | 0.0224 | 2.2503 |
+| XMBT | +0.997 | 0.0092 | 0.9139 |
+| XMB | +0.997 | 0.0092 | 0.9139 |
+| Sum | | | 4.0781 |
 
 ## 4 Supply current
 
-The branches below carry the supply current at fast_hot, 85 C, the corner of the highest supply current (40.999 uA in all).
+The branches below carry the supply current at slow_lowres, 85 C, the corner of the highest supply current (42.037 uA in all).
 
 | Device | Current (uA) |
 |---|---|
-| XMP9 | 1.134 |
-| XMPP | 1.080 |
-| XMPK | 1.079 |
-| XML10_1 | 0.740 |
-| XML10_2 | 0.740 |
-| XML10_3 | 0.740 |
-| XML11_1 | 0.740 |
-| XML11_2 | 0.740 |
-| XML11_3 | 0.740 |
-| XML12_1 | 0.740 |
-| XML12_2 | 0.740 |
-| XML12_3 | 0.740 |
-| XML1_1 | 0.740 |
-| XML1_2 | 0.740 |
-| XML1_3 | 0.740 |
-| XML2_1 | 0.740 |
-| XML2_2 | 0.740 |
-| XML2_3 | 0.740 |
-| XML3_1 | 0.740 |
-| XML3_2 | 0.740 |
-| XML3_3 | 0.740 |
-| XML4_1 | 0.740 |
-| XML4_2 | 0.740 |
-| XML4_3 | 0.740 |
-| XML5_1 | 0.740 |
-| XML5_2 | 0.740 |
-| XML5_3 | 0.740 |
-| XML6_1 | 0.740 |
-| XML6_2 | 0.740 |
-| XML6_3 | 0.740 |
-| XML7_1 | 0.740 |
-| XML7_2 | 0.740 |
-| XML7_3 | 0.740 |
-| XML8_1 | 0.740 |
-| XML8_2 | 0.740 |
-| XML8_3 | 0.740 |
-| XML9_1 | 0.740 |
-| XML9_2 | 0.740 |
-| XML9_3 | 0.740 |
-| XMT_0 | 0.740 |
-| XMT_1 | 0.740 |
-| XMT_2 | 0.740 |
-| XMT_3 | 0.740 |
-| XMR_1 | 0.740 |
-| XMR_2 | 0.740 |
-| XMR_3 | 0.740 |
-| XMPB | 0.666 |
-| XMP6 | 0.660 |
-| XMP5 | 0.660 |
-| XMP1 | 0.660 |
-| XMP8 | 0.660 |
-| XMP3 | 0.660 |
-| XMP7 | 0.660 |
-| XMP2 | 0.660 |
+| XMP9 | 1.138 |
+| XMPP | 1.075 |
+| XMPK | 1.075 |
+| XML10_1 | 0.739 |
+| XML10_2 | 0.739 |
+| XML10_3 | 0.739 |
+| XML11_1 | 0.739 |
+| XML11_2 | 0.739 |
+| XML11_3 | 0.739 |
+| XML12_1 | 0.739 |
+| XML12_2 | 0.739 |
+| XML12_3 | 0.739 |
+| XML1_1 | 0.739 |
+| XML1_2 | 0.739 |
+| XML1_3 | 0.739 |
+| XML2_1 | 0.739 |
+| XML2_2 | 0.739 |
+| XML2_3 | 0.739 |
+| XML3_1 | 0.739 |
+| XML3_2 | 0.739 |
+| XML3_3 | 0.739 |
+| XML4_1 | 0.739 |
+| XML4_2 | 0.739 |
+| XML4_3 | 0.739 |
+| XML5_1 | 0.739 |
+| XML5_2 | 0.739 |
+| XML5_3 | 0.739 |
+| XML6_1 | 0.739 |
+| XML6_2 | 0.739 |
+| XML6_3 | 0.739 |
+| XML7_1 | 0.739 |
+| XML7_2 | 0.739 |
+| XML7_3 | 0.739 |
+| XML8_1 | 0.739 |
+| XML8_2 | 0.739 |
+| XML8_3 | 0.739 |
+| XML9_1 | 0.739 |
+| XML9_2 | 0.739 |
+| XML9_3 | 0.739 |
+| XMT_0 | 0.739 |
+| XMT_1 | 0.739 |
+| XMT_2 | 0.739 |
+| XMT_3 | 0.739 |
+| XMR_1 | 0.739 |
+| XMR_2 | 0.739 |
+| XMR_3 | 0.739 |
+| XMPB2 | 0.667 |
+| XMPBT2 | 0.667 |
+| XMP6 | 0.659 |
+| XMP5 | 0.659 |
+| XMP1 | 0.659 |
+| XMP8 | 0.659 |
+| XMP3 | 0.659 |
+| XMP7 | 0.659 |
+| XMP2 | 0.659 |
 | XMSU | 0.561 |
-| XMW1 | 0.038 |
+| XMWM | 0.043 |
+| XMWD1 | 0.042 |
+| XMWD10 | 0.042 |
+| XMWD2 | 0.042 |
+| XMWD3 | 0.042 |
+| XMWD4 | 0.042 |
+| XMWD5 | 0.042 |
+| XMWD6 | 0.042 |
+| XMWD7 | 0.042 |
+| XMWD8 | 0.042 |
+| XMWD9 | 0.042 |
 | XIS2P | 0.000 |
 | XIEN2AP | 0.000 |
 | XG3P1 | 0.000 |
 | XG3P2 | 0.000 |
 | XIC0AP | 0.000 |
 | XIC1AP | 0.000 |
-| XSB1V | 0.000 |
 | XSB2V | 0.000 |
 | XSB3V | 0.000 |
-| XSA2V | 0.000 |
-| XSA3V | 0.000 |
-| XSA1V | 0.000 |
+| XSB1V | 0.000 |
+| XG1P1 | 0.000 |
 | XIC1BP | 0.000 |
-| XIEN3P | 0.000 |
 | XIC0BP | 0.000 |
 | XIEN2BP | 0.000 |
 | XIEN1P | 0.000 |
-| XG1P1 | 0.000 |
-| Sum | 40.999 |
+| XIEN3P | 0.000 |
+| XSA3V | 0.000 |
+| XSA2V | 0.000 |
+| XSA1V | 0.000 |
+| Sum | 42.037 |
 
 ## 5 Random error common to the legs
 
@@ -131,13 +143,37 @@ Each term is a Pelgrom estimate from the kit's mismatch coefficients and the sim
 
 | Source | Sigma (% of the leg) |
 |---|---|
-| dVbe of the Q1 and Q2 arrays | 0.778 |
-| forcing pair offset | 0.747 |
-| PTAT copy against the loop mirror | 0.374 |
-| CTAT copy against the pass device | 0.188 |
-| Q3 spread | 0.121 |
-| amplifier input pair offset | 0.133 |
-| amplifier load offset over the pair's gain | 0.328 |
+| dVbe of the Q1 and Q2 arrays | 0.783 |
+| forcing pair offset | 0.751 |
+| PTAT copy against the loop mirror | 0.377 |
+| CTAT copy against the pass device | 0.186 |
+| Q3 spread | 0.120 |
+| amplifier input pair offset | 0.132 |
+| amplifier load offset over the pair's gain | 0.326 |
 | summing mirror | 0.831 |
 | leg reference against the mean of the legs | 0.345 |
-| Root sum | 1.512 |
+| Root sum | 1.517 |
+
+## 6 Start-up
+
+The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, mirrored 10:1 onto the detector node D, so that the stack's channel charge stays off D. D carries the mirror's output, the detector copy of I_P, the injector gates and a MIM capacitor to VDD that lifts D with a supply ramp. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off.
+
+| Figure | Value |
+|---|---|
+| Weak current at tt, 27 C, 3.3 V | 48.02 nA |
+| Highest weak current | 86.00 nA (mos ff, -40 C, 3.6 V) |
+| Lowest weak current | 28.84 nA (mos ss, 85 C, 3 V) |
+| Lowest I_P over its trip ratio | 0.3527 uA, 4.101 against at least 3 |
+| Capacitance of D | 122.84 fF |
+| D to the injector threshold at tt | 1.448 us |
+| D to the injector threshold at the lowest weak current | 2.328 us, over the budget of 2 us |
+
+## 7 Cascode line of the steered TAC units
+
+The steered units' cascode gates are switched between their own cascode line PCT and VDD. The charge that one unit moves onto PCT when it is switched on is simulated on a 10 pF test capacitor at every corner and temperature of the limits, with 70 fF of wiring on each switched gate net, and the largest is taken. PCT's MIM capacitor is sized for a lift below 50 mV when all 3 steered units switch at once.
+
+| Figure | Value |
+|---|---|
+| Charge of one steered unit | 121.75 fC |
+| MIM capacitor on PCT | 69.8 x 69.8 um, 7.308 pF |
+| Lift of PCT, 3 units over the MIM capacitor | 49.98 mV |
