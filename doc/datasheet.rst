@@ -160,7 +160,7 @@ window. The release with D at VSS does not meet the start-up rows yet: it is run
 every point (figures ``zero_dlow_*``), but the rows below are taken over the other five cases,
 as the design review record explains. The figures below come from a sign-off run of this
 design on the extracted netlist at the five corners and -40, 27 and 85 °C, made before it was
-committed.
+committed; the CI run of commit 3c4a4e2 gave the same figures.
 
 .. list-table::
    :header-rows: 1

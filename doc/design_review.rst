@@ -585,7 +585,8 @@ of intermediate layouts made while this change was built. Figures marked "sign-o
 from one ``make rebuild rings signoff`` run of the finished change before it was committed, at
 the five corners and -40, 27 and 85 °C; its loop bench stopped on the forcing pair's two
 fingers, which ``jolt_bias.measure.break_loop`` now reads as one device, and the loop bench was
-then run alone at tt (62.5° of phase margin). None of them is a CI run.
+then run alone at tt (62.5° of phase margin). The CI run of commit 3c4a4e2 gave the same
+figures for every row and ran the loop bench at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -634,9 +635,13 @@ then run alone at tt (62.5° of phase margin). None of them is a CI run.
        other spine, gives logic nets their own tracks in every channel one track away from
        the others and their own jumpers, and places the logic devices at the spine end of
        their rows. The largest coupling left is 9 fF (CA3 to PC). Open: the sign-off run gives
-       0.75 % to 1.78 % (worst slow_lowres at -40 °C, 10 of 15 points above 1 %). Removing the
-       remaining couplings from the extracted netlist gave 0.41 % at slow_cold and -40 °C,
-       so the rest is layout. Issue 12 redraws the layout by region and can place the decode
+       0.75 % to 1.78 % (worst slow_lowres at -40 °C, 10 of 15 points above 1 %). In the
+       extracted netlist of that point, removing every coupling of a decode net to a
+       non-logic net gave 0.50 %, and removing those of CA1 to CB3 alone 0.67 %, so the rest
+       is layout. A 5 pF capacitor from PC to VSS added to that netlist gave 0.61 %, but it
+       slowed the start at fast_highres and -40 °C past 10 µs; drawn as a MIM capacitor from
+       PC to VDD with wider injectors on PC, the block gave 1.09 % and a start of 11.0 µs, so
+       it was not kept. Issue 12 redraws the layout by region and can place the decode
        logic and its pins away from the analog channels.
      - tac_step rows after extraction.
    * - B25
