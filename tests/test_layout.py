@@ -764,6 +764,55 @@ def test_tracks_are_shared_only_by_spans_apart():
     assert channel.count == 2
 
 
+def test_logic_tracks_lie_a_gap_beyond_the_analog_ones():
+    stubs = [("A", 0, None, None), ("L", 0, None, None), ("B", 5000, None, None),
+             ("M", 20000, None, None)]
+    channel = layout.Channel(stubs)
+    layout.assign_tracks(channel, {}, logic={"L", "M"})
+    analog = {channel.tracks["A"], channel.tracks["B"]}
+    assert min(channel.tracks["L"], channel.tracks["M"]) > max(analog) + layout.LOGIC_GAP
+    assert channel.count == max(channel.tracks.values()) + 1
+
+
+def test_logic_tracks_without_analog_ones_need_no_gap():
+    channel = layout.Channel([("L", 0, None, None), ("M", 0, None, None)])
+    layout.assign_tracks(channel, {}, logic={"L", "M"})
+    assert sorted(channel.tracks.values()) == [0, 1]
+
+
+def _mos_part(name, group, d, g, s):
+    return part(name, group, [], kind="sg13_hv_nmos", pins={"d": d, "g": g, "s": s, "b": "VSS"})
+
+
+def test_spine_classes_keep_detector_and_sense_nets_apart_from_logic():
+    devices = [_mos_part("XI1", "nlogic", "Y", "CODE", "VSS"),
+               _mos_part("XI2", "nlogic", "D2", "S2", "VSS"),
+               _mos_part("XS", "nsense", "S2", "NC", "VSS"),
+               _mos_part("XJ1", "inj", "PGP", "D", "VSS"),
+               _mos_part("XJ2", "inj", "PG", "D2", "VSS")]
+    logic, quiet = layout.spine_classes(devices)
+    assert logic == {"Y", "CODE"}
+    assert quiet == {"D", "D2", "S2"}
+
+
+@pytest.mark.parametrize("nets, expected", [
+    (["VSS", "VDD", "A", "Q", "L"], ["VSS", "VDD", "Q", "A", "L"]),
+    (["L", "A", "Q", "VDD", "VSS"], ["L", "A", "Q", "VDD", "VSS"]),
+])
+def test_spine_order_puts_quiet_nets_beside_the_supplies(nets, expected):
+    assert layout.spine_order(nets, {"L"}, {"Q"}, {"VSS", "VDD"}) == expected
+
+
+def test_spine_order_of_shared_nets_puts_logic_first_and_quiet_last():
+    assert layout.spine_order(["Q", "A", "L", "B"], {"L"}, {"Q"}, set()) == ["L", "A", "B", "Q"]
+
+
+def test_logic_devices_go_last_in_their_row_sequence():
+    sequence = [part("XL", "plogic", []), part("XA", "pmir", []), part("XS", "pswitch", []),
+                part("XB", "pcas", [])]
+    assert [d.instance["name"] for d in layout.logic_last(sequence)] == ["XA", "XB", "XL", "XS"]
+
+
 class FakeColumn:
     """Channels with fixed tracks, for the clash check."""
 

@@ -925,9 +925,13 @@ def test_break_loop_moves_one_gate_and_adds_ports():
     assert "XB O1M V3 TA VDD" in broken
 
 
-def test_break_loop_needs_exactly_one_device():
+@pytest.mark.parametrize("second", [
+    "XB O1 R2T TB VDD sg13_hv_pmos w=2u l=10u",
+    "XB O1 R2T TA VDD sg13_hv_pmos w=2u l=5u",
+], ids=["other_source", "other_length"])
+def test_break_loop_needs_exactly_one_device(second):
     text = "\n".join([".subckt blk VDD VSS OUT1", "XA O1 R2T TA VDD sg13_hv_pmos w=2u l=10u",
-                      "XB O1 R2T TB VDD sg13_hv_pmos w=2u l=10u", ".ends"])
+                      second, ".ends"])
     with pytest.raises(MeasureError, match="2 devices"):
         measure.break_loop(text, "blk", "R2T", "O1")
     with pytest.raises(MeasureError, match="0 devices"):
@@ -941,13 +945,6 @@ def test_break_loop_moves_every_finger_of_one_device():
     broken = measure.break_loop(text, "blk", "X1", "Y2")
     assert "X1 y2 brk_f b VSS" in broken and "X2 b brk_f y2 VSS" in broken
     assert "X3 x1 x1 a VSS" in broken
-
-
-def test_break_loop_refuses_two_devices_of_other_lengths():
-    text = "\n".join([".subckt blk VDD VSS OUT1", "X1 y2 x1 b VSS sg13_hv_nmos w=5.4u l=10u",
-                      "X2 y2 x1 b VSS sg13_hv_nmos w=5.4u l=5u", ".ends"])
-    with pytest.raises(MeasureError, match="2 devices"):
-        measure.break_loop(text, "blk", "X1", "Y2")
 
 
 def test_injectors_accept_drain_and_source_swapped_by_extraction():
