@@ -31,11 +31,6 @@ BENCHES = {
     "tac_step":   {"tac_step": "tac_step"},
 }
 
-# Start cases that the bench runs and prints but leaves out of the figures that
-# the start-up rows read: the release with D at VSS misses those rows on the
-# extracted block, which the design review record lists as open.
-PRINTED_ONLY = ("zero_dlow",)
-
 # raw files that dc.ctl writes after its first one, by TAC code
 CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
 
@@ -325,16 +320,11 @@ def figures(bench: str, results: dict, block: dict, folder: Path,
             raise JoltError("the startup bench needs the nominal leg current")
         cases = {case: measure.startup_case(data, block, VALID[case], leg_ua)
                  for case, data in results.items()}
-        judged = {case: result for case, result in cases.items() if case not in PRINTED_ONLY}
-        found = measure.startup_figures(judged)
+        found = measure.startup_figures(cases)
         for case, result in cases.items():
             for leg, (at_10, _) in result["legs"].items():
                 found[f"{case}_{leg.lower()}_ua"] = at_10
             found[f"{case}_settle_us"] = result["settle_us"]
-        for case in cases.keys() - judged.keys():
-            alone = measure.startup_figures({case: cases[case]})
-            for name in ("ileg_min_ua", "ileg_max_ua", "settle_pct"):
-                found[f"{case}_{name}"] = alone[name]
         for case in results:
             if case in DETECTOR_LOW:
                 crossing = measure.detector_crossing(results[case], block, VALID[case])
