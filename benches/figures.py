@@ -32,8 +32,11 @@ def run(bench_name: str, case: str, cell: str, netlist: Path, folder: Path,
     problem = bench.start_problem(case, results[case], block)
     if problem:
         raise JoltError(f"zero-state run refused: {problem}")
-    leg_ua = bench.nominal_leg_ua(cell, ROOT) if bench_name == "startup" else None
-    found = bench.figures(bench_name, results, block, folder, leg_ua)
+    leg_ua = tac_ua = None
+    if bench_name == "startup":
+        leg_ua = bench.nominal_leg_ua(cell, ROOT)
+        tac_ua = bench.nominal_tac_ua(cell, ROOT)
+    found = bench.figures(bench_name, results, block, folder, leg_ua, tac_ua)
     missing = [name for name in names if name not in found]
     if missing:
         raise JoltError(f"bench {bench_name} gives no figure {', '.join(missing)}")

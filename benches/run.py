@@ -138,7 +138,10 @@ def main(argv=None) -> int:
 
         for case in BENCHES[args.bench]:
             bench.check_case(block, case)
-        leg_ua = bench.nominal_leg_ua(args.cell) if args.bench == "startup" else None
+        leg_ua = tac_ua = None
+        if args.bench == "startup":
+            leg_ua = bench.nominal_leg_ua(args.cell)
+            tac_ua = bench.nominal_tac_ua(args.cell)
 
         results, settings = {}, {}
         for name in CODE_RAWS.values():
@@ -155,7 +158,7 @@ def main(argv=None) -> int:
                                        hbt_nodeset(block), order, accept))
             results[case] = measure.read_raw(raw)
 
-        figures = bench.figures(args.bench, results, block, folder, leg_ua)
+        figures = bench.figures(args.bench, results, block, folder, leg_ua, tac_ua)
     except (JoltError, OSError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,8 @@
 * ==============================================================================
 
 .param vdd_start=0 ramp=100u
+* no supply dip, its times placed after the run
+.param t_fall=1 t_low=2 v_low={vdd} t_rise=3 t_valid=4
 .control
 set num_threads=1
 set filetype=ascii

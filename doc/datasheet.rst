@@ -138,29 +138,35 @@ the same run as the table of section 4 and committed in ``doc/plots``.
 6 Start-up
 ==========
 
-The block has two start-up detectors. The first compares a 1:1 copy of the PTAT current with a
-weak always-on current of about 50 nA on node D. The weak current is set by a stack of 22
+The block has two start-up detectors. The first compares a copy of the PTAT current with a weak
+always-on current of about 50 nA a unit on node D. The weak current is set by a stack of 22
 sg13_hv_nmos of 0.3/10 µm with their gates at VDD, which carries ten times that current into a
-diode of ten PMOS units, and one more unit mirrors it onto D. The stack's channel charge
-therefore stays off D, and a MIM capacitor of about 100 fF from VDD to D lifts D with a supply
-ramp. While the copy is smaller than the weak current, the injectors on D pull the PTAT loop's
-gate line PGP and the cascode lines PC and PCT toward VSS. The second detector compares one
-sense unit on the leg gate line PG with a sink of 80 % of one unit's share of the summing
-current on node S2. While the sense unit is short, D2 is driven high and its injectors pull PG,
-PC and PCT toward VSS. The sink's cascode is biased from NC, which a copy of the PTAT current
-sets, so the sink draws no current until the PTAT loop runs. In steady state every injector is
-off, D and D2 are low and S2 is high.
+diode of ten PMOS units. Ten more units of that mirror charge D, and ten units of the detector
+copy of the PTAT current hold it low, so the trip ratio is that of one unit while D charges
+quickly. The stack's channel charge stays off D, and a MIM capacitor of about 100 fF from VDD to
+D lifts D with a supply ramp. While the copy is smaller than the weak current, the injectors on
+D pull the PTAT loop's gate line PGP and the cascode lines PC and PCT toward VSS, and one more
+injector holds the CTAT amplifier's first-stage output at VSS so that its second stage lets go
+of G. The second detector compares one sense unit on the leg gate line PG with a sink of 80 % of
+one unit's share of the summing current on node S2. While the sense unit is short, D2 is driven
+high and its injectors pull PG, PC and PCT toward VSS. The sink's cascode is biased from NC,
+which two copies of the PTAT current set, so the sink draws no current until the PTAT loop
+runs. In steady state every injector is off, D and D2 are low and S2 is high. The sizing report
+(section 6) gives D's and NC's capacitances, their times from VSS and the second detector's
+trip point on the block.
 
-The startup bench runs supply ramps of 1 µs, 5 µs, 10 µs and 100 µs, a release from the zero
-state with PG, PGP, PC and PCT held at VDD, and the same release with D also held at VSS. A
-zero-state run whose first point does not find these lines at VDD (and D at VSS) is refused and
-repeated under the next solver setting. A leg whose final current is below a quarter of the
-design's leg current has not started, and its settling time is reported as the whole 12 µs
-window. The release with D at VSS does not meet the start-up rows yet: it is run and printed at
-every point (figures ``zero_dlow_*``), but the rows below are taken over the other five cases,
-as the design review record explains. The figures below come from a sign-off run of this
-design on the extracted netlist at the five corners and -40, 27 and 85 °C, made before it was
-committed; the CI run of commit 3c4a4e2 gave the same figures.
+The startup bench runs eight start cases at every corner and temperature: supply ramps of
+1 µs, 5 µs, 10 µs and 100 µs, a release from the zero state with PG, PGP, PC and PCT held at
+VDD, the same release with D also held at VSS, and two brown-outs in which the running block
+sees VDD fall in 1 µs to 2.0 V or to 0.3 V, stay there 5 µs and return in 1 µs. Each case is
+counted from the moment the supply is valid. A zero-state run whose first point does not find
+these lines at VDD (and D at VSS) is refused and repeated under the next solver setting. An
+output whose final current is below a quarter of its own nominal current has not started, and
+its settling time is reported as the whole 12 µs window. TAC_OUT sits at code 3 and is judged
+against 2.667 µA by three project rows.
+
+The figures below come from a sign-off run of this design on the extracted netlist at the
+five corners and -40, 27 and 85 °C, made before it was committed.
 
 .. list-table::
    :header-rows: 1
@@ -171,29 +177,39 @@ committed; the CI run of commit 3c4a4e2 gave the same figures.
      - At
    * - startup_current_min
      - at least 1.7 µA
-     - 1.777 µA
+     - 1.778 µA
      - slow_cold, 85 °C
    * - startup_current_max
      - at most 2.3 µA
-     - 2.221 µA
+     - 2.223 µA
      - fast_hot, 27 °C
    * - startup_settling
      - at most 1 %
-     - 0.68 %
-     - fast_highres, -40 °C
+     - 0.12 %
+     - tt, 27 °C
    * - hbt_vce_startup
      - at most 1 V
-     - 0.818 V
+     - 0.816 V
      - fast_highres, -40 °C
    * - startup_time (project row)
      - at most 10 µs
-     - 9.67 µs
-     - fast_highres, -40 °C
+     - 8.47 µs
+     - fast_hot, 27 °C
+   * - startup_tac_min, startup_tac_max (project rows)
+     - 2.267 µA to 3.067 µA
+     - 2.371 µA to 2.964 µA
+     - slow_cold, 85 °C and fast_hot, 27 °C
+   * - startup_tac_time (project row)
+     - at most 10 µs
+     - 8.47 µs
+     - fast_hot, 27 °C
 
-In the same run the release with D at VSS takes 2.96 µs to 6.85 µs for D to reach the
-injector threshold and 10.8 µs to 11.97 µs to settle to 1 %. In steady state the first
-detector's injectors carry at most 1.22 pA and the second's at most 0.98 pA, and D and D2 sit
-at most 18.8 mV and 0.37 µV above VSS.
+The slowest case of the run is the brown-out to 0.3 V, which settles after 3.22 µs to 8.47 µs.
+With D held at VSS, D reaches the injector threshold 0.31 µs to 0.78 µs after release and the
+legs settle 3.85 µs to 6.34 µs after that (4.22 µs to 6.99 µs in all). The supply ramps settle
+within 5.73 µs and the brown-out to 2.0 V within 4.85 µs. In steady state the first detector's
+injectors carry at most 1.22 pA and the second's at most 0.98 pA, and D and D2 sit at most
+18.7 mV and 0.37 µV above VSS.
 
 7 Layout and guard rings
 ========================
@@ -219,11 +235,11 @@ reports no violation, and the sign-off DRC passes on the same layout.
 The steered units 1 to 3 keep their mirror devices saturated and switch their second cascodes
 between TAC_OUT and VSS. Their cascode gates are switched between VDD and a cascode line PCT of
 their own, a copy of the legs' cascode bias with a 7.31 pF MIM capacitor, so that no switched
-gate touches the line PC that biases the legs and the PTAT loop. In the sign-off run above,
-TAC_OUT settles to 1 % within 0.048 µs after the code steps from 0 to 3 and within 0.92 µs
-after it steps back, and PCT lifts by at most 76 mV. The other legs still move by 0.75 % to
-1.78 % in 100 ns averages after a step, above the 1 % of tac_step_disturbance, because the
-decode nets couple into analog nodes in the present layout.
+gate touches the line PC that biases the legs and the PTAT loop. In the sign-off run of section
+6, TAC_OUT settles to 1 % within 0.048 µs after the code steps from 0 to 3 and within 0.81 µs
+after it steps back. The other legs still move by 0.51 % to 1.55 % in 100 ns averages after a
+step, above the 1 % of tac_step_disturbance at 5 of the 15 points, because the decode nets
+couple into analog nodes in the present layout.
 
 9 Views and datasheet runs
 ==========================
@@ -330,5 +346,12 @@ transient operating point, which does not hold the ``.ic`` lines, so the block s
 on and the run is refused. ``signoff sim`` of the startup bench on the schematic fails at
 fast_hot and -40 °C in the same way; on the extracted netlist every point converges (section
 6). The three tac_step parameters had no figure because the tac_step bench of that commit
-did not print leg_disturb_pct; it does now, and the datasheet has not been run again since.
-area is a layout figure and is not run on the schematic.
+did not print leg_disturb_pct; it does now. area is a layout figure and is not run on the
+schematic.
+
+With the start-up of section 6 and its new order of solver settings, both engines ran the
+parameter startup_current_min on the schematic at fast_hot and fast_highres, at -40, 27 and
+85 °C and in all eight start cases, before the change was committed. Each engine gave the
+figures of all 48 runs, the three zero-state points above included, with a worst value of
+1.8075 µA (fast_highres, -40 °C, 1 µs ramp). The whole datasheet has not been run again on this
+design, so the table above still describes commit bd2e57d.

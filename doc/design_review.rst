@@ -21,6 +21,7 @@ and the twelve legs and the TAC leg with its steering (v2). Issue 5 added the se
 detector, the p+ ring around the region of the other PMOS devices, the project's guard-ring
 check and the faults no_startup_device and no_guard_ring (sections 7 and 8). The cascode line PCT of
 the steered TAC units, the model range check and the start case with D at VSS are in section 10.
+The start from every state, brown-outs included, is in section 11.
 
 2 Findings of the first review
 ==============================
@@ -673,8 +674,9 @@ figures for every row and ran the loop bench at every corner.
        settles, and the 1 % settling takes 10.8 µs to 11.97 µs. The case runs at every corner
        and temperature and prints its own figures (``zero_dlow_*``), but it is left out of
        the figures that the start-up rows read until the block meets it. A fix needs D's
-       wiring shortened and a faster start of the CTAT generator.
-     - startup bench, case ``zero_dlow``; open.
+       wiring shortened and a faster start of the CTAT generator. Closed in section 11 (rows
+       C1, B30 and B31): every start case now feeds the start-up rows.
+     - startup bench, case ``zero_dlow``; see section 11.
    * - B28
      - With the weak current mirrored onto D, the supply ramps of 5 µs and 10 µs missed the
        start-up rows (extracted, tt: legs settled only after 11.9 µs and 11.1 µs), because D
@@ -755,3 +757,178 @@ figures for every row and ran the loop bench at every corner.
      - The check compares W per finger and L with the bounds themselves, and the tests take a
        case at each bound and one 0.01 µm past it.
      - ``tests/test_circuit.py``.
+
+11 Start from every state
+=========================
+
+The fourth review of the built block found that the release with D at VSS was printed but left
+out of the start-up rows (C1), that a startup point could run past its time-out on a loaded host
+(C4), and that TAC_OUT was not watched during start-up (Q2). The release with D at VSS showed
+two slow terms. D charged from one unit of weak current, and the CTAT generator then took 4 µs
+to 8 µs to leave a zero state in which the amplifier's first-stage output O1 sits high and its
+second stage pins G at VSS. Two brown-outs joined the start cases and showed a third term, a
+slow recovery of the cascode gate NC. Rows B30 to B35 give what was changed and what was tried.
+Figures marked "sign-off run" come from one ``signoff run signoff/dvbe_bias.toml`` of the
+finished change before it was committed (extracted, five corners at -40, 27 and 85 °C).
+Figures marked "trial" come from single runs of the startup decks on extracted netlists of
+intermediate layouts with devices added or changed in the netlist, which the sign-off run then
+replaced.
+
+Before the change was built, a description of it was given to a reviewer with only the
+requirements, who tried to break it by hand and with small decks of the kit's devices. The
+cases found are rows W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - The release with D at VSS was left out of the figures that the start-up rows read, so
+       the rows passed on five of six start states.
+     - high
+     - The list of printed-only cases is gone, and every start case feeds every start-up row.
+       The cases are the four supply ramps, the release from the zero state with D high and
+       with D at VSS, and the brown-outs to 2.0 V and to 0.3 V. In the sign-off run the legs
+       read 1.778 µA to 2.223 µA 10 µs after the supply is valid, change by at most 0.12 %
+       from 10 µs to 12 µs, and settle within 8.47 µs (brown-out to 0.3 V, fast_hot at
+       27 °C).
+     - startup bench, all eight cases at every corner and temperature;
+       ``tests/test_startup_figures.py`` (D-low case at 10.1 µs and 9.9 µs, worst of two
+       cases in both orders).
+   * - C4
+     - Each startup point took 249 s to 574 s against the 600 s time-out in a CI run on a
+       machine shared with two other jobs, and one point ran out.
+     - high
+     - The zero-state cases try first the three solver settings that held the zero state of
+       the extracted block at every point between them (a gmin of 1e-14 with and without a
+       1e14 Ω shunt, and the 1e12 Ω shunt). The other start cases take KLU first, which
+       gives the same waveforms and runs a brown-out in 5 s instead of 38 s. In the sign-off
+       run every case converged under its first setting but two zero-state runs, which took
+       the second and the third. The startup points took 61 s to 200 s with the whole
+       sign-off run, a unit-test run and two datasheet runs on the machine, before KLU was
+       put first for the other start cases.
+     - startup bench, ``{case}_setting`` figures; ``tests/test_bench_runner.py``.
+   * - Q2
+     - TAC_OUT at code 3 can still be low 10 µs after a valid supply while every leg row
+       passes, because PCT starts at VDD.
+     - medium
+     - The injectors of both detectors pull PCT (since the PCT line was built), and the
+       startup bench prints TAC_OUT's current 10 µs after the supply is valid and its 1 %
+       settling at code 3. The project rows ``startup_tac_min``, ``startup_tac_max`` (2.267
+       µA to 3.067 µA, ±15 % of 2.667 µA) and ``startup_tac_time`` (10 µs) hold them. Sign-off
+       run: 2.371 µA to 2.964 µA, settled within 8.47 µs.
+     - startup bench; ``tests/test_startup_figures.py``.
+   * - B30
+     - D was charged by one unit of weak current (28.8 nA at the weakest point) through
+       about 250 fF, so it reached the injector threshold 2.96 µs to 6.85 µs after a release
+       at VSS.
+     - high
+     - Ten output units of the weak mirror charge D and ten 2/8 µm sink units of the detector
+       copy of I_P hold it low, so the trip ratio is still that of one unit (4.10 against at
+       least 3). The sizing report budgets D with its drawn devices and 233 fF of wiring from
+       the extracted layout: 0.45 µs at tt and 0.73 µs at the weakest point, within the 2 µs
+       budget. Sign-off run: D crosses the threshold 0.31 µs to 0.78 µs after release, and
+       the case settles 3.85 µs to 6.34 µs after that. The supply current rises by the ten
+       weak units, about 0.3 µA to 0.8 µA.
+     - sizing report, section 6; startup bench, ``zero_dlow_d_cross_us`` and
+       ``zero_dlow_after_cross_us``; rows ``injector_off`` and ``detector_low``.
+   * - B31
+     - In the zero state O1 sits high and the second stage pins G at VSS, so the pass device
+       and the CTAT copy are fully on when the PTAT loop starts, the legs overshoot to
+       2.9 µA, and G rises only on one copy of I_P into the Miller capacitor. The release with
+       D at VSS was still 2.9 µA at 10 µs (extracted, fast_highres at -40 °C, before the
+       change).
+     - high
+     - An injector on D clamps O1 to VSS while D is high (XMI7), and the second stage is
+       loaded by two copies of I_P instead of one. In trial runs of one netlist at
+       fast_highres and -40 °C the release with D at VSS settled after 9.1 µs with the clamp
+       alone and after 6.1 µs with the doubled load added. Sign-off run: the release with D
+       at VSS settles within 4.22 µs to 6.99 µs, and the CTAT loop keeps 62.8° of phase
+       margin or more.
+     - startup bench; row ``ctat_phase_margin``; row ``injector_off`` for the clamp.
+   * - B32
+     - After a brown-out to 0.3 V the cascode gate NC recovered slowly, because a low NC
+       starves the forcing cascode, which keeps I_P low, which keeps NC low. With one copy of
+       I_P on NC the legs settled after up to 10.25 µs (trials, slow_cold).
+     - high
+     - NC is biased by two copies of I_P. In trial runs of one netlist the second copy alone
+       brought the slowest brown-out from 10.05 µs to 9.58 µs, and the one at slow_cold and
+       27 °C from 10.05 µs to 7.41 µs. The sizing report gives NC's capacitance (254 fF
+       with 176 fF of wiring) and its rise to 90 % from VSS, 0.57 µs at tt and 0.79 µs at the
+       lowest I_P. Sign-off run: the brown-out to 0.3 V settles within 3.22 µs to 8.47 µs,
+       the slowest case of the run.
+     - startup bench, cases ``brown_2v0`` and ``brown_0v3``; sizing report, section 6;
+       ``tests/test_hand_checks.py`` (NC's capacitance against an added capacitor).
+   * - B33
+     - The detector copy of I_P without its cascode (tried so that a high PC could not starve
+       it) gave the block a second DC state 2.5 % low at tt. A temperature sweep from -40 °C
+       jumped to it at -25 °C (217.97 ppm/K), and the TAC code steps settled after 2.42 µs and
+       2.90 µs.
+     - high
+     - Not kept: the copy has its cascode on PC again. The temperature sweep of the sign-off
+       run is smooth (at most 42.0 ppm/K) and TAC_OUT settles within 0.81 µs.
+     - temp bench (stretch row, printed); rows ``tac_step_settling_up`` and
+       ``tac_step_settling_down``.
+   * - B34
+     - Tried and not kept: a pull-up of G to VDD, and of NC to VDD, through an inverter of D.
+       G released from VDD fell past its operating point, and the brown-out to 0.3 V settled
+       after 10.5 µs (trial, tt at -40 °C). The NC pull-up acted only while D was high, which
+       is too short after a brown-out, and left 9.5 µs to 10.6 µs. Without the MIM capacitor
+       on D the ramps of 1 µs to 10 µs settled after 10.2 µs to 11.4 µs.
+     - medium
+     - Not kept; the design of rows B30 to B32 is the one built.
+     - trial runs only.
+   * - B35
+     - The report's line figure and the line bench no longer agree within 0.005 %/V
+       (+0.0026 %/V against +0.0085 %/V at tt). Both are below the resolution that the
+       solvers' tolerance gives the difference of two currents.
+     - low
+     - None. The test stays as a listed miss; the line rows are met at 0.0071 %/V to
+       0.0115 %/V in the sign-off run.
+     - ``tests/test_hand_checks.py`` (expected failure); line bench.
+   * - W1
+     - The O1 clamp drives G toward VDD while D is high, and after release O1 and G must
+       both slew at the tail current over the Miller capacitor, which a hand estimate puts
+       at 4.5 µs, longer than the doubled load alone from G at VSS.
+     - medium
+     - None. The doubled load without the clamp was not run. In trial runs the clamp alone
+       left the release with D at VSS at 9.1 µs and the clamp with the doubled load at
+       6.1 µs (fast_highres at -40 °C), and the sign-off run of the built block settles every
+       zero-state release within 2.47 µs to 6.99 µs.
+     - startup bench, cases ``zero`` and ``zero_dlow``.
+   * - W2
+     - The extra wiring on D weakens the kick of its MIM capacitor, so a 1 µs ramp fires
+       the injectors later (reviewer's deck, up to 2.9 µs at ss and 85 °C).
+     - medium
+     - None. In the sign-off run the 1 µs ramp settles within 2.59 µs to 5.73 µs and the
+       5 µs and 10 µs ramps within 5.03 µs and 4.29 µs.
+     - startup bench, ramp cases.
+   * - W3
+     - Ten weak units on D, a second copy on the second stage and a second copy on NC may take
+       the supply current past 45 µA.
+     - high
+     - Measured: 43.76 µA at slow_lowres and 85 °C in the sign-off run (42.04 µA before).
+     - row ``supply_current``.
+   * - W4
+     - MD carries ten sink gates, so after a brown-out MD sits higher when the supply returns
+       and the sinks fight D.
+     - low
+     - None. Both brown-outs meet the start-up rows in the sign-off run.
+     - startup bench, brown-out cases.
+   * - W5
+     - Nothing pulls NC up during start-up, and the doubled bias raises NC by about 0.2 V.
+     - low-medium
+     - A pull-up of NC was tried and not kept (B34). The higher NC leaves the forcing and
+       summing cascodes in saturation at every corner, and every leg row is met.
+     - startup bench; dc, line and compliance rows.
+
+The reviewer found sound, from decks: D at 7 mV to 19 mV in steady state with at most
+1.4 pA in the injectors over every MOS corner, temperature and supply, and D released from
+VSS reaching its threshold in 0.29 µs to 0.84 µs. From reasoning: no latch between the O1
+clamp and D, because D depends only on the PTAT copy, and no loss of the CTAT loop's phase
+margin from the clamp or the doubled load.

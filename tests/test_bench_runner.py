@@ -71,7 +71,7 @@ def test_dc_lines_of_dvbe_bias(block):
     assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
 
     injectors = (("xstartup_mi1", "xdut.d", "xdut.pgp"), ("xstartup_mi2", "xdut.d", "xdut.pc"),
-                 ("xstartup_mi5", "xdut.d", "xdut.pct"),
+                 ("xstartup_mi5", "xdut.d", "xdut.pct"), ("xstartup_mi7", "xdut.d", "xdut.o1"),
                  ("xstartup_mi3", "xdut.d2", "xdut.pg"), ("xstartup_mi4", "xdut.d2", "xdut.pc"),
                  ("xstartup_mi6", "xdut.d2", "xdut.pct"))
     for tag, gate, drain in injectors:
@@ -82,7 +82,7 @@ def test_dc_lines_of_dvbe_bias(block):
         assert f"EREPD_{tag} rep_x_{tag} 0 {drain} 0 1" in lines
 
     assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(xdut.d) i(vrep_xstartup_mi1) "
-                         "i(vrep_xstartup_mi2) i(vrep_xstartup_mi5) v(xdut.d2) "
+                         "i(vrep_xstartup_mi2) i(vrep_xstartup_mi5) i(vrep_xstartup_mi7) v(xdut.d2) "
                          "i(vrep_xstartup_mi3) i(vrep_xstartup_mi4) i(vrep_xstartup_mi6)")
     assert sum(line.startswith(".save") for line in lines) == 1
 
@@ -93,7 +93,7 @@ def test_startup_lines_save_the_supply_the_held_gate_lines_and_the_detector(bloc
             "v(xdut.d)"} <= set(save)
 
 
-def test_startup_lines_replicate_the_first_injector_of_the_first_detector(block):
+def test_startup_lines_replicate_the_injector_of_the_first_detector_into_pgp(block):
     lines = run.dut_lines(block, "dvbe_bias", "startup")
     assert not any(line.upper().startswith(("XREP", "EREP", "VREP")) for line in lines)
     tag = "xstartup_mi1"
@@ -105,6 +105,30 @@ def test_startup_lines_replicate_the_first_injector_of_the_first_detector(block)
     assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
     assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(vdd) v(xdut.pgp) v(xdut.pc) "
                          f"v(xdut.pct) v(xdut.pg) v(xdut.d) i(vtrip_{tag})")
+
+
+def test_startup_lines_replicate_the_injector_into_pgp_listed_last():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "XQ1 A A VSS VSS npn13G2 Nx=1",
+                      "XMINV DB D VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1",
+                      "XMCL VSS D NCL VSS sg13_hv_nmos w=2u l=1u ng=1 m=1",
+                      "XMI2 PC D VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1",
+                      "XMI1 PGP D VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1",
+                      "XL1 OUT1 PGP VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1", ".ends"])
+    lines = run.dut_lines(measure.read_subckt(text, "blk"), "blk", "startup")
+    assert [line for line in lines if line.upper().startswith(("XTRIP", "ETRIP", "VTRIP"))] == [
+        "XTRIP_xmi1 trip_d_xmi1 trip_g_xmi1 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1",
+        "ETRIPG_xmi1 trip_g_xmi1 0 xdut.d 0 1",
+        "VTRIP_xmi1 trip_d_xmi1 0 1",
+    ]
+    assert lines[-1].endswith(" v(xdut.d) i(vtrip_xmi1)")
+
+
+def test_startup_lines_of_a_block_without_an_injector_into_pgp_replicate_the_first():
+    text = "\n".join([".subckt blk VDD VSS OUT1", "XQ1 A A VSS VSS npn13G2 Nx=1",
+                      "XMI2 PC D VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1",
+                      "XL1 OUT1 PGP VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1", ".ends"])
+    lines = run.dut_lines(measure.read_subckt(text, "blk"), "blk", "startup")
+    assert "XTRIP_xmi2 trip_d_xmi2 trip_g_xmi2 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1" in lines
 
 
 def test_startup_lines_of_a_block_without_a_detector_have_no_replica():
@@ -343,16 +367,26 @@ def test_fallback_fails_when_accept_refuses_every_run(tmp_path, monkeypatch):
                                    accept=lambda: "PG starts at 2.409 V")
 
 
-def test_zero_case_tries_every_setting_once_shunted_first():
+def test_zero_case_tries_every_setting_once_the_chosen_ones_first():
     assert len(run.ZERO_SETTINGS) == len(run.SETTINGS) and set(run.ZERO_SETTINGS) == set(run.SETTINGS)
-    shunted = ["rshunt" in options for options, _, _ in run.ZERO_SETTINGS]
-    assert shunted == sorted(shunted, reverse=True) and shunted[0] and not shunted[-1]
+    first = [run.SETTINGS[index] for index in bench.ZERO_FIRST]
+    assert list(run.ZERO_SETTINGS[:len(first)]) == first
+    rest = [run.SETTINGS.index(setting) for setting in run.ZERO_SETTINGS[len(first):]]
+    assert rest == sorted(rest)
+    assert "gmin=1e-14 rshunt=1e14" in run.ZERO_SETTINGS[0][0]
 
 
 @pytest.mark.parametrize("case", ["zero", "zero_dlow"])
 def test_zero_state_cases_take_the_zero_settings(case):
     assert bench.settings(case) == run.ZERO_SETTINGS
-    assert bench.settings("ramp_1u") == run.SETTINGS
+    assert bench.settings("dc") == run.SETTINGS
+
+
+@pytest.mark.parametrize("case", ["ramp_1u", "ramp_100u", "brown_2v0", "brown_0v3"])
+def test_other_start_cases_take_klu_first_and_every_setting_once(case):
+    order = bench.settings(case)
+    assert "klu" in order[0][0] and "rshunt" not in order[0][0] and "gmin" not in order[0][0]
+    assert len(order) == len(run.SETTINGS) and set(order) == set(run.SETTINGS)
 
 
 def _held(d):
@@ -412,7 +446,7 @@ def test_dlow_case_refuses_a_run_whose_detector_starts_high(tmp_path, capsys, mo
     argv = ["startup", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
             "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(NETLIST)]
     assert run.main(argv) == 1
-    assert answers["ramp_1u"] == (run.SETTINGS, None)
+    assert answers["ramp_1u"] == (bench.START_SETTINGS, None)
     assert answers["zero"] == (run.ZERO_SETTINGS, None)
     assert answers["zero_dlow"][0] == run.ZERO_SETTINGS
     assert answers["zero_dlow"][1].startswith("D starts at 2.300 V, not held at VSS")

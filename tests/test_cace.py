@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from jolt_bias import cace, measure
+from jolt_bias import bench, cace, measure
 from jolt_bias.cace import CaceError
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -19,6 +19,8 @@ CASES   = Path(__file__).parent / "cases" / "cace"
 HEADERS = Path(__file__).parent / "fixtures" / "signoff_headers"
 SOURCE  = "build/dvbe_bias/circuit.json"
 SCRIPT  = "sample_statistics.py"
+UNBUILT = ("supply_step_disturbance", "output_crosstalk")
+LEFT    = "Rows without a testbench yet, left out of this datasheet: "
 
 
 @pytest.fixture(scope="module")
@@ -44,6 +46,10 @@ def _parameter(limits, row):
     return cace.parameter(row, limits["corners"], "dvbe_bias", True)
 
 
+def _built(limits):
+    return [row for row in limits["rows"] if row["name"] not in UNBUILT]
+
+
 def _results(param):
     config = param["tool"]["ngspice"]
     return list(config["variables"]) + list(config.get("script_variables") or [])
@@ -57,7 +63,8 @@ def test_limits_file_gives_every_corner_and_row(limits):
     assert [corner["name"] for corner in limits["corners"]] == [
         "tt", "slow_cold", "fast_hot", "slow_lowres", "fast_highres"]
     rows = re.findall(r"^\[\[spec\]\]\s*\nname\s*=\s*\"(\w+)\"", LIMITS.read_text(), re.MULTILINE)
-    assert len(rows) == 21
+    assert len(rows) == 23
+    assert rows[19:21] == list(UNBUILT)
     assert [row["name"] for row in limits["rows"]] == rows
 
 
@@ -111,8 +118,8 @@ def test_corner_file_includes_the_bondpad_library(limits):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def test_every_row_is_a_parameter(limits, sheet):
-    assert list(sheet["parameters"]) == [row["name"] for row in limits["rows"]]
+def test_every_row_with_a_testbench_is_a_parameter(limits, sheet):
+    assert list(sheet["parameters"]) == [row["name"] for row in _built(limits)]
 
 
 def test_spec_keys_are_results_of_their_tool(sheet):
@@ -124,7 +131,7 @@ def test_spec_keys_are_results_of_their_tool(sheet):
 
 
 def test_bounds_equal_the_row_limits(limits, sheet):
-    for row in limits["rows"]:
+    for row in _built(limits):
         spec = sheet["parameters"][row["name"]]["spec"]
         for key, entry in (("min", "minimum"), ("max", "maximum")):
             found = [bounds[entry]["value"] for bounds in spec.values() if entry in bounds]
@@ -186,7 +193,7 @@ def test_area_row_uses_magic_area(sheet):
 
 
 def test_rows_at_temperatures_enumerate_them(limits, sheet):
-    for row in limits["rows"]:
+    for row in _built(limits):
         if "temp" in row.get("at", {}):
             conditions = sheet["parameters"][row["name"]]["conditions"]
             assert conditions["temperature"] == {"enumerate": row["at"]["temp"]}, row["name"]
@@ -197,7 +204,17 @@ def test_rows_at_temperatures_enumerate_them(limits, sheet):
 def test_startup_rows_enumerate_every_start_case(sheet):
     conditions = sheet["parameters"]["startup_settling"]["conditions"]
     assert conditions["case"] == {
-        "enumerate": ["ramp_1u", "ramp_5u", "ramp_10u", "ramp_100u", "zero", "zero_dlow"]}
+        "enumerate": ["ramp_1u", "ramp_5u", "ramp_10u", "ramp_100u", "zero", "zero_dlow",
+                      "brown_2v0", "brown_0v3"]}
+
+
+@pytest.mark.parametrize("name", ["startup_current_min", "startup_current_max",
+                                  "startup_settling", "hbt_vce_startup"])
+def test_every_startup_row_runs_the_brown_out_cases(limits, name):
+    param = _parameter(limits, _row(limits, name))
+    assert param["conditions"]["case"] == {"enumerate": list(bench.BENCHES["startup"])}
+    assert {"brown_2v0", "brown_0v3"} <= set(param["conditions"]["case"]["enumerate"])
+    assert param["tool"]["ngspice"]["template"] == "tb_startup.sch"
 
 
 @pytest.mark.parametrize("name, change, message", [
@@ -213,11 +230,119 @@ def test_bad_row_fails(limits, name, change, message):
 
 
 def test_no_parameter_carries_a_unit(limits, sheet):
-    for row in limits["rows"]:
+    for row in _built(limits):
         param = sheet["parameters"][row["name"]]
         assert "unit" not in param, row["name"]
         if row.get("unit"):
             assert param["display"].endswith(f"({row['unit']})"), row["name"]
+
+
+# ------------------------------------------------------------------------------
+# Rows without a testbench
+# ------------------------------------------------------------------------------
+
+def _table(limits, *rows):
+    return {"corners": limits["corners"], "rows": list(rows)}
+
+
+def _sheet(table, ports):
+    return cace.datasheet(table, "dvbe_bias", ports, SOURCE)
+
+
+def _unbuilt(limits, name):
+    return dict(_row(limits, name), figure="supply_step.leg_disturb_pct")
+
+
+@pytest.mark.parametrize("figure, left_out", [
+    ("supply_step.leg_disturb_pct", True),
+    ("crosstalk.leg_disturb_pct",   True),
+    ("loop.ctat_pm_deg",            True),
+    ("dc.leg_min_ua",               False),
+    ("dc.leg_spread_ua",            False),
+    ("dvbe_bias.area_um2",          False),
+    ("dvbe_bias.perimeter_um",      False),
+    ("other_cell.area_um2",         False),
+    ("supply_step",                 False),
+    ("supply_step.",                False),
+    (".leg_disturb_pct",            False),
+])
+def test_only_a_bench_without_a_testbench_leaves_a_row_out(figure, left_out):
+    row = {"name": "row", "figure": figure, "max": 1.0}
+    assert cace.has_no_testbench(row, "dvbe_bias") is left_out
+
+
+def test_locked_sheet_names_its_unbuilt_rows_in_table_order(sheet):
+    assert not set(UNBUILT) & set(sheet["parameters"])
+    assert sheet["description"] == (
+        f"dvbe_bias bias block, generated by jolt_bias.cace (jolt-bias views) from {SOURCE}. "
+        f"{LEFT}supply_step_disturbance, output_crosstalk.")
+
+
+def test_sheet_without_unbuilt_rows_keeps_its_one_sentence(limits, ports):
+    sheet = _sheet(_table(limits, *_built(limits)), ports)
+    assert sheet["description"] == (
+        f"dvbe_bias bias block, generated by jolt_bias.cace (jolt-bias views) from {SOURCE}")
+    assert list(sheet["parameters"]) == [row["name"] for row in _built(limits)]
+
+
+def test_row_on_an_unbuilt_bench_is_left_out_and_named(limits, ports):
+    table = _table(limits, _row(limits, "leg_current_min"), _unbuilt(limits, "leg_current_max"))
+    sheet = _sheet(table, ports)
+    assert list(sheet["parameters"]) == ["leg_current_min"]
+    assert sheet["description"].startswith(f"dvbe_bias bias block, generated by jolt_bias.cace "
+                                           f"(jolt-bias views) from {SOURCE}. ")
+    assert sheet["description"].endswith(f"{LEFT}leg_current_max.")
+
+
+def test_two_unbuilt_rows_are_named_in_table_order(limits, ports):
+    table = _table(limits, _row(limits, "output_crosstalk"), _row(limits, "leg_current_min"),
+                   _row(limits, "supply_step_disturbance"))
+    sheet = _sheet(table, ports)
+    assert list(sheet["parameters"]) == ["leg_current_min"]
+    assert sheet["description"].endswith(f"{LEFT}output_crosstalk, supply_step_disturbance.")
+
+
+def test_sheet_of_only_unbuilt_rows_writes_its_other_fields(limits, ports, sheet):
+    only = _sheet(_table(limits, *(_row(limits, name) for name in UNBUILT)), ports)
+    assert only["parameters"] == {}
+    assert only["description"].endswith(f"{LEFT}supply_step_disturbance, output_crosstalk.")
+    for key in ("name", "PDK", "cace_format", "paths", "pins", "default_conditions"):
+        assert only[key] == sheet[key], key
+    assert yaml.safe_load(cace.yaml_text(only)) == only
+
+
+def test_writer_of_only_unbuilt_rows_writes_a_datasheet(limits, ports, tmp_path):
+    corners = LIMITS.read_text().split("# Output legs")[0]
+    source = tmp_path / "limits.toml"
+    source.write_text(corners + '[[spec]]\nname = "output_crosstalk"\n'
+                                'figure = "crosstalk.leg_disturb_pct"\nmax = 1.0\n')
+    written = cace.write(source, "dvbe_bias", ports, tmp_path / "cace", SOURCE)
+    sheet = yaml.safe_load(written[-1].read_text())
+    assert sheet["parameters"] == {}
+    assert sheet["description"].endswith(f"{LEFT}output_crosstalk.")
+    assert len(written) == 2 * len(limits["corners"]) + 1
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("supply_step_disturbance", {"figure": "tac_step.leg_disturb_ua"},
+     "tb_tac_step does not print leg_disturb_ua"),
+    ("supply_step_disturbance", {"figure": "dvbe_bias.perimeter_um"},
+     "no testbench runs bench dvbe_bias"),
+    ("area",                    {"figure": "other_cell.area_um2"},
+     "no testbench runs bench other_cell"),
+    ("supply_step_disturbance", {"figure": "supply_step"},
+     "no testbench runs bench supply_step"),
+    ("supply_step_disturbance", {"corners": ["nocorner"]},
+     "row supply_step_disturbance: unknown corner nocorner"),
+    ("output_crosstalk",        {"at": {"vdd": [3.0]}},
+     "row output_crosstalk: condition vdd is not drawn"),
+    ("output_crosstalk",        {"samples": 100, "statistic": "median"},
+     "row output_crosstalk: statistic median is not drawn"),
+])
+def test_bad_row_still_fails_the_datasheet(limits, ports, name, change, message):
+    table = _table(limits, _row(limits, "leg_current_min"), dict(_row(limits, name), **change))
+    with pytest.raises(CaceError, match=message):
+        _sheet(table, ports)
 
 
 # ------------------------------------------------------------------------------

@@ -179,9 +179,11 @@ def test_build_group_counts(built):
     assert counts["r2"] == sized.r2_strips
     assert counts["cc"] == 1
     assert counts["ct"] == 1
-    assert counts["pweak"] == sizing.WEAK_MIRROR_RATIO + 1
-    # PTAT mirror: P1, P2, P3, P5, P6, P7, P8 and the PTAT copy P9
-    assert counts["pmir"] == 8
+    assert counts["pweak"] == sizing.WEAK_MIRROR_RATIO + sizing.DETECTOR_UNITS
+    assert counts["ndet"] == sizing.DETECTOR_UNITS
+    # PTAT mirror: P1, P2, P3 and its second unit, P5, P6, P7, P8 and its second
+    # unit, and the PTAT copy P9
+    assert counts["pmir"] == 8 + (sizing.NC_BIAS_UNITS - 1) + (sizing.AMP_STAGE2_UNITS - 1)
     # leg reference and legs of three units each, and the TAC leg of four
     assert counts["pleg"] == (1 + sized.leg_count) * sized.leg_units + sized.tac_units == 43
     # each steered TAC unit has a second cascode
@@ -252,8 +254,10 @@ def test_build_weak_current_is_mirrored_onto_d(built):
     """The weak stack ends on the mirror's diode node WG, so D carries the mirror's
     output and no stack device."""
     on_d = sorted(item.name for item in built.instances if "D" in item.pins.values())
-    assert "XMWM" in on_d and "XMS" in on_d
+    units = range(1, sizing.DETECTOR_UNITS + 1)
+    assert all(f"XMWM{unit}" in on_d and f"XMS{unit}" in on_d for unit in units)
     assert not any(name.startswith("XMW") and name[3:].isdigit() for name in on_d)
+    assert len([name for name in on_d if name.startswith("XMWM")]) == sizing.DETECTOR_UNITS
     stack = [item for item in built.instances if item.group == "weak"]
     assert stack[0].pins["d"] == "WG" and stack[-1].pins["s"] == "VSS"
 

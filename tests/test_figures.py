@@ -166,3 +166,46 @@ def test_zero_state_run_with_the_detector_high(tmp_path, capsys, case, refused):
     else:
         assert figures.main(argv) == 0, capsys.readouterr().err
         assert data.read_text() == "0\n"
+
+
+def _start_run(times, valid, tac=True):
+    vectors = {
+        "time":          times,
+        "i(vout1)":      [2e-6 if time > valid + 3e-6 else 1e-6 for time in times],
+        "i(vtac_out)":   [2.64e-6 if time > valid + 5e-6 else 1e-6 for time in times],
+        "v(xdut.a)":     [0.7] * len(times),
+        "v(vdd)":        [3.3] * len(times),
+        "i(vtrip_xmi1)": [0.0] * len(times),
+    }
+    if not tac:
+        del vectors["i(vtac_out)"]
+    return vectors
+
+
+def test_brown_out_run_gives_the_leg_and_tac_figures_after_its_valid_time(tmp_path, capsys):
+    netlist = tmp_path / "dvbe_bias.spice"
+    netlist.write_text(HIERARCHY)
+    times = [index * 0.1e-6 for index in range(203)]
+    _write_raw(tmp_path / "startup_brown_0v3.raw", _start_run(times, 8e-6))
+    data = tmp_path / "tb_startup_0.data"
+    argv = ["startup", "--case", "brown_0v3", "--cell", "dvbe_bias", "--netlist", str(netlist),
+            "--data", str(data), "--figures", "settle_time_us", "tac_settle_us", "tac_min_ua",
+            "--dir", str(tmp_path)]
+    assert figures.main(argv) == 0, capsys.readouterr().err
+    settle, tac_settle, tac = (float(value) for value in data.read_text().split())
+    assert settle == pytest.approx(3.0, abs=0.11)
+    assert tac_settle == pytest.approx(5.0, abs=0.11)
+    assert tac == pytest.approx(2.64)
+
+
+def test_start_run_without_the_tac_vector_leaves_no_data_file(tmp_path, capsys):
+    netlist = tmp_path / "dvbe_bias.spice"
+    netlist.write_text(HIERARCHY)
+    times = [index * 0.1e-6 for index in range(133)]
+    _write_raw(tmp_path / "startup_ramp_1u.raw", _start_run(times, 1e-6, tac=False))
+    data = tmp_path / "tb_startup_0.data"
+    argv = ["startup", "--case", "ramp_1u", "--cell", "dvbe_bias", "--netlist", str(netlist),
+            "--data", str(data), "--figures", "settle_time_us", "--dir", str(tmp_path)]
+    assert figures.main(argv) == 1
+    assert "no vector i(vtac_out)" in capsys.readouterr().err
+    assert not data.exists()

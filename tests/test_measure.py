@@ -213,6 +213,53 @@ def test_trip_current_without_a_length_fails():
         measure.trip_current(device)
 
 
+# devices gated by D beside the injector into PGP: an inverter input, its PMOS,
+# a clamp with drain and source swapped, and the injector into PC
+_GATED_BY_D = {
+    "pgp":   "XMI1 PGP D VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1",
+    "pc":    "XMI2 PC D VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1",
+    "inv_n": "XMINVN DB D VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1",
+    "inv_p": "XMINVP DB D VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 m=1",
+    "clamp": "XMCL VSS D NCL VSS sg13_hv_nmos w=2u l=1u ng=1 m=1",
+}
+
+
+def _gated_block(*names, extra=()):
+    return measure.read_subckt("\n".join(
+        [".subckt blk VDD VSS OUT1", "XQ1 A A VSS VSS npn13G2 Nx=1"]
+        + [_GATED_BY_D[name] for name in names] + list(extra)
+        + ["XL1 OUT1 PGP VDD VDD sg13_hv_pmos w=6u l=6u ng=1 m=1", ".ends"]), "blk")
+
+
+@pytest.mark.parametrize("names", [
+    ("pgp", "inv_n", "inv_p", "clamp", "pc"),
+    ("inv_n", "clamp", "pc", "inv_p", "pgp"),
+], ids=["pgp_first", "pgp_last"])
+def test_trip_injector_is_the_injector_into_pgp(names):
+    block = _gated_block(*names)
+    assert len(measure.injectors(block)) == 4
+    assert measure.trip_injector(block)["name"] == "XMI1"
+
+
+def test_trip_injector_takes_a_load_in_lower_case():
+    block = _gated_block("inv_n", extra=["XMI7 pgp D VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1"])
+    assert measure.trip_injector(block)["name"] == "XMI7"
+
+
+@pytest.mark.parametrize("names, first", [
+    (("pc", "inv_n", "clamp"), "XMI2"),
+    (("inv_n", "clamp", "pc"), "XMINVN"),
+], ids=["injector_first", "inverter_first"])
+def test_trip_injector_without_an_injector_into_pgp_takes_the_first(names, first):
+    assert measure.trip_injector(_gated_block(*names))["name"] == first
+
+
+def test_trip_injector_with_two_injectors_into_pgp_fails():
+    block = _gated_block("pgp", "inv_n", extra=["XMI9 VSS D PGP VSS sg13_hv_nmos w=1u l=2u"])
+    with pytest.raises(MeasureError, match="injectors XMI1, XMI9 of D all load PGP"):
+        measure.trip_injector(block)
+
+
 # ------------------------------------------------------------------------------
 # Raw files
 # ------------------------------------------------------------------------------
@@ -1536,6 +1583,19 @@ def test_detector_crossing_of_a_bad_run_fails(change, message):
         data["i(vtrip_xmi1)"].pop()
     with pytest.raises(MeasureError, match=message):
         measure.detector_crossing(data, _block(), release)
+
+
+def test_detector_crossing_reads_the_replica_of_the_injector_into_pgp():
+    # listed last after devices that injectors() also takes, so the first would be wrong
+    block = _gated_block("inv_n", "clamp", "pc", "pgp")
+    data = _trip([0.0, 0.0, 10e-9, 40e-9])
+    assert measure.detector_crossing(data, block, 0.0) == pytest.approx(2.5e-6)
+
+
+def test_detector_crossing_of_a_block_without_an_injector_into_pgp_reads_the_first():
+    block = _gated_block("pc", "clamp")
+    data = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i(vtrip_xmi2)": [0.0, 0.0, -10e-9, -40e-9]}
+    assert measure.detector_crossing(data, block, 0.0) == pytest.approx(2.5e-6)
 
 
 def test_detector_crossing_of_a_block_without_an_injector_fails():

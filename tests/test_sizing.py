@@ -154,7 +154,16 @@ def test_weak_mirror_has_its_ratio_of_diode_units():
     lines = sizing.weak_mirror_lines("dm").splitlines()
     assert len(lines) == sizing.WEAK_MIRROR_RATIO + 1
     assert all(line.split()[1:4] == ["wg", "wg", "vdd"] for line in lines[:-1])
-    assert lines[-1].split()[:4] == ["XWM", "dm", "wg", "vdd"]
+    assert lines[-1].split()[:4] == ["XWM1", "dm", "wg", "vdd"]
+
+
+def test_weak_mirror_onto_d_has_one_output_unit_for_each_sink_unit():
+    lines = sizing.weak_mirror_lines("dm", outputs=sizing.DETECTOR_UNITS).splitlines()
+    outputs = [line.split()[:4] for line in lines[sizing.WEAK_MIRROR_RATIO:]]
+    assert outputs == [[f"XWM{unit}", "dm", "wg", "vdd"]
+                       for unit in range(1, sizing.DETECTOR_UNITS + 1)]
+    sinks = [line for line in sizing.detector_lines().splitlines() if line.startswith("XMS")]
+    assert len(sinks) == sizing.DETECTOR_UNITS
 
 
 def test_pct_capacitor_side_by_hand():

@@ -88,7 +88,8 @@ def test_sources_of_the_tac_step_deck():
 def test_sources_of_the_startup_deck():
     assert testbench.deck_sources(BENCHES / "startup_ramp_1u.sp") == [
         {"name": "VDD", "plus": "vdd", "minus": "0", "kind": "vsource",
-         "value": "pwl(0 {vdd_start} {ramp} {vdd})"},
+         "value": "pwl(0 {vdd_start} {ramp} {vdd} {t_fall} {vdd} {t_low} {v_low} {t_rise} "
+                  "{v_low} {t_valid} {vdd})"},
         {"name": "BLEG", "plus": "vleg", "minus": "0", "kind": "bsource",
          "var": "V", "func": "min(v(vdd), 1.0)"},
     ]
@@ -97,7 +98,7 @@ def test_sources_of_the_startup_deck():
 def test_every_startup_deck_has_the_same_sources():
     # the one startup testbench draws the sources of startup_ramp_1u for all cases
     decks = [BENCHES / f"{stem}.sp" for stem in bench.BENCHES["startup"].values()]
-    assert len(decks) == 6
+    assert len(decks) == 8
     first = testbench.deck_sources(decks[0])
     for deck in decks[1:]:
         assert testbench.deck_sources(deck) == first, deck.name
@@ -207,6 +208,14 @@ def test_startup_testbench_holds_the_injector_replica(block):
     text = _draw("tb_startup", block)
     assert "ETRIPG_xstartup_mi1 trip_g_xstartup_mi1 0 xdut.d 0 1" in text
     assert " v(xdut.d) i(vtrip_xstartup_mi1)" in text
+
+
+def test_startup_testbench_draws_the_supply_shared_by_every_start_deck(block):
+    text = _draw("tb_startup", block)
+    for stem in bench.BENCHES["startup"].values():
+        supply = next(item for item in testbench.deck_sources(BENCHES / f"{stem}.sp")
+                      if item["name"] == "VDD")
+        assert f'{{name=VDD value="{testbench.escaped(supply["value"])}" ' in text, stem
 
 
 def test_startup_testbench_draws_the_leg_supply_as_a_b_source(block):

@@ -22,7 +22,9 @@ BENCHES = {
                    "ramp_10u":  "startup_ramp_10u",
                    "ramp_100u": "startup_ramp_100u",
                    "zero":      "startup_zero",
-                   "zero_dlow": "startup_zero_dlow"},
+                   "zero_dlow": "startup_zero_dlow",
+                   "brown_2v0": "startup_brown_2v0",
+                   "brown_0v3": "startup_brown_0v3"},
     "line":       {"line": "line"},
     "loop":       {"ctat": "loop_ctat", "ptat": "loop_ptat"},
     "temp":       {"temp": "temp"},
@@ -41,9 +43,16 @@ TAC_STEPS = {"up": (2e-6, 10e-6), "down": (10e-6, 18e-6)}
 # gate is moved to the injection port
 LOOPS = {"ctat": ("R2T", "O1"), "ptat": ("X1", "Y2")}
 
-# time at which the supply of each start case is valid
-VALID = {"ramp_1u": 1e-6, "ramp_5u": 5e-6, "ramp_10u": 10e-6, "ramp_100u": 100e-6, "zero": 0.0,
-         "zero_dlow": 0.0}
+# time at which the supply of each start case is valid, for a brown-out case
+# once the supply is back from its dip
+VALID = {"ramp_1u":   1e-6,
+         "ramp_5u":   5e-6,
+         "ramp_10u":  10e-6,
+         "ramp_100u": 100e-6,
+         "zero":      0.0,
+         "zero_dlow": 0.0,
+         "brown_2v0": 8e-6,
+         "brown_0v3": 8e-6}
 
 # start cases released from the zero state, and those of them that also hold
 # the detector node at VSS
@@ -58,9 +67,11 @@ DETECTOR_LOW   = ("zero_dlow",)
 # npn13G2 thermal node stops some transient runs at the default step. An npn13G2
 # at exactly zero dissipation gives the model NaN, which stops the zero-state
 # operating point at some corners: a .nodeset of 0.3 V on the HBT nets starts
-# Newton away from that point without changing the solution. The last settings
-# shunt every node with 1e14 ohm (33 fA at 3.3 V) and then 1e12 ohm (3.3 pA),
-# which the zero state of the extracted block needs at fast_highres and 27 C.
+# Newton away from that point without changing the solution. The settings from
+# the ninth shunt every node with 1e14 ohm (33 fA at 3.3 V) and then 1e12 ohm
+# (3.3 pA), which the zero state of the extracted block needs at fast_highres
+# and 27 C. The last two take gmin down to 1e-14, with and without the shunt,
+# which the zero state needs at 85 C.
 SETTINGS = (
     (".options method=gear reltol=1e-4", None, False),
     (".options method=gear reltol=1e-4 klu", None, False),
@@ -76,13 +87,24 @@ SETTINGS = (
     (".options method=gear reltol=1e-4 rshunt=1e14", None, True),
     (".options method=gear reltol=1e-4 klu rshunt=1e14", None, True),
     (".options method=gear reltol=1e-4 klu rshunt=1e12", None, False),
+    (".options method=gear reltol=1e-4 klu gmin=1e-14 rshunt=1e14", None, False),
+    (".options method=gear reltol=1e-4 klu gmin=1e-14", None, False),
 )
-# The zero-state cases try the shunted settings first. Without a shunt the
-# held operating point fails at -40 C at every corner, and ngspice's own
-# transient operating point then starts the run with the block on, which the
-# bench refuses; each refused run costs about a minute.
-ZERO_SETTINGS = (tuple(setting for setting in SETTINGS if "rshunt" in setting[0])
-                 + tuple(setting for setting in SETTINGS if "rshunt" not in setting[0]))
+# The zero-state cases try first the settings that held the operating point of
+# the extracted block at every corner and temperature between them, then the
+# rest in their own order. The held operating point fails in gmin and source
+# stepping at some points under each setting alone (an npn13G2 at zero
+# dissipation), and ngspice's own transient operating point then starts the run
+# with the block on, which the bench refuses. Each failed setting costs 3 s to
+# 10 s.
+ZERO_FIRST    = (14, 13, 15)
+ZERO_SETTINGS = (tuple(SETTINGS[index] for index in ZERO_FIRST)
+                 + tuple(setting for index, setting in enumerate(SETTINGS)
+                         if index not in ZERO_FIRST))
+# The other start cases take KLU first: it gives the same waveforms as the
+# default solver (legs equal to 1e-9 relative in a brown-out at tt and -40 C)
+# and runs a brown-out in 5 s instead of 38 s.
+START_SETTINGS = (SETTINGS[1],) + SETTINGS[:1] + SETTINGS[2:]
 NODESET_V = 0.3
 
 
@@ -129,7 +151,9 @@ def with_step(texts: dict, step: str, name: str) -> dict:
 
 def settings(case: str) -> tuple:
     """The solver settings of one case, in the order they are tried."""
-    return ZERO_SETTINGS if case in ZERO_CASES else SETTINGS
+    if case in ZERO_CASES:
+        return ZERO_SETTINGS
+    return START_SETTINGS if case in BENCHES["startup"] else SETTINGS
 
 
 def check_case(block: dict, case: str) -> None:
@@ -149,6 +173,19 @@ def start_problem(case: str, data: dict, block: dict) -> str | None:
 def nominal_leg_ua(cell: str, root: Path = ROOT) -> float:
     """The design's leg current, from designs/CELL/spec.toml."""
     return spec.load(Path(root) / "designs" / cell / "spec.toml").legs.current_ua
+
+
+def nominal_tac_ua(cell: str, root: Path = ROOT) -> float | None:
+    """The design's TAC_OUT current at code 3, every TAC unit on, from
+    designs/CELL/spec.toml, or None where the design has no TAC unit.
+
+    A TAC unit is one unit of a leg and carries the leg current over the leg's
+    unit count.
+    """
+    legs = spec.load(Path(root) / "designs" / cell / "spec.toml").legs
+    if not legs.tac_units:
+        return None
+    return legs.current_ua / legs.units * legs.tac_units
 
 
 def bench_of(case: str) -> str:
@@ -207,7 +244,7 @@ def probe_lines(block: dict, bench: str, hierarchical: bool = False) -> list[str
             if measure.has_net(block, net):
                 saves.append(voltage(net))
 
-        # replica of the first detector's injector, its drain held at 1 V
+        # replica of the first detector's injector into PGP, its drain held at 1 V
         if measure.has_net(block, measure.DETECTOR_NET):
             saves.append(voltage(measure.DETECTOR_NET))
             device = measure.trip_injector(block)
@@ -290,10 +327,12 @@ def read_results(bench: str, folder: Path, cases=None) -> dict:
 
 
 def figures(bench: str, results: dict, block: dict, folder: Path,
-            leg_ua: float | None = None) -> dict:
+            leg_ua: float | None = None, tac_ua: float | None = None) -> dict:
     """Every figure of a bench from its raw results, by case.
 
-    leg_ua, the design's nominal leg current, is needed by the startup bench.
+    leg_ua, the design's nominal leg current, is needed by the startup bench,
+    and so is tac_ua, the nominal TAC_OUT current at code 3, for a block with
+    TAC_OUT.
     """
     folder = Path(folder)
     if bench == "dc":
@@ -318,17 +357,21 @@ def figures(bench: str, results: dict, block: dict, folder: Path,
     elif bench == "startup":
         if leg_ua is None:
             raise JoltError("the startup bench needs the nominal leg current")
-        cases = {case: measure.startup_case(data, block, VALID[case], leg_ua)
+        cases = {case: measure.startup_case(data, block, VALID[case], leg_ua, tac_ua)
                  for case, data in results.items()}
         found = measure.startup_figures(cases)
         for case, result in cases.items():
             for leg, (at_10, _) in result["legs"].items():
                 found[f"{case}_{leg.lower()}_ua"] = at_10
             found[f"{case}_settle_us"] = result["settle_us"]
+            if "tac" in result:
+                found[f"{case}_{measure.TAC_PORT.lower()}_ua"] = result["tac"][0]
+                found[f"{case}_tac_settle_us"] = result["tac_settle_us"]
         for case in results:
             if case in DETECTOR_LOW:
-                crossing = measure.detector_crossing(results[case], block, VALID[case])
-                found[f"{case}_d_cross_us"] = crossing * 1e6
+                crossing = measure.detector_crossing(results[case], block, VALID[case]) * 1e6
+                found[f"{case}_d_cross_us"] = crossing
+                found[f"{case}_after_cross_us"] = cases[case]["settle_us"] - crossing
     else:
         raise JoltError(f"unknown bench {bench}")
     return found

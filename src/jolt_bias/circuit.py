@@ -356,6 +356,8 @@ def build(sized) -> Circuit:
     # cascode gate NC for the forcing and summing cascodes
     circuit.part = "cbias"
     pmos_pair("P3", "NC")
+    for index in range(2, rules.NC_BIAS_UNITS + 1):
+        pmos_pair(f"P3_{index}", "NC")
     add("XMNB", nmos, _mos(rules.NC_DIODE_W_UM, rules.NC_DIODE_L_UM),
         {"d": "NC", "g": "NC", "s": "Q4", "b": "VSS"}, "core", "nbias")
 
@@ -389,19 +391,27 @@ def build(sized) -> Circuit:
     for index in range(1, rules.WEAK_MIRROR_RATIO + 1):
         add(f"XMWD{index}", pmos, weak_mirror, {"d": "WG", "g": "WG", "s": "VDD", "b": "VDD"},
             "leg", "pweak")
-    add("XMWM", pmos, weak_mirror, {"d": "D", "g": "WG", "s": "VDD", "b": "VDD"}, "leg", "pweak")
+    for index in range(1, rules.DETECTOR_UNITS + 1):
+        add(f"XMWM{index}", pmos, weak_mirror, {"d": "D", "g": "WG", "s": "VDD", "b": "VDD"},
+            "leg", "pweak")
 
     # D follows a supply ramp through this capacitor, because the weak current
     # alone lags a ramp of 5 us to 10 us by several microseconds
     add("XCK", "cap_cmim", {"w_um": rules.KICK_CAP_W_UM, "l_um": rules.KICK_CAP_W_UM},
         {"p": "VDD", "m": "D"}, "core", "ck")
     # the detector's sink beside the injectors, to keep the wiring of D short
-    add("XMS", nmos, detector, {"d": "D", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "ndet")
+    for index in range(1, rules.DETECTOR_UNITS + 1):
+        add(f"XMS{index}", nmos, detector, {"d": "D", "g": "MD", "s": "VSS", "b": "VSS"}, "core",
+            "ndet")
     injector = _mos(rules.INJECTOR_W_UM, rules.INJECTOR_L_UM)
     add("XMI1", nmos, injector, {"d": "PGP", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
     add("XMI2", nmos, injector, {"d": "PC", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
     if sized.tac_units:
         add("XMI5", nmos, injector, {"d": "PCT", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
+
+    # The CTAT amplifier's first-stage output is held at VSS while D is high, so
+    # that its second stage does not pin G at VSS through the start.
+    add("XMI7", nmos, injector, {"d": "O1", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
 
     # Second detector: a sense unit on PG and its cascode, against a sink of
     # SENSE_FRACTION of one unit's share of the summing current. S2 falls while
@@ -440,6 +450,8 @@ def build(sized) -> Circuit:
     add("XMA3", nmos, load, {"d": "O1M", "g": "O1M", "s": "VSS", "b": "VSS"}, "core", "aload")
     add("XMA4", nmos, load, {"d": "O1", "g": "O1M", "s": "VSS", "b": "VSS"}, "core", "aload")
     pmos_pair("P8", "G")
+    for index in range(2, rules.AMP_STAGE2_UNITS + 1):
+        pmos_pair(f"P8_{index}", "G")
     add("XMA5", nmos, _mos(rules.AMP_STAGE2_W_UM, rules.AMP_STAGE2_L_UM),
         {"d": "G", "g": "O1", "s": "VSS", "b": "VSS"}, "core", "astage2")
     add("XCC", "cap_cmim", {"w_um": sized.cc_w_um, "l_um": sized.cc_l_um},

@@ -20,16 +20,20 @@ DETECTOR2_NET = "D2"
 GROUND_PORT   = "VSS"
 SUPPLY_PORT   = "VDD"
 
-# Band of the start-up settling time, as a fraction of the final leg current
+# Gate line of the PTAT loop, the load of the injector that the start-up
+# replica copies
+PTAT_GATE_NET = "PGP"
+
+# Band of the start-up settling time, as a fraction of an output's final current
 SETTLE_BAND  = 0.01
 
-# Leg currents are read 10 us and 12 us after the supply is valid. A leg that
-# ends below a quarter of its nominal current has not started.
+# Leg and TAC_OUT currents are read 10 us and 12 us after the supply is valid.
+# An output that ends below a quarter of its own nominal current has not started.
 STARTUP_READ      = 10e-6
 STARTUP_WINDOW    = 12e-6
 NOT_STARTED_SHARE = 0.25
 
-# Replica of the first detector's injector: drain voltage (V) and the
+# Replica of the first detector's injector into PGP: drain voltage (V) and the
 # constant-current threshold per square (A)
 TRIP_DRAIN_V    = 1.0
 TRIP_CURRENT_SQ = 100e-9
@@ -338,8 +342,21 @@ def spice_number(text: str) -> float:
 
 
 def trip_injector(block: dict) -> dict:
-    """The first injector of the first detector, which the start-up replica copies."""
-    return injectors(block, DETECTOR_NET)[0]
+    """The injector of the first detector that the start-up replica copies: the one
+    whose load is the PTAT gate line PGP, or the first injector of a block that has
+    none there.
+
+    Other NMOS devices may have their gate on the detector node, and the order of
+    an extracted netlist is arbitrary, so the injector is found by its load. A
+    block without it is still measured, because a planted fault removes it.
+    """
+    found = injectors(block, DETECTOR_NET)
+    loading = [device for device in found if device["load"].upper() == PTAT_GATE_NET]
+    if len(loading) > 1:
+        names = ", ".join(device["name"] for device in loading)
+        raise MeasureError(f"injectors {names} of {DETECTOR_NET} all load {PTAT_GATE_NET}, "
+                           f"so the replica has no one device to copy")
+    return loading[0] if loading else found[0]
 
 
 def trip_current(device: dict) -> float:
@@ -626,40 +643,65 @@ def zero_start_problem(data: dict, block: dict, detector_low: bool = False) -> s
     return None
 
 
-def startup_case(data: dict, block: dict, valid: float, nominal_ua: float) -> dict:
-    """Leg currents 10 us and 12 us after the supply is valid, the 1 % settling
-    time of the slowest leg and the highest Vce.
+def _positive(value, name: str) -> float:
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise MeasureError(f"{name} {value!r} uA is not a positive number")
+    return value
 
-    A leg that ends below a quarter of nominal_ua has not started. Its settling
-    time is the whole 12 us window, because a band around a final value near zero
-    would read as a short one.
+
+def start_output(times: list[float], current: list[float], valid: float,
+                 nominal_ua: float) -> tuple[float, float, float]:
+    """Current of one output 10 us and 12 us after valid (uA) and its 1 % settling
+    time after valid (us).
+
+    An output that ends below a quarter of nominal_ua has not started. Its
+    settling time is the whole 12 us window, because a band around a final value
+    near zero would read as a short one.
     """
-    if (isinstance(nominal_ua, bool) or not isinstance(nominal_ua, (int, float))
-            or not math.isfinite(nominal_ua) or nominal_ua <= 0):
-        raise MeasureError(f"nominal leg current {nominal_ua!r} uA is not a positive number")
+    at_read = value_at(times, current, valid + STARTUP_READ) * 1e6
+    at_end = value_at(times, current, valid + STARTUP_WINDOW) * 1e6
+    if at_end < NOT_STARTED_SHARE * nominal_ua:
+        return at_read, at_end, STARTUP_WINDOW * 1e6
+    return at_read, at_end, settling_time(times, current, valid, valid + STARTUP_WINDOW) * 1e6
+
+
+def startup_case(data: dict, block: dict, valid: float, nominal_ua: float,
+                 tac_ua: float | None = None) -> dict:
+    """Leg currents 10 us and 12 us after the supply is valid, the 1 % settling
+    time of the slowest leg and the highest Vce, and the same two currents and
+    settling time of TAC_OUT where the block has it.
+
+    nominal_ua is the nominal leg current and tac_ua that of TAC_OUT at code 3,
+    which a block with TAC_OUT needs. Each output is judged started against its
+    own nominal current.
+    """
+    nominal_ua = _positive(nominal_ua, "nominal leg current")
     ports = block["ports"]
     times = vector(data, "time")
     legs, settle = {}, {}
     for port in leg_ports(block):
         current = vector(data, f"i(v{port.lower()})")
-        at_read = value_at(times, current, valid + STARTUP_READ) * 1e6
-        at_end = value_at(times, current, valid + STARTUP_WINDOW) * 1e6
+        at_read, at_end, settle[port] = start_output(times, current, valid, nominal_ua)
         legs[port] = (at_read, at_end)
-        if at_end < NOT_STARTED_SHARE * nominal_ua:
-            settle[port] = STARTUP_WINDOW * 1e6
-        else:
-            settle[port] = settling_time(times, current, valid, valid + STARTUP_WINDOW) * 1e6
     vce = {}
     for collector, emitter in hbt_terminals(block):
         top = node_voltage(data, voltage(collector, ports))
         bottom = node_voltage(data, voltage(emitter, ports))
         vce[f"{collector}-{emitter}"] = max(a - b for a, b in zip(top, bottom))
-    return {"legs": legs, "settle_us": greatest(settle)[1], "vce_max_v": greatest(vce)[1]}
+    result = {"legs": legs, "settle_us": greatest(settle)[1], "vce_max_v": greatest(vce)[1]}
+
+    if tac_ports(block):
+        tac_ua = _positive(tac_ua, f"nominal {TAC_PORT} current")
+        current = vector(data, f"i(v{TAC_PORT.lower()})")
+        at_read, at_end, result["tac_settle_us"] = start_output(times, current, valid, tac_ua)
+        result["tac"] = (at_read, at_end)
+    return result
 
 
 def detector_crossing(data: dict, block: dict, release: float) -> float:
     """Time after release at which the replica of the first detector's injector
-    first conducts its constant-current threshold (s)."""
+    into PGP first conducts its constant-current threshold (s)."""
     device = trip_injector(block)
     threshold = trip_current(device)
     times = vector(data, "time")
@@ -682,20 +724,45 @@ def detector_crossing(data: dict, block: dict, release: float) -> float:
 
 
 def startup_figures(cases: dict) -> dict:
-    """Figures over every start case, each case as returned by startup_case."""
+    """Figures over every start case, each case as returned by startup_case.
+
+    The TAC_OUT figures are given where the cases carry TAC_OUT, which then must
+    be every case.
+    """
     if not cases:
         raise MeasureError("no start-up case")
     at_10 = {f"{case}:{leg}": pair[0] for case, result in cases.items()
              for leg, pair in result["legs"].items()}
     changes = {f"{case}:{leg}": pair for case, result in cases.items()
                for leg, pair in result["legs"].items()}
-    return {
-        "ileg_min_ua": least(at_10)[1],
-        "ileg_max_ua": greatest(at_10)[1],
-        "settle_pct":  largest_change(changes)[1],
-        "vce_max_v":   greatest({case: result["vce_max_v"] for case, result in cases.items()})[1],
-        "settle_time_us": greatest({case: result["settle_us"] for case, result in cases.items()})[1],
+    vce = {case: result["vce_max_v"] for case, result in cases.items()}
+    settle = {case: result["settle_us"] for case, result in cases.items()}
+    figures = {
+        "ileg_min_ua":    least(at_10)[1],
+        "ileg_max_ua":    greatest(at_10)[1],
+        "settle_pct":     largest_change(changes)[1],
+        "vce_max_v":      greatest(vce)[1],
+        "settle_time_us": greatest(settle)[1],
     }
+
+    # TAC_OUT
+    carried = [case for case, result in cases.items() if "tac" in result]
+    if not carried:
+        return figures
+    if len(carried) != len(cases):
+        missing = ", ".join(case for case in cases if case not in carried)
+        raise MeasureError(f"start cases {missing} have no {TAC_PORT} current")
+    tac_10 = {}
+    for case, result in cases.items():
+        pair = result["tac"]
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+            raise MeasureError(f"{TAC_PORT} of case {case} is not a (10 us, 12 us) pair")
+        tac_10[case] = pair[0]
+    figures["tac_min_ua"] = least(tac_10)[1]
+    figures["tac_max_ua"] = greatest(tac_10)[1]
+    figures["tac_settle_us"] = greatest({case: result.get("tac_settle_us")
+                                         for case, result in cases.items()})[1]
+    return figures
 
 
 # ------------------------------------------------------------------------------

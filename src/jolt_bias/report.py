@@ -338,12 +338,25 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
     add("## 6 Start-up")
     add("")
     add(f"The weak current is a stack of {sized.weak_count} sg13_hv_nmos of "
-        f"{sized.weak_w_um:g}/{sized.weak_l_um:g} um with their gates at VDD, mirrored "
-        f"{sizing.WEAK_MIRROR_RATIO}:1 onto the detector node D, so that the stack's channel "
-        "charge stays off D. D carries the mirror's output, the detector copy of I_P, the "
-        "injector gates and a MIM capacitor to VDD that lifts D with a supply ramp. Its capacitance is the charge that the mirrored current puts on D "
+        f"{sized.weak_w_um:g}/{sized.weak_l_um:g} um with their gates at VDD, into a diode of "
+        f"{sizing.WEAK_MIRROR_RATIO} PMOS units, so that the stack's channel charge stays off "
+        f"the detector node D. {sizing.DETECTOR_UNITS} output units of that mirror charge D, "
+        f"and {sizing.DETECTOR_UNITS} units of the detector copy of I_P hold it low, so the "
+        "trip ratio is that of one unit. D also carries the injector gates, the clamp of the "
+        "CTAT amplifier's first-stage output and a MIM capacitor to VDD that lifts D with a "
+        f"supply ramp, and the deck adds {sizing.D_WIRE_F * 1e15:.0f} fF for D's wiring in the "
+        "extracted block. Its capacitance is the charge that the mirrored current puts on D "
         "from VSS until the injectors reach their threshold (100 nA per square), over D's "
-        "voltage then, from a release of D at VSS with the loop off.")
+        "voltage then, from a release of D at VSS with the loop off. NC, the gate of the "
+        "forcing and summing cascodes and of the second detector's sink cascode, is charged "
+        "from VSS in the same way by its bias copies, with the cascodes' channel ends held "
+        f"where they sit in operation and {sizing.NC_WIRE_F * 1e15:.0f} fF for its wiring. Its "
+        f"capacitance is the charge up to {sizing.NC_HALF_V:g} V, where its diode does not yet "
+        "conduct, over that voltage. The sink of the second detector draws nothing until NC "
+        "is up, so NC's rise sets the earliest release of that detector. The second "
+        "detector's trip point is read from the block's operating points at every corner and "
+        "temperature, as the sense unit's current over a leg unit's, because the sense unit "
+        "carries what the saturated sink takes.")
     add("")
     add("| Figure | Value |")
     add("|---|---|")
@@ -354,6 +367,15 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
         ("Lowest I_P over its trip ratio", f"{sized.ip_min_ua:.4f} uA, {sized.trip_ratio:.3f} "
          f"against at least {sized.trip_margin:g}"),
         ("Capacitance of D", f"{sized.d_cap_ff:.2f} fF"),
+        ("Second detector's trip point, sense unit over a leg unit",
+         f"{sized.extras['sense_trip_min']:.3f} ({sized.extras['sense_trip_min_at']}) to "
+         f"{sized.extras['sense_trip_max']:.3f} ({sized.extras['sense_trip_max_at']}) against "
+         f"{sizing.SENSE_FRACTION:g}"),
+        ("Capacitance of NC, with its wiring", f"{sized.extras['nc_cap_ff']:.2f} fF"),
+        (f"NC to 90 % of its {sized.extras['nc_v']:.3f} V at tt on its {sizing.NC_BIAS_UNITS} "
+         "bias copies", f"{sized.extras['nc_rise_typ_us']:.3f} us"),
+        ("NC to 90 % at the lowest I_P",
+         f"{sized.extras['nc_rise_max_us']:.3f} us ({sized.extras['nc_rise_max_at']})"),
         ("D to the injector threshold at tt", f"{sized.d_cross_typ_us:.3f} us"),
         ("D to the injector threshold at the lowest weak current",
          f"{sized.d_cross_max_us:.3f} us, "

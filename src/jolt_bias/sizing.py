@@ -34,6 +34,11 @@ FORCING_CASC_W_UM = 10.0
 FORCING_CASC_L_UM = 2.0
 NC_DIODE_W_UM     = 0.5
 NC_DIODE_L_UM     = 10.0
+
+# Copies of I_P into the NC diode: NC carries the gates of the forcing and
+# summing cascodes, and with one copy it took 5 us to recover after a brown-out
+# while the loop ran at a fraction of its current on a low NC.
+NC_BIAS_UNITS     = 2
 DETECTOR_W_UM     = 2.0
 DETECTOR_L_UM     = 8.0
 PC_DIODE_W_UM     = 1.0
@@ -52,6 +57,11 @@ WEAK_MIRROR_L_UM  = 10.0
 # of 24 to 30, while stacks of 20 to 22 converged at every corner.
 WEAK_MIRROR_RATIO = 10
 
+# D is charged by DETECTOR_UNITS mirror units of the weak current and held low by
+# as many sink units of the detector copy of I_P, so the trip ratio is that of one
+# unit while D charges ten times faster than from a single unit.
+DETECTOR_UNITS    = 10
+
 # CTAT generator and summing node, set from operating-point and loop-gain runs
 # at every corner (pass device in strong inversion to keep the loop's gain
 # through R2 low, Miller capacitor a MIM so that it holds its value at -40 C)
@@ -61,6 +71,10 @@ AMP_LOAD_W_UM     = 2.0
 AMP_LOAD_L_UM     = 10.0
 AMP_STAGE2_W_UM   = 4.0
 AMP_STAGE2_L_UM   = 4.0
+
+# Copies of I_P that load the second stage: G rises only on them, and with one
+# the CTAT generator took 4 us to 6 us to leave a start with G near VSS.
+AMP_STAGE2_UNITS  = 2
 MILLER_W_UM       = 25.0
 MILLER_L_UM       = 25.0
 PASS_W_UM         = 1.0
@@ -128,6 +142,20 @@ KICK_CAP_W_UM      = 8.2
 THRESHOLD_A_PER_SQ = 100e-9
 D_CROSS_BUDGET_US  = 2.0
 D_CROSS_STOP_US    = 20.0
+
+# Wiring of D in the extracted block, which the crossing deck adds to the drawn
+# devices: 232.6 fF in the layout with ten mirror and ten sink units on D
+D_WIRE_F           = 233e-15
+
+# Cascode gate NC charged from VSS by its bias copies: its wiring in the extracted
+# block (175.5 fF), the cascode channel ends held at their operating voltages,
+# and half a volt below which the diode on NC carries no current, so that the
+# charge up to there gives NC's capacitance
+NC_WIRE_F          = 176e-15
+NC_CASCODE_DRAIN_V = 1.2
+NC_CASCODE_SOURCE_V = 0.6
+NC_HALF_V          = 0.5
+NC_STOP_US         = 20.0
 
 # Cascode line PCT of the steered TAC units: its MIM capacitor keeps the lift
 # from the steered gate charge of all switched units below PCT_LIFT_V. The
@@ -413,12 +441,21 @@ def weak_stack_lines(count: int, w_um: float = WEAK_W_UM, l_um: float = WEAK_L_U
         for index in range(count))
 
 
-def weak_mirror_lines(drain: str = "d", top: str = "wg") -> str:
-    """The mirror's diode units on top and its one output unit into drain."""
+def weak_mirror_lines(drain: str = "d", top: str = "wg", outputs: int = 1) -> str:
+    """The mirror's diode units on top and outputs output units into drain."""
     size = mos_size(WEAK_MIRROR_W_UM, WEAK_MIRROR_L_UM)
     diode = [f"XWD{index} {top} {top} vdd vdd sg13_hv_pmos {size}"
              for index in range(1, WEAK_MIRROR_RATIO + 1)]
-    return "\n".join(diode + [f"XWM {drain} {top} vdd vdd sg13_hv_pmos {size}"])
+    output = [f"XWM{index} {drain} {top} vdd vdd sg13_hv_pmos {size}"
+              for index in range(1, outputs + 1)]
+    return "\n".join(diode + output)
+
+
+def detector_lines() -> str:
+    """The detector's sink units on D, their gates held off, and D's wiring."""
+    sink = [f"XMS{index} d 0 0 0 sg13_hv_nmos {mos_size(DETECTOR_W_UM, DETECTOR_L_UM)}"
+            for index in range(1, DETECTOR_UNITS + 1)]
+    return "\n".join(sink + [f"CDW d 0 {D_WIRE_F:g}"])
 
 
 def weak_currents(kit, count: int, temperatures, supplies, build_dir, workers=3,
@@ -475,8 +512,9 @@ def detector_crossing(kit, count: int, points: dict, build_dir, injectors: int) 
             f"detector_{name}_{count}", "detector_node.sp",
             {"libraries": kit.mos_hv.line(corner) + f"\n.lib {kit.model_dir / 'cornerCAP.lib'} cap_typ",
              "vdd": f"{vdd:g}", "temperature": f"{t_c:g}",
-             "stack": weak_stack_lines(count), "mirror": weak_mirror_lines("dm"),
-             "detector_size": mos_size(DETECTOR_W_UM, DETECTOR_L_UM),
+             "stack": weak_stack_lines(count),
+             "mirror": weak_mirror_lines("dm", outputs=DETECTOR_UNITS),
+             "detector": detector_lines(),
              "injectors": injector_lines, "threshold": f"{-threshold:.6g}",
              "kick": f"XCK vdd d cap_cmim w={KICK_CAP_W_UM:g}u l={KICK_CAP_W_UM:g}u m=1",
              "stop": f"{D_CROSS_STOP_US:g}u"},
@@ -491,6 +529,39 @@ def detector_crossing(kit, count: int, points: dict, build_dir, injectors: int) 
             if not math.isfinite(row[key]) or row[key] <= 0:
                 raise SizingError(f"detector run {name}: {key} = {row[key]:g}, D did not reach "
                                   f"the injector threshold within {D_CROSS_STOP_US:g} us")
+        found[name] = row
+    return found
+
+
+def nc_charge(kit, points: dict, bias: dict, sink_w_um: float, build_dir) -> dict:
+    """Release of the cascode gate NC from VSS at each named (corner, t) point on
+    bias[name] amperes: the time to 90 % of its final voltage, that voltage and
+    NC's capacitance, as {name: row}."""
+    cascodes = "\n".join([
+        f"XFC cd nc cs 0 sg13_hv_nmos {mos_size(FORCING_CASC_W_UM, FORCING_CASC_L_UM)}",
+        f"XMC cd nc cs 0 sg13_hv_nmos {mos_size(SUM_W_UM, SUM_CASCODE_L_UM)}",
+        f"XKC cd nc cs 0 sg13_hv_nmos {mos_size(sink_w_um, SUM_CASCODE_L_UM)}"])
+    runs = []
+    for name, (corner, t_c) in points.items():
+        runs.append(devices.Run(
+            f"nc_{name}", "nc_node.sp",
+            {"libraries": corner_libraries(kit, corner), "vdd": f"{corner['vdd']:g}",
+             "temperature": f"{t_c:g}", "bias": f"{bias[name]:.6g}",
+             "diode_size": mos_size(NC_DIODE_W_UM, NC_DIODE_L_UM),
+             "drain_v": f"{NC_CASCODE_DRAIN_V:g}", "source_v": f"{NC_CASCODE_SOURCE_V:g}",
+             "cascodes": cascodes, "wire": f"{NC_WIRE_F:g}", "half_v": f"{NC_HALF_V:g}",
+             "stop": f"{NC_STOP_US:g}u"},
+            ("t_c", "t_rise", "v_final", "c_nc")))
+    results = devices._run_all(kit, runs, Path(build_dir), min(len(runs), 3))
+    found = {}
+    for name, (rows, _) in zip(points, results):
+        if len(rows) != 1:
+            raise SizingError(f"NC run {name} returned {len(rows)} rows")
+        row = rows[0]
+        for key in ("t_rise", "v_final", "c_nc"):
+            if not math.isfinite(row[key]) or row[key] <= 0:
+                raise SizingError(f"NC run {name}: {key} = {row[key]:g}, NC did not settle "
+                                  f"within {NC_STOP_US:g} us")
         found[name] = row
     return found
 
@@ -630,8 +701,8 @@ def write_block(circuit, folder, tag: str, source: str):
 
 
 def block_currents(kit, circuit, corners: list[dict], temperatures, build_dir, tag: str):
-    """Leg, supply, PTAT-copy and CTAT-copy currents of the block at each corner and
-    temperature, as {(corner, t): row}."""
+    """Leg, supply, PTAT-copy, CTAT-copy, sense-unit and leg-unit currents of the
+    block at each corner and temperature, as {(corner, t): row}."""
     folder = Path(build_dir)
     netlist, data, dut = write_block(circuit, folder, tag, "jolt_bias.sizing")
     def runs_for(options):
@@ -640,8 +711,10 @@ def block_currents(kit, circuit, corners: list[dict], temperatures, build_dir, t
             {"libraries": corner_libraries(kit, corner), "netlist": str(netlist),
              "vdd": f"{corner['vdd']:g}", "dut": dut, "options": options,
              "temperatures": " ".join(f"{t:g}" for t in temperatures),
-             "ptat_copy": "xmp9", "ctat_copy": "xmpk"},
-            ("t_c", "leg_a", "idd_a", "ptat_a", "ctat_a")) for corner in corners]
+             "ptat_copy": "xmp9", "ctat_copy": "xmpk", "sense_unit": "xmsu",
+             "leg_unit": "xml1_1"},
+            ("t_c", "leg_a", "idd_a", "ptat_a", "ctat_a", "sense_a", "unit_a"))
+            for corner in corners]
 
     results = [None] * len(corners)
     failures = []
@@ -706,8 +779,17 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
     ratio = check_trip(ip_min, weak_max, start.trip_margin)
     typical = ("tt", float(t_nom), float(spec.supply.vdd_nom))
     crossing = detector_crossing(kit, weak_count, {"typ": typical, "least": weak_least},
-                                 build_dir, 3 if legs.tac_units else 2)
+                                 build_dir, 4 if legs.tac_units else 3)
     d_cap = crossing["typ"]["q_c"] / crossing["typ"]["v_cross"]
+
+    # NC from VSS on its bias copies, typical and at the lowest I_P
+    limit_corners = {corner["name"]: corner for corner in limits_corners(_limits_path(spec))}
+    if "tt" not in limit_corners or "slow_cold" not in limit_corners:
+        raise SizingError("the limits file needs the corners tt and slow_cold for NC's budget")
+    nc = nc_charge(kit, {"typ": (limit_corners["tt"], t_nom),
+                         "least": (limit_corners["slow_cold"], min(temperatures))},
+                   {"typ": NC_BIAS_UNITS * branch, "least": NC_BIAS_UNITS * ip_min},
+                   round(SUM_W_UM * SENSE_FRACTION / legs.units, 2), build_dir)
 
     # leg units
     leg_w, leg_sigma, headroom = size_leg_unit(
@@ -771,7 +853,12 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         else 0.0,
         extras={"ip_min_at": ip_where,
                 "weak_max_at": f"mos {weak_where[0]}, {weak_where[1]:g} C, {weak_where[2]:g} V",
-                "weak_min_at": f"mos {weak_least[0]}, {weak_least[1]:g} C, {weak_least[2]:g} V"},
+                "weak_min_at": f"mos {weak_least[0]}, {weak_least[1]:g} C, {weak_least[2]:g} V",
+                "nc_cap_ff": round(nc["typ"]["c_nc"] * 1e15, 2),
+                "nc_v": round(nc["typ"]["v_final"], 4),
+                "nc_rise_typ_us": round(nc["typ"]["t_rise"] * 1e6, 3),
+                "nc_rise_max_us": round(nc["least"]["t_rise"] * 1e6, 3),
+                "nc_rise_max_at": f"slow_cold, {min(temperatures):g} C"},
     )
     return size_mix(spec, kit, tables, values, strips, strip_l, q1, build_dir)
 
@@ -855,6 +942,11 @@ def size_mix(spec, kit, tables, values: dict, strips: int, strip_l: float, q1: i
     legs = {key: row["leg_a"] for key, row in rows.items()}
     low_key, high_key = min(legs, key=legs.get), max(legs, key=legs.get)
     idd_key = max(rows, key=lambda key: rows[key]["idd_a"])
+
+    # The sense unit carries what the second detector's saturated sink takes,
+    # so its share of a leg unit is the detector's trip point on the block.
+    trips = {key: row["sense_a"] / row["unit_a"] for key, row in rows.items()}
+    trip_low, trip_high = min(trips, key=trips.get), max(trips, key=trips.get)
     sized.leg_tt_ua = {f"{t:g}": round(leg[t] * 1e6, 4) for t in ends}
     sized.leg_corner_min_ua = round(legs[low_key] * 1e6, 4)
     sized.leg_corner_max_ua = round(legs[high_key] * 1e6, 4)
@@ -865,6 +957,10 @@ def size_mix(spec, kit, tables, values: dict, strips: int, strip_l: float, q1: i
         "leg_corner_min_at": f"{low_key[0]}, {low_key[1]:g} C",
         "leg_corner_max_at": f"{high_key[0]}, {high_key[1]:g} C",
         "idd_corner_max_at": f"{idd_key[0]}, {idd_key[1]:g} C",
+        "sense_trip_min": round(trips[trip_low], 4),
+        "sense_trip_max": round(trips[trip_high], 4),
+        "sense_trip_min_at": f"{trip_low[0]}, {trip_low[1]:g} C",
+        "sense_trip_max_at": f"{trip_high[0]}, {trip_high[1]:g} C",
     })
     bounds = leg_bounds(_limits_path(spec))
     if legs[low_key] < bounds[0] * 1e-6 or legs[high_key] > bounds[1] * 1e-6:

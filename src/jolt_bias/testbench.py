@@ -13,7 +13,9 @@ DEVICES        = "devices"
 # Testbenches of the table's benches, each as (bench, deck stem whose sources
 # it draws, control script included, figures printed in this order). The
 # startup testbench takes its case from the condition "case", and includes the
-# control script of that case.
+# control script of that case. Every start-up deck has the same supply source,
+# whose parameters each case's control script sets, so the sources of one deck
+# serve every case.
 TESTBENCHES = {
     "tb_dc":         ("dc", "dc", "dc",
                       ("leg_min_ua", "leg_max_ua", "tac_min_ua", "tac_max_ua", "tac_ratio",

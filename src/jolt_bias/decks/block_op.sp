@@ -1,6 +1,6 @@
 Block operating point over temperature, every leg held at 1.0 V
 * ==============================================================================
-* block_op.sp    Leg, copy and supply currents of a sized block
+* block_op.sp    Leg, copy, sense and supply currents of a sized block
 * ==============================================================================
 
 {{libraries}}
@@ -24,7 +24,9 @@ foreach t {{temperatures}}
   let idd_a  = -i(vdd)
   let ptat_a = abs(@n.xdut.{{ptat_copy}}.nsg13_hv_pmos[ids])
   let ctat_a = abs(@n.xdut.{{ctat_copy}}.nsg13_hv_pmos[ids])
-  print leg_a idd_a ptat_a ctat_a
+  let sense_a = abs(@n.xdut.{{sense_unit}}.nsg13_hv_pmos[ids])
+  let unit_a = abs(@n.xdut.{{leg_unit}}.nsg13_hv_pmos[ids])
+  print leg_a idd_a ptat_a ctat_a sense_a unit_a
 end
 
 quit

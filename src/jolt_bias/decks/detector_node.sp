@@ -6,8 +6,8 @@ Detector node charged by the mirrored weak current from VSS
 {{libraries}}
 
 * ------------------------------------------------------------------------------
-* Weak branch, detector node, its injectors with their drains at VDD and its
-* capacitor to VDD
+* Weak branch, detector node with its sink units, inverter, wiring, injectors
+* with their drains at VDD and its capacitor to VDD
 * ------------------------------------------------------------------------------
 
 VDD   vdd   0    dc {{vdd}}
@@ -15,7 +15,7 @@ VINJ  injd  0    dc {{vdd}}
 {{stack}}
 {{mirror}}
 VWM   dm    d    dc 0
-XMS   d     0    0    0    sg13_hv_nmos {{detector_size}}
+{{detector}}
 {{injectors}}
 {{kick}}
 .ic v(d)=0

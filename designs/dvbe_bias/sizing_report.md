@@ -11,12 +11,12 @@ The main sized values are listed below.
 | Value | Figure |
 |---|---|
 | R1 | 110.1 kOhm, 11 strips of 19.43 um |
-| R2 | 545.8 kOhm, 57 strips of 18.58 um |
+| R2 | 547.6 kOhm, 57 strips of 18.64 um |
 | Q1, Q2, Q3 units | 8, 64, 4 |
-| PTAT copy width | 10.34 um against 6 um units |
+| PTAT copy width | 10.3 um against 6 um units |
 | Mix passes | 2 |
-| Leg at tt, -40/27/85 C | 1.9759, 1.9802, 1.9760 uA |
-| Leg over corners | 1.7795 to 2.2209 uA |
+| Leg at tt, -40/27/85 C | 1.9755, 1.9800, 1.9759 uA |
+| Leg over corners | 1.7794 to 2.2208 uA |
 
 ## 2 Accuracy terms
 
@@ -24,35 +24,35 @@ Each term changes one factor of the typical corner and gives the change of the l
 
 | Source | High side (%) | Low side (%) |
 |---|---|---|
-| rppd sheet resistance, res bcs and wcs | +11.22 | -9.18 |
+| rppd sheet resistance, res bcs and wcs | +11.23 | -9.19 |
 | HBT corners, hbt bcs and wcs | +0.74 | -0.57 |
-| MOS corners, ff and ss | +0.10 | -0.10 |
-| supply, 3.6 V and 3 V | +0.00 | -0.01 |
-| temperature, -40 C to 85 C at tt | +0.00 | -0.22 |
-| centring against 1.98 uA | +0.01 | +0.01 |
-| Sum | +12.08 | -10.07 |
+| MOS corners, ff and ss | +0.10 | -0.09 |
+| supply, 3.6 V and 3 V | +0.00 | -0.00 |
+| temperature, -40 C to 85 C at tt | +0.00 | -0.23 |
+| centring against 1.98 uA | +0.00 | +0.00 |
+| Sum | +12.07 | -10.09 |
 | Limit against 1.98 uA | +16.16 | -14.14 |
 
 ## 3 Line budget
 
-Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0123 %/V.
+Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0026 %/V.
 
 | Device | dVds/dVDD | gds/ID (1/V) | Term (%/V) |
 |---|---|---|---|
-| XMA5 | +1.003 | 0.0224 | 2.2503 |
-| XMBT | +0.997 | 0.0092 | 0.9139 |
-| XMB | +0.997 | 0.0092 | 0.9139 |
-| Sum | | | 4.0781 |
+| XMA5 | +1.003 | 0.0192 | 1.9274 |
+| XMBT | +0.997 | 0.0091 | 0.9121 |
+| XMB | +0.997 | 0.0091 | 0.9121 |
+| Sum | | | 3.7516 |
 
 ## 4 Supply current
 
-The branches below carry the supply current at slow_lowres, 85 C, the corner of the highest supply current (42.037 uA in all).
+The branches below carry the supply current at slow_lowres, 85 C, the corner of the highest supply current (43.760 uA in all).
 
 | Device | Current (uA) |
 |---|---|
-| XMP9 | 1.138 |
-| XMPP | 1.075 |
-| XMPK | 1.075 |
+| XMP9 | 1.137 |
+| XMPP | 1.071 |
+| XMPK | 1.071 |
 | XML10_1 | 0.739 |
 | XML10_2 | 0.739 |
 | XML10_3 | 0.739 |
@@ -96,17 +96,28 @@ The branches below carry the supply current at slow_lowres, 85 C, the corner of 
 | XMR_1 | 0.739 |
 | XMR_2 | 0.739 |
 | XMR_3 | 0.739 |
-| XMPB2 | 0.667 |
-| XMPBT2 | 0.667 |
-| XMP6 | 0.659 |
-| XMP5 | 0.659 |
-| XMP1 | 0.659 |
-| XMP8 | 0.659 |
-| XMP3 | 0.659 |
-| XMP7 | 0.659 |
-| XMP2 | 0.659 |
+| XMPB2 | 0.669 |
+| XMPBT2 | 0.669 |
+| XMP6 | 0.662 |
+| XMP5 | 0.662 |
+| XMP1 | 0.662 |
+| XMP8 | 0.662 |
+| XMP8_2 | 0.662 |
+| XMP7 | 0.662 |
+| XMP3 | 0.662 |
+| XMP3_2 | 0.662 |
+| XMP2 | 0.662 |
 | XMSU | 0.561 |
-| XMWM | 0.043 |
+| XMWM1 | 0.043 |
+| XMWM10 | 0.043 |
+| XMWM2 | 0.043 |
+| XMWM3 | 0.043 |
+| XMWM4 | 0.043 |
+| XMWM5 | 0.043 |
+| XMWM6 | 0.043 |
+| XMWM7 | 0.043 |
+| XMWM8 | 0.043 |
+| XMWM9 | 0.043 |
 | XMWD1 | 0.042 |
 | XMWD10 | 0.042 |
 | XMWD2 | 0.042 |
@@ -127,15 +138,15 @@ The branches below carry the supply current at slow_lowres, 85 C, the corner of 
 | XSB3V | 0.000 |
 | XSB1V | 0.000 |
 | XG1P1 | 0.000 |
-| XIC1BP | 0.000 |
 | XIC0BP | 0.000 |
-| XIEN2BP | 0.000 |
-| XIEN1P | 0.000 |
 | XIEN3P | 0.000 |
-| XSA3V | 0.000 |
-| XSA2V | 0.000 |
+| XIEN1P | 0.000 |
+| XIEN2BP | 0.000 |
+| XIC1BP | 0.000 |
 | XSA1V | 0.000 |
-| Sum | 42.037 |
+| XSA2V | 0.000 |
+| XSA3V | 0.000 |
+| Sum | 43.759 |
 
 ## 5 Random error common to the legs
 
@@ -143,20 +154,20 @@ Each term is a Pelgrom estimate from the kit's mismatch coefficients and the sim
 
 | Source | Sigma (% of the leg) |
 |---|---|
-| dVbe of the Q1 and Q2 arrays | 0.783 |
-| forcing pair offset | 0.751 |
+| dVbe of the Q1 and Q2 arrays | 0.784 |
+| forcing pair offset | 0.753 |
 | PTAT copy against the loop mirror | 0.377 |
-| CTAT copy against the pass device | 0.186 |
+| CTAT copy against the pass device | 0.187 |
 | Q3 spread | 0.120 |
 | amplifier input pair offset | 0.132 |
 | amplifier load offset over the pair's gain | 0.326 |
-| summing mirror | 0.831 |
+| summing mirror | 0.832 |
 | leg reference against the mean of the legs | 0.345 |
-| Root sum | 1.517 |
+| Root sum | 1.519 |
 
 ## 6 Start-up
 
-The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, mirrored 10:1 onto the detector node D, so that the stack's channel charge stays off D. D carries the mirror's output, the detector copy of I_P, the injector gates and a MIM capacitor to VDD that lifts D with a supply ramp. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off.
+The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, into a diode of 10 PMOS units, so that the stack's channel charge stays off the detector node D. 10 output units of that mirror charge D, and 10 units of the detector copy of I_P hold it low, so the trip ratio is that of one unit. D also carries the injector gates, the clamp of the CTAT amplifier's first-stage output and a MIM capacitor to VDD that lifts D with a supply ramp, and the deck adds 233 fF for D's wiring in the extracted block. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off. NC, the gate of the forcing and summing cascodes and of the second detector's sink cascode, is charged from VSS in the same way by its bias copies, with the cascodes' channel ends held where they sit in operation and 176 fF for its wiring. Its capacitance is the charge up to 0.5 V, where its diode does not yet conduct, over that voltage. The sink of the second detector draws nothing until NC is up, so NC's rise sets the earliest release of that detector. The second detector's trip point is read from the block's operating points at every corner and temperature, as the sense unit's current over a leg unit's, because the sense unit carries what the saturated sink takes.
 
 | Figure | Value |
 |---|---|
@@ -164,9 +175,13 @@ The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at 
 | Highest weak current | 86.00 nA (mos ff, -40 C, 3.6 V) |
 | Lowest weak current | 28.84 nA (mos ss, 85 C, 3 V) |
 | Lowest I_P over its trip ratio | 0.3527 uA, 4.101 against at least 3 |
-| Capacitance of D | 122.84 fF |
-| D to the injector threshold at tt | 1.448 us |
-| D to the injector threshold at the lowest weak current | 2.328 us, over the budget of 2 us |
+| Capacitance of D | 374.95 fF |
+| Second detector's trip point, sense unit over a leg unit | 0.745 (fast_highres, -40 C) to 0.760 (slow_lowres, 85 C) against 0.8 |
+| Capacitance of NC, with its wiring | 253.88 fF |
+| NC to 90 % of its 2.123 V at tt on its 2 bias copies | 0.574 us |
+| NC to 90 % at the lowest I_P | 0.786 us (slow_cold, -40 C) |
+| D to the injector threshold at tt | 0.453 us |
+| D to the injector threshold at the lowest weak current | 0.727 us, within the budget of 2 us |
 
 ## 7 Cascode line of the steered TAC units
 
