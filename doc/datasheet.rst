@@ -102,14 +102,14 @@ leg_current_spread.
 The table lists each row of the locked specification with its limit, the worst value of the
 sign-off run over every corner, temperature and sample, where it occurs, and the margin
 (negative where the limit is missed). It comes from the run of ``.ci/run`` on a clean clone of
-commit bd2e57d on 2026-12-23, on the extracted netlist, and is generated from that run's
+commit 207f4e0 on 2026-12-24, on the extracted netlist, and is generated from that run's
 ``spec/values.csv`` by ``python -m jolt_bias.specsheet`` into ``doc/specification.rst``. The
-run's verdict is SIGNOFF OPEN: the rows that the block misses are those of
-``signoff/pending``: leg_current_spread and the three tac_step rows. The stretch row area
-(84,060 µm² against 40,000 µm²) is also missed; as a stretch row it does not fail the run.
-The table describes the design of that commit. The present design, with the cascode line PCT,
-meets the two tac_step settling rows, misses tac_step_disturbance and covers 106,564 µm²
-(sections 6 and 8).
+run's verdict is SIGNOFF OPEN. The rows that the block misses are those of
+``signoff/pending`` (leg_current_spread and tac_step_disturbance), and supply_step_disturbance
+and output_crosstalk are not measured because their benches are not built yet. The stretch
+row area (107,054 µm² against 40,000 µm²) is also missed, and as a stretch row it does not
+fail the run. The figures of that run equal those of the run before the commit that sections
+6 and 8 quote.
 
 .. include:: specification.rst
 
@@ -132,8 +132,8 @@ the same run as the table of section 4 and committed in ``doc/plots``.
 .. figure:: plots/startup.png
 
    Supply ramp of 10 µs and release from the zero state, at tt and 27 °C. In the release the
-   start-up injectors drive OUT1 to a peak of about 50 µA within the first 0.2 µs; it falls
-   below 5 µA within about 1 µs and settles at 2 µA.
+   start-up injectors drive OUT1 to a peak of about 58 µA within the first 0.2 µs; it falls
+   below 5 µA within about 0.75 µs and settles at 2 µA.
 
 6 Start-up
 ==========
@@ -166,7 +166,8 @@ its settling time is reported as the whole 12 µs window. TAC_OUT sits at code 3
 against 2.667 µA by three project rows.
 
 The figures below come from a sign-off run of this design on the extracted netlist at the
-five corners and -40, 27 and 85 °C, made before it was committed.
+five corners and -40, 27 and 85 °C, made before it was committed. The CI run of commit
+207f4e0 on a clean clone gave the same figures.
 
 .. list-table::
    :header-rows: 1

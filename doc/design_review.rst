@@ -769,8 +769,9 @@ to 8 µs to leave a zero state in which the amplifier's first-stage output O1 si
 second stage pins G at VSS. Two brown-outs joined the start cases and showed a third term, a
 slow recovery of the cascode gate NC. Rows B30 to B35 give what was changed and what was tried.
 Figures marked "sign-off run" come from one ``signoff run signoff/dvbe_bias.toml`` of the
-finished change before it was committed (extracted, five corners at -40, 27 and 85 °C).
-Figures marked "trial" come from single runs of the startup decks on extracted netlists of
+finished change before it was committed (extracted, five corners at -40, 27 and 85 °C). The
+CI run of commit 207f4e0 on a clean clone gave the same figures for every row. Figures marked
+"trial" come from single runs of the startup decks on extracted netlists of
 intermediate layouts with devices added or changed in the netlist, which the sign-off run then
 replaced.
 
@@ -811,7 +812,9 @@ cases found are rows W1 to W5.
        run every case converged under its first setting but two zero-state runs, which took
        the second and the third. The startup points took 61 s to 200 s with the whole
        sign-off run, a unit-test run and two datasheet runs on the machine, before KLU was
-       put first for the other start cases.
+       put first for the other start cases. With it, the CI run of commit 207f4e0 ran every
+       startup point in at most 38 s, the spec check in 886 s and ``.ci/run`` in 22.7
+       minutes.
      - startup bench, ``{case}_setting`` figures; ``tests/test_bench_runner.py``.
    * - Q2
      - TAC_OUT at code 3 can still be low 10 µs after a valid supply while every leg row

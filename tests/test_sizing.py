@@ -247,3 +247,25 @@ def test_size_leg_unit_just_past_the_sigma_limit_grows():
 def test_size_leg_unit_without_headroom_fails():
     with pytest.raises(SizingError, match="headroom"):
         sizing.size_leg_unit(devices.Tables(), 2e-6 / 3, 3, 0.005, 0.2, 85)
+
+
+# ------------------------------------------------------------------------------
+# Rows of the detector and NC decks
+# ------------------------------------------------------------------------------
+
+def test_positive_rows_keeps_the_one_row_of_each_run():
+    rows = sizing._positive_rows({"typ": 0, "least": 0},
+                                 [([{"t": 1.0}], None), ([{"t": 2.0}], None)], "NC", ("t",), "x")
+    assert rows == {"typ": {"t": 1.0}, "least": {"t": 2.0}}
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "NC run typ returned 0 rows"),
+    ([{"t": 1.0}, {"t": 2.0}], "NC run typ returned 2 rows"),
+    ([{"t": 0.0}], "t = 0, NC did not settle"),
+    ([{"t": -1e-6}], "t = -1e-06, NC did not settle"),
+    ([{"t": float("nan")}], "t = nan, NC did not settle"),
+])
+def test_positive_rows_refuses_a_missing_or_bad_row(rows, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing._positive_rows({"typ": 0}, [(rows, None)], "NC", ("t",), "NC did not settle")

@@ -520,15 +520,20 @@ def detector_crossing(kit, count: int, points: dict, build_dir, injectors: int) 
              "stop": f"{D_CROSS_STOP_US:g}u"},
             ("t_c", "t_cross", "v_cross", "i_mean", "q_c")))
     results = devices._run_all(kit, runs, Path(build_dir), min(len(runs), 3))
+    return _positive_rows(points, results, "detector", ("t_cross", "v_cross", "q_c"),
+                          f"D did not reach the injector threshold within {D_CROSS_STOP_US:g} us")
+
+
+def _positive_rows(points: dict, results: list, what: str, keys: tuple, problem: str) -> dict:
+    """The one row of each named run, every key of it a positive number."""
     found = {}
     for name, (rows, _) in zip(points, results):
         if len(rows) != 1:
-            raise SizingError(f"detector run {name} returned {len(rows)} rows")
+            raise SizingError(f"{what} run {name} returned {len(rows)} rows")
         row = rows[0]
-        for key in ("t_cross", "v_cross", "q_c"):
+        for key in keys:
             if not math.isfinite(row[key]) or row[key] <= 0:
-                raise SizingError(f"detector run {name}: {key} = {row[key]:g}, D did not reach "
-                                  f"the injector threshold within {D_CROSS_STOP_US:g} us")
+                raise SizingError(f"{what} run {name}: {key} = {row[key]:g}, {problem}")
         found[name] = row
     return found
 
@@ -553,17 +558,8 @@ def nc_charge(kit, points: dict, bias: dict, sink_w_um: float, build_dir) -> dic
              "stop": f"{NC_STOP_US:g}u"},
             ("t_c", "t_rise", "v_final", "c_nc")))
     results = devices._run_all(kit, runs, Path(build_dir), min(len(runs), 3))
-    found = {}
-    for name, (rows, _) in zip(points, results):
-        if len(rows) != 1:
-            raise SizingError(f"NC run {name} returned {len(rows)} rows")
-        row = rows[0]
-        for key in ("t_rise", "v_final", "c_nc"):
-            if not math.isfinite(row[key]) or row[key] <= 0:
-                raise SizingError(f"NC run {name}: {key} = {row[key]:g}, NC did not settle "
-                                  f"within {NC_STOP_US:g} us")
-        found[name] = row
-    return found
+    return _positive_rows(points, results, "NC", ("t_rise", "v_final", "c_nc"),
+                          f"NC did not settle within {NC_STOP_US:g} us")
 
 
 def crossing_margin(t_cross_s: float, budget_us: float = D_CROSS_BUDGET_US) -> float:
