@@ -894,6 +894,17 @@ cases found are rows W1 to W5.
      - None. The test stays as a listed miss; the line rows are met at 0.0071 %/V to
        0.0115 %/V in the sign-off run.
      - ``tests/test_hand_checks.py`` (expected failure); line bench.
+   * - B36
+     - The CI run of commit 1b77b34 failed because the build of the fault short_mirror_l
+       stopped in KLayout: the kit's PCell library writes each preprocessed module to one
+       fixed name in the temporary folder (``pnpMPA_code_pre.py``) and deletes it after
+       loading, and the three fault builds, which signoff runs together, took each other's
+       file.
+     - high
+     - ``jolt-bias layout`` gives each KLayout run a temporary folder of its own through
+       TMPDIR. Three layouts started together then gave three equal GDS files.
+     - ``tests/test_cli.py`` (two runs, two folders, each removed after its run); the faults
+       check of CI.
    * - W1
      - The O1 clamp drives G toward VDD while D is high, and after release O1 and G must
        both slew at the tail current over the Miller capacitor, which a hand estimate puts

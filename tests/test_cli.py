@@ -54,6 +54,32 @@ def test_layout_of_a_missing_circuit_fails(tmp_path, capsys):
     assert "file not found" in capsys.readouterr().err
 
 
+def test_each_layout_run_gets_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    """Two runs see two different TMPDIR folders, each existing during its run and
+    removed after it, because the kit's PCell library keeps one fixed file name there."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    circuit = tmp_path / "circuit.json"
+    circuit.write_text("{}")
+    seen = []
+
+    def fake_run(command, env):
+        folder = Path(env["TMPDIR"])
+        seen.append((folder, folder.is_dir()))
+        Path(command[-1].split("=", 1)[1]).write_bytes(b"gds")
+
+        class Done:
+            returncode = 0
+        return Done()
+
+    monkeypatch.setattr(cli.subprocess, "run", fake_run)
+    for name in ("a.gds", "b.gds"):
+        assert cli.main(["layout", str(circuit), "--gds", str(tmp_path / name)]) == 0
+    assert [exists for _, exists in seen] == [True, True]
+    assert seen[0][0] != seen[1][0]
+    assert not any(folder.exists() for folder, _ in seen)
+
+
 # ------------------------------------------------------------------------------
 # Circuit from a sized result
 # ------------------------------------------------------------------------------

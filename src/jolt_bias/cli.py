@@ -7,6 +7,7 @@ import importlib
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from jolt_bias import JoltError, kit, spec
@@ -96,7 +97,12 @@ def run_layout(arguments) -> int:
         "-rd", f"circuit={circuit_path.resolve()}",
         "-rd", f"gds={gds_path.resolve()}",
     ]
-    status = subprocess.run(command, env=process_kit.klayout_env()).returncode
+    # The kit's PCell library writes each preprocessed module to one fixed name in
+    # the temporary folder and deletes it after loading, so two KLayout runs that
+    # start together take each other's file. Each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="jolt-bias-klayout-") as private:
+        environment = dict(process_kit.klayout_env(), TMPDIR=private)
+        status = subprocess.run(command, env=environment).returncode
     if status != 0:
         print(f"jolt-bias: klayout exited with status {status}", file=sys.stderr)
         return status
