@@ -115,6 +115,9 @@ def main(argv=None) -> int:
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--case", action="append",
+                        help="run only this case of the bench (may be repeated); "
+                             "signoff runs every case")
     args = parser.parse_args(argv)
 
     try:
@@ -136,7 +139,14 @@ def main(argv=None) -> int:
             write_loop_files(folder, netlist, block, args.cell)
         environment = dict(os.environ, PDK="ihp-sg13g2")
 
-        for case in BENCHES[args.bench]:
+        cases = dict(BENCHES[args.bench])
+        if args.case:
+            unknown = [case for case in args.case if case not in cases]
+            if unknown:
+                raise JoltError(f"the {args.bench} bench has no case {', '.join(unknown)} "
+                                f"(it has {', '.join(cases)})")
+            cases = {case: stem for case, stem in cases.items() if case in args.case}
+        for case in cases:
             bench.check_case(block, case)
         leg_ua = tac_ua = None
         if args.bench == "startup":
@@ -146,7 +156,7 @@ def main(argv=None) -> int:
         results, settings = {}, {}
         for name in CODE_RAWS.values():
             (folder / name).unlink(missing_ok=True)
-        for case, stem in BENCHES[args.bench].items():
+        for case, stem in cases.items():
             raw = folder / f"{stem}.raw"
             raw.unlink(missing_ok=True)
             order, accept = bench.settings(case), None

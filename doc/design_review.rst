@@ -905,6 +905,33 @@ cases found are rows W1 to W5.
        TMPDIR. Three layouts started together then gave three equal GDS files.
      - ``tests/test_cli.py`` (two runs, two folders, each removed after its run); the faults
        check of CI.
+   * - B37
+     - The sizing report budgeted only the first term of the release with D at VSS (D's
+       rise to the injector threshold) and not the generator's own start from there to the
+       1 % settling, which the startup bench prints as ``zero_dlow_after_cross_us``.
+     - medium
+     - ``jolt-bias size`` runs the case zero_dlow through the startup bench's runner
+       (``--case``) on the sized block with D's and NC's wiring as capacitors to VSS, at tt
+       and 27 °C and at slow_cold at -40 °C and 85 °C, and section 6 gives both terms and
+       the slowest sum against the 10 µs of startup_time. Sizing run of this commit: 0.598 µs
+       plus 5.770 µs at slow_cold and -40 °C. The clean-clone CI run of b000c95 gave 0.657 µs
+       plus 6.336 µs at the same point on the extracted block, the slowest D-low point of that
+       run.
+     - sizing report, section 6; ``tests/test_report.py`` (printed figures read, a missing,
+       garbled, NaN or negative figure fails, the slowest picked in both orders, a failing
+       runner names the point); ``tests/test_bench_runner.py`` (``--case``).
+   * - B38
+     - In the clean-clone CI run of b000c95 two of the 700 mismatch samples (fast_hot,
+       sample 39 at -40 °C and sample 20 at 27 °C) stopped in source stepping under the
+       default solver after 15.5 and 4.7 minutes before KLU converged them in seconds, so one
+       point took more than a third of the bench's 30-minute time-out and the spec check took
+       1553 s instead of about 900 s.
+     - high
+     - The mismatch samples take KLU first, as the start cases other than the zero state
+       do. On a sample that both converge (slow_cold, 85 °C, sample 5) the currents of the
+       two solvers agree within 5e-10 relative.
+     - ``tests/test_bench_runner.py`` (the mismatch order and a mismatch run that converges
+       at its first setting); the spec check of CI.
    * - W1
      - The O1 clamp drives G toward VDD while D is high, and after release O1 and G must
        both slew at the tail current over the Miller capacitor, which a hand estimate puts

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from jolt_bias import JoltError, bench, measure
+from ascii_raw import write_raw
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
@@ -382,8 +383,8 @@ def test_zero_state_cases_take_the_zero_settings(case):
     assert bench.settings("dc") == run.SETTINGS
 
 
-@pytest.mark.parametrize("case", ["ramp_1u", "ramp_100u", "brown_2v0", "brown_0v3"])
-def test_other_start_cases_take_klu_first_and_every_setting_once(case):
+@pytest.mark.parametrize("case", ["ramp_1u", "ramp_100u", "brown_2v0", "brown_0v3", "mismatch"])
+def test_other_start_cases_and_mismatch_samples_take_klu_first_and_every_setting_once(case):
     order = bench.settings(case)
     assert "klu" in order[0][0] and "rshunt" not in order[0][0] and "gmin" not in order[0][0]
     assert len(order) == len(run.SETTINGS) and set(order) == set(run.SETTINGS)
@@ -452,6 +453,35 @@ def test_dlow_case_refuses_a_run_whose_detector_starts_high(tmp_path, capsys, mo
     assert answers["zero_dlow"][1].startswith("D starts at 2.300 V, not held at VSS")
 
 
+def test_case_option_runs_only_the_named_cases(tmp_path, capsys, monkeypatch,
+                                              no_signoff_environment):
+    simulated = []
+
+    def fake(folder, deck, environment, nodeset="", order=run.SETTINGS, accept=None):
+        simulated.append(deck.stem)
+        raise JoltError("stop")
+
+    monkeypatch.setattr(run, "simulate_with_fallback", fake)
+    argv = ["startup", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+            "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(NETLIST),
+            "--case", "zero_dlow"]
+    assert run.main(argv) == 1
+    assert simulated == ["startup_zero_dlow"]
+
+
+def test_case_option_with_a_case_of_no_such_bench_fails_before_simulating(
+        tmp_path, capsys, monkeypatch, no_signoff_environment):
+    def never(*args, **kwargs):
+        raise AssertionError("simulated with an unknown case")
+
+    monkeypatch.setattr(run, "simulate_with_fallback", never)
+    argv = ["startup", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
+            "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(NETLIST),
+            "--case", "zero_dlow", "--case", "dc"]
+    assert run.main(argv) == 1
+    assert "the startup bench has no case dc" in capsys.readouterr().err
+
+
 def test_fallback_does_not_retry_other_failures(tmp_path, monkeypatch):
     calls = []
 
@@ -513,13 +543,7 @@ def test_dc_bench_of_dvbe_bias(tmp_path):
 
 
 def _fake_raw(path: Path, vectors: dict) -> None:
-    names = list(vectors)
-    lines = ["Title: written by tests/test_bench_runner.py", "Plotname: Operating Point",
-             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
-    lines += [f"\t{index}\t{name}\tcurrent" for index, name in enumerate(names)]
-    lines += ["Values:", f" 0\t{vectors[names[0]]:e}"]
-    lines += [f"\t{vectors[name]:e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
+    write_raw(path, vectors, plot="Operating Point", kind="current")
 
 
 def test_dc_bench_does_not_read_code_raws_of_an_earlier_run(tmp_path, capsys, monkeypatch,
@@ -599,10 +623,10 @@ def mismatch_figures(tmp_path_factory):
     return _bench_figures(folder, "mismatch", header)
 
 
-@pytest.mark.parametrize("bench", ["line", "temp", "mismatch"])
-def test_sweep_benches_converge_with_the_first_setting(request, bench):
-    figures = request.getfixturevalue(f"{bench}_figures")
-    assert figures[f"{bench}_setting"] == 0
+@pytest.mark.parametrize("name", ["line", "temp", "mismatch"])
+def test_sweep_benches_converge_with_the_first_setting_of_their_order(request, name):
+    figures = request.getfixturevalue(f"{name}_figures")
+    assert figures[f"{name}_setting"] == run.SETTINGS.index(bench.settings(name)[0])
 
 
 def test_line_bench_of_dvbe_bias(line_figures):

@@ -6,6 +6,7 @@ import importlib.util
 from pathlib import Path
 
 import pytest
+from ascii_raw import write_raw
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases"
@@ -103,18 +104,7 @@ XMT_1B VSS CB1 T_1_S VDD sg13_hv_pmos w=6u l=1u ng=1 m=1
 """
 
 
-def _write_raw(path: Path, vectors: dict) -> None:
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: written by tests/test_figures.py", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
-        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
+_write_raw = write_raw
 
 
 def test_tac_step_run_on_a_hierarchical_netlist_reads_the_inner_nodes(tmp_path, capsys):

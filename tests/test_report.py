@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -112,3 +114,86 @@ def test_pair_sigma_of_zero_area_fails():
 
 def test_root_sum():
     assert report.root_sum([0.003, 0.004]) == pytest.approx(0.005)
+
+
+# ------------------------------------------------------------------------------
+# Release with D at VSS
+# ------------------------------------------------------------------------------
+
+_PRINTED = "zero_dlow_d_cross_us = 0.6\nzero_dlow_after_cross_us = 5.7\nzero_dlow_settle_us = 6.3\n"
+
+
+def test_start_figures_read_the_dlow_case():
+    found = report.start_figures("ileg_min_ua = 1.9\n" + _PRINTED)
+    assert found == {"d_cross_us": 0.6, "after_cross_us": 5.7, "settle_us": 6.3}
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("", "printed no zero_dlow_d_cross_us"),
+    (_PRINTED.replace("zero_dlow_after_cross_us", "zero_after_cross_us"),
+     "printed no zero_dlow_after_cross_us"),
+    (_PRINTED.replace("= 6.3", "= 6.3us"), "not a number"),
+    (_PRINTED.replace("= 6.3", "= nan"), "zero_dlow_settle_us = nan"),
+    (_PRINTED.replace("= 0.6", "= -0.6"), "zero_dlow_d_cross_us = -0.6"),
+], ids=["empty", "missing", "garbled", "nan", "negative"])
+def test_start_figures_of_a_bad_output_fail(printed, message):
+    with pytest.raises(ReportError, match=message):
+        report.start_figures(printed)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_start_in_both_orders(order):
+    rows = [{"settle_us": 6.4, "where": "slow_cold, -40 C"},
+            {"settle_us": 3.9, "where": "tt, 27 C"}][::order]
+    assert report.slowest_start(rows)["where"] == "slow_cold, -40 C"
+
+
+def test_slowest_start_of_no_run_fails():
+    with pytest.raises(ReportError, match="no release"):
+        report.slowest_start([])
+
+
+def test_start_terms_without_the_corner_fail_before_running():
+    with pytest.raises(ReportError, match="no corner slow_cold"):
+        report.start_terms(None, None, [{"name": "tt"}], "unused")
+
+
+def test_start_limit_is_the_startup_time_row():
+    config = Path(__file__).resolve().parents[1] / "signoff" / "dvbe_bias.toml"
+    rows = tomllib.loads(config.read_text())["spec"]
+    row = next(row for row in rows if row["figure"] == "startup.settle_time_us")
+    assert report.START_LIMIT_US == row["max"]
+
+
+def test_wired_netlist_puts_the_wiring_inside_the_block():
+    data = {"name": "blk", "ports": ["VDD", "VSS", "OUT1"],
+            "instances": [{"name": "XL1", "device": "sg13_hv_pmos",
+                           "pins": {"d": "OUT1", "g": "PG", "s": "VDD", "b": "VDD"},
+                           "params": {"w_um": 6.0, "l_um": 6.0, "ng": 1}}]}
+    lines = report.wired_netlist(data, "test").splitlines()
+    ends = lines.index(".ends")
+    assert lines[ends - 2:ends] == ["CWIRE_D D VSS 2.33e-13", "CWIRE_NC NC VSS 1.76e-13"]
+    assert lines.index(".subckt blk VDD VSS OUT1") < ends - 2
+
+
+class _StandInKit:
+    model_dir = Path("/nowhere")
+
+    def corner_libs(self, process, res, hbt):
+        return [f"* {process} {res} {hbt}"]
+
+    def ngspice_env(self):
+        import os
+        return {key: value for key, value in os.environ.items()
+                if key not in ("PDK_ROOT", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+
+
+class _StandInCircuit:
+    def as_dict(self):
+        return {"name": "dvbe_bias", "ports": ["VDD", "VSS", "OUT1"], "instances": []}
+
+
+def test_start_point_whose_runner_fails_names_the_point_and_the_cause(tmp_path):
+    corner = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}
+    with pytest.raises(ReportError, match="release with D at VSS at tt, 27 C: run.py: "):
+        report.start_point(_StandInKit(), _StandInCircuit(), corner, 27.0, tmp_path)

@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 
 from jolt_bias import JoltError, bench, measure
 from jolt_bias.measure import MeasureError
+from ascii_raw import write_raw
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).parent / "cases"
@@ -101,12 +103,16 @@ def test_dlow_case_prints_its_settling_after_the_crossing():
     assert found["zero_dlow_after_cross_us"] == pytest.approx(7.5 - found["zero_dlow_d_cross_us"])
 
 
-def test_dlow_case_without_the_replica_vector_fails():
+@pytest.mark.parametrize("case, vector", [("zero_dlow", "i(vtrip_xmi1)"), ("zero", "i(vtac_out)")],
+                         ids=["dlow_replica", "tac_out"])
+def test_start_case_without_a_vector_it_needs_fails(case, vector):
+    """The D-low case needs the replica injector's current, and a block with
+    TAC_OUT needs TAC_OUT's current."""
     block = _tac_block()
     data = _run(block, 0.0)
-    del data["i(vtrip_xmi1)"]
-    with pytest.raises(MeasureError, match="no vector i\\(vtrip_xmi1\\)"):
-        _figures({"zero_dlow": data})
+    del data[vector]
+    with pytest.raises(MeasureError, match=f"no vector {re.escape(vector)}"):
+        _figures({case: data})
 
 
 # ------------------------------------------------------------------------------
@@ -193,14 +199,6 @@ def test_brown_out_cases_start_from_the_operating_point():
 # ------------------------------------------------------------------------------
 # TAC_OUT
 # ------------------------------------------------------------------------------
-
-def test_missing_tac_vector_of_a_block_with_tac_out_fails():
-    block = _tac_block()
-    data = _run(block, 0.0)
-    del data["i(vtac_out)"]
-    with pytest.raises(MeasureError, match="no vector i\\(vtac_out\\)"):
-        _figures({"zero": data})
-
 
 @pytest.mark.parametrize("nominal", [None, 0.0, -1.0, math.nan, True, "2.667"])
 def test_block_with_tac_out_without_its_nominal_current_fails(nominal):
@@ -300,18 +298,7 @@ def test_tac_rows_are_15_percent_about_the_nominal_current():
 # Bench runner with every start case
 # ------------------------------------------------------------------------------
 
-def _write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: written by tests/test_startup_figures.py", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
-        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
+_write_raw = write_raw
 
 
 def _fake_case(folder, stem, case):

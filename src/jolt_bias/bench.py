@@ -105,6 +105,12 @@ ZERO_SETTINGS = (tuple(SETTINGS[index] for index in ZERO_FIRST)
 # default solver (legs equal to 1e-9 relative in a brown-out at tt and -40 C)
 # and runs a brown-out in 5 s instead of 38 s.
 START_SETTINGS = (SETTINGS[1],) + SETTINGS[:1] + SETTINGS[2:]
+# The mismatch samples take KLU first as well. In the clean-clone CI run of
+# b000c95, two of its 700 samples (fast_hot, sample 39 at -40 C and sample 20 at
+# 27 C) stopped in source stepping under the default solver after 15.5 and 4.7
+# minutes, and KLU then converged each in seconds; on a sample that both
+# converge (slow_cold, 85 C, sample 5) the currents agree within 5e-10 relative.
+KLU_FIRST = ("mismatch",)
 NODESET_V = 0.3
 
 
@@ -153,7 +159,9 @@ def settings(case: str) -> tuple:
     """The solver settings of one case, in the order they are tried."""
     if case in ZERO_CASES:
         return ZERO_SETTINGS
-    return START_SETTINGS if case in BENCHES["startup"] else SETTINGS
+    if case in BENCHES["startup"] or case in KLU_FIRST:
+        return START_SETTINGS
+    return SETTINGS
 
 
 def check_case(block: dict, case: str) -> None:

@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from jolt_bias import JoltError
-from jolt_bias import devices
-from jolt_bias import sizing
+from jolt_bias import bench, devices, measure, sizing, views
 
 
 class ReportError(JoltError):
@@ -29,6 +32,17 @@ LINE_SKIPPED = ("nsense",)
 
 # Boltzmann constant over the electron charge, V/K
 K_OVER_Q = 8.617333262e-5
+
+# Points of the release with D at VSS, as (corner of the limits, temperature):
+# the typical one, and slow_cold at both ends of the range, which carries the
+# lowest I_P (at -40 C) and the lowest weak current (at 85 C)
+START_POINTS = (("tt", 27.0), ("slow_cold", -40.0), ("slow_cold", 85.0))
+START_CASE = "zero_dlow"
+# the largest settling time of the startup_time row of the sign-off
+# configuration, which the slowest release is set against
+START_LIMIT_US = 10.0
+START_FIGURES = ("d_cross_us", "after_cross_us", "settle_us")
+_FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -92,6 +106,91 @@ def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: s
         points[item["name"]] = {kind: row[f"{kind}_{name}"] for kind in ("ids", "gm", "gds", "vds")}
         points[item["name"]]["item"] = item
     return {"leg": row["leg_a"], "idd": row["idd_a"], "v3": row["v3_v"], "mos": points}
+
+
+# ------------------------------------------------------------------------------
+# Release with D at VSS
+# ------------------------------------------------------------------------------
+
+def wired_netlist(data: dict, source: str) -> str:
+    """The block's netlist with D's and NC's wiring of the extracted block as
+    capacitors to VSS, which only the sizing runs carry."""
+    text = views.spice_text(data, source)
+    wiring = [f"CWIRE_D {measure.DETECTOR_NET} VSS {sizing.D_WIRE_F:g}",
+              f"CWIRE_NC NC VSS {sizing.NC_WIRE_F:g}"]
+    head, tail = text.rsplit(".ends", 1)
+    return head + "\n".join(wiring) + "\n.ends" + tail
+
+
+def start_figures(output: str) -> dict:
+    """The D-low case's figures from the startup bench runner's output."""
+    printed = {name: value for name, value in _FIGURE_LINE.findall(output)}
+    found = {}
+    for figure in START_FIGURES:
+        name = f"{START_CASE}_{figure}"
+        if name not in printed:
+            raise ReportError(f"the startup bench printed no {name}")
+        try:
+            found[figure] = float(printed[name])
+        except ValueError:
+            raise ReportError(f"the startup bench printed {name} = {printed[name]}, "
+                              "not a number") from None
+        if not math.isfinite(found[figure]) or found[figure] < 0:
+            raise ReportError(f"the startup bench printed {name} = {printed[name]}")
+    return found
+
+
+def start_point(kit, circuit, corner: dict, temperature: float, folder) -> dict:
+    """D crossing, the time from there to the 1 % settling and the whole settling
+    of the release with D at VSS, from the startup bench's runner on the sized
+    block with D's and NC's wiring, at one corner and temperature."""
+    folder = Path(folder) / f"start_{corner['name']}_{temperature:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    data = circuit.as_dict()
+    netlist = folder / f"{data['name']}.spice"
+    netlist.write_text(wired_netlist(data, "jolt_bias.report"))
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner['name']} temp={temperature:g}",
+                                  sizing.corner_libraries(kit, corner),
+                                  f".temp {temperature:g}",
+                                  f".param vdd={corner['vdd']:g}", ""]))
+    command = [sys.executable, str(bench.ROOT / "benches" / "run.py"), "startup",
+               "--cell", data["name"], "--case", START_CASE, "--dir", str(folder),
+               "--header", str(header), "--netlist", str(netlist)]
+    try:
+        result = subprocess.run(command, env=kit.ngspice_env(), capture_output=True, text=True)
+    except OSError as error:
+        raise ReportError(f"the startup bench runner did not start ({error})") from None
+    where = f"{corner['name']}, {temperature:g} C"
+    if result.returncode != 0:
+        raise ReportError(f"release with D at VSS at {where}: "
+                          + (result.stderr.strip() or f"exit status {result.returncode}"))
+    try:
+        return start_figures(result.stdout)
+    except ReportError as error:
+        raise ReportError(f"release with D at VSS at {where}: {error}") from None
+
+
+def slowest_start(rows: list[dict]) -> dict:
+    """The release that settles last."""
+    if not rows:
+        raise ReportError("no release with D at VSS was run")
+    return max(rows, key=lambda row: row["settle_us"])
+
+
+def start_terms(kit, circuit, corners: list[dict], folder, points=START_POINTS) -> list[dict]:
+    """start_point at each of points, run side by side, each with its place."""
+    by_name = {corner["name"]: corner for corner in corners}
+    missing = [name for name, _ in points if name not in by_name]
+    if missing:
+        raise ReportError(f"the limits have no corner {', '.join(sorted(set(missing)))} "
+                          "for the release with D at VSS")
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        futures = [pool.submit(start_point, kit, circuit, by_name[name], temperature, folder)
+                   for name, temperature in points]
+        found = [future.result() for future in futures]
+    return [dict(figures, where=f"{name}, {temperature:g} C")
+            for (name, temperature), figures in zip(points, found)]
 
 
 # ------------------------------------------------------------------------------
@@ -252,6 +351,8 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
     line_sim = (at_high["leg"] - at_low["leg"]) / nominal["leg"] / (high - low) * 100
     branches = supply_branches(worst)
     random = random_terms(sized, nominal)
+    starts = start_terms(kit, circuit, corners, folder)
+    slowest = slowest_start(starts)
 
     out = []
     add = out.append
@@ -356,7 +457,13 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
         "is up, so NC's rise sets the earliest release of that detector. The second "
         "detector's trip point is read from the block's operating points at every corner and "
         "temperature, as the sense unit's current over a leg unit's, because the sense unit "
-        "carries what the saturated sink takes.")
+        "carries what the saturated sink takes. The release with D at VSS is run by the "
+        "startup bench's runner (its case zero_dlow) on the sized block with D's and NC's "
+        "wiring as capacitors to VSS, at tt and at slow_cold at both ends of the temperature "
+        "range, where I_P and the weak current are least. Its first term is D's rise to the "
+        "injector threshold, its second the generator's own start from there to the 1 % "
+        "settling of every leg. The wiring of the other nets is not in these "
+        "runs; the same case on the extracted block is judged by the start-up rows.")
     add("")
     add("| Figure | Value |")
     add("|---|---|")
@@ -382,6 +489,13 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
          + (f"within the budget of {sizing.D_CROSS_BUDGET_US:g} us"
             if sizing.crossing_margin(sized.d_cross_max_us * 1e-6) >= 0 else
             f"over the budget of {sizing.D_CROSS_BUDGET_US:g} us")),
+        *((f"Release with D at VSS, {row['where']}: D crossing, then to the 1 % settling",
+           f"{row['d_cross_us']:.3f} us + {row['after_cross_us']:.3f} us = "
+           f"{row['settle_us']:.3f} us") for row in starts),
+        ("Slowest release with D at VSS",
+         f"{slowest['settle_us']:.3f} us ({slowest['where']}), "
+         + ("within" if slowest["settle_us"] <= START_LIMIT_US else "over")
+         + f" the {START_LIMIT_US:g} us of the start-up rows"),
     ):
         add(f"| {label} | {value} |")
     add("")

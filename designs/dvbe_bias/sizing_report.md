@@ -167,7 +167,7 @@ Each term is a Pelgrom estimate from the kit's mismatch coefficients and the sim
 
 ## 6 Start-up
 
-The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, into a diode of 10 PMOS units, so that the stack's channel charge stays off the detector node D. 10 output units of that mirror charge D, and 10 units of the detector copy of I_P hold it low, so the trip ratio is that of one unit. D also carries the injector gates, the clamp of the CTAT amplifier's first-stage output and a MIM capacitor to VDD that lifts D with a supply ramp, and the deck adds 233 fF for D's wiring in the extracted block. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off. NC, the gate of the forcing and summing cascodes and of the second detector's sink cascode, is charged from VSS in the same way by its bias copies, with the cascodes' channel ends held where they sit in operation and 176 fF for its wiring. Its capacitance is the charge up to 0.5 V, where its diode does not yet conduct, over that voltage. The sink of the second detector draws nothing until NC is up, so NC's rise sets the earliest release of that detector. The second detector's trip point is read from the block's operating points at every corner and temperature, as the sense unit's current over a leg unit's, because the sense unit carries what the saturated sink takes.
+The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, into a diode of 10 PMOS units, so that the stack's channel charge stays off the detector node D. 10 output units of that mirror charge D, and 10 units of the detector copy of I_P hold it low, so the trip ratio is that of one unit. D also carries the injector gates, the clamp of the CTAT amplifier's first-stage output and a MIM capacitor to VDD that lifts D with a supply ramp, and the deck adds 233 fF for D's wiring in the extracted block. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off. NC, the gate of the forcing and summing cascodes and of the second detector's sink cascode, is charged from VSS in the same way by its bias copies, with the cascodes' channel ends held where they sit in operation and 176 fF for its wiring. Its capacitance is the charge up to 0.5 V, where its diode does not yet conduct, over that voltage. The sink of the second detector draws nothing until NC is up, so NC's rise sets the earliest release of that detector. The second detector's trip point is read from the block's operating points at every corner and temperature, as the sense unit's current over a leg unit's, because the sense unit carries what the saturated sink takes. The release with D at VSS is run by the startup bench's runner (its case zero_dlow) on the sized block with D's and NC's wiring as capacitors to VSS, at tt and at slow_cold at both ends of the temperature range, where I_P and the weak current are least. Its first term is D's rise to the injector threshold, its second the generator's own start from there to the 1 % settling of every leg. The wiring of the other nets is not in these runs; the same case on the extracted block is judged by the start-up rows.
 
 | Figure | Value |
 |---|---|
@@ -182,6 +182,10 @@ The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at 
 | NC to 90 % at the lowest I_P | 0.786 us (slow_cold, -40 C) |
 | D to the injector threshold at tt | 0.453 us |
 | D to the injector threshold at the lowest weak current | 0.727 us, within the budget of 2 us |
+| Release with D at VSS, tt, 27 C: D crossing, then to the 1 % settling | 0.458 us + 3.436 us = 3.893 us |
+| Release with D at VSS, slow_cold, -40 C: D crossing, then to the 1 % settling | 0.598 us + 5.770 us = 6.368 us |
+| Release with D at VSS, slow_cold, 85 C: D crossing, then to the 1 % settling | 0.750 us + 4.559 us = 5.309 us |
+| Slowest release with D at VSS | 6.368 us (slow_cold, -40 C), within the 10 us of the start-up rows |
 
 ## 7 Cascode line of the steered TAC units
 
