@@ -146,18 +146,19 @@ copy of the PTAT current hold it low, so the trip ratio is that of one unit whil
 quickly. The stack's channel charge stays off D, and a MIM capacitor of about 100 fF from VDD to
 D lifts D with a supply ramp. While the copy is smaller than the weak current, the injectors on
 D pull the PTAT loop's gate line PGP and the cascode lines PC and PCT toward VSS, and one more
-injector holds the CTAT amplifier's first-stage output at VSS so that its second stage lets go
-of G. The second detector compares one sense unit on the leg gate line PG with a sink of 80 % of
+injector holds the CTAT amplifier's output G, the gate of the NMOS pass device, at VSS, so that
+the CTAT generator stays off until D falls. The second detector compares one sense unit on the leg gate line PG with a sink of 80 % of
 one unit's share of the summing current on node S2. While the sense unit is short, D2 is driven
 high and its injectors pull PG, PC and PCT toward VSS. The sink's cascode is biased from NC,
-which two copies of the PTAT current set, so the sink draws no current until the PTAT loop
-runs. In steady state every injector is off, D and D2 are low and S2 is high. The sizing report
+which two copies of the PTAT current and five units of the weak mirror set; the weak units let
+NC rise after a brown-out without waiting for the PTAT current. The sink's own gate is the
+summing node, so it draws no current until the PTAT loop runs. In steady state every injector is off, D and D2 are low and S2 is high. The sizing report
 (section 6) gives D's and NC's capacitances, their times from VSS and the second detector's
 trip point on the block.
 
 The startup bench runs eight start cases at every corner and temperature: supply ramps of
 1 µs, 5 µs, 10 µs and 100 µs, a release from the zero state with PG, PGP, PC and PCT held at
-VDD, the same release with D also held at VSS, and two brown-outs in which the running block
+VDD and G at VSS, the same release with D also held at VSS, and two brown-outs in which the running block
 sees VDD fall in 1 µs to 2.0 V or to 0.3 V, stay there 5 µs and return in 1 µs. Each case is
 counted from the moment the supply is valid. A zero-state run whose first point does not find
 these lines at VDD (and D at VSS) is refused and repeated under the next solver setting. An
@@ -235,7 +236,7 @@ reports no violation, and the sign-off DRC passes on the same layout.
 
 The steered units 1 to 3 keep their mirror devices saturated and switch their second cascodes
 between TAC_OUT and VSS. Their cascode gates are switched between VDD and a cascode line PCT of
-their own, a copy of the legs' cascode bias with a 7.31 pF MIM capacitor, so that no switched
+their own, a copy of the legs' cascode bias with a 5.54 pF MIM capacitor to VDD, so that no switched
 gate touches the line PC that biases the legs and the PTAT loop. In the sign-off run of section
 6, TAC_OUT settles to 1 % within 0.048 µs after the code steps from 0 to 3 and within 0.81 µs
 after it steps back. The other legs still move by 0.51 % to 1.55 % in 100 ns averages after a
@@ -253,9 +254,9 @@ into ``netlist/dvbe_bias.spice``, and signoff's lvs compares the layout with tha
 
 The CACE datasheet ``cace/dvbe_bias.yaml`` holds every row of the locked specification as a
 parameter, with its limits, its corners and temperatures, and 100 Monte Carlo samples where the
-row uses them. Each parameter names one of seven xschem testbenches in ``xschem/testbenches``
-(dc, line, temp, compliance, mismatch, tac_step and startup, the last with the start case as a
-condition). A testbench draws the block, the supply, load and code sources of its sign-off deck
+row uses them. Each parameter names one of eight xschem testbenches in ``xschem/testbenches``
+(dc, line, temp, compliance, mismatch, tac_step, supply_step and startup, the last two with the
+TAC code and the start case as a condition). A testbench draws the block, the supply, load and code sources of its sign-off deck
 and the output ammeters, and includes the deck's control script from ``benches/``. Its figures
 are computed by ``benches/figures.py`` with the code of the sign-off benches. The area row is
 measured by CACE's magic_area on the layout and is not run on the schematic.

@@ -21,7 +21,8 @@ and the twelve legs and the TAC leg with its steering (v2). Issue 5 added the se
 detector, the p+ ring around the region of the other PMOS devices, the project's guard-ring
 check and the faults no_startup_device and no_guard_ring (sections 7 and 8). The cascode line PCT of
 the steered TAC units, the model range check and the start case with D at VSS are in section 10.
-The start from every state, brown-outs included, is in section 11.
+The start from every state, brown-outs included, is in section 11. The supply step bench and the repair of the block's supply response are
+in section 12.
 
 2 Findings of the first review
 ==============================
@@ -973,3 +974,217 @@ The reviewer found sound, from decks: D at 7 mV to 19 mV in steady state with at
 VSS reaching its threshold in 0.29 µs to 0.84 µs. From reasoning: no latch between the O1
 clamp and D, because D depends only on the PTAT copy, and no loss of the CTAT loop's phase
 margin from the clamp or the doubled load.
+
+12 Supply steps
+===============
+
+The fourth review of the built block found that a supply step of 0.3 V moved every output by
+a quarter for 2 µs to 4 µs (C2), the review pass of the changed plan found that each output's
+own capacitance to VDD-following nodes is a path of its own (Q1) and that the new benches could
+pass a failing block (Q4). Issue 21 added the row's bench and repaired the block at the causes
+that the plan names. Figures marked "sign-off run" come from ``signoff run
+signoff/dvbe_bias.toml`` of the finished change before it was committed (extracted, five corners
+at -40, 27 and 85 °C), with the start-up figures from the CI run named in the datasheet, because
+the zero-state case at slow_cold and 85 °C found no operating point in that run until the deck
+held G at VSS (B44). Figures marked "trial" come from single runs of the benches on the
+schematic or on extracted netlists of intermediate layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C2
+     - A supply step moves every leg by a quarter: the CTAT amplifier's output G held its
+       old voltage for 0.4 µs, and PCT's capacitor was tied to VSS.
+     - high
+     - The CTAT current now flows from a PMOS diode line PGC through an NMOS pass device
+       (4/2 µm) into R2, so G, the pass device's gate, is referred to VSS like the
+       amplifier's second stage that drives it, and PGC, a diode line, follows VDD. The
+       amplifier's inputs are swapped, since the follower does not invert. PCT's capacitor is
+       tied to VDD, and PC gets a 25 × 25 µm MIM capacitor to VDD. In the first trial on the
+       schematic at tt, 100 mV steps moved the legs by 4.66 % before and 0.64 % after the
+       change (code 3), with VDD - PG moving by 5.15 mV before and 0.19 mV after. On the
+       extracted block with the routing of the time, the step moved every output by 5.39 % to
+       6.96 %, because the gate lines' wiring ran beside outputs and signal nets (B41). The
+       row is not met: sign-off run 1.64 % to 2.14 % over the 15 points, legs at code 3
+       0.95 % to 1.35 %; it stands in ``signoff/pending`` with that figure.
+     - supply_step bench, row ``supply_step_disturbance``; sizing report, section 8.
+   * - Q1
+     - The step reaches each output through its own capacitance to VDD-following nodes; a
+       7.7/1 µm cascode drain carries about 4.2 fF, and TAC_OUT at code 0 four of them.
+     - high
+     - The leg and TAC cascodes are 1/0.45 µm, and the PC bias units 2/6 µm so that they stay
+       saturated (B39). The sizing report (section 8) gives each output's charge in the step
+       as a capacitance against its budget: on the schematic at most 4.58 fF on a leg against
+       17.9 fF to 22.2 fF, and 2.37 fF to 2.97 fF on TAC_OUT at code 0 against 5.95 fF to
+       7.40 fF. The extracted wiring adds 4.2 fF to 5.1 fF to VDD-following nets on each leg
+       and 7.4 fF on TAC_OUT, which alone is over the TAC_OUT budget (B41); this finding stays
+       open with the row.
+     - sizing report, section 8; supply_step bench.
+   * - Q4
+     - A window holding both edges, a window that starts after the edge, victims at 1.0 V and
+       no direction at tt could let the bench pass a failing block.
+     - medium
+     - One measurement (``jolt_bias.measure.disturbance_pct``) serves the TAC step and supply
+       step rows: each output's 100 ns average, its window sliding in 10 ns steps from the
+       edge's start to the end of the step's window, against its mean over the 100 ns that end
+       at the edge's start. The supply edges are 5 µs apart, every output sits at 2.5 V, the
+       step goes up and back at tt and toward the middle of the range and back at the other
+       corners, at codes 0 and 3, and an output that has not settled within 1 % 100 ns before
+       the next edge fails the run.
+     - ``tests/test_measure.py`` (1.1 % held 200 ns fails, a 1 ns spike of 50 % passes, the
+       worse of two outputs and of two codes in both orders, 5.9 fF to VDD on TAC_OUT at
+       0.59 µA reads 1 %, missing and garbled vectors fail, an unsettled output fails);
+       ``tests/test_bench_runner.py`` (the decks' edges against the windows).
+   * - B39
+     - With 1/0.45 µm cascodes on the old PC bias (1/6 µm units), the leg cascode's drain sat
+       41 mV below its source at OUT = 2.5 V, VDD = 3.0 V and fast_hot at 85 °C, so the cascode
+       worked in triode, the mirror's drain followed the output, and the step moved the legs
+       by 0.85 % at code 3 (schematic trial). The compliance row did not see it, because the
+       long mirror device holds its current with any drain voltage it is given.
+     - high
+     - PC bias units of 2/6 µm: the cascode keeps 0.13 V to 0.18 V at that point and the leg
+       mirror 0.21 V at slow_cold and -40 °C (schematic trials). Sign-off run: compliance
+       at most 0.042 %, line sensitivity at most 0.18 %/V.
+     - rows ``output_compliance`` and ``line_sensitivity``; supply_step bench at fast_hot.
+   * - B40
+     - With the 1/10 µm diode of the first design on PGC, the diode needed a source-gate
+       voltage of about 1.6 V at slow_cold and -40 °C, which left its cascode off; the loop
+       still regulated R2T with the pass device in triode, and the step moved the CTAT copy
+       by 3.6 % (schematic trial). 6/6 µm units fixed it but doubled the copy's share of the
+       random error in the sizing report (0.187 % to 0.391 % of the leg).
+     - high
+     - 10/10 µm units on PGC: 0.233 % in the sizing report. Sign-off run:
+       leg_current_random 0.0191 against 0.02 (0.0177 in the CI run of b000c95).
+     - rows ``leg_current_random`` and ``leg_current_spread``; sizing report, section 5.
+   * - B41
+     - On the extracted block the gate lines PG, PGP, PC and PCT ran beside outputs and signal
+       nets (PG had 250 fF to non-following nets, 45 fF to OUT9 and 23 fF to TAC_OUT), and the
+       outputs beside them took that step.
+     - high
+     - The layout generator routes the nets that follow VDD (the PMOS gate lines and the
+       drains of the mirror devices under their cascodes) on the first tracks of each channel,
+       behind a VDD track and a VSS track that run across the channel, and their spines beside
+       the VDD spine, three places from any other spine. PCT, which the TAC switches charge,
+       lies between the VDD and VSS tracks, away from the other lines. Three attempts on the
+       extracted block: the circuit alone gave 5.39 % to 6.96 %; a VDD track alone as the wall
+       2.1 % to 2.6 % (trials at three points), with OUT2, OUT3 and OUT5 at 35 fF to VDD
+       because they ran beside it; the VDD and VSS walls 1.64 % to 2.14 % in the sign-off run.
+       A MIM capacitor of 6 pF from PG to VDD took the legs at code 3 from 1.29 % to 0.85 % at
+       slow_cold and -40 °C, but slowed the release from the zero state to 9.0 µs with
+       0.48 % of settling left (trial), so it was not kept. What is left: TAC_OUT's 445 µm of
+       tracks over the leg array's n-well (3.7 fF to VDD, from its units spread over the
+       common-centroid array) and about 40 fF from PG to VSS.
+     - supply_step bench; DRC and LVS of signoff.
+   * - B42
+     - With one empty spine place beside a logic spine, the CTAT amplifier's first-stage
+       output O1 took 9 fF from the decode net EN3, and a TAC code step moved every leg by 2.0 %
+       to 2.4 % and TAC_OUT settled after up to 1.65 µs (trials at tt and fast_highres at
+       -40 °C). Three empty tracks beside logic nets in the channels as well gave 0.69 % to
+       0.82 %, but the wider channels put PMOS devices more than 20 µm from their n-well tie
+       (LU.a).
+     - high
+     - Three empty spine places beside every logic and quiet spine, one empty track in the
+       channels as before. Sign-off run: tac_step_disturbance 0.73 % to 1.09 % (1 of 15 points
+       above 1 %, against 5 of 15 in the CI run of b000c95), TAC_OUT settling within 0.99 µs.
+     - tac_step bench; rows ``tac_step_disturbance``, ``tac_step_settling_up`` and
+       ``tac_step_settling_down``.
+   * - B43
+     - After the brown-out to 0.3 V the PTAT loop crept up from about a quarter of its
+       current with its forcing cascode starved by a low NC, which only copies of I_P charge
+       (B32): 11.1 µs at slow_cold and -40 °C in the first sign-off run of the change, and at
+       slow_cold and 27 °C after the routing changed.
+     - high
+     - Five units of the weak mirror also charge NC, so NC rises without I_P: 7.6 µs at that
+       point in a trial, against 8.8 µs with a third copy of I_P on NC instead (which also
+       costs 0.5 µA of supply current). The sizing report's NC rise times leave them out and
+       are upper bounds.
+     - startup bench, case ``brown_0v3``; row ``supply_current``.
+   * - B44
+     - With the NMOS pass device, G is free in the held zero state when D is at VSS, and the
+       extracted block's operating point of the release with D at VSS failed under every solver
+       setting at slow_cold and 85 °C.
+     - high
+     - Both zero-state cases hold G at VSS with the other lines, which is the CTAT
+       generator's zero-current state, and a run that starts with G off VSS is refused like
+       one with a line off VDD. Trial at that point: first setting, settled after 4.67 µs.
+     - startup bench, cases ``zero`` and ``zero_dlow``; ``tests/test_measure.py`` (G at VSS
+       within 10 mV passes, 10.1 mV fails, a missing vector fails).
+   * - B45
+     - The hand checks of this change: VDD - PG in the step at tt is 0.138 mV against an
+       estimate of 0.0905 mV from PG's capacitances and its diode's conductance (ratio 1.53,
+       against 1.5), and PCT's lift in a code step on the schematic is 2.28 mV against
+       9.68 mV from the one-unit charge deck (ratio 4.2).
+     - low
+     - None yet. Both stay as listed misses. The PG estimate leaves out the change of PG's
+       sink current while PGP lags; the cause of the PCT miss is not established.
+     - ``tests/test_hand_checks.py`` (expected failures).
+
+Before the change was built into the tool, a description of its circuit part (items 1 to 5 of
+the CTAT generator, the start-up clamp, PCT's and PC's capacitors and the cascode sizes) was
+given to a reviewer with only the requirements and the plan, who tried to break it with small
+decks of the kit's devices and ideal lines. The routing classes (B41, B42) and the weak units
+on NC (B43) were added after that review and were not reviewed that way. The cases found are
+rows X1 to X6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - X1
+     - The PGC diode's cascode sits on PC, so no CTAT current flows while PC is near VDD, and
+       the amplifier drives G high meanwhile; with PC arriving 2 µs after D falls the CTAT copy
+       peaked at 3.4 to 4.8 times its nominal value (reviewer's deck).
+     - medium
+     - None beyond the start cases: in the block, D's injector pulls PC down while D is high,
+       so PC is in range before the G clamp lets go. Every start case meets the start-up rows
+       in the CI run.
+     - startup bench, every case.
+   * - X2
+     - G rises from VSS through the Miller capacitor after the clamp lets go, 1.0 µs to 3.2 µs
+       to the CTAT current's 1 % settling in the reviewer's deck, against the plan's 2 µs.
+     - medium
+     - None. The whole release is judged by the start-up rows; the sizing report gives the
+       release with D at VSS at 3.71 µs to 4.13 µs on the schematic.
+     - startup bench; sizing report, section 6.
+   * - X3
+     - The PGC diode against its copy adds to the random error common to the legs
+       (0.32 % to 0.45 % of the leg with 6/6 µm units by the reviewer's hand estimate).
+     - medium
+     - 10/10 µm units (B40).
+     - rows ``leg_current_random`` and ``leg_current_spread``.
+   * - X4
+     - PGC's own capacitance to VSS moves the CTAT copy in the step (0.5 % to 0.7 % of I_C in
+       the reviewer's deck with ideal PC and PGP).
+     - medium
+     - The routing classes count PGC as a line (B41); extracted, PGC has 8.1 fF to
+       non-following nets. The supply_step row is judged on the extracted block.
+     - supply_step bench.
+   * - X5
+     - PCT's capacitor, sized for 7.7/1 µm steered gates, would be oversized.
+     - low
+     - None: the sizing deck sized it from the charge of the new 1/0.45 µm units (92.3 fC a
+       unit, 60.8 × 60.8 µm), and the extracted lift is still 65 mV to 91 mV in trials (target
+       50 mV), because the switched gates' wiring adds charge.
+     - tac_step bench (``pct_lift_*_mv``).
+   * - X6
+     - The supply current leaves little margin.
+     - low
+     - Measured: 43.99 µA at slow_lowres and 85 °C in the sign-off run, against 45 µA.
+     - row ``supply_current``.
+
+The reviewer found sound, from decks: compliance at most 0.03 % with at least 85 mV on the
+cascodes and 0.24 V on the leg mirrors over five corners and three temperatures, the PGC
+diode's and the pass device's headroom, the CTAT loop's phase margin (67° to 79° in the decks,
+72.9° to 73.6° in the sign-off run), a brown-out to 2.0 V that moves the CTAT current by at
+most 1.5 %, and no second operating point in any start from a clamped G.

@@ -72,7 +72,7 @@ def test_dc_lines_of_dvbe_bias(block):
     assert "ETAC_CODE1 tac_code1 0 vdd 0 1" in lines
 
     injectors = (("xstartup_mi1", "xdut.d", "xdut.pgp"), ("xstartup_mi2", "xdut.d", "xdut.pc"),
-                 ("xstartup_mi5", "xdut.d", "xdut.pct"), ("xstartup_mi7", "xdut.d", "xdut.o1"),
+                 ("xstartup_mi5", "xdut.d", "xdut.pct"), ("xstartup_mi7", "xdut.d", "xdut.g"),
                  ("xstartup_mi3", "xdut.d2", "xdut.pg"), ("xstartup_mi4", "xdut.d2", "xdut.pc"),
                  ("xstartup_mi6", "xdut.d2", "xdut.pct"))
     for tag, gate, drain in injectors:
@@ -105,7 +105,7 @@ def test_startup_lines_replicate_the_injector_of_the_first_detector_into_pgp(blo
     ]
     assert "ETAC_CODE0 tac_code0 0 vdd 0 1" in lines
     assert lines[-1] == (f".save i(vdd) {OUTPUTS} {HBT} v(vdd) v(xdut.pgp) v(xdut.pc) "
-                         f"v(xdut.pct) v(xdut.pg) v(xdut.d) i(vtrip_{tag})")
+                         f"v(xdut.pct) v(xdut.pg) v(xdut.g) v(xdut.d) i(vtrip_{tag})")
 
 
 def test_startup_lines_replicate_the_injector_into_pgp_listed_last():
@@ -239,10 +239,42 @@ def test_tac_step_deck_edges_match_the_windows():
     assert run.TAC_STEPS["down"][1] < 18.2e-6
 
 
+@pytest.mark.parametrize("code", [0, 3])
+def test_supply_step_decks_edges_match_the_windows(code):
+    deck = (ROOT / "benches" / f"supply_step_code{code}.sp").read_text()
+    assert ("pwl(0 {vdd} 2u {vdd} 2.1u {vdd + vstep} 7u {vdd + vstep} 7.1u {vdd})" in deck)
+    # toward the middle of the range: down from the high end, up otherwise
+    assert ".param vstep = {vdd > 3.35 ? -0.1 : 0.1}" in deck
+    assert "VLEG       vleg       0  2.5" in deck
+    assert bench.SUPPLY_STEPS == {"step": (2e-6, 7e-6), "back": (7e-6, 12.2e-6)}
+    # edges at least 2 us apart
+    assert bench.SUPPLY_STEPS["back"][0] - bench.SUPPLY_STEPS["step"][0] >= 2e-6
+    control = (ROOT / "benches" / f"supply_step_code{code}.ctl").read_text()
+    assert "tran 5n 12.2u" in control
+    assert f"write supply_step_code{code}.raw" in control
+    assert run.BENCHES["supply_step"][f"code{code}"] == f"supply_step_code{code}"
+    # the instance lines set code 3, and only the code 0 script alters it
+    assert not [line for line in deck.splitlines() if "tac_code" in line.lower()
+                and not line.startswith("*")]
+    altered = {line.split()[1] for line in control.splitlines() if line.startswith("alter ")}
+    assert altered == ({"etac_code0", "etac_code1"} if code == 0 else set())
+
+
+def test_supply_step_lines_set_code_3_and_save_the_gate_lines(block):
+    lines = bench.dut_lines(block, "dvbe_bias", "supply_step")
+    written = {line.split()[0] for line in lines if line.startswith("ETAC_")}
+    assert written == {"ETAC_CODE0", "ETAC_CODE1"}
+    saves = next(line for line in lines if line.startswith(".save "))
+    for net in ("pgp", "pg", "pc", "pct"):
+        assert f"v(xdut.{net})" in saves.split()
+    assert "v(vdd)" in saves.split()
+
+
 def test_detector_low_deck_holds_the_zero_state_and_d_at_vss():
     zero = (ROOT / "benches" / "startup_zero.ctl").read_text()
     dlow = (ROOT / "benches" / "startup_zero_dlow.ctl").read_text()
-    held = ".ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pct)={vdd} v(xdut.pg)={vdd}"
+    held = (".ic v(xdut.pgp)={vdd} v(xdut.pc)={vdd} v(xdut.pct)={vdd} v(xdut.pg)={vdd}"
+            " v(xdut.g)=0")
     assert f"{held}\n" in zero
     assert f"{held} v(xdut.d)=0\n" in dlow
     assert "uic" not in dlow
@@ -380,11 +412,11 @@ def test_zero_case_tries_every_setting_once_the_chosen_ones_first():
 @pytest.mark.parametrize("case", ["zero", "zero_dlow"])
 def test_zero_state_cases_take_the_zero_settings(case):
     assert bench.settings(case) == run.ZERO_SETTINGS
-    assert bench.settings("dc") == run.SETTINGS
 
 
-@pytest.mark.parametrize("case", ["ramp_1u", "ramp_100u", "brown_2v0", "brown_0v3", "mismatch"])
-def test_other_start_cases_and_mismatch_samples_take_klu_first_and_every_setting_once(case):
+@pytest.mark.parametrize("case", ["ramp_1u", "ramp_100u", "brown_2v0", "brown_0v3", "mismatch",
+                                  "tac_step", "dc", "line", "temp", "compliance", "ctat", "ptat"])
+def test_every_case_but_the_zero_state_takes_klu_first_and_every_setting_once(case):
     order = bench.settings(case)
     assert "klu" in order[0][0] and "rshunt" not in order[0][0] and "gmin" not in order[0][0]
     assert len(order) == len(run.SETTINGS) and set(order) == set(run.SETTINGS)
@@ -392,7 +424,7 @@ def test_other_start_cases_and_mismatch_samples_take_klu_first_and_every_setting
 
 def _held(d):
     return {"v(vdd)": [3.3], "v(xdut.pgp)": [3.3], "v(xdut.pc)": [3.3], "v(xdut.pct)": [3.3],
-            "v(xdut.pg)": [3.3], "v(xdut.d)": [d]}
+            "v(xdut.pg)": [3.3], "v(xdut.d)": [d], "v(xdut.g)": [0.0]}
 
 
 def test_start_problem_checks_the_detector_only_in_the_dlow_case(block):
@@ -437,7 +469,8 @@ def test_dlow_case_refuses_a_run_whose_detector_starts_high(tmp_path, capsys, mo
         case = deck.stem.removeprefix("startup_")
         _fake_raw(folder / f"{deck.stem}.raw", {"v(vdd)": 3.3, "v(xdut.pgp)": 3.3,
                                                 "v(xdut.pc)": 3.3, "v(xdut.pct)": 3.3,
-                                                "v(xdut.pg)": 3.3, "v(xdut.d)": 2.3})
+                                                "v(xdut.pg)": 3.3, "v(xdut.d)": 2.3,
+                                                "v(xdut.g)": 0.0})
         answers[case] = (order, accept() if accept else None)
         if case == "zero_dlow":
             raise JoltError("stop")
@@ -447,7 +480,7 @@ def test_dlow_case_refuses_a_run_whose_detector_starts_high(tmp_path, capsys, mo
     argv = ["startup", "--cell", "dvbe_bias", "--dir", str(tmp_path / "run"),
             "--header", str(_header(tmp_path / "h.spice")), "--netlist", str(NETLIST)]
     assert run.main(argv) == 1
-    assert answers["ramp_1u"] == (bench.START_SETTINGS, None)
+    assert answers["ramp_1u"] == (bench.KLU_FIRST_SETTINGS, None)
     assert answers["zero"] == (run.ZERO_SETTINGS, None)
     assert answers["zero_dlow"][0] == run.ZERO_SETTINGS
     assert answers["zero_dlow"][1].startswith("D starts at 2.300 V, not held at VSS")
@@ -527,7 +560,7 @@ def test_dc_bench_of_dvbe_bias(tmp_path):
         figures[name] = float(value)
     assert 1.8 <= figures["leg_min_ua"] <= 2.2
     assert figures["leg_min_ua"] == figures["leg_max_ua"]
-    assert figures["dc_setting"] == 0
+    assert figures["dc_setting"] == run.SETTINGS.index(bench.KLU_FIRST_SETTINGS[0])
 
     # Hand calculation: at code 0 the TAC leg is one mirror unit, a third of a
     # three-unit leg, so 2/3 uA for a 2 uA leg. Every unit is the same device at
@@ -672,7 +705,7 @@ def test_compliance_bench_of_dvbe_bias(tmp_path):
     assert len(outputs) == 13 and "tac_out_compliance_pct" in outputs
     assert figures["compliance_pct"] == max(outputs.values())
     assert 0 < figures["compliance_pct"] < 1.0
-    assert figures["compliance_setting"] == 0
+    assert figures["compliance_setting"] == run.SETTINGS.index(bench.KLU_FIRST_SETTINGS[0])
 
 
 def test_mismatch_bench_of_dvbe_bias(mismatch_figures):
@@ -694,7 +727,7 @@ def test_tac_step_bench_of_dvbe_bias(tmp_path):
                                           figures["tac_step_down_pct"])
     assert 0 < figures["tac_settle_up_us"] < 8
     assert 0 < figures["tac_settle_down_us"] < 8
-    assert figures["tac_step_setting"] == 0
+    assert figures["tac_step_setting"] == run.SETTINGS.index(bench.KLU_FIRST_SETTINGS[0])
 
     # the 100 ns averages smooth the peaks, and the steered mirrors keep some headroom
     for step in ("up", "down"):

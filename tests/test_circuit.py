@@ -179,7 +179,8 @@ def test_build_group_counts(built):
     assert counts["r2"] == sized.r2_strips
     assert counts["cc"] == 1
     assert counts["ct"] == 1
-    assert counts["pweak"] == sizing.WEAK_MIRROR_RATIO + sizing.DETECTOR_UNITS
+    assert counts["pweak"] == (sizing.WEAK_MIRROR_RATIO + sizing.DETECTOR_UNITS
+                               + sizing.NC_WEAK_UNITS)
     assert counts["ndet"] == sizing.DETECTOR_UNITS
     # PTAT mirror: P1, P2, P3 and its second unit, P5, P6, P7, P8 and its second
     # unit, and the PTAT copy P9

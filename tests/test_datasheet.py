@@ -36,7 +36,7 @@ def test_committed_datasheet_loads():
     sheet = datasheet.load(SHEET)
     assert sheet["name"] == "dvbe_bias"
     assert sheet["_path"] == SHEET.resolve()
-    assert len(sheet["parameters"]) == 21
+    assert len(sheet["parameters"]) == 22
     assert datasheet.root_of(sheet) == ROOT
 
 

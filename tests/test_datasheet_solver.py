@@ -62,7 +62,7 @@ def test_order_of_a_ramp_keeps_the_testbench_line_first():
     zero = bench.ZERO_SETTINGS[0][0]
     _, _, order = datasheet.solver_order(netlist_text("startup", "ramp_1u", options=zero))
     assert order[0] == (zero, None, False)
-    assert order[1] == bench.START_SETTINGS[0]
+    assert order[1] == bench.KLU_FIRST_SETTINGS[0]
     assert len(order) == len(set(order))
 
 

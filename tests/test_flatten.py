@@ -120,7 +120,9 @@ def test_read_subckt_reads_the_flat_devices():
 
 def test_read_subckt_of_the_committed_netlist():
     block = measure.read_subckt(NETLIST.read_text(), "dvbe_bias")
-    assert len(block["devices"]) == 439
+    # 439 devices before issue 21 added the NMOS pass device XMNP, PC's capacitor XCP and
+    # the five weak-mirror units into NC
+    assert len(block["devices"]) == 446
     assert not any(device["model"].startswith("dvbe_bias") for device in block["devices"])
     assert {device["model"] for device in block["devices"]} <= {
         "sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rppd", "cap_cmim"}

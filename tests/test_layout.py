@@ -784,6 +784,83 @@ def _mos_part(name, group, d, g, s):
     return part(name, group, [], kind="sg13_hv_nmos", pins={"d": d, "g": g, "s": s, "b": "VSS"})
 
 
+def _pmos_part(name, group, d, g, s):
+    return part(name, group, [], kind="sg13_hv_pmos", pins={"d": d, "g": g, "s": s, "b": "VDD"})
+
+
+def test_follow_nets_are_the_pmos_gate_lines_and_mirror_drains():
+    devices = [_pmos_part("XM1", "pleg", "M1_S", "PG", "VDD"),
+               _pmos_part("XM1C", "pcas", "OUT1", "PC", "M1_S"),
+               _pmos_part("XB", "pbias", "PC", "PC", "VDD"),
+               # an uncascoded PMOS: its drain is an output, not a line
+               _pmos_part("XK", "pmir", "SUM", "PGP", "VDD"),
+               # a logic inverter's input is logic, not a line
+               _pmos_part("XI", "plogic", "Y", "CODE", "VDD"),
+               _mos_part("XN", "nsum", "PG", "NC", "VSS")]
+    assert layout.follow_nets(devices, "VDD") == {"PG", "M1_S", "PC", "PGP"}
+    assert layout.follow_nets(devices, "VDD", logic={"PC"}) == {"PG", "M1_S", "PGP"}
+
+
+def test_switched_nets_are_every_pin_of_a_logic_device_or_switch():
+    devices = [_pmos_part("XS", "pswitch", "CA1", "ENB1", "PCT"),
+               _pmos_part("XM", "pleg", "M_S", "PG", "VDD")]
+    assert layout.switched_nets(devices) == {"CA1", "ENB1", "PCT", "VDD"}
+
+
+def _lines_channel():
+    return layout.Channel([("PG", 0, None, None), ("OUT1", 0, None, None),
+                           ("PCT", 3000, None, None), ("EN1", 0, None, None)])
+
+
+def test_lines_lie_behind_a_vdd_and_a_vss_track():
+    channel = _lines_channel()
+    spine_x = {"VDD": 9000, "VSS": 10000, "PG": 11000, "OUT1": 12000, "PCT": 13000,
+               "EN1": 14000}
+    layout.assign_tracks(channel, spine_x, logic={"EN1"}, follow={"PG", "PCT"},
+                         shields=("VDD", "VSS"), kicked={"PCT"})
+    tracks = channel.tracks
+    # the gate line first, then VDD, the line that a switch charges, VSS, the
+    # output, a gap and the logic net
+    assert tracks["PG"] < tracks["VDD"] < tracks["PCT"] < tracks["VSS"] < tracks["OUT1"]
+    assert tracks["EN1"] == tracks["OUT1"] + 1 + layout.LOGIC_GAP
+    # each shield runs from the channel's first stub to its own spine
+    assert channel.spans["VDD"] == (0, 9000)
+    assert channel.spans["VSS"] == (0, 10000)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lines_are_walled_whichever_net_comes_first(order):
+    stubs = [("OUT1", 500, None, None), ("PG", 0, None, None)]
+    channel = layout.Channel(stubs if order else stubs[::-1])
+    layout.assign_tracks(channel, {"VDD": 5000, "VSS": 6000}, follow={"PG"},
+                         shields=("VDD", "VSS"))
+    assert channel.tracks["PG"] < channel.tracks["VDD"] < channel.tracks["VSS"] \
+        < channel.tracks["OUT1"]
+
+
+def test_a_channel_of_lines_alone_needs_no_wall():
+    channel = layout.Channel([("PG", 0, None, None), ("PC", 5000, None, None)])
+    layout.assign_tracks(channel, {"VDD": 9000, "VSS": 9600}, follow={"PG", "PC"},
+                         shields=("VDD", "VSS"))
+    assert "VDD" not in channel.tracks and "VSS" not in channel.tracks
+    assert channel.count == 1
+
+
+def test_a_wall_needs_the_spine_of_its_supply():
+    channel = layout.Channel([("PG", 0, None, None), ("OUT1", 0, None, None)])
+    layout.assign_tracks(channel, {"VSS": 9600}, follow={"PG"}, shields=("VDD", "VSS"))
+    assert "VDD" not in channel.tracks
+    assert channel.tracks["PG"] < channel.tracks["VSS"] < channel.tracks["OUT1"]
+
+
+def test_spine_order_puts_lines_beside_the_supplies_and_the_charged_one_last():
+    nets = ["VSS", "VDD", "A", "PCT", "PG", "L"]
+    assert layout.spine_order(nets, {"L"}, set(), {"VSS", "VDD"}, {"PG", "PCT"}, True,
+                              {"PCT"}) == ["VSS", "VDD", "PG", "PCT", "A", "L"]
+    assert layout.spine_order(nets[::-1], {"L"}, set(), {"VSS", "VDD"}, {"PG", "PCT"}, False,
+                              {"PCT"}) == ["L", "A", "PG", "PCT", "VDD", "VSS"]
+
+
 def test_spine_classes_keep_detector_and_sense_nets_apart_from_logic():
     devices = [_mos_part("XI1", "nlogic", "Y", "CODE", "VSS"),
                _mos_part("XI2", "nlogic", "D2", "S2", "VSS"),

@@ -1528,6 +1528,31 @@ def test_zero_start_leaves_the_detector_alone_without_detector_low():
     assert measure.zero_start_problem(_zero_start(d=3.3), _block()) is None
 
 
+def _block_with_g():
+    block = _block()
+    block["devices"].append({"name": "XMNP", "model": "sg13_hv_nmos",
+                             "nets": ["PGC", "G", "R2T", "VSS"], "params": {}})
+    return block
+
+
+@pytest.mark.parametrize("g", [0.0, 0.0099, -0.0099])
+def test_zero_start_with_the_ctat_gate_at_vss_passes(g):
+    data = dict(_zero_start(), **{"v(xdut.g)": [g, 1.6]})
+    assert measure.zero_start_problem(data, _block_with_g()) is None
+
+
+@pytest.mark.parametrize("g", [0.0101, 1.6])
+def test_zero_start_with_the_ctat_gate_off_vss_fails(g):
+    data = dict(_zero_start(), **{"v(xdut.g)": [g, 1.6]})
+    problem = measure.zero_start_problem(data, _block_with_g())
+    assert problem.startswith(f"G starts at {g:.3f} V, not held at VSS")
+
+
+def test_zero_start_of_a_block_with_g_but_no_g_vector_fails():
+    with pytest.raises(MeasureError, match="no vector v\\(xdut.g\\)"):
+        measure.zero_start_problem(_zero_start(), _block_with_g())
+
+
 def test_zero_start_with_detector_low_needs_the_detector_vector():
     with pytest.raises(MeasureError, match="no vector v\\(xdut.d\\)"):
         measure.zero_start_problem(_zero_start(), _block(), detector_low=True)
@@ -1602,3 +1627,157 @@ def test_detector_crossing_of_a_block_without_an_injector_fails():
     block = measure.read_subckt((CASES / "bench_steered_block.spice").read_text(), "steer")
     with pytest.raises(MeasureError, match="gate on D"):
         measure.detector_crossing(_trip([0.0] * 4), block, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Supply step figures
+# ------------------------------------------------------------------------------
+
+# the supply_step bench's two edges on a fine grid, each window 2 us long
+_SUPPLY_STEPS = {"step": (1e-6, 3e-6), "back": (3e-6, 5e-6)}
+
+
+def _supply_data(out1=(), tac=(), pg=(), nominal=2e-6, tac_nominal=0.6e-6):
+    """Steady outputs with the breakpoints of each waveform added, from 0 to 5 us.
+    The supply steps by 0.1 V with 100 ns edges at 1 us and back at 3 us."""
+    grid = [index * 5e-9 for index in range(1001)]
+    supply = [(0.0, 3.0), (1e-6, 3.0), (1.1e-6, 3.1), (3e-6, 3.1), (3.1e-6, 3.0)]
+    waves = {"i(vout1)": (nominal, out1), "i(vout2)": (nominal, ()),
+             "i(vtac_out)": (tac_nominal, tac), "v(vdd)": (3.0, supply),
+             "v(xdut.pg)": (2.2, pg)}
+    times = sorted(set(grid) | {time for _, points in waves.values() for time, _ in points})
+    data = {"time": times}
+    for name, (steady, points) in waves.items():
+        corners = [(0.0, steady)] + list(points) + [(times[-1], steady)]
+        if name == "v(vdd)":
+            corners = list(points) + [(times[-1], 3.0)]
+        data[name] = [measure.value_at([time for time, _ in corners],
+                                       [value for _, value in corners], time) for time in times]
+    if not pg:
+        # the line follows the supply 0.8 V below it
+        data["v(xdut.pg)"] = [value - 0.8 for value in data["v(vdd)"]]
+    # and the cascode line of the steered block 1.2 V below it
+    data["v(xdut.pc)"] = [value - 1.2 for value in data["v(vdd)"]]
+    return data
+
+
+def _supply_block():
+    block = _steered_block()
+    block["devices"].append({"name": "XREF", "model": "sg13_hv_pmos",
+                             "nets": ["PG", "PG", "VDD", "VDD"], "params": {}})
+    return block
+
+
+def _share_pulse(start, width, share, steady):
+    return [(start, steady), (start + _EDGE, steady * (1 + share)),
+            (start + width, steady * (1 + share)), (start + width + _EDGE, steady)]
+
+
+def test_supply_step_a_held_change_just_past_the_limit_fails():
+    data = _supply_data(out1=_share_pulse(1.05e-6, 200e-9, 0.011, 2e-6))
+    figures = measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+    assert figures["leg_disturb_step_pct"] == pytest.approx(1.1, rel=1e-3)
+    assert figures["leg_disturb_pct"] > 1.0
+    assert figures["leg_disturb_back_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_step_a_short_spike_passes():
+    data = _supply_data(tac=_share_pulse(3.2e-6, 1e-9, 0.5, 0.6e-6))
+    figures = measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+    assert figures["leg_disturb_back_pct"] == pytest.approx(0.5, rel=0.01)
+    assert figures["leg_disturb_pct"] < 1.0
+
+
+@pytest.mark.parametrize("first, second", [(0.015, 0.008), (0.008, 0.015)])
+def test_supply_step_picks_the_worst_output_in_both_orders(first, second):
+    data = _supply_data(out1=_share_pulse(1.2e-6, 300e-9, first, 2e-6),
+                        tac=_share_pulse(1.3e-6, 300e-9, second, 0.6e-6))
+    figures = measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+    assert figures["leg_disturb_step_pct"] == pytest.approx(max(first, second) * 100, rel=1e-3)
+
+
+def test_supply_step_counts_tac_out_as_an_output():
+    data = _supply_data(tac=_share_pulse(1.2e-6, 300e-9, 0.02, 0.6e-6))
+    figures = measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+    assert figures["leg_disturb_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_supply_step_of_a_known_capacitance_to_vdd():
+    # 5.9 fF to VDD on TAC_OUT at 0.59 uA: C dV/dt = 5.9 nA for the 100 ns edge,
+    # which is 1 % of the current as a 100 ns average (architecture section 2.9)
+    capacitance, current = 5.9e-15, 0.59e-6
+    extra = capacitance * 0.1 / 100e-9
+    tac = [(1e-6, current), (1e-6 + _EDGE, current + extra), (1.1e-6, current + extra),
+           (1.1e-6 + _EDGE, current)]
+    data = _supply_data(tac=tac, tac_nominal=current)
+    figures = measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+    assert figures["leg_disturb_step_pct"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_supply_step_line_move_of_a_lagging_line():
+    # PG lags the supply by 3 mV at the end of the edge and catches up 200 ns later
+    pg = [(1e-6, 2.2), (1.1e-6, 2.297), (1.3e-6, 2.3), (3e-6, 2.3), (3.1e-6, 2.2)]
+    data = _supply_data(pg=pg)
+    figures = measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+    assert figures["vsg_pg_step_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vsg_pg_back_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_step_settling_time_of_the_slowest_output():
+    out1 = [(1e-6, 2e-6), (1.1e-6, 2.06e-6), (1.6e-6, 2.02e-6), (1.7e-6, 2e-6)]
+    figures = measure.supply_step_case(_supply_data(out1=out1), _supply_block(), _SUPPLY_STEPS)
+    # 2.02 uA is 1 % above 2 uA at 1.6 us, and within 1 % after it
+    assert figures["settle_step_us"] == pytest.approx(0.6, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_supply_step_output_not_settled_before_the_next_edge_fails():
+    out1 = [(1e-6, 2e-6), (1.1e-6, 2.1e-6), (2.95e-6, 2.1e-6), (3e-6, 2e-6)]
+    with pytest.raises(MeasureError, match="OUT1 has not settled"):
+        measure.supply_step_case(_supply_data(out1=out1), _supply_block(), _SUPPLY_STEPS)
+
+
+@pytest.mark.parametrize("missing", ["i(vout1)", "i(vtac_out)", "v(vdd)", "time"])
+def test_supply_step_missing_vector_fails(missing):
+    data = _supply_data()
+    del data[missing]
+    with pytest.raises(MeasureError):
+        measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+
+
+def test_supply_step_missing_line_vector_fails():
+    data = _supply_data()
+    del data["v(xdut.pg)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+
+
+def test_supply_step_garbled_vector_fails():
+    data = _supply_data()
+    data["i(vout2)"] = data["i(vout2)"][:-3]
+    with pytest.raises(MeasureError):
+        measure.supply_step_case(data, _supply_block(), _SUPPLY_STEPS)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 0.4), (0.4, 1.2)])
+def test_supply_step_figures_pick_the_worst_code_in_both_orders(first, second):
+    cases = {"code0": _supply_data(out1=_share_pulse(1.2e-6, 300e-9, first / 100, 2e-6)),
+             "code3": _supply_data(out1=_share_pulse(1.2e-6, 300e-9, second / 100, 2e-6))}
+    figures = measure.supply_step_figures(cases, _supply_block(), _SUPPLY_STEPS)
+    assert figures["code0_leg_disturb_pct"] == pytest.approx(first, rel=1e-3)
+    assert figures["code3_leg_disturb_pct"] == pytest.approx(second, rel=1e-3)
+    assert figures["leg_disturb_pct"] == pytest.approx(max(first, second), rel=1e-3)
+
+
+def test_supply_step_figures_without_cases_fail():
+    with pytest.raises(MeasureError, match="no supply_step case"):
+        measure.supply_step_figures({}, _supply_block(), _SUPPLY_STEPS)
+
+
+def test_disturbance_is_one_measurement_for_the_tac_and_supply_steps():
+    # the same leg waveform gives the same disturbance through both benches' figures
+    leg = _pulse(2.2e-6, 300e-9, 0.012)
+    tac = measure.tac_step_figures(_fine_data(leg_1=leg), _steered_block(), _FINE_STEPS)
+    shared = measure.disturbance_pct(_fine_data(leg_1=leg)["time"],
+                                     {"OUT1": _fine_data(leg_1=leg)["i(vout1)"]}, _FINE_STEPS)
+    assert tac["leg_disturb_up_pct"] == pytest.approx(shared["up:OUT1"])

@@ -192,7 +192,7 @@ def test_brown_out_run_that_ends_before_20_us_fails():
 def test_brown_out_cases_start_from_the_operating_point():
     for case in ("brown_2v0", "brown_0v3"):
         assert case not in bench.ZERO_CASES and case not in bench.DETECTOR_LOW
-        assert bench.settings(case) == bench.START_SETTINGS
+        assert bench.settings(case) == bench.KLU_FIRST_SETTINGS
         assert bench.start_problem(case, {}, _tac_block()) is None
 
 
@@ -314,7 +314,7 @@ def _fake_case(folder, stem, case):
             vectors[name] = _output(times, valid, TAC_UA, 4.0)
         elif name.startswith("i(vtrip_"):
             vectors[name] = [-1e-6 if time > valid + 1e-6 else 0.0 for time in times]
-        elif name == "v(xdut.d)":
+        elif name in ("v(xdut.d)", "v(xdut.g)"):
             vectors[name] = [0.0] * len(times)
         else:
             vectors[name] = [3.3] * len(times)
@@ -354,4 +354,4 @@ def test_startup_bench_prints_the_tac_and_brown_out_figures(tmp_path, capsys, mo
     for case in ("brown_2v0", "brown_0v3"):
         assert printed[f"{case}_settle_us"] == pytest.approx(3.0)
         assert printed[f"{case}_tac_settle_us"] == pytest.approx(4.0)
-        assert printed[f"{case}_setting"] == bench.SETTINGS.index(bench.START_SETTINGS[0])
+        assert printed[f"{case}_setting"] == bench.SETTINGS.index(bench.KLU_FIRST_SETTINGS[0])

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from jolt_bias import bench, measure, testbench
-from jolt_bias.testbench import TESTBENCHES
+from jolt_bias.testbench import CASED, TESTBENCHES
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "dvbe_bias.spice"
@@ -154,7 +154,7 @@ def test_bad_symbol_fails(symbol, message):
 def test_drawn_testbench_includes_its_control_script_and_figures(name, block):
     text = _draw(name, block)
     bench_name, _, _, figures = TESTBENCHES[name]
-    control = "startup_CACE\\{case\\}" if bench_name == "startup" else bench_name
+    control = f"{bench_name}_CACE\\{{case\\}}" if bench_name in CASED else bench_name
     assert f".include CACE\\{{root\\}}/benches/{control}.ctl" in text
     assert f"--figures {' '.join(figures)}\n" in text
     assert f" {bench_name} --case " in text
@@ -184,10 +184,18 @@ def test_drawn_testbench_includes_its_corner(name, block):
 def test_control_scripts_of_a_testbench_exist(name, block):
     named = re.findall(r"/benches/(\S+?)\.ctl", _draw(name, block))
     assert len(named) == 1
-    scripts = ([named[0].replace("CACE\\{case\\}", case) for case in bench.BENCHES["startup"]]
-               if name == "tb_startup" else named)
+    bench_name = TESTBENCHES[name][0]
+    scripts = ([named[0].replace("CACE\\{case\\}", case) for case in bench.BENCHES[bench_name]]
+               if bench_name in CASED else named)
     for script in scripts:
         assert (BENCHES / f"{script}.ctl").is_file(), script
+
+
+def test_supply_step_testbench_draws_the_supply_steps_and_the_code_3_inputs(block):
+    text = _draw("tb_supply_step", block)
+    assert "2.1u \\{vdd + vstep\\} 7u \\{vdd + vstep\\} 7.1u \\{vdd\\})" in text
+    assert "{name=ETAC_CODE0 value=1}" in text and "{name=ETAC_CODE1 value=1}" in text
+    assert "--case CACE\\{case\\}" in text
 
 
 def test_tac_step_testbench_draws_the_code_sources_of_its_deck(block):

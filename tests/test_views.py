@@ -80,7 +80,7 @@ def test_committed_netlist_holds_the_devices_of_the_flat_writer(tmp_path):
                       for device in block["devices"])
     assert drawn["ports"] == flat["ports"]
     assert kinds(drawn) == kinds(flat)
-    assert len(drawn["devices"]) == len(flat["devices"]) == 439
+    assert len(drawn["devices"]) == len(flat["devices"]) == 446
 
 
 def test_write_spice_names_its_generator(tmp_path):

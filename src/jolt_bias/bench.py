@@ -31,7 +31,11 @@ BENCHES = {
     "compliance": {"compliance": "compliance"},
     "mismatch":   {"mismatch": "mismatch"},
     "tac_step":   {"tac_step": "tac_step"},
+    "supply_step": {"code0": "supply_step_code0", "code3": "supply_step_code3"},
 }
+
+# benches whose decks drive the TAC code inputs themselves
+DRIVES_CODES = ("tac_step",)
 
 # raw files that dc.ctl writes after its first one, by TAC code
 CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
@@ -39,9 +43,13 @@ CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
 # code steps of tac_step.ctl, each as (start of the edge, end of its window)
 TAC_STEPS = {"up": (2e-6, 10e-6), "down": (10e-6, 18e-6)}
 
+# supply edges of supply_step_code*.ctl, each as (start of the edge, end of its
+# window): the step away from the corner's supply and the step back
+SUPPLY_STEPS = {"step": (2e-6, 7e-6), "back": (7e-6, 12.2e-6)}
+
 # loops broken for the loop bench, as (gate net, drain net) of the device whose
 # gate is moved to the injection port
-LOOPS = {"ctat": ("R2T", "O1"), "ptat": ("X1", "Y2")}
+LOOPS = {"ctat": ("R2T", "O1M"), "ptat": ("X1", "Y2")}
 
 # time at which the supply of each start case is valid, for a brown-out case
 # once the supply is back from its dip
@@ -101,16 +109,17 @@ ZERO_FIRST    = (14, 13, 15)
 ZERO_SETTINGS = (tuple(SETTINGS[index] for index in ZERO_FIRST)
                  + tuple(setting for index, setting in enumerate(SETTINGS)
                          if index not in ZERO_FIRST))
-# The other start cases take KLU first: it gives the same waveforms as the
-# default solver (legs equal to 1e-9 relative in a brown-out at tt and -40 C)
-# and runs a brown-out in 5 s instead of 38 s.
-START_SETTINGS = (SETTINGS[1],) + SETTINGS[:1] + SETTINGS[2:]
-# The mismatch samples take KLU first as well. In the clean-clone CI run of
-# b000c95, two of its 700 samples (fast_hot, sample 39 at -40 C and sample 20 at
-# 27 C) stopped in source stepping under the default solver after 15.5 and 4.7
-# minutes, and KLU then converged each in seconds; on a sample that both
-# converge (slow_cold, 85 C, sample 5) the currents agree within 5e-10 relative.
-KLU_FIRST = ("mismatch",)
+# Every other case takes KLU first. In the start cases it gives the same
+# waveforms as the default solver (legs equal to 1e-9 relative in a brown-out at
+# tt and -40 C) and runs a brown-out in 5 s instead of 38 s. In the clean-clone CI
+# run of b000c95, two of the 700 mismatch samples (fast_hot, sample 39 at -40 C
+# and sample 20 at 27 C) stopped in source stepping under the default solver
+# after 15.5 and 4.7 minutes before KLU converged each in seconds, and the
+# tac_step point at tt and -40 C took 211 s of its 600 s time-out; on the
+# netlist of that point KLU gave the same figures to six digits in 19 s against
+# 223 s. On a mismatch sample that both converge (slow_cold, 85 C, sample 5) the
+# currents of the two agree within 5e-10 relative.
+KLU_FIRST_SETTINGS = (SETTINGS[1],) + SETTINGS[:1] + SETTINGS[2:]
 NODESET_V = 0.3
 
 
@@ -157,11 +166,7 @@ def with_step(texts: dict, step: str, name: str) -> dict:
 
 def settings(case: str) -> tuple:
     """The solver settings of one case, in the order they are tried."""
-    if case in ZERO_CASES:
-        return ZERO_SETTINGS
-    if case in BENCHES["startup"] or case in KLU_FIRST:
-        return START_SETTINGS
-    return SETTINGS
+    return ZERO_SETTINGS if case in ZERO_CASES else KLU_FIRST_SETTINGS
 
 
 def check_case(block: dict, case: str) -> None:
@@ -248,7 +253,7 @@ def probe_lines(block: dict, bench: str, hierarchical: bool = False) -> list[str
 
     if bench == "startup":
         saves.append("v(vdd)")
-        for net in measure.ZERO_HELD_NETS:
+        for net in measure.ZERO_HELD_NETS + measure.ZERO_LOW_NETS:
             if measure.has_net(block, net):
                 saves.append(voltage(net))
 
@@ -269,6 +274,9 @@ def probe_lines(block: dict, bench: str, hierarchical: bool = False) -> list[str
         saves += [voltage(net) for net in measure.steered_nodes(block)]
         if measure.has_net(block, measure.TAC_CASCODE_NET):
             saves.append(voltage(measure.TAC_CASCODE_NET))
+    if bench == "supply_step":
+        saves.append("v(vdd)")
+        saves += [voltage(net) for net in measure.SUPPLY_LINES if measure.has_net(block, net)]
     if bench == "line":
         saves += ["v(vdd)", "v(vnom)"]
     if bench == "compliance":
@@ -297,17 +305,18 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
     """Block instance, output ammeters, code inputs, saved vectors and injector replicas."""
     nodes = port_nodes(block)
     codes = code_ports(block)
-    if bench == "tac_step" and not codes:
-        raise JoltError(f"the tac_step bench needs a block with {measure.TAC_PORT}")
+    if bench in DRIVES_CODES + ("supply_step",) and not codes:
+        raise JoltError(f"the {bench} bench needs a block with {measure.TAC_PORT}")
     lines = ["* written by benches/run.py from the block's netlist",
              f"XDUT {' '.join(nodes[port] for port in block['ports'])} {cell}"]
     for port in measure.output_ports(block):
         lines.append(f"V{port} {port.lower()} vleg 0")
 
     # Each code input follows the supply at gain 1 (code 3), so a high input
-    # tracks the line sweep and the start-up ramps. dc.ctl alters the gains to
-    # reach the other codes, and tac_step.sp drives the inputs itself.
-    if bench != "tac_step":
+    # tracks the line sweep, the start-up ramps and the supply steps. dc.ctl and
+    # supply_step_code0.ctl alter the gains to reach the other codes, and the decks
+    # of DRIVES_CODES drive the inputs themselves.
+    if bench not in DRIVES_CODES:
         for port in codes:
             lines.append(f"E{port} {port.lower()} 0 vdd 0 1")
     return lines + probe_lines(block, bench)
@@ -354,6 +363,8 @@ def figures(bench: str, results: dict, block: dict, folder: Path,
         found = measure.mismatch_figures(results["mismatch"], block)
     elif bench == "tac_step":
         found = measure.tac_step_figures(results["tac_step"], block, TAC_STEPS)
+    elif bench == "supply_step":
+        found = measure.supply_step_figures(results, block, SUPPLY_STEPS)
     elif bench == "loop":
         found = {}
         for case, data in results.items():

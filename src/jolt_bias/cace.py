@@ -9,7 +9,7 @@ from pathlib import Path
 
 from jolt_bias import JoltError
 from jolt_bias.bench import BENCHES
-from jolt_bias.testbench import TESTBENCHES
+from jolt_bias.testbench import CASED, TESTBENCHES
 
 FORMAT        = 5.2
 TEMPERATURES  = (-40, 27, 85)
@@ -157,8 +157,8 @@ def parameter(row: dict, corners: list[dict], cell: str, layout: bool) -> dict:
         own = sorted({corner["temp"] for corner in corners if corner["name"] in names})
         temps = own if len(own) == 1 else [27]
     conditions["temperature"] = {"enumerate": list(temps)}
-    if bench == "startup":
-        conditions["case"] = {"enumerate": list(BENCHES["startup"])}
+    if bench in CASED:
+        conditions["case"] = {"enumerate": list(BENCHES[bench])}
 
     ngspice = {"template": f"{testbench}.sch", "format": "ascii", "suffix": ".data",
                "variables": list(figures)}

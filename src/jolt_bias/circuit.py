@@ -373,14 +373,19 @@ def build(sized) -> Circuit:
     add("XMB", nmos, detector, {"d": "PC", "g": "MD", "s": "VSS", "b": "VSS"}, "core", "nmir")
     _series(add, "MPB", pmos, diode, rules.PC_DIODE_COUNT, "PC", "VDD", "PC", "VDD", "leg",
             "pbias", node="PB")
+    # PC decoupled to VDD, the rail of its cascodes' sources
+    add("XCP", "cap_cmim", {"w_um": sized.pc_cap_w_um, "l_um": sized.pc_cap_w_um},
+        {"p": "PC", "m": "VDD"}, "core", "cp")
     if sized.tac_units:
         circuit.part = "tac"
         add("XMBT", nmos, detector, {"d": "PCT", "g": "MD", "s": "VSS", "b": "VSS"}, "core",
             "nmir")
         _series(add, "MPBT", pmos, diode, rules.PC_DIODE_COUNT, "PCT", "VDD", "PCT", "VDD",
                 "leg", "pbias", node="PBT")
+        # tied to VDD, the rail of the steered cascodes' sources, so that PCT
+        # follows a supply step (architecture section 2.9)
         add("XCT", "cap_cmim", {"w_um": sized.pct_cap_w_um, "l_um": sized.pct_cap_l_um},
-            {"p": "PCT", "m": "VSS"}, "core", "ct")
+            {"p": "PCT", "m": "VDD"}, "core", "ct")
 
     # weak current, a stack of in-range devices into a PMOS diode, mirrored onto
     # the detector node so that the stack's channel charge stays off D
@@ -393,6 +398,11 @@ def build(sized) -> Circuit:
             "leg", "pweak")
     for index in range(1, rules.DETECTOR_UNITS + 1):
         add(f"XMWM{index}", pmos, weak_mirror, {"d": "D", "g": "WG", "s": "VDD", "b": "VDD"},
+            "leg", "pweak")
+    # the weak current also charges NC, which I_P alone charges too slowly after a
+    # brown-out
+    for index in range(1, rules.NC_WEAK_UNITS + 1):
+        add(f"XMWN{index}", pmos, weak_mirror, {"d": "NC", "g": "WG", "s": "VDD", "b": "VDD"},
             "leg", "pweak")
 
     # D follows a supply ramp through this capacitor, because the weak current
@@ -409,9 +419,10 @@ def build(sized) -> Circuit:
     if sized.tac_units:
         add("XMI5", nmos, injector, {"d": "PCT", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
 
-    # The CTAT amplifier's first-stage output is held at VSS while D is high, so
-    # that its second stage does not pin G at VSS through the start.
-    add("XMI7", nmos, injector, {"d": "O1", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
+    # The CTAT amplifier's output G, the gate of the NMOS pass device, is held at
+    # VSS while D is high, so that the CTAT generator stays off through the start
+    # and does not pour current into the summing node before the PTAT loop runs.
+    add("XMI7", nmos, injector, {"d": "G", "g": "D", "s": "VSS", "b": "VSS"}, "core", "inj")
 
     # Second detector: a sense unit on PG and its cascode, against a sink of
     # SENSE_FRACTION of one unit's share of the summing current. S2 falls while
@@ -422,7 +433,7 @@ def build(sized) -> Circuit:
     # hold PG then.
     add("XMSU", pmos, _mos(sized.leg_unit_w_um, sized.leg_unit_l_um),
         {"d": "SU_S", "g": "PG", "s": "VDD", "b": "VDD"}, "leg", "psense")
-    add("XMSUC", pmos, _mos(sized.leg_unit_w_um, sized.cascode_l_um),
+    add("XMSUC", pmos, _mos(sized.leg_cascode_w_um, sized.leg_cascode_l_um),
         {"d": "S2", "g": "PC", "s": "SU_S", "b": "VDD"}, "leg", "psense")
     sink_w = round(rules.SUM_W_UM * rules.SENSE_FRACTION / sized.leg_units, 2)
     add("XMSKC", nmos, _mos(sink_w, rules.SUM_CASCODE_L_UM),
@@ -445,8 +456,10 @@ def build(sized) -> Circuit:
     pmos_pair("P7", "TA")
     pair = _mos(rules.AMP_PAIR_W_UM, rules.AMP_PAIR_L_UM)
     load = _mos(rules.AMP_LOAD_W_UM, rules.AMP_LOAD_L_UM)
-    add("XMA1", pmos, pair, {"d": "O1M", "g": "V3", "s": "TA", "b": "VDD"}, "leg", "apair")
-    add("XMA2", pmos, pair, {"d": "O1", "g": "R2T", "s": "TA", "b": "VDD"}, "leg", "apair")
+    # R2T on the diode side: the NMOS pass device follows G, so the loop closes
+    # through the non-inverting input
+    add("XMA1", pmos, pair, {"d": "O1M", "g": "R2T", "s": "TA", "b": "VDD"}, "leg", "apair")
+    add("XMA2", pmos, pair, {"d": "O1", "g": "V3", "s": "TA", "b": "VDD"}, "leg", "apair")
     add("XMA3", nmos, load, {"d": "O1M", "g": "O1M", "s": "VSS", "b": "VSS"}, "core", "aload")
     add("XMA4", nmos, load, {"d": "O1", "g": "O1M", "s": "VSS", "b": "VSS"}, "core", "aload")
     pmos_pair("P8", "G")
@@ -457,12 +470,15 @@ def build(sized) -> Circuit:
     add("XCC", "cap_cmim", {"w_um": sized.cc_w_um, "l_um": sized.cc_l_um},
         {"p": "O1", "m": "G"}, "core", "cc")
     pass_cascode = _mos(rules.PASS_CASCODE_W_UM, sized.cascode_l_um)
-    pmos_pair("PP", "R2T", gate="G", size=_mos(sized.pass_w_um, sized.pass_l_um),
+    # CTAT current: PMOS diode on PGC, NMOS pass device from PGC into R2
+    pmos_pair("PP", "PGC", gate="PGC", size=_mos(sized.pass_w_um, sized.pass_l_um),
               cascode_size=pass_cascode, group="pctat")
+    add("XMNP", nmos, _mos(sized.pass_n_w_um, sized.pass_n_l_um),
+        {"d": "PGC", "g": "G", "s": "R2T", "b": "VSS"}, "core", "npass")
 
     # summing node: PTAT and CTAT copies into a diode, cascoded mirror into PG
     circuit.part = "sum"
-    pmos_pair("PK", "SUM", gate="G", size=_mos(sized.ctat_copy_w_um, sized.pass_l_um),
+    pmos_pair("PK", "SUM", gate="PGC", size=_mos(sized.ctat_copy_w_um, sized.pass_l_um),
               cascode_size=_mos(rules.PASS_CASCODE_W_UM * sized.ctat_copy_w_um / sized.pass_w_um,
                                 sized.cascode_l_um), group="pctat")
     pmos_pair("P9", "SUM", size=_mos(sized.ptat_copy_w_um, sized.mirror_l_um),
@@ -476,7 +492,7 @@ def build(sized) -> Circuit:
     # leg reference and output legs, units on PG with cascodes on PC
     circuit.part = "legs"
     leg_unit = _mos(sized.leg_unit_w_um, sized.leg_unit_l_um)
-    leg_cascode = _mos(sized.leg_unit_w_um, sized.cascode_l_um)
+    leg_cascode = _mos(sized.leg_cascode_w_um, sized.leg_cascode_l_um)
 
     def leg_pair(name, drain, member):
         add(f"XM{name}", pmos, leg_unit, {"d": f"{name}_S", "g": "PG", "s": "VDD", "b": "VDD"},

@@ -111,7 +111,19 @@ NAME_PROPERTY  = 1       # GDS property that holds each device's instance name
 # spine order
 LOGIC_GROUPS   = ("plogic", "nlogic", "pswitch", "pswitchv")
 INJECTOR_GROUP = "inj"
-LOGIC_GAP      = 1       # empty tracks and spine places beside logic and quiet nets
+LOGIC_GAP      = 1       # empty tracks beside logic nets
+
+# Empty spine places beside logic and quiet spines. A spine runs the height of
+# its column, and with one place the CTAT amplifier's first-stage output O1 took
+# 9 fF from the decode net beside it, so a TAC code step moved every leg by 2 %.
+SPINE_LOGIC_GAP = 3
+
+# Nets that follow VDD (the PMOS gate lines and the drains of the PMOS mirror
+# devices under their cascodes) keep their tracks behind a VDD track in each
+# channel and their spines beside the VDD spine, FOLLOW_GAP spine places from
+# any other spine. A supply step reaches an output or a gate line through every
+# capacitance between the two kinds of net (architecture section 2.9).
+FOLLOW_GAP     = 3
 
 DBU = 0.001
 INNER = TAP + CLEAR     # ring's outer edge to the first device outline
@@ -1231,11 +1243,17 @@ def contact_positions(start, end, rules):
     return [start + margin + round(i * step / 5) * 5 for i in range(count)]
 
 
-def assign_tracks(channel, spine_x, logic=()):
+def assign_tracks(channel, spine_x, logic=(), follow=(), shields=(), kicked=()):
     """Left-edge assignment: nets whose spans do not overlap share a track.
 
     The nets in logic get tracks of their own beyond the others, LOGIC_GAP empty
-    tracks away, so that a switched net never runs beside an analog one.
+    tracks away, so that a switched net never runs beside an analog one. The nets
+    in follow get the first tracks. Where the channel holds other nets too, a
+    track of each net of shields (VDD beside the nets that follow it, then VSS
+    beside the others), each with a spine in spine_x, runs across the channel
+    between the two kinds, so that no net that follows VDD runs beside one that
+    does not. The nets of follow that are also in kicked (a line that a switch
+    charges, PCT) lie between the VDD and VSS tracks, away from the other lines.
     """
     spans = {}
     for net, x, *_ in channel.stubs:
@@ -1248,12 +1266,33 @@ def assign_tracks(channel, spine_x, logic=()):
         if high - low < MIN_TRACK:
             high = low + MIN_TRACK
         spans[net] = (low, high)
+    shields = [net for net in shields if net in spine_x]
+    following = {net for net in spans if net in follow and net not in logic}
+    others = [net for net in spans if net not in following and net not in shields]
+    walls = shields if following and others else []
+    if walls:
+        # each from the channel's first stub to its own spine, where it ends; a
+        # track that runs on to a spine further out is not walled beyond it
+        first_x = min(low for low, _ in spans.values())
+        for net in walls:
+            spans[net] = (first_x, max(spans.get(net, (0, spine_x[net]))[1], spine_x[net]))
+    lines = {net for net in following if net not in kicked}
+    struck = following - lines
+    if walls:
+        groups = [lines, {walls[0]}, struck] + [{net} for net in walls[1:]]
+    else:
+        groups = [lines, struck]
+    groups += [{net for net in spans if net not in following and net not in logic
+                and net not in walls},
+               {net for net in spans if net in logic and net not in following}]
     ends, first = [], 0
-    for switched in (False, True):
-        chosen = sorted((item for item in spans.items() if (item[0] in logic) == switched),
+    for number, members in enumerate(groups):
+        chosen = sorted((item for item in spans.items() if item[0] in members),
                         key=lambda item: (item[1][0], item[0]))
-        if switched and chosen and ends:
+        if number == len(groups) - 1 and chosen and ends:
             ends += [None] * LOGIC_GAP
+        if number and chosen:
+            # each group starts on a track of its own
             first = len(ends)
         for net, (low, high) in chosen:
             for index in range(first, len(ends)):
@@ -1311,6 +1350,8 @@ class Contents:
         self.names = [name for name, present in (("hbt", self.hbts), ("core", self.core_tall + self.core_short),
                                                  ("leg", self.leg_tall + self.leg_short), ("array", placed)) if present]
         self.logic, self.quiet = spine_classes(devices)
+        self.follow = follow_nets(devices, nwell, self.logic) - self.quiet if nwell else set()
+        self.kicked = self.follow & switched_nets(devices)
         self.hbt_width = max((row.width for row in placed_rows(self.hbt_placements)), default=0)
         self.array_width = max((row.width for row in placed_rows(self.array_placements)), default=0)
         self.widest = max((d.width for d in devices if d.kind != "npn13G2" and id(d) not in placed), default=0)
@@ -1338,6 +1379,35 @@ def logic_last(sequence):
             + [d for d in sequence if d.instance["group"] in LOGIC_GROUPS])
 
 
+def follow_nets(devices, nwell, logic=()):
+    """Nets that follow the PMOS supply nwell: the gates of the PMOS devices whose
+    source is nwell, and the drains of those devices that feed the source of
+    another PMOS (a mirror device under its cascode), other than logic.
+
+    A net that a logic device or switch touches is left out, because it takes the
+    switched charge (the steered cascode line PCT lifts by tens of millivolts in a
+    TAC code step) and would carry it onto the gate lines beside it."""
+    switched = {net for device in devices if device.instance["group"] in LOGIC_GROUPS
+                for net in device.instance["pins"].values()}
+    pmos = [device for device in devices if device.kind == "sg13_hv_pmos"
+            and device.instance["group"] not in LOGIC_GROUPS]
+    sources = {device.instance["pins"]["s"] for device in pmos}
+    found = set()
+    for device in pmos:
+        pins = device.instance["pins"]
+        if pins["s"] == nwell:
+            found.add(pins["g"])
+            if pins["d"] in sources and pins["d"] != nwell:
+                found.add(pins["d"])
+    return found - set(logic) - {nwell}
+
+
+def switched_nets(devices):
+    """Every net on a pin of a logic device or switch."""
+    return {net for device in devices if device.instance["group"] in LOGIC_GROUPS
+            for net in device.instance["pins"].values()}
+
+
 def spine_classes(devices):
     """Nets that logic drives or that drive logic from outside, and the sensitive nets:
     the detector nets on the injector gates and the inputs of logic gates that an
@@ -1360,15 +1430,20 @@ def spine_classes(devices):
     return logic, quiet
 
 
-def spine_order(nets, logic, quiet, supplies):
+def spine_order(nets, logic, quiet, supplies, follow=(), first=None, kicked=()):
     """nets with the logic nets first and the quiet nets last, or next to the supplies
-    where the group holds them."""
+    where the group holds them, and the nets that follow VDD beside the supplies
+    (first says whether the supplies lead the group), else at the group's start."""
+    ahead = [net for net in nets if net in follow and net not in supplies]
+    ahead = sorted(ahead, key=lambda net: net in kicked)
+    nets = [net for net in nets if net not in ahead]
     if any(net in supplies for net in nets):
         ties = [net for net in nets if net in supplies]
         rest = [net for net in nets if net not in supplies and net not in quiet]
         calm = [net for net in nets if net in quiet]
-        return ties + calm + rest if nets and nets[0] in supplies else rest + calm + ties
-    return ([net for net in nets if net in logic]
+        lead = nets[0] in supplies if first is None else first
+        return ties + ahead + calm + rest if lead else rest + calm + ahead + ties
+    return (ahead + [net for net in nets if net in logic]
             + [net for net in nets if net not in logic and net not in quiet]
             + [net for net in nets if net in quiet])
 
@@ -1496,19 +1571,31 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     supplies = {contents.substrate, contents.nwell}
     left_only = [net for net in needed if net in used[0] and net not in middle]
     right_only = [net for net in reversed(needed) if net in used[1] and net not in middle]
-    order = (spine_order(left_only, contents.logic, contents.quiet, supplies)
-             + spine_order(middle, contents.logic, contents.quiet, set())
-             + spine_order(right_only, contents.logic, contents.quiet, supplies))
+    follow = contents.follow
+    kicked = contents.kicked
+    order = (spine_order(left_only, contents.logic, contents.quiet, supplies, follow, True, kicked)
+             + spine_order(middle, contents.logic, contents.quiet, set(), follow, None, kicked)
+             + spine_order(right_only, contents.logic, contents.quiet, supplies, follow, False,
+                           kicked))
 
     # empty spine places on each side of every run of logic spines and beside
-    # every quiet spine
+    # every quiet spine, and FOLLOW_GAP places between a spine that follows VDD
+    # (or VDD itself) and any other
+    def following(net):
+        return net in follow or net == contents.nwell
+
+    def kind(net):
+        return "kicked" if net in contents.kicked else ("follow" if following(net) else "other")
+
     spaced = []
     for net in order:
         switched = net in contents.logic
-        if spaced and spaced[-1] is not None and (
-                (spaced[-1] in contents.logic) != switched
-                or net in contents.quiet or spaced[-1] in contents.quiet):
-            spaced += [None] * LOGIC_GAP
+        if spaced and spaced[-1] is not None:
+            if kind(net) != kind(spaced[-1]):
+                spaced += [None] * FOLLOW_GAP
+            elif ((spaced[-1] in contents.logic) != switched
+                  or net in contents.quiet or spaced[-1] in contents.quiet):
+                spaced += [None] * SPINE_LOGIC_GAP
         spaced.append(net)
     x = {}
     for index, net in enumerate(spaced):
@@ -1529,7 +1616,8 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
     # tracks, then rows and regions from the bottom up
     for column in columns:
         for channel in column.channels():
-            assign_tracks(channel, column.spine_x, contents.logic)
+            assign_tracks(channel, column.spine_x, contents.logic, follow,
+                          (contents.nwell, contents.substrate), contents.kicked)
         for region in column.regions:
             even_channels(region)
         y = 0

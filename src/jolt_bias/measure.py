@@ -42,6 +42,12 @@ TRIP_CURRENT_SQ = 100e-9
 # point, and how far below VDD the first point of the run may find them (V)
 ZERO_HELD_NETS  = ("PGP", "PC", "PCT", "PG")
 ZERO_OPTIONAL   = ("PCT",)
+
+# The CTAT amplifier's output, the gate of the NMOS pass device, which the
+# zero-state cases hold at VSS where the block has it: with it left free the
+# extracted block's held operating point failed under every solver setting at
+# slow_cold and 85 C
+ZERO_LOW_NETS   = ("G",)
 ZERO_HOLD_SLACK = 0.01
 
 # Line and temperature sweeps (V, C)
@@ -64,6 +70,10 @@ TAC_CASCODE_NET = "PCT"
 # Leg-current average after a TAC code step, and the spacing of its windows (s)
 DISTURB_WINDOW = 100e-9
 DISTURB_STRIDE = 10e-9
+
+# PMOS gate lines whose gate-source voltage the supply_step bench reports, each
+# referred to VDD, where the block has them
+SUPPLY_LINES = ("PGP", "PG", "PC", "PCT")
 
 # Output compliance sweep and its reference point (V)
 COMPLIANCE_SPAN      = (0.3, 2.5)
@@ -636,6 +646,11 @@ def zero_start_problem(data: dict, block: dict, detector_low: bool = False) -> s
         start = node_voltage(data, voltage(net, ports))[0]
         if supply - start > ZERO_HOLD_SLACK:
             return f"{net} starts at {start:.3f} V, not held at VDD ({supply:.3f} V)"
+    for net in ZERO_LOW_NETS:
+        if has_net(block, net):
+            start = node_voltage(data, voltage(net, ports))[0]
+            if abs(start) > ZERO_HOLD_SLACK:
+                return f"{net} starts at {start:.3f} V, not held at {GROUND_PORT}"
     if detector_low:
         start = node_voltage(data, voltage(DETECTOR_NET, ports))[0]
         if abs(start) > ZERO_HOLD_SLACK:
@@ -941,6 +956,35 @@ def average_change(times: list[float], values: list[float], start: float,
     return before, max(abs(average(begin) - before) for begin in begins)
 
 
+def disturbance_pct(times: list[float], currents: dict, steps: dict) -> dict:
+    """The disturbance of each output at each edge, in % and keyed "STEP:PORT": the
+    largest change of its 100 ns average against its mean over the 100 ns that
+    end at the edge's start, the window sliding in steps of 10 ns from the edge's
+    start to the end of the step's window.
+
+    This is the one measurement of the three disturbance rows (TAC code steps,
+    supply steps and output crosstalk). steps maps each edge's name to (start,
+    end): the edge starts at start, and its window closes at end, before the next
+    edge.
+    """
+    if not steps:
+        raise MeasureError("no step")
+    if not currents:
+        raise MeasureError("no output current")
+    disturbed = {}
+    for name, (start, end) in steps.items():
+        step_window(times, name, start, end)
+        for port, current in currents.items():
+            if len(current) != len(times):
+                raise MeasureError(f"{port}: {len(current)} samples against "
+                                   f"{len(times)} times")
+            average_before, change = average_change(times, current, start, end)
+            if value_at(times, current, start) == 0 or average_before == 0:
+                raise MeasureError(f"{port} carries no current before step {name}")
+            disturbed[f"{name}:{port}"] = change / abs(average_before) * 100
+    return disturbed
+
+
 def _in_window(times: list[float], values: list[float], start: float, end: float) -> list[float]:
     inside = [value for time, value in zip(times, values) if start < time < end]
     return [value_at(times, values, start)] + inside + [value_at(times, values, end)]
@@ -972,26 +1016,21 @@ def tac_step_figures(data: dict, block: dict, steps: dict) -> dict:
     if len(times) < 2 or any(len(values) != len(times) for values in series):
         raise MeasureError("empty or mismatched time vector")
 
-    excursions, disturbances, figures = {}, {}, {}
+    excursions, figures = {}, {}
+    disturbances = disturbance_pct(times, legs, steps)
     for name, (start, end) in steps.items():
-        step_window(times, name, start, end)
-
-        # other legs, peak and 100 ns average
-        moved, disturbed = {}, {}
+        # other legs, peak
+        moved = {}
         for port, current in legs.items():
             before = value_at(times, current, start)
-            average_before, change = average_change(times, current, start, end)
-            if before == 0 or average_before == 0:
-                raise MeasureError(f"{port} carries no current before step {name}")
             window = [before] + [value for time, value in zip(times, current)
                                  if start <= time <= end]
             largest = max(abs(value - before) for value in window)
             moved[f"{name}:{port}"] = largest / abs(before) * 100
-            disturbed[f"{name}:{port}"] = change / abs(average_before) * 100
         excursions.update(moved)
-        disturbances.update(disturbed)
         figures[f"tac_step_{name}_pct"] = greatest(moved)[1]
-        figures[f"leg_disturb_{name}_pct"] = greatest(disturbed)[1]
+        figures[f"leg_disturb_{name}_pct"] = greatest(
+            {key: value for key, value in disturbances.items() if key.startswith(f"{name}:")})[1]
 
         # steered mirrors and their cascode line
         headroom = {}
@@ -1012,6 +1051,63 @@ def tac_step_figures(data: dict, block: dict, steps: dict) -> dict:
         figures[f"tac_settle_{name}_us"] = settling_time(times, tac, start, end) * 1e6
     figures["tac_step_pct"] = greatest(excursions)[1]
     figures["leg_disturb_pct"] = greatest(disturbances)[1]
+    return figures
+
+
+def supply_step_case(data: dict, block: dict, steps: dict) -> dict:
+    """Figures of one supply_step run, by name: the disturbance of every output
+    (the legs and TAC_OUT) at each edge, the slowest output's 1 % settling time
+    after each edge, and the largest move of VDD minus each PMOS gate line.
+
+    steps maps each edge's name to (start, end) as for disturbance_pct. An output
+    that is not back within 1 % of its final value one average before its
+    window closes has not settled before the next edge, and fails.
+    """
+    ports = block["ports"]
+    times = vector(data, "time")
+    outputs = {port: vector(data, f"i(v{port.lower()})") for port in output_ports(block)}
+    supply = vector(data, f"v({SUPPLY_PORT.lower()})")
+    if len(times) < 2 or len(supply) != len(times):
+        raise MeasureError("empty or mismatched time vector")
+    figures = {}
+    disturbed = disturbance_pct(times, outputs, steps)
+    for name, (start, end) in steps.items():
+        ours = {key: value for key, value in disturbed.items() if key.startswith(f"{name}:")}
+        figures[f"leg_disturb_{name}_pct"] = greatest(ours)[1]
+        settle = {}
+        for port, current in outputs.items():
+            settle[port] = settling_time(times, current, start, end)
+            if settle[port] > end - start - DISTURB_WINDOW:
+                raise MeasureError(f"{port} has not settled within 1 % "
+                                   f"{DISTURB_WINDOW * 1e9:g} ns before the window of step "
+                                   f"{name} closes at {end:g} s")
+        figures[f"settle_{name}_us"] = greatest(settle)[1] * 1e6
+        for net in SUPPLY_LINES:
+            if not has_net(block, net):
+                continue
+            line = node_voltage(data, voltage(net, ports))
+            drop = [high - low for high, low in zip(supply, line)]
+            before = value_at(times, drop, start)
+            figures[f"vsg_{net.lower()}_{name}_mv"] = max(
+                abs(value - before) for value in _in_window(times, drop, start, end)) * 1e3
+    figures["leg_disturb_pct"] = greatest(disturbed)[1]
+    figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in steps)
+    return figures
+
+
+def supply_step_figures(cases: dict, block: dict, steps: dict) -> dict:
+    """Figures of the supply_step bench over its cases (TAC codes): each case's
+    figures under its name, and the worst disturbance and slowest settling over
+    all of them."""
+    if not cases:
+        raise MeasureError("no supply_step case")
+    figures = {}
+    for case, data in cases.items():
+        for name, value in supply_step_case(data, block, steps).items():
+            figures[f"{case}_{name}"] = value
+    figures["leg_disturb_pct"] = greatest(
+        {case: figures[f"{case}_leg_disturb_pct"] for case in cases})[1]
+    figures["settle_us"] = greatest({case: figures[f"{case}_settle_us"] for case in cases})[1]
     return figures
 
 

@@ -44,10 +44,31 @@ START_LIMIT_US = 10.0
 START_FIGURES = ("d_cross_us", "after_cross_us", "settle_us")
 _FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
+# Points of the supply steps, as (corner of the limits, temperature): the typical
+# one, slow_cold at -40 C, where TAC_OUT at code 0 carries least, and fast_hot
+# at 85 C, where the leg cascodes have least headroom
+STEP_POINTS = (("tt", 27.0), ("slow_cold", -40.0), ("fast_hot", 85.0))
+# edge time, step and averaging window of the supply_step bench (s, V, s)
+STEP_EDGE_S = 100e-9
+STEP_V      = 0.1
+# the limit of the supply_step_disturbance row of the specification (%), against
+# which each output's charge is budgeted
+STEP_LIMIT_PCT = 1.0
+# the supply_step bench's cases, by TAC code
+STEP_CASES = {"code0": 0, "code3": 3}
+# diode-driven gate lines whose lag in a supply edge the report estimates by hand
+STEP_LINES = ("PG", "PGP")
+
 
 # ------------------------------------------------------------------------------
 # Device operating points
 # ------------------------------------------------------------------------------
+
+# operating-point figures of each MOS: current, transconductance, output
+# conductance, drain-source voltage, total gate capacitance, drain junction
+# capacitance and gate-drain overlap capacitance
+POINT_KINDS = ("ids", "gm", "gds", "vds", "cgg", "cjd", "cgdol")
+
 
 def _voltage(net: str, ports) -> str:
     if net == "VSS":
@@ -71,11 +92,15 @@ def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: s
             f"let ids_{tag_name} = abs({probe}[ids])",
             f"let gm_{tag_name} = abs({probe}[gm])",
             f"let gds_{tag_name} = abs({probe}[gds])",
+            f"let cgg_{tag_name} = abs({probe}[cgg])",
+            f"let cjd_{tag_name} = abs({probe}[cjd])",
+            f"let cgdol_{tag_name} = abs({probe}[cgdol])",
             f"let vds_{tag_name} = {_voltage(pins['d'], data['ports'])}"
             f" - {_voltage(pins['s'], data['ports'])}",
             f"print ids_{tag_name} gm_{tag_name} gds_{tag_name} vds_{tag_name}",
+            f"print cgg_{tag_name} cjd_{tag_name} cgdol_{tag_name}",
         ]
-        fields += [f"{kind}_{tag_name}" for kind in ("ids", "gm", "gds", "vds")]
+        fields += [f"{kind}_{tag_name}" for kind in POINT_KINDS]
 
     # The leg moves by about 1e-4 of itself over the supply range, below ngspice's
     # default reltol of 1e-3, so these runs solve to REPORT_RELTOL.
@@ -92,7 +117,10 @@ def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: s
             rows, _ = devices._run_all(kit, [run], folder, 1)[0]
             break
         except devices.DeviceError as error:
-            if not sizing._CONVERGENCE.search(str(error)):
+            # a point that ngspice leaves unsolved prints nan, which is read as one that
+            # did not converge, so the next setting is tried
+            if not (sizing._CONVERGENCE.search(str(error))
+                    or "is not a finite number" in str(error)):
                 raise
             failures.append(f"[{options}] {error}")
     else:
@@ -103,7 +131,7 @@ def device_points(kit, circuit, corner: dict, temperature: float, folder, tag: s
     points = {}
     for item in mos:
         name = item["name"].lower()
-        points[item["name"]] = {kind: row[f"{kind}_{name}"] for kind in ("ids", "gm", "gds", "vds")}
+        points[item["name"]] = {kind: row[f"{kind}_{name}"] for kind in POINT_KINDS}
         points[item["name"]]["item"] = item
     return {"leg": row["leg_a"], "idd": row["idd_a"], "v3": row["v3_v"], "mos": points}
 
@@ -169,6 +197,137 @@ def start_point(kit, circuit, corner: dict, temperature: float, folder) -> dict:
         return start_figures(result.stdout)
     except ReportError as error:
         raise ReportError(f"release with D at VSS at {where}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Supply steps
+# ------------------------------------------------------------------------------
+
+def point_header(kit, corner: dict, temperature: float, folder: Path) -> Path:
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner['name']} temp={temperature:g}",
+                                  sizing.corner_libraries(kit, corner),
+                                  f".temp {temperature:g}",
+                                  f".param vdd={corner['vdd']:g}", ""]))
+    return header
+
+
+def step_point(kit, circuit, corner: dict, temperature: float, folder) -> dict:
+    """The supply_step bench's figures on the sized block at one corner and
+    temperature, and each output's charge over the step as a capacitance.
+
+    Each output's capacitance is the largest change of its 100 ns average over
+    the step, times 100 ns, over the step of the supply: the charge that a
+    capacitor of that size to VDD would put on the output. Its budget is the same
+    charge at the limit of the row, 1 % of the output's current for 100 ns.
+    """
+    folder = Path(folder) / f"step_{corner['name']}_{temperature:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    data = circuit.as_dict()
+    netlist = folder / f"{data['name']}.spice"
+    netlist.write_text(views.spice_text(data, "jolt_bias.report"))
+    header = point_header(kit, corner, temperature, folder)
+    command = [sys.executable, str(bench.ROOT / "benches" / "run.py"), "supply_step",
+               "--cell", data["name"], "--dir", str(folder), "--header", str(header),
+               "--netlist", str(netlist)]
+    try:
+        result = subprocess.run(command, env=kit.ngspice_env(), capture_output=True, text=True)
+    except OSError as error:
+        raise ReportError(f"the supply_step bench runner did not start ({error})") from None
+    where = f"{corner['name']}, {temperature:g} C"
+    if result.returncode != 0:
+        raise ReportError(f"supply steps at {where}: "
+                          + (result.stderr.strip() or f"exit status {result.returncode}"))
+    figures = {}
+    for name, value in _FIGURE_LINE.findall(result.stdout):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ReportError(f"supply steps at {where}: {name} = {value} is not a number") \
+                from None
+    if "leg_disturb_pct" not in figures:
+        raise ReportError(f"supply steps at {where}: the bench printed no leg_disturb_pct")
+    block = measure.read_subckt(measure.flatten(netlist.read_text(), data["name"]), data["name"])
+    outputs = {}
+    for case in STEP_CASES:
+        raw = measure.read_raw(folder / f"{bench.BENCHES['supply_step'][case]}.raw")
+        outputs[case] = output_charges(raw, block)
+    return {"figures": figures, "outputs": outputs, "where": where}
+
+
+def output_charges(data: dict, block: dict) -> dict:
+    """Each output's current before the first step (A), its largest disturbance
+    over both steps (%), that disturbance as a capacitance and its budget (F)."""
+    times = measure.vector(data, "time")
+    found = {}
+    for port in measure.output_ports(block):
+        current = measure.vector(data, f"i(v{port.lower()})")
+        moved = measure.disturbance_pct(times, {port: current}, bench.SUPPLY_STEPS)
+        start = min(start for start, _ in bench.SUPPLY_STEPS.values())
+        before = abs(measure.value_at(times, current, start))
+        pct = max(moved.values())
+        found[port] = {"current": before, "pct": pct,
+                       "cap": step_capacitance(pct, before),
+                       "budget": step_capacitance(STEP_LIMIT_PCT, before)}
+    return found
+
+
+def step_capacitance(pct: float, current: float, step_v: float = STEP_V,
+                     window_s: float = measure.DISTURB_WINDOW) -> float:
+    """The capacitance to VDD whose charge over a step of step_v moves a current
+    by pct of itself as a window_s average (F)."""
+    if not (math.isfinite(pct) and math.isfinite(current)) or current <= 0 or step_v <= 0:
+        raise ReportError(f"no capacitance for {pct!r} % of {current!r} A")
+    return pct / 100 * current * window_s / step_v
+
+
+def line_budget(point: dict, net: str) -> dict:
+    """Capacitance of a PMOS gate line to VDD and to VSS (F) and the conductance of
+    its diode (S), by hand from the operating point of every MOS: the gate
+    capacitance of each PMOS whose gate is on the line and whose source is on VDD
+    follows VDD, the drain junction and the gate overlap of each NMOS with its drain
+    on the line sit on the substrate and on a gate referred to VSS, and the diode is each PMOS whose gate is on the line and whose
+    drain, or whose cascode's drain, is the line. Wiring is not counted."""
+    mos = point["mos"]
+    c_vdd = c_vss = g = 0.0
+    for device in mos.values():
+        pins, model = device["item"]["pins"], device["item"]["device"]
+        if model == "sg13_hv_pmos" and pins["g"] == net and pins["s"] == "VDD":
+            c_vdd += device["cgg"]
+            cascoded = any(other["item"]["pins"]["s"] == pins["d"]
+                           and other["item"]["pins"]["d"] == net for other in mos.values())
+            if pins["d"] == net or cascoded:
+                g += device["gm"]
+        if model == "sg13_hv_nmos" and pins["d"] == net:
+            c_vss += device["cjd"] + device["cgdol"]
+    if g <= 0 or c_vdd <= 0:
+        raise ReportError(f"{net} has no PMOS diode or no gate capacitance to VDD")
+    return {"g": g, "c_vdd": c_vdd, "c_vss": c_vss, "c_total": c_vdd + c_vss}
+
+
+def line_lag(line: dict, step_v: float = STEP_V, edge_s: float = STEP_EDGE_S) -> float:
+    """Largest change of VDD minus a diode-driven gate line during a supply edge of
+    step_v in edge_s (V): the line's capacitance to VSS draws C_vss dV/dt from its
+    diode of conductance g, and the line answers with its time constant C/g, so
+    the error at the end of the edge is C_vss (dV/dt) / g (1 - exp(-T/tau))."""
+    g, total, to_vss = line["g"], line["c_total"], line["c_vss"]
+    if not all(math.isfinite(value) for value in (g, total, to_vss)) or g <= 0 or total <= 0:
+        raise ReportError(f"line admittance {line!r} is not usable")
+    tau = total / g
+    return abs(to_vss) * step_v / edge_s / g * (1 - math.exp(-edge_s / tau))
+
+
+def step_terms(kit, circuit, corners: list[dict], folder, points=STEP_POINTS) -> list[dict]:
+    """step_point at each of points, run side by side."""
+    by_name = {corner["name"]: corner for corner in corners}
+    missing = [name for name, _ in points if name not in by_name]
+    if missing:
+        raise ReportError(f"the limits have no corner {', '.join(sorted(set(missing)))} "
+                          "for the supply steps")
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        futures = [pool.submit(step_point, kit, circuit, by_name[name], temperature, folder)
+                   for name, temperature in points]
+        return [future.result() for future in futures]
 
 
 def slowest_start(rows: list[dict]) -> dict:
@@ -264,7 +423,7 @@ def random_terms(sized, point: dict) -> list[dict]:
         ("PTAT copy against the loop mirror",
          pair_sigma(gm_id("XMP9"), "sg13_hv_pmos", _area(item("XMP9")), _area(item("XMP2")))
          * share_p),
-        ("CTAT copy against the pass device",
+        ("CTAT copy against its diode",
          pair_sigma(gm_id("XMPK"), "sg13_hv_pmos", _area(item("XMPK")), _area(item("XMPP")))
          * share_c),
         ("Q3 spread", vt * sizing.HBT_AREA_SPREAD / math.sqrt(sized.q3_units) / vbe3 * share_c),
@@ -353,6 +512,8 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
     random = random_terms(sized, nominal)
     starts = start_terms(kit, circuit, corners, folder)
     slowest = slowest_start(starts)
+    steps = step_terms(kit, circuit, corners, folder)
+    lines = {net: line_budget(nominal, net) for net in STEP_LINES}
 
     out = []
     add = out.append
@@ -444,7 +605,7 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
         f"the detector node D. {sizing.DETECTOR_UNITS} output units of that mirror charge D, "
         f"and {sizing.DETECTOR_UNITS} units of the detector copy of I_P hold it low, so the "
         "trip ratio is that of one unit. D also carries the injector gates, the clamp of the "
-        "CTAT amplifier's first-stage output and a MIM capacitor to VDD that lifts D with a "
+        "CTAT amplifier's output G and a MIM capacitor to VDD that lifts D with a "
         f"supply ramp, and the deck adds {sizing.D_WIRE_F * 1e15:.0f} fF for D's wiring in the "
         "extracted block. Its capacitance is the charge that the mirrored current puts on D "
         "from VSS until the injectors reach their threshold (100 nA per square), over D's "
@@ -453,7 +614,8 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
         "from VSS in the same way by its bias copies, with the cascodes' channel ends held "
         f"where they sit in operation and {sizing.NC_WIRE_F * 1e15:.0f} fF for its wiring. Its "
         f"capacitance is the charge up to {sizing.NC_HALF_V:g} V, where its diode does not yet "
-        "conduct, over that voltage. The sink of the second detector draws nothing until NC "
+        f"conduct, over that voltage. The {sizing.NC_WEAK_UNITS} weak-mirror units that also "
+        "charge NC are not in that run, so its rise times are upper bounds. The sink of the second detector draws nothing until NC "
         "is up, so NC's rise sets the earliest release of that detector. The second "
         "detector's trip point is read from the block's operating points at every corner and "
         "temperature, as the sense unit's current over a leg unit's, because the sense unit "
@@ -518,6 +680,74 @@ def write(spec, kit, sized, circuit, path, build_dir="build/sizing/report") -> P
             f"{cap_pf:.3f} pF |")
         add(f"| Lift of PCT, {steered} units over the MIM capacitor | {sized.pct_lift_mv:.2f} mV |")
         add("")
+
+    add("## 8 Supply steps")
+    add("")
+    add(f"The supply_step bench's runner steps the supply of the sized block by "
+        f"{STEP_V * 1e3:g} mV with {STEP_EDGE_S * 1e9:g} ns edges and back, every output at "
+        "2.5 V, at TAC codes 0 and 3, at the points below. A PMOS gate line holds its "
+        "devices' currents only while it follows VDD, so each line's response is the largest "
+        "move of VDD minus the line over both steps. Each output's charge is the largest "
+        "change of its 100 ns average times 100 ns, given as the capacitance to VDD that "
+        f"would move that charge in a {STEP_V * 1e3:g} mV step: it holds the output's own "
+        "capacitance to VDD-following nodes (cascode drains in the n-well, overlap to the "
+        "cascode gates) and the lag of the lines behind it. Its budget is the same charge at "
+        f"the row's limit, {STEP_LIMIT_PCT:g} % of the output's current for 100 ns. The "
+        "wiring of the extracted block is not in these runs; the sign-off run of the bench "
+        "on the extracted block is judged by the row.")
+    add("")
+    add("| Point | Line | VDD - line moves by (mV) |")
+    add("|---|---|---|")
+    for step in steps:
+        figures = step["figures"]
+        for net in measure.SUPPLY_LINES:
+            moves = [value for name, value in figures.items()
+                     if name.startswith(("code0_", "code3_")) and f"_vsg_{net.lower()}_" in name]
+            if moves:
+                add(f"| {step['where']} | {net} | {max(moves):.3f} |")
+    add("")
+    add("| Point | Output | Code | Current (uA) | Largest change (%) | As a capacitance (fF) "
+        "| Budget (fF) |")
+    add("|---|---|---|---|---|---|---|")
+    for step in steps:
+        for case, code in STEP_CASES.items():
+            charges = step["outputs"][case]
+            legs = {port: value for port, value in charges.items() if port != measure.TAC_PORT}
+            worst = max(legs, key=lambda port: (legs[port]["pct"], port))
+            rows = [(f"{worst} (worst leg)", legs[worst])]
+            if measure.TAC_PORT in charges:
+                rows.append((measure.TAC_PORT, charges[measure.TAC_PORT]))
+            for label, row in rows:
+                add(f"| {step['where']} | {label} | {code} | {row['current'] * 1e6:.3f} | "
+                    f"{row['pct']:.3f} | {row['cap'] * 1e15:.2f} | {row['budget'] * 1e15:.2f} |")
+    worst_step = max(steps, key=lambda step: step["figures"]["leg_disturb_pct"])
+    add("")
+    add(f"The largest change of any output is {worst_step['figures']['leg_disturb_pct']:.3f} % "
+        f"({worst_step['where']}), against the row's {STEP_LIMIT_PCT:g} %.")
+    add("")
+    add("The leg line PG and the PTAT line PGP are each driven by a PMOS diode. Each "
+        "line's capacitance to VDD is the gate capacitance of the PMOS devices on it, its "
+        "capacitance to VSS the drain junctions and gate overlaps of the NMOS devices that "
+        "pull it, and g the "
+        "transconductance of its diode, all from the operating point at "
+        f"{typical['name']} and {typical['temp']:g} C with the legs at 1.0 V, without wiring. "
+        "The line's capacitance to VSS draws C_vss dV/dt from the diode through an edge, so "
+        "the line lags VDD by C_vss (dV/dt) / g (1 - exp(-T/tau)) at its end, with T = "
+        f"{STEP_EDGE_S * 1e9:g} ns and tau = C/g. The table sets that estimate beside the "
+        "move simulated at tt (code 3, the step up). The estimate leaves out the change of "
+        "the current that the line's sink draws while the other lines lag.")
+    add("")
+    add("| Line | C to VDD (pF) | C to VSS (fF) | g (uS) | tau (ns) | Estimate (mV) "
+        "| Simulated (mV) |")
+    add("|---|---|---|---|---|---|---|")
+    tt_step = next(step for step in steps if step["where"].startswith(f"{typical['name']},"))
+    for net, line in lines.items():
+        simulated = tt_step["figures"].get(f"code3_vsg_{net.lower()}_step_mv")
+        add(f"| {net} | {line['c_vdd'] * 1e12:.3f} | {line['c_vss'] * 1e15:.2f} | "
+            f"{line['g'] * 1e6:.2f} | {line['c_total'] / line['g'] * 1e9:.1f} | "
+            f"{line_lag(line) * 1e3:.3f} | "
+            + (f"{simulated:.3f} |" if simulated is not None else "not printed |"))
+    add("")
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -39,11 +39,27 @@ NC_DIODE_L_UM     = 10.0
 # summing cascodes, and with one copy it took 5 us to recover after a brown-out
 # while the loop ran at a fraction of its current on a low NC.
 NC_BIAS_UNITS     = 2
+
+# Units of the weak mirror into NC as well, so that NC rises without I_P: after a
+# brown-out to 0.3 V the PTAT loop crept up from about a quarter of its current
+# for 10 us, its forcing cascode starved by a low NC that only I_P charges
+# (extracted, slow_cold and 27 C: 11.1 us without them, 7.6 us with five).
+NC_WEAK_UNITS     = 5
 DETECTOR_W_UM     = 2.0
 DETECTOR_L_UM     = 8.0
-PC_DIODE_W_UM     = 1.0
+# The PC bias is a stack of two diode units on one copy of I_P. The units are
+# 2/6 um so that the leg cascodes (LEG_CASCODE_*) keep their drain saturated at
+# OUT = 2.5 V, VDD = 3.0 V and 85 C (0.13 V to 0.18 V in the schematic trials of
+# issue 21, against 0.04 V with 1/6 um units), while the leg mirrors keep 0.2 V
+# at -40 C.
+PC_DIODE_W_UM     = 2.0
 PC_DIODE_L_UM     = 6.0
 PC_DIODE_COUNT    = 2
+
+# PC is decoupled to VDD by a MIM capacitor, so that the line follows a supply
+# step with its PMOS cascodes' sources: without it VDD - PC moved by 22 mV for a
+# 100 mV step at fast_hot and 85 C, with it by 2.3 mV (schematic trials).
+PC_CAP_W_UM       = 25.0
 INJECTOR_W_UM     = 1.0
 INJECTOR_L_UM     = 4.0
 WEAK_W_UM         = 0.3
@@ -77,13 +93,30 @@ AMP_STAGE2_L_UM   = 4.0
 AMP_STAGE2_UNITS  = 2
 MILLER_W_UM       = 25.0
 MILLER_L_UM       = 25.0
-PASS_W_UM         = 1.0
+# The CTAT current flows from a PMOS diode on PGC (PASS_*) through an NMOS pass
+# device (PASS_N_*) into R2, and the amplifier drives the NMOS gate G. G is then
+# referred to VSS like the amplifier's second stage, and PGC, a diode line, follows
+# VDD; with a PMOS pass device G held its old voltage through a supply step. The
+# diode and its copy are 10/10 um, in moderate inversion: a diode of 1/10 um needs
+# a source-gate voltage of 1.6 V at slow_cold and -40 C, which leaves its cascode
+# off, and 6/6 um units doubled the copy's share of the random error (0.187 % to
+# 0.391 % of the leg in the sizing report).
+PASS_W_UM         = 10.0
 PASS_L_UM         = 10.0
 PASS_CASCODE_W_UM = 4.0
+PASS_N_W_UM       = 4.0
+PASS_N_L_UM       = 2.0
 SUM_W_UM          = 10.0
 SUM_L_UM          = 10.0
 SUM_CASCODE_L_UM  = 2.0
 LEG_UNIT_L_UM     = 6.3
+
+# Cascode of each leg and TAC unit. Its drain junction in the VDD n-well and its
+# overlap to PC carry a supply step straight onto the output (architecture
+# section 2.9), so it is the smallest device that stays saturated: the budget is
+# 17.7 fF on a leg and 5.9 fF on TAC_OUT at code 0 with four drains.
+LEG_CASCODE_W_UM  = 1.0
+LEG_CASCODE_L_UM  = 0.45
 LEG_DUMMIES       = 6
 SWITCH_W_UM       = 1.0
 SWITCH_L_UM       = 0.5
@@ -221,12 +254,16 @@ class Sized:
     r2_strip_l_um:         float
     pass_w_um:             float
     pass_l_um:             float
+    pass_n_w_um:           float
+    pass_n_l_um:           float
     ctat_copy_w_um:        float
     ptat_copy_w_um:        float
     cc_w_um:               float
     cc_l_um:               float
     leg_unit_w_um:         float
     leg_unit_l_um:         float
+    leg_cascode_w_um:      float
+    leg_cascode_l_um:      float
     leg_sigma:             float
     leg_headroom_v:        float
     tac_units:             int
@@ -234,6 +271,7 @@ class Sized:
     pct_cap_w_um:          float
     pct_cap_l_um:          float
     pct_lift_mv:           float
+    pc_cap_w_um:           float
     mix_passes:            int
     leg_tt_ua:             dict
     leg_corner_min_ua:     float
@@ -591,7 +629,7 @@ def steered_charge(kit, corners: list[dict], temperatures, bias_a: float, unit_a
          "bias": f"{bias_a:.6g}", "unit": f"{unit_a:.6g}", "diode": diode,
          "ctest": f"{CTEST_F:g}", "wire": f"{wire_f:g}",
          "unit_size": mos_size(unit_w_um, LEG_UNIT_L_UM),
-         "cascode_size": mos_size(unit_w_um, CASCODE_L_UM),
+         "cascode_size": mos_size(LEG_CASCODE_W_UM, LEG_CASCODE_L_UM),
          "switch_size": mos_size(SWITCH_W_UM, SWITCH_L_UM),
          "switch_vdd_size": mos_size(SWITCH_VDD_W_UM, SWITCH_VDD_L_UM)},
         ("t_c", "q_c", "v_line")) for corner in corners]
@@ -834,11 +872,15 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         q3_units=spec.ctat.q3_units,
         pass_w_um=PASS_W_UM,
         pass_l_um=PASS_L_UM,
+        pass_n_w_um=PASS_N_W_UM,
+        pass_n_l_um=PASS_N_L_UM,
         ctat_copy_w_um=PASS_W_UM,
         cc_w_um=MILLER_W_UM,
         cc_l_um=MILLER_L_UM,
         leg_unit_w_um=leg_w,
         leg_unit_l_um=LEG_UNIT_L_UM,
+        leg_cascode_w_um=LEG_CASCODE_W_UM,
+        leg_cascode_l_um=LEG_CASCODE_L_UM,
         leg_sigma=round(leg_sigma, 5),
         leg_headroom_v=round(headroom, 3),
         tac_units=legs.tac_units,
@@ -847,6 +889,7 @@ def run(spec, kit, tables=None, build_dir="build/sizing") -> Sized:
         pct_cap_l_um=pct_side,
         pct_lift_mv=round(steered * charge / mim_capacitance(pct_side) * 1e3, 2) if steered
         else 0.0,
+        pc_cap_w_um=PC_CAP_W_UM,
         extras={"ip_min_at": ip_where,
                 "weak_max_at": f"mos {weak_where[0]}, {weak_where[1]:g} C, {weak_where[2]:g} V",
                 "weak_min_at": f"mos {weak_least[0]}, {weak_least[1]:g} C, {weak_least[2]:g} V",

@@ -12,10 +12,11 @@ DEVICES        = "devices"
 
 # Testbenches of the table's benches, each as (bench, deck stem whose sources
 # it draws, control script included, figures printed in this order). The
-# startup testbench takes its case from the condition "case", and includes the
-# control script of that case. Every start-up deck has the same supply source,
-# whose parameters each case's control script sets, so the sources of one deck
-# serve every case.
+# startup and supply_step testbenches take their case from the condition "case",
+# and include the control script of that case. Every start-up deck has the same
+# supply source, whose parameters each case's control script sets, and both
+# supply_step decks have the same sources, whose code gains the code 0 script
+# alters, so the sources of one deck serve every case.
 TESTBENCHES = {
     "tb_dc":         ("dc", "dc", "dc",
                       ("leg_min_ua", "leg_max_ua", "tac_min_ua", "tac_max_ua", "tac_ratio",
@@ -26,6 +27,8 @@ TESTBENCHES = {
     "tb_mismatch":   ("mismatch", "mismatch", "mismatch", ("leg_delta_pct", "leg_mean_ua")),
     "tb_tac_step":   ("tac_step", "tac_step", "tac_step",
                       ("leg_disturb_pct", "tac_settle_up_us", "tac_settle_down_us")),
+    "tb_supply_step": ("supply_step", "supply_step_code0", "supply_step_CACE{case}",
+                       ("leg_disturb_pct", "settle_us")),
     "tb_startup":    ("startup", "startup_ramp_1u", "startup_CACE{case}",
                       ("ileg_min_ua", "ileg_max_ua", "settle_pct", "vce_max_v",
                        "settle_time_us")),
@@ -33,6 +36,10 @@ TESTBENCHES = {
 
 # benches whose models carry mismatch and whose seed is the sample number
 SAMPLED = ("mismatch",)
+
+# benches whose testbench takes its case from the condition "case" and includes
+# that case's control script; the sources of one deck serve every case
+CASED = ("startup", "supply_step")
 
 _SOURCE = re.compile(r"^([VB]\S*)\s+(\S+)\s+(\S+)\s+(.+?)\s*$", re.IGNORECASE)
 
@@ -160,7 +167,7 @@ def deck_sources(deck: Path) -> list[dict]:
 def code_text(name: str, block: dict, cell: str) -> str:
     """The code block of a testbench: models, DUT netlist, probes, options and scripts."""
     bench_name, _, control, figures = TESTBENCHES[name]
-    case = "CACE{case}" if bench_name == "startup" else bench_name
+    case = "CACE{case}" if bench_name in CASED else bench_name
     sampled = bench_name in SAMPLED
     corner = "CACE{corner}_mismatch" if sampled else "CACE{corner}"
     seed = "CACE{iterations}" if sampled else "1"

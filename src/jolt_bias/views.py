@@ -55,7 +55,8 @@ def probe_nets(data: dict) -> list[str]:
     """Nets that the benches probe, which every part that holds one makes a port."""
     from jolt_bias import bench, measure
 
-    nets = [measure.DETECTOR_NET, measure.DETECTOR2_NET, *measure.ZERO_HELD_NETS]
+    nets = [measure.DETECTOR_NET, measure.DETECTOR2_NET, *measure.ZERO_HELD_NETS,
+            *measure.ZERO_LOW_NETS]
     nets += [net for pair in bench.LOOPS.values() for net in pair]
     nets += [item["pins"]["c"] for item in data["instances"] if item["device"] == "npn13G2"]
     return list(dict.fromkeys(nets))

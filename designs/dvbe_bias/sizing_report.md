@@ -11,12 +11,12 @@ The main sized values are listed below.
 | Value | Figure |
 |---|---|
 | R1 | 110.1 kOhm, 11 strips of 19.43 um |
-| R2 | 547.6 kOhm, 57 strips of 18.64 um |
+| R2 | 549.9 kOhm, 57 strips of 18.72 um |
 | Q1, Q2, Q3 units | 8, 64, 4 |
-| PTAT copy width | 10.3 um against 6 um units |
+| PTAT copy width | 10.33 um against 6 um units |
 | Mix passes | 2 |
-| Leg at tt, -40/27/85 C | 1.9755, 1.9800, 1.9759 uA |
-| Leg over corners | 1.7794 to 2.2208 uA |
+| Leg at tt, -40/27/85 C | 1.9770, 1.9803, 1.9765 uA |
+| Leg over corners | 1.7798 to 2.2208 uA |
 
 ## 2 Accuracy terms
 
@@ -24,35 +24,34 @@ Each term changes one factor of the typical corner and gives the change of the l
 
 | Source | High side (%) | Low side (%) |
 |---|---|---|
-| rppd sheet resistance, res bcs and wcs | +11.23 | -9.19 |
-| HBT corners, hbt bcs and wcs | +0.74 | -0.57 |
-| MOS corners, ff and ss | +0.10 | -0.09 |
-| supply, 3.6 V and 3 V | +0.00 | -0.00 |
-| temperature, -40 C to 85 C at tt | +0.00 | -0.23 |
-| centring against 1.98 uA | +0.00 | +0.00 |
-| Sum | +12.07 | -10.09 |
+| rppd sheet resistance, res bcs and wcs | +11.22 | -9.18 |
+| HBT corners, hbt bcs and wcs | +0.74 | -0.56 |
+| MOS corners, ff and ss | +0.11 | -0.10 |
+| supply, 3.6 V and 3 V | +0.04 | -0.02 |
+| temperature, -40 C to 85 C at tt | +0.00 | -0.19 |
+| centring against 1.98 uA | +0.01 | +0.01 |
+| Sum | +12.13 | -10.06 |
 | Limit against 1.98 uA | +16.16 | -14.14 |
 
 ## 3 Line budget
 
-Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0026 %/V.
+Each device with its source on a supply rail, at least 100 nA and a drain that moves by at least 5% of a supply step from 3 V to 3.6 V is listed with its gds/ID, the share of the step across it and the product, except the second detector's sink, whose current reaches no leg. The terms take no credit for the loops that hold the CTAT amplifier's output and the cascode gates, so their sum is an upper bound. The same two runs give the leg's line sensitivity as +0.0920 %/V.
 
 | Device | dVds/dVDD | gds/ID (1/V) | Term (%/V) |
 |---|---|---|---|
-| XMA5 | +1.003 | 0.0192 | 1.9274 |
-| XMBT | +0.997 | 0.0091 | 0.9121 |
-| XMB | +0.997 | 0.0091 | 0.9121 |
-| Sum | | | 3.7516 |
+| XMBT | +0.998 | 0.0108 | 1.0735 |
+| XMB | +0.998 | 0.0108 | 1.0735 |
+| Sum | | | 2.1470 |
 
 ## 4 Supply current
 
-The branches below carry the supply current at slow_lowres, 85 C, the corner of the highest supply current (43.760 uA in all).
+The branches below carry the supply current at slow_lowres, 85 C, the corner of the highest supply current (43.989 uA in all).
 
 | Device | Current (uA) |
 |---|---|
-| XMP9 | 1.137 |
-| XMPP | 1.071 |
-| XMPK | 1.071 |
+| XMP9 | 1.142 |
+| XMPK | 1.067 |
+| XMPP | 1.067 |
 | XML10_1 | 0.739 |
 | XML10_2 | 0.739 |
 | XML10_3 | 0.739 |
@@ -96,8 +95,8 @@ The branches below carry the supply current at slow_lowres, 85 C, the corner of 
 | XMR_1 | 0.739 |
 | XMR_2 | 0.739 |
 | XMR_3 | 0.739 |
-| XMPB2 | 0.669 |
-| XMPBT2 | 0.669 |
+| XMPB2 | 0.671 |
+| XMPBT2 | 0.671 |
 | XMP6 | 0.662 |
 | XMP5 | 0.662 |
 | XMP1 | 0.662 |
@@ -118,6 +117,11 @@ The branches below carry the supply current at slow_lowres, 85 C, the corner of 
 | XMWM7 | 0.043 |
 | XMWM8 | 0.043 |
 | XMWM9 | 0.043 |
+| XMWN1 | 0.043 |
+| XMWN2 | 0.043 |
+| XMWN3 | 0.043 |
+| XMWN4 | 0.043 |
+| XMWN5 | 0.043 |
 | XMWD1 | 0.042 |
 | XMWD10 | 0.042 |
 | XMWD2 | 0.042 |
@@ -134,19 +138,19 @@ The branches below carry the supply current at slow_lowres, 85 C, the corner of 
 | XG3P2 | 0.000 |
 | XIC0AP | 0.000 |
 | XIC1AP | 0.000 |
-| XSB2V | 0.000 |
 | XSB3V | 0.000 |
 | XSB1V | 0.000 |
+| XSB2V | 0.000 |
 | XG1P1 | 0.000 |
+| XIC1BP | 0.000 |
 | XIC0BP | 0.000 |
+| XIEN2BP | 0.000 |
 | XIEN3P | 0.000 |
 | XIEN1P | 0.000 |
-| XIEN2BP | 0.000 |
-| XIC1BP | 0.000 |
 | XSA1V | 0.000 |
 | XSA2V | 0.000 |
 | XSA3V | 0.000 |
-| Sum | 43.759 |
+| Sum | 43.988 |
 
 ## 5 Random error common to the legs
 
@@ -154,20 +158,20 @@ Each term is a Pelgrom estimate from the kit's mismatch coefficients and the sim
 
 | Source | Sigma (% of the leg) |
 |---|---|
-| dVbe of the Q1 and Q2 arrays | 0.784 |
-| forcing pair offset | 0.753 |
-| PTAT copy against the loop mirror | 0.377 |
-| CTAT copy against the pass device | 0.187 |
-| Q3 spread | 0.120 |
-| amplifier input pair offset | 0.132 |
-| amplifier load offset over the pair's gain | 0.326 |
+| dVbe of the Q1 and Q2 arrays | 0.788 |
+| forcing pair offset | 0.756 |
+| PTAT copy against the loop mirror | 0.378 |
+| CTAT copy against its diode | 0.233 |
+| Q3 spread | 0.119 |
+| amplifier input pair offset | 0.131 |
+| amplifier load offset over the pair's gain | 0.324 |
 | summing mirror | 0.832 |
 | leg reference against the mean of the legs | 0.345 |
-| Root sum | 1.519 |
+| Root sum | 1.529 |
 
 ## 6 Start-up
 
-The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, into a diode of 10 PMOS units, so that the stack's channel charge stays off the detector node D. 10 output units of that mirror charge D, and 10 units of the detector copy of I_P hold it low, so the trip ratio is that of one unit. D also carries the injector gates, the clamp of the CTAT amplifier's first-stage output and a MIM capacitor to VDD that lifts D with a supply ramp, and the deck adds 233 fF for D's wiring in the extracted block. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off. NC, the gate of the forcing and summing cascodes and of the second detector's sink cascode, is charged from VSS in the same way by its bias copies, with the cascodes' channel ends held where they sit in operation and 176 fF for its wiring. Its capacitance is the charge up to 0.5 V, where its diode does not yet conduct, over that voltage. The sink of the second detector draws nothing until NC is up, so NC's rise sets the earliest release of that detector. The second detector's trip point is read from the block's operating points at every corner and temperature, as the sense unit's current over a leg unit's, because the sense unit carries what the saturated sink takes. The release with D at VSS is run by the startup bench's runner (its case zero_dlow) on the sized block with D's and NC's wiring as capacitors to VSS, at tt and at slow_cold at both ends of the temperature range, where I_P and the weak current are least. Its first term is D's rise to the injector threshold, its second the generator's own start from there to the 1 % settling of every leg. The wiring of the other nets is not in these runs; the same case on the extracted block is judged by the start-up rows.
+The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at VDD, into a diode of 10 PMOS units, so that the stack's channel charge stays off the detector node D. 10 output units of that mirror charge D, and 10 units of the detector copy of I_P hold it low, so the trip ratio is that of one unit. D also carries the injector gates, the clamp of the CTAT amplifier's output G and a MIM capacitor to VDD that lifts D with a supply ramp, and the deck adds 233 fF for D's wiring in the extracted block. Its capacitance is the charge that the mirrored current puts on D from VSS until the injectors reach their threshold (100 nA per square), over D's voltage then, from a release of D at VSS with the loop off. NC, the gate of the forcing and summing cascodes and of the second detector's sink cascode, is charged from VSS in the same way by its bias copies, with the cascodes' channel ends held where they sit in operation and 176 fF for its wiring. Its capacitance is the charge up to 0.5 V, where its diode does not yet conduct, over that voltage. The 5 weak-mirror units that also charge NC are not in that run, so its rise times are upper bounds. The sink of the second detector draws nothing until NC is up, so NC's rise sets the earliest release of that detector. The second detector's trip point is read from the block's operating points at every corner and temperature, as the sense unit's current over a leg unit's, because the sense unit carries what the saturated sink takes. The release with D at VSS is run by the startup bench's runner (its case zero_dlow) on the sized block with D's and NC's wiring as capacitors to VSS, at tt and at slow_cold at both ends of the temperature range, where I_P and the weak current are least. Its first term is D's rise to the injector threshold, its second the generator's own start from there to the 1 % settling of every leg. The wiring of the other nets is not in these runs; the same case on the extracted block is judged by the start-up rows.
 
 | Figure | Value |
 |---|---|
@@ -182,10 +186,10 @@ The weak current is a stack of 22 sg13_hv_nmos of 0.3/10 um with their gates at 
 | NC to 90 % at the lowest I_P | 0.786 us (slow_cold, -40 C) |
 | D to the injector threshold at tt | 0.453 us |
 | D to the injector threshold at the lowest weak current | 0.727 us, within the budget of 2 us |
-| Release with D at VSS, tt, 27 C: D crossing, then to the 1 % settling | 0.458 us + 3.436 us = 3.893 us |
-| Release with D at VSS, slow_cold, -40 C: D crossing, then to the 1 % settling | 0.598 us + 5.770 us = 6.368 us |
-| Release with D at VSS, slow_cold, 85 C: D crossing, then to the 1 % settling | 0.750 us + 4.559 us = 5.309 us |
-| Slowest release with D at VSS | 6.368 us (slow_cold, -40 C), within the 10 us of the start-up rows |
+| Release with D at VSS, tt, 27 C: D crossing, then to the 1 % settling | 0.458 us + 3.416 us = 3.875 us |
+| Release with D at VSS, slow_cold, -40 C: D crossing, then to the 1 % settling | 0.598 us + 3.112 us = 3.710 us |
+| Release with D at VSS, slow_cold, 85 C: D crossing, then to the 1 % settling | 0.751 us + 3.376 us = 4.128 us |
+| Slowest release with D at VSS | 4.128 us (slow_cold, 85 C), within the 10 us of the start-up rows |
 
 ## 7 Cascode line of the steered TAC units
 
@@ -193,6 +197,49 @@ The steered units' cascode gates are switched between their own cascode line PCT
 
 | Figure | Value |
 |---|---|
-| Charge of one steered unit | 121.75 fC |
-| MIM capacitor on PCT | 69.8 x 69.8 um, 7.308 pF |
-| Lift of PCT, 3 units over the MIM capacitor | 49.98 mV |
+| Charge of one steered unit | 92.26 fC |
+| MIM capacitor on PCT | 60.8 x 60.8 um, 5.545 pF |
+| Lift of PCT, 3 units over the MIM capacitor | 49.92 mV |
+
+## 8 Supply steps
+
+The supply_step bench's runner steps the supply of the sized block by 100 mV with 100 ns edges and back, every output at 2.5 V, at TAC codes 0 and 3, at the points below. A PMOS gate line holds its devices' currents only while it follows VDD, so each line's response is the largest move of VDD minus the line over both steps. Each output's charge is the largest change of its 100 ns average times 100 ns, given as the capacitance to VDD that would move that charge in a 100 mV step: it holds the output's own capacitance to VDD-following nodes (cascode drains in the n-well, overlap to the cascode gates) and the lag of the lines behind it. Its budget is the same charge at the row's limit, 1 % of the output's current for 100 ns. The wiring of the extracted block is not in these runs; the sign-off run of the bench on the extracted block is judged by the row.
+
+| Point | Line | VDD - line moves by (mV) |
+|---|---|---|
+| tt, 27 C | PGP | 0.550 |
+| tt, 27 C | PG | 0.138 |
+| tt, 27 C | PC | 1.796 |
+| tt, 27 C | PCT | 0.524 |
+| slow_cold, -40 C | PGP | 0.595 |
+| slow_cold, -40 C | PG | 0.159 |
+| slow_cold, -40 C | PC | 1.677 |
+| slow_cold, -40 C | PCT | 0.518 |
+| fast_hot, 85 C | PGP | 0.531 |
+| fast_hot, 85 C | PG | 0.188 |
+| fast_hot, 85 C | PC | 2.356 |
+| fast_hot, 85 C | PCT | 0.549 |
+
+| Point | Output | Code | Current (uA) | Largest change (%) | As a capacitance (fF) | Budget (fF) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | OUT9 (worst leg) | 0 | 1.980 | 0.152 | 3.01 | 19.80 |
+| tt, 27 C | TAC_OUT | 0 | 0.660 | 0.359 | 2.37 | 6.60 |
+| tt, 27 C | OUT9 (worst leg) | 3 | 1.980 | 0.152 | 3.01 | 19.80 |
+| tt, 27 C | TAC_OUT | 3 | 2.640 | 0.148 | 3.91 | 26.40 |
+| slow_cold, -40 C | OUT9 (worst leg) | 0 | 1.786 | 0.197 | 3.53 | 17.86 |
+| slow_cold, -40 C | TAC_OUT | 0 | 0.595 | 0.436 | 2.59 | 5.95 |
+| slow_cold, -40 C | OUT9 (worst leg) | 3 | 1.786 | 0.198 | 3.53 | 17.86 |
+| slow_cold, -40 C | TAC_OUT | 3 | 2.381 | 0.193 | 4.59 | 23.81 |
+| fast_hot, 85 C | OUT9 (worst leg) | 0 | 2.220 | 0.205 | 4.55 | 22.20 |
+| fast_hot, 85 C | TAC_OUT | 0 | 0.740 | 0.401 | 2.97 | 7.40 |
+| fast_hot, 85 C | OUT9 (worst leg) | 3 | 2.220 | 0.206 | 4.58 | 22.20 |
+| fast_hot, 85 C | TAC_OUT | 3 | 2.961 | 0.204 | 6.03 | 29.61 |
+
+The largest change of any output is 0.436 % (slow_cold, -40 C), against the row's 1 %.
+
+The leg line PG and the PTAT line PGP are each driven by a PMOS diode. Each line's capacitance to VDD is the gate capacitance of the PMOS devices on it, its capacitance to VSS the drain junctions and gate overlaps of the NMOS devices that pull it, and g the transconductance of its diode, all from the operating point at tt and 27 C with the legs at 1.0 V, without wiring. The line's capacitance to VSS draws C_vss dV/dt from the diode through an edge, so the line lags VDD by C_vss (dV/dt) / g (1 - exp(-T/tau)) at its end, with T = 100 ns and tau = C/g. The table sets that estimate beside the move simulated at tt (code 3, the step up). The estimate leaves out the change of the current that the line's sink draws while the other lines lag.
+
+| Line | C to VDD (pF) | C to VSS (fF) | g (uS) | tau (ns) | Estimate (mV) | Simulated (mV) |
+|---|---|---|---|---|---|---|
+| PG | 6.500 | 6.72 | 17.49 | 372.1 | 0.091 | 0.138 |
+| PGP | 1.164 | 6.71 | 4.56 | 256.8 | 0.475 | 0.549 |
