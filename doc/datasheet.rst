@@ -102,14 +102,14 @@ leg_current_spread.
 The table lists each row of the locked specification with its limit, the worst value of the
 sign-off run over every corner, temperature and sample, where it occurs, and the margin
 (negative where the limit is missed). It comes from the run of ``.ci/run`` on a clean clone of
-commit 207f4e0 on 2026-12-24, on the extracted netlist, and is generated from that run's
+commit 26b5ad4 on 2026-12-24, on the extracted netlist, and is generated from that run's
 ``spec/values.csv`` by ``python -m jolt_bias.specsheet`` into ``doc/specification.rst``. The
-run's verdict is SIGNOFF OPEN. The rows that the block misses are those of
-``signoff/pending`` (leg_current_spread and tac_step_disturbance), and supply_step_disturbance
-and output_crosstalk are not measured because their benches are not built yet. The stretch
-row area (107,054 µm² against 40,000 µm²) is also missed, and as a stretch row it does not
-fail the run. The figures of that run equal those of the run before the commit that sections
-6 and 8 quote.
+run's spec check is OPEN, and its verdict SIGNOFF FAIL, because the patch of the planted fault
+short_mirror_l no longer applied to the changed circuit; the next commit repairs the patch
+alone, which changes no figure of the table. The rows that the block misses are those of
+``signoff/pending`` (leg_current_spread, tac_step_disturbance and supply_step_disturbance), and
+output_crosstalk is not measured because its bench is not built yet. The stretch row area
+(113,337 µm² against 40,000 µm²) is also missed, and as a stretch row it does not fail the run.
 
 .. include:: specification.rst
 
@@ -132,7 +132,7 @@ the same run as the table of section 4 and committed in ``doc/plots``.
 .. figure:: plots/startup.png
 
    Supply ramp of 10 µs and release from the zero state, at tt and 27 °C. In the release the
-   start-up injectors drive OUT1 to a peak of about 58 µA within the first 0.2 µs; it falls
+   start-up injectors drive OUT1 to a peak of about 67 µA at 0.12 µs; it falls
    below 5 µA within about 0.75 µs and settles at 2 µA.
 
 6 Start-up
@@ -166,9 +166,8 @@ output whose final current is below a quarter of its own nominal current has not
 its settling time is reported as the whole 12 µs window. TAC_OUT sits at code 3 and is judged
 against 2.667 µA by three project rows.
 
-The figures below come from a sign-off run of this design on the extracted netlist at the
-five corners and -40, 27 and 85 °C, made before it was committed. The CI run of commit
-207f4e0 on a clean clone gave the same figures.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 26b5ad4 on
+2026-12-24, on the extracted netlist at the five corners and -40, 27 and 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -179,39 +178,39 @@ five corners and -40, 27 and 85 °C, made before it was committed. The CI run of
      - At
    * - startup_current_min
      - at least 1.7 µA
-     - 1.778 µA
+     - 1.779 µA
      - slow_cold, 85 °C
    * - startup_current_max
      - at most 2.3 µA
-     - 2.223 µA
-     - fast_hot, 27 °C
+     - 2.222 µA
+     - fast_hot, 85 °C
    * - startup_settling
      - at most 1 %
-     - 0.12 %
-     - tt, 27 °C
+     - 0.24 %
+     - slow_cold, -40 °C
    * - hbt_vce_startup
      - at most 1 V
-     - 0.816 V
+     - 0.818 V
      - fast_highres, -40 °C
    * - startup_time (project row)
      - at most 10 µs
-     - 8.47 µs
-     - fast_hot, 27 °C
+     - 8.45 µs
+     - slow_cold, -40 °C
    * - startup_tac_min, startup_tac_max (project rows)
      - 2.267 µA to 3.067 µA
-     - 2.371 µA to 2.964 µA
-     - slow_cold, 85 °C and fast_hot, 27 °C
+     - 2.373 µA to 2.962 µA
+     - slow_cold, 85 °C and fast_hot, 85 °C
    * - startup_tac_time (project row)
      - at most 10 µs
-     - 8.47 µs
-     - fast_hot, 27 °C
+     - 8.42 µs
+     - tt, 27 °C
 
-The slowest case of the run is the brown-out to 0.3 V, which settles after 3.22 µs to 8.47 µs.
-With D held at VSS, D reaches the injector threshold 0.31 µs to 0.78 µs after release and the
-legs settle 3.85 µs to 6.34 µs after that (4.22 µs to 6.99 µs in all). The supply ramps settle
-within 5.73 µs and the brown-out to 2.0 V within 4.85 µs. In steady state the first detector's
+The slowest case of the run is the brown-out to 0.3 V, which settles after 4.62 µs to 8.45 µs.
+With D held at VSS, D reaches the injector threshold 0.30 µs to 0.82 µs after release and the
+legs settle 2.79 µs to 3.85 µs after that (3.08 µs to 4.67 µs in all). The supply ramps settle
+within 3.44 µs and the brown-out to 2.0 V within 2.23 µs. In steady state the first detector's
 injectors carry at most 1.22 pA and the second's at most 0.98 pA, and D and D2 sit at most
-18.7 mV and 0.37 µV above VSS.
+18.7 mV and 0.43 µV above VSS.
 
 7 Layout and guard rings
 ========================
@@ -238,13 +237,39 @@ The steered units 1 to 3 keep their mirror devices saturated and switch their se
 between TAC_OUT and VSS. Their cascode gates are switched between VDD and a cascode line PCT of
 their own, a copy of the legs' cascode bias with a 5.54 pF MIM capacitor to VDD, so that no switched
 gate touches the line PC that biases the legs and the PTAT loop. In the sign-off run of section
-6, TAC_OUT settles to 1 % within 0.048 µs after the code steps from 0 to 3 and within 0.81 µs
-after it steps back. The other legs still move by 0.51 % to 1.55 % in 100 ns averages after a
-step, above the 1 % of tac_step_disturbance at 5 of the 15 points, because the decode nets
-couple into analog nodes in the present layout.
+6, TAC_OUT settles to 1 % within 0.99 µs after the code steps from 0 to 3 and within 0.88 µs
+after it steps back. The other legs move by 0.73 % to 1.09 % in 100 ns averages after a
+step, above the 1 % of tac_step_disturbance at one of the 15 points (slow_lowres, -40 °C),
+because the decode nets still couple into analog nodes in the present layout.
 
-9 Views and datasheet runs
-==========================
+9 Supply steps
+==============
+
+The twelve legs and TAC_OUT feed timing nodes, so a step on the shared supply must not move
+them. The supply_step bench steps VDD by 100 mV with 100 ns edges, up and back at tt and from
+the corner's supply toward the middle of the range and back at the other corners, every output
+at 2.5 V, at TAC codes 0 and 3. It reports the largest change of any output's 100 ns average
+against its mean over the 100 ns before the edge, the windows sliding in 10 ns steps, and the
+slowest output's 1 % settling time.
+
+The block meets this with its gate lines referred to VDD: the CTAT current flows from a PMOS
+diode line through an NMOS pass device into R2, so that the amplifier's output G, the pass
+device's gate, is referred to VSS like the stage that drives it; PC and PCT are decoupled to
+VDD by MIM capacitors; the leg and TAC cascodes are 1/0.45 µm devices whose drain junctions
+stay inside the output's budget; and the layout routes every net that follows VDD behind a VDD
+and a VSS track. The sizing report (section 8) gives each gate line's move and each output's
+charge in the step against its budget on the schematic, where the largest change is 0.44 %.
+
+The row supply_step_disturbance is not met after extraction. In the run of section 4 the
+largest change is 1.64 % to 2.14 % over the 15 points, worst at slow_cold and -40 °C on TAC_OUT
+at code 0, and 0.95 % to 1.35 % on the legs at code 3; every output settles to 1 % within
+0.29 µs. TAC_OUT's wiring carries 7.4 fF to VDD-following nets against a budget of 5.9 fF at
+0.59 µA, mostly 445 µm of tracks over the leg array's n-well, and PG lags VDD by about 1.1 mV
+through about 40 fF of wiring to VSS. The row stands in ``signoff/pending`` with that figure,
+and the design review record (section 12) gives the three attempts made.
+
+10 Views and datasheet runs
+===========================
 
 The block is drawn as an xschem schematic and symbol (``xschem/dvbe_bias.sch``) that places
 one symbol for each of its seven parts (PTAT loop, CTAT generator, summing node, cascode bias,
@@ -356,4 +381,5 @@ parameter startup_current_min on the schematic at fast_hot and fast_highres, at 
 85 °C and in all eight start cases, before the change was committed. Each engine gave the
 figures of all 48 runs, the three zero-state points above included, with a worst value of
 1.8075 µA (fast_highres, -40 °C, 1 µs ramp). The whole datasheet has not been run again on this
-design, so the table above still describes commit bd2e57d.
+design, so the table above still describes commit bd2e57d. The supply_step testbench, added
+with the supply_step bench at commit 26b5ad4, has not been run by either engine.

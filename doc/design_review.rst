@@ -984,9 +984,10 @@ own capacitance to VDD-following nodes is a path of its own (Q1) and that the ne
 pass a failing block (Q4). Issue 21 added the row's bench and repaired the block at the causes
 that the plan names. Figures marked "sign-off run" come from ``signoff run
 signoff/dvbe_bias.toml`` of the finished change before it was committed (extracted, five corners
-at -40, 27 and 85 °C), with the start-up figures from the CI run named in the datasheet, because
-the zero-state case at slow_cold and 85 °C found no operating point in that run until the deck
-held G at VSS (B44). Figures marked "trial" come from single runs of the benches on the
+at -40, 27 and 85 °C). In that run the release with D at VSS at slow_cold and 85 °C found no
+operating point until the deck held G at VSS (B44); the CI run of commit 26b5ad4 on a clean
+clone, which the datasheet names, gave the same figures for every other row and the start-up
+figures quoted here. Figures marked "trial" come from single runs of the benches on the
 schematic or on extracted netlists of intermediate layouts.
 
 .. list-table::
@@ -1103,7 +1104,8 @@ schematic or on extracted netlists of intermediate layouts.
      - Five units of the weak mirror also charge NC, so NC rises without I_P: 7.6 µs at that
        point in a trial, against 8.8 µs with a third copy of I_P on NC instead (which also
        costs 0.5 µA of supply current). The sizing report's NC rise times leave them out and
-       are upper bounds.
+       are upper bounds. CI run of 26b5ad4: the brown-out to 0.3 V settles within 4.62 µs to
+       8.45 µs, the slowest at slow_cold and -40 °C, and every start case within 8.45 µs.
      - startup bench, case ``brown_0v3``; row ``supply_current``.
    * - B44
      - With the NMOS pass device, G is free in the held zero state when D is at VSS, and the
@@ -1124,6 +1126,16 @@ schematic or on extracted netlists of intermediate layouts.
      - None yet. Both stay as listed misses. The PG estimate leaves out the change of PG's
        sink current while PGP lags; the cause of the PCT miss is not established.
      - ``tests/test_hand_checks.py`` (expected failures).
+   * - B46
+     - The planted fault short_mirror_l (every leg mirror unit at a quarter of its L, which the
+       plan expects to give a sigma of about 1.5 %) gave 0.977 % on the changed block, so
+       spec:leg_mismatch passed under the fault and the CI run of 26b5ad4 failed; its patch had
+       also stopped applying to the changed ``circuit.py``. The quarter had given 1.04 % before.
+     - high
+     - The patch cuts L to an eighth (0.7875 µm, inside the model's range) and applies to the
+       new code. A run of the fault's build with ``signoff sim signoff/dvbe_bias.toml
+       mismatch --samples 100`` on its extracted netlist gave 1.43 %. The design is unchanged.
+     - fault short_mirror_l of the sign-off run.
 
 Before the change was built into the tool, a description of its circuit part (items 1 to 5 of
 the CTAT generator, the start-up clamp, PCT's and PC's capacitors and the cascode sizes) was
@@ -1188,3 +1200,94 @@ cascodes and 0.24 V on the leg mirrors over five corners and three temperatures,
 diode's and the pass device's headroom, the CTAT loop's phase margin (67° to 79° in the decks,
 72.9° to 73.6° in the sign-off run), a brown-out to 2.0 V that moves the CTAT current by at
 most 1.5 %, and no second operating point in any start from a clamped G.
+
+The routing classes, the weak units on NC and the held G were then described to a second
+reviewer with only the requirements, the plan and the first description, while the CI run of
+the change ran. The reviewer worked from the kit's extraction coefficients, by reasoning and
+with small decks. Its cases are rows X7 to X18; none changed the committed design, and the
+ones that bear on rows not yet built are left to the issues that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 36 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - X7
+     - Outputs have no routing class: two outputs on neighbouring tracks couple 0.06 fF/µm to
+       0.15 fF/µm, and neighbouring output spines 6 fF to 15 fF, against about 0.8 fF to a leg
+       and 0.27 fF to TAC_OUT at code 0 (reviewer's hand estimate).
+     - high
+     - None in this change: it belongs to the row output_crosstalk, whose bench is not built
+       and which stands in ``signoff/pending``. The extracted block has 10 fF to 38 fF between
+       some pairs of outputs (C3).
+     - row ``output_crosstalk`` (not built).
+   * - X8
+     - TAC_OUT's strap runs over the leg array's n-well, about 9 fF with its drains against the
+       5.9 fF budget.
+     - high
+     - Agreed; it is the largest term left in the supply_step row (B41). Next: TAC units at the
+       spine side of the array or a VSS shield under the output tracks.
+     - row ``supply_step_disturbance`` (pending).
+   * - X9
+     - Logic spines three places from an output spine could still couple 0.85 fF to 1.8 fF
+       over 100 µm.
+     - medium
+     - None yet; the extracted coupling of each output to every switched net is at most
+       3.4 fF (TAC_OUT to TAC_CODE1) and the tac_step row reads 0.73 % to 1.09 %.
+     - tac_step bench.
+   * - X10
+     - Tracks and spines of different outputs cross without a shield, up to about 0.26 fF a
+       pair.
+     - medium
+     - None in this change; the crosstalk bench will measure it.
+     - row ``output_crosstalk`` (not built).
+   * - X11
+     - More weak units could break the first detector's trip ratio.
+     - medium
+     - None needed: the units on NC do not reach D, whose own ten units against ten sink
+       units set the trip, and the sizing check still gives 4.10 against at least 3.
+     - ``tests/test_sizing.py``; rows ``injector_off`` and ``detector_low``.
+   * - X12
+     - Five more gates on WG slow the weak mirror through a fast ramp, so the detector compares
+       I_P with an inflated weak current for longer (2.7 µs to 5.1 µs in the reviewer's deck at
+       ss and 85 °C with nine units).
+     - medium
+     - None; the ramp cases meet the start-up rows in the CI run.
+     - startup bench, ramp cases.
+   * - X13
+     - The weak current raises NC by 18 mV to 97 mV, which shifts the forcing pair's drain
+       voltages and so I_P by an estimated 0.1 % to 0.3 %.
+     - low
+     - None; the sizing passes centre the leg with the units in place, and the leg rows are
+       met.
+     - dc bench, leg rows.
+   * - X14
+     - Holding G at VSS makes the zero-state case start with the CTAT generator off; a real
+       start with D low might find G pulled up.
+     - low
+     - None; the ramp and brown-out cases leave G free.
+     - startup bench, ramp and brown-out cases.
+   * - X15
+     - Wider channels move device rows apart and may break the latch-up rules.
+     - low
+     - Seen once in a trial (B42, LU.a) and not kept; the sign-off DRC passes.
+     - DRC of signoff.
+   * - X16
+     - The weak units add supply current.
+     - low
+     - Counted: 43.99 µA at slow_lowres and 85 °C with the units in place.
+     - row ``supply_current``.
+   * - X17
+     - PCT between the walls picks up 8 fF to 19 fF a channel.
+     - low
+     - None; negligible against its 5.54 pF (reviewer's estimate).
+     - tac_step bench.
+   * - X18
+     - No estimate showed that the change closes the supply_step or tac_step gaps.
+     - low
+     - Agreed; both rows stand in ``signoff/pending`` with their figures.
+     - supply_step and tac_step benches.
