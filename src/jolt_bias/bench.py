@@ -34,8 +34,10 @@ BENCHES = {
     "supply_step": {"code0": "supply_step_code0", "code3": "supply_step_code3"},
 }
 
-# benches whose decks drive the TAC code inputs themselves
+# benches whose decks drive the TAC code inputs themselves, and those that need
+# the inputs, which supply_step_code0.ctl sets by altering their sources' gains
 DRIVES_CODES = ("tac_step",)
+NEEDS_CODES  = ("tac_step", "supply_step")
 
 # raw files that dc.ctl writes after its first one, by TAC code
 CODE_RAWS = {0: "dc_code0.raw", 1: "dc_code1.raw", 2: "dc_code2.raw"}
@@ -305,7 +307,7 @@ def dut_lines(block: dict, cell: str, bench: str) -> list[str]:
     """Block instance, output ammeters, code inputs, saved vectors and injector replicas."""
     nodes = port_nodes(block)
     codes = code_ports(block)
-    if bench in DRIVES_CODES + ("supply_step",) and not codes:
+    if bench in NEEDS_CODES and not codes:
         raise JoltError(f"the {bench} bench needs a block with {measure.TAC_PORT}")
     lines = ["* written by benches/run.py from the block's netlist",
              f"XDUT {' '.join(nodes[port] for port in block['ports'])} {cell}"]

@@ -119,9 +119,9 @@ LOGIC_GAP      = 1       # empty tracks beside logic nets
 SPINE_LOGIC_GAP = 3
 
 # Nets that follow VDD (the PMOS gate lines and the drains of the PMOS mirror
-# devices under their cascodes) keep their tracks behind a VDD track in each
-# channel and their spines beside the VDD spine, FOLLOW_GAP spine places from
-# any other spine. A supply step reaches an output or a gate line through every
+# devices under their cascodes) keep their tracks behind a VDD and a VSS track
+# in each channel and their spines beside the VDD spine, FOLLOW_GAP spine places
+# from any other spine. A supply step reaches an output or a gate line through every
 # capacitance between the two kinds of net (architecture section 2.9).
 FOLLOW_GAP     = 3
 
@@ -1382,13 +1382,7 @@ def logic_last(sequence):
 def follow_nets(devices, nwell, logic=()):
     """Nets that follow the PMOS supply nwell: the gates of the PMOS devices whose
     source is nwell, and the drains of those devices that feed the source of
-    another PMOS (a mirror device under its cascode), other than logic.
-
-    A net that a logic device or switch touches is left out, because it takes the
-    switched charge (the steered cascode line PCT lifts by tens of millivolts in a
-    TAC code step) and would carry it onto the gate lines beside it."""
-    switched = {net for device in devices if device.instance["group"] in LOGIC_GROUPS
-                for net in device.instance["pins"].values()}
+    another PMOS (a mirror device under its cascode), other than logic."""
     pmos = [device for device in devices if device.kind == "sg13_hv_pmos"
             and device.instance["group"] not in LOGIC_GROUPS]
     sources = {device.instance["pins"]["s"] for device in pmos}
@@ -1433,7 +1427,8 @@ def spine_classes(devices):
 def spine_order(nets, logic, quiet, supplies, follow=(), first=None, kicked=()):
     """nets with the logic nets first and the quiet nets last, or next to the supplies
     where the group holds them, and the nets that follow VDD beside the supplies
-    (first says whether the supplies lead the group), else at the group's start."""
+    (first says whether the supplies lead the group), else at the group's start,
+    those of them in kicked last."""
     ahead = [net for net in nets if net in follow and net not in supplies]
     ahead = sorted(ahead, key=lambda net: net in kicked)
     nets = [net for net in nets if net not in ahead]
@@ -1578,9 +1573,9 @@ def plan(contents, left_names, right_names, left_width, right_width, ports, nwel
              + spine_order(right_only, contents.logic, contents.quiet, supplies, follow, False,
                            kicked))
 
-    # empty spine places on each side of every run of logic spines and beside
-    # every quiet spine, and FOLLOW_GAP places between a spine that follows VDD
-    # (or VDD itself) and any other
+    # SPINE_LOGIC_GAP empty places on each side of every run of logic spines and
+    # beside every quiet spine, and FOLLOW_GAP places between a spine that follows
+    # VDD (or VDD itself), a kicked one and any other
     def following(net):
         return net in follow or net == contents.nwell
 

@@ -177,33 +177,18 @@ def start_point(kit, circuit, corner: dict, temperature: float, folder) -> dict:
     data = circuit.as_dict()
     netlist = folder / f"{data['name']}.spice"
     netlist.write_text(wired_netlist(data, "jolt_bias.report"))
-    header = folder / "header.spice"
-    header.write_text("\n".join([f"* {corner['name']} temp={temperature:g}",
-                                  sizing.corner_libraries(kit, corner),
-                                  f".temp {temperature:g}",
-                                  f".param vdd={corner['vdd']:g}", ""]))
-    command = [sys.executable, str(bench.ROOT / "benches" / "run.py"), "startup",
-               "--cell", data["name"], "--case", START_CASE, "--dir", str(folder),
-               "--header", str(header), "--netlist", str(netlist)]
-    try:
-        result = subprocess.run(command, env=kit.ngspice_env(), capture_output=True, text=True)
-    except OSError as error:
-        raise ReportError(f"the startup bench runner did not start ({error})") from None
     where = f"{corner['name']}, {temperature:g} C"
-    if result.returncode != 0:
-        raise ReportError(f"release with D at VSS at {where}: "
-                          + (result.stderr.strip() or f"exit status {result.returncode}"))
+    output = run_bench(kit, "startup", data["name"], folder,
+                       point_header(kit, corner, temperature, folder), netlist,
+                       f"release with D at VSS at {where}", case=START_CASE)
     try:
-        return start_figures(result.stdout)
+        return start_figures(output)
     except ReportError as error:
         raise ReportError(f"release with D at VSS at {where}: {error}") from None
 
 
-# ------------------------------------------------------------------------------
-# Supply steps
-# ------------------------------------------------------------------------------
-
 def point_header(kit, corner: dict, temperature: float, folder: Path) -> Path:
+    """The models, temperature and supply of one corner, as the runner's header."""
     header = folder / "header.spice"
     header.write_text("\n".join([f"* {corner['name']} temp={temperature:g}",
                                   sizing.corner_libraries(kit, corner),
@@ -211,6 +196,27 @@ def point_header(kit, corner: dict, temperature: float, folder: Path) -> Path:
                                   f".param vdd={corner['vdd']:g}", ""]))
     return header
 
+
+def run_bench(kit, name: str, cell: str, folder: Path, header: Path, netlist: Path,
+              what: str, case: str | None = None) -> str:
+    """What a bench's runner prints for the block of netlist in folder; what names
+    the run in a failure."""
+    command = [sys.executable, str(bench.ROOT / "benches" / "run.py"), name,
+               "--cell", cell, *(["--case", case] if case else []), "--dir", str(folder),
+               "--header", str(header), "--netlist", str(netlist)]
+    try:
+        result = subprocess.run(command, env=kit.ngspice_env(), capture_output=True, text=True)
+    except OSError as error:
+        raise ReportError(f"the {name} bench runner did not start ({error})") from None
+    if result.returncode != 0:
+        raise ReportError(f"{what}: "
+                          + (result.stderr.strip() or f"exit status {result.returncode}"))
+    return result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Supply steps
+# ------------------------------------------------------------------------------
 
 def step_point(kit, circuit, corner: dict, temperature: float, folder) -> dict:
     """The supply_step bench's figures on the sized block at one corner and
@@ -226,20 +232,12 @@ def step_point(kit, circuit, corner: dict, temperature: float, folder) -> dict:
     data = circuit.as_dict()
     netlist = folder / f"{data['name']}.spice"
     netlist.write_text(views.spice_text(data, "jolt_bias.report"))
-    header = point_header(kit, corner, temperature, folder)
-    command = [sys.executable, str(bench.ROOT / "benches" / "run.py"), "supply_step",
-               "--cell", data["name"], "--dir", str(folder), "--header", str(header),
-               "--netlist", str(netlist)]
-    try:
-        result = subprocess.run(command, env=kit.ngspice_env(), capture_output=True, text=True)
-    except OSError as error:
-        raise ReportError(f"the supply_step bench runner did not start ({error})") from None
     where = f"{corner['name']}, {temperature:g} C"
-    if result.returncode != 0:
-        raise ReportError(f"supply steps at {where}: "
-                          + (result.stderr.strip() or f"exit status {result.returncode}"))
+    output = run_bench(kit, "supply_step", data["name"], folder,
+                       point_header(kit, corner, temperature, folder), netlist,
+                       f"supply steps at {where}")
     figures = {}
-    for name, value in _FIGURE_LINE.findall(result.stdout):
+    for name, value in _FIGURE_LINE.findall(output):
         try:
             figures[name] = float(value)
         except ValueError:
@@ -286,8 +284,9 @@ def line_budget(point: dict, net: str) -> dict:
     its diode (S), by hand from the operating point of every MOS: the gate
     capacitance of each PMOS whose gate is on the line and whose source is on VDD
     follows VDD, the drain junction and the gate overlap of each NMOS with its drain
-    on the line sit on the substrate and on a gate referred to VSS, and the diode is each PMOS whose gate is on the line and whose
-    drain, or whose cascode's drain, is the line. Wiring is not counted."""
+    on the line sit on the substrate and on a gate referred to VSS, and the diode is
+    each PMOS whose gate is on the line and whose drain, or whose cascode's drain,
+    is the line. Wiring is not counted."""
     mos = point["mos"]
     c_vdd = c_vss = g = 0.0
     for device in mos.values():
@@ -319,13 +318,20 @@ def line_lag(line: dict, step_v: float = STEP_V, edge_s: float = STEP_EDGE_S) ->
 
 def step_terms(kit, circuit, corners: list[dict], folder, points=STEP_POINTS) -> list[dict]:
     """step_point at each of points, run side by side."""
+    return side_by_side(step_point, kit, circuit, corners, folder, points, "the supply steps")
+
+
+def side_by_side(function, kit, circuit, corners: list[dict], folder, points,
+                 purpose: str) -> list:
+    """function at each (corner name, temperature) of points, run side by side, in
+    the order of points; purpose names the runs where a corner is missing."""
     by_name = {corner["name"]: corner for corner in corners}
     missing = [name for name, _ in points if name not in by_name]
     if missing:
         raise ReportError(f"the limits have no corner {', '.join(sorted(set(missing)))} "
-                          "for the supply steps")
+                          f"for {purpose}")
     with ThreadPoolExecutor(max_workers=len(points)) as pool:
-        futures = [pool.submit(step_point, kit, circuit, by_name[name], temperature, folder)
+        futures = [pool.submit(function, kit, circuit, by_name[name], temperature, folder)
                    for name, temperature in points]
         return [future.result() for future in futures]
 
@@ -339,15 +345,8 @@ def slowest_start(rows: list[dict]) -> dict:
 
 def start_terms(kit, circuit, corners: list[dict], folder, points=START_POINTS) -> list[dict]:
     """start_point at each of points, run side by side, each with its place."""
-    by_name = {corner["name"]: corner for corner in corners}
-    missing = [name for name, _ in points if name not in by_name]
-    if missing:
-        raise ReportError(f"the limits have no corner {', '.join(sorted(set(missing)))} "
-                          "for the release with D at VSS")
-    with ThreadPoolExecutor(max_workers=len(points)) as pool:
-        futures = [pool.submit(start_point, kit, circuit, by_name[name], temperature, folder)
-                   for name, temperature in points]
-        found = [future.result() for future in futures]
+    found = side_by_side(start_point, kit, circuit, corners, folder, points,
+                         "the release with D at VSS")
     return [dict(figures, where=f"{name}, {temperature:g} C")
             for (name, temperature), figures in zip(points, found)]
 
