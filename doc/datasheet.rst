@@ -107,9 +107,11 @@ commit 26b5ad4 on 2026-12-24, on the extracted netlist, and is generated from th
 run's spec check is OPEN, and its verdict SIGNOFF FAIL, because the patch of the planted fault
 short_mirror_l no longer applied to the changed circuit; the next commit repairs the patch
 alone, which changes no figure of the table. The rows that the block misses are those of
-``signoff/pending`` (leg_current_spread, tac_step_disturbance and supply_step_disturbance), and
-output_crosstalk is not measured because its bench is not built yet. The stretch row area
-(113,337 µm² against 40,000 µm²) is also missed, and as a stretch row it does not fail the run.
+``signoff/pending`` (leg_current_spread, tac_step_disturbance, supply_step_disturbance and
+output_crosstalk). The block misses output_crosstalk by a wide margin, because an edge on one
+output couples through the wiring into the other outputs. The project's bench for that row is
+not built yet, so the table gives no figure for it. The stretch row area (113,337 µm² against 40,000 µm²)
+is also missed, and as a stretch row it does not fail the run.
 
 .. include:: specification.rst
 
@@ -232,6 +234,12 @@ reports no violation, and the sign-off DRC passes on the same layout.
 =============
 
 .. include:: tac_current.rst
+
+The capacitances that the extracted netlist of the sign-off run named above (commit 6187388)
+lists on TAC_OUT sum to 154.0 fF, of which 133.4 fF is to the other outputs. The drain
+junctions of the four TAC cascodes, which the device models carry, are not in that sum. The
+ramp capacitor fitted outside the block is therefore 0.3 pF less TAC_OUT's own capacitance, at
+most 0.146 pF.
 
 The steered units 1 to 3 keep their mirror devices saturated and switch their second cascodes
 between TAC_OUT and VSS. Their cascode gates are switched between VDD and a cascode line PCT of

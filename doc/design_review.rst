@@ -1136,6 +1136,13 @@ schematic or on extracted netlists of intermediate layouts.
        new code. A run of the fault's build with ``signoff sim signoff/dvbe_bias.toml
        mismatch --samples 100`` on its extracted netlist gave 1.43 %. The design is unchanged.
      - fault short_mirror_l of the sign-off run.
+   * - B47
+     - The datasheet's TAC full scales left out TAC_OUT's own capacitance, and
+       output_crosstalk read as unmeasured.
+     - medium
+     - Section 8 gives that capacitance and the capacitor to fit, and section 4 and
+       ``signoff/pending`` write output_crosstalk as missed.
+     - Datasheet sections 4 and 8.
 
 Before the change was built into the tool, a description of its circuit part (items 1 to 5 of
 the CTAT generator, the start-up clamp, PCT's and PC's capacitors and the cascode sizes) was

@@ -47,6 +47,7 @@ def test_study_table_takes_the_extremes_in_both_orders(tmp_path, order):
         _run(tmp_path / name, **dict(GOOD, tac_min_ua=values[name]))
     text = tac_study.study_text(tac_study.read_runs(tmp_path), "test run")
     assert "0.600 to 0.700" in text
+    assert "Full scale of the simulated current on 0.3 pF in all (ns)" in text
 
 
 def test_read_runs_missing_figure_fails(tmp_path):
