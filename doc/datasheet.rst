@@ -110,8 +110,8 @@ alone, which changes no figure of the table. The rows that the block misses are 
 ``signoff/pending`` (leg_current_spread, tac_step_disturbance, supply_step_disturbance and
 output_crosstalk). The block misses output_crosstalk by a wide margin, because an edge on one
 output couples through the wiring into the other outputs. The project's bench for that row is
-not built yet, so the table gives no figure for it. The stretch row area (113,337 µm² against 40,000 µm²)
-is also missed, and as a stretch row it does not fail the run.
+not built yet, so the table gives no figure for it. The stretch row area (113,337 µm² against
+40,000 µm²) is also missed, and as a stretch row it does not fail the run.
 
 .. include:: specification.rst
 
