@@ -63,7 +63,8 @@ redraw:
 	PYTHONPATH=src $(PYTHON) -m jolt_bias views $(CIRCUIT)
 	PYTHONPATH=src $(PYTHON) -m jolt_bias layout $(CIRCUIT) --gds $(GDS)
 
-# Each region of the layout inside closed guard rings tied to its supplies
+# Each region of the layout inside closed guard rings tied to its supplies, and
+# every part of N+ Activ outside NWell within the kit's LU.b distance of a p+ tie
 rings:
 	PYTHONPATH=src $(PYTHON) -m jolt_bias.rings $(GDS) $(CIRCUIT)
 

@@ -230,6 +230,19 @@ DRC deck does not catch this fault. Its latch-up table, run with ``run_drc.py --
 on the faulted layout, has one rule (LU.b, the distance from NMOS N+ active to a p-well tie) and
 reports no violation, and the sign-off DRC passes on the same layout.
 
+Rows of devices lie between horizontal tap strips of their ring, with a channel of tracks below
+and above each row. Where the strips around a row, with their ring's sides, would leave any
+N+ Activ further than the kit's LU.b distance of 20 µm from every tap, the layout generator
+lays one more strip inside the row's down channel, 1 µm below the row, or inside its up
+channel, or both. Such a strip lies under the channel's tracks and is tied to VSS through the
+ring's sides, so no row or track moves. In the present layout one row of the core has such a
+strip. The same check then measures the GDS:
+every part of N+ Activ outside NWell must lie within 20 µm of a p+ tie, the reach of each tie
+taken as a 64-sided polygon inside the 20 µm circle, and it fails naming where a part lies
+further. The kit's DRC deck, which the sign-off DRC runs, implements LU.b by growing the p+
+ties by 20 µm and flagging only an N+ Activ shape that no grown tie touches, so it does not
+flag a shape of which only a part lies out of reach.
+
 8 TAC current
 =============
 

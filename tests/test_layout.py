@@ -552,6 +552,118 @@ def test_guard_band_wraps_the_inner_ring_on_every_side():
     assert layout.Region("leg", [row], "VDD", "nwell", band=band).band == 0
 
 
+REACH = 20000   # nm, the kit's LU.b distance
+
+
+def tied_row(height, n_active, down_tracks, up_tracks, width=2000, x=20000):
+    """A row of one NMOS part at x with its N+ Activ boxes, and channels of so many tracks."""
+    device = part("XMN", "n", [], width=width, height=height, kind="sg13_hv_nmos")
+    device.n_active = [(x1, y1 + device.outline[1], x2, y2 + device.outline[1]) for x1, y1, x2, y2 in n_active]
+    row = layout.Row([(device, x)])
+    row.channels = {}
+    for side, count in (("down", down_tracks), ("up", up_tracks)):
+        channel = layout.Channel([("A", 0, None, None)] if count else [])
+        channel.count = count
+        row.channels[side] = channel
+    return row
+
+
+def tied_region(*rows, width=60000):
+    """A region whose ring sides lie more than the reach from the middle of its rows."""
+    return layout.Region("core", list(rows), "VSS", "pwell", width=width, reach=REACH)
+
+
+# By hand, with TAP 600, CLEAR 1000 and CHANNEL_EDGE 400: the first strip's top
+# is at 600, a row of n down tracks has its base at 2800 + 600 n, and the strip
+# over a row of top t and m up tracks starts at t + 1600 + 600 m. With 28 down
+# tracks a 1000 nm row's N+ Activ ends at 20600, just the reach above 600; with
+# 29 it ends 600 nm further, and 30 up tracks keep the next strip more than the
+# reach above it. The strip laid in the down channel starts CLEAR + TAP below
+# the row's base. The region is 60 um wide, and the device sits 20 um from its left.
+@pytest.mark.parametrize("down, strips", [
+    (28, [0, 20600 + 1600 + 18000]),
+    (29, [0, 20200 - 1600, 21200 + 1600 + 18000]),
+])
+def test_strip_goes_in_the_channel_under_a_row_just_past_the_reach(down, strips):
+    region = tied_region(tied_row(1000, [(0, 0, 2000, 1000)], down, 30))
+    layout.stack_rows(region, 0)
+    assert region.strips == strips
+    assert region.channel_strips == set(strips[1:-1])
+    assert region.rows[0].base == 2800 + 600 * down
+
+
+def test_strip_goes_in_the_channel_over_a_row_whose_n_active_is_at_its_top():
+    # No down tracks: the base is at 1600 and the N+ Activ at 20600 to 21600,
+    # so only a strip over the row, at 21600 + 1000, brings it within reach.
+    region = tied_region(tied_row(20000, [(0, 19000, 2000, 20000)], 0, 30))
+    layout.stack_rows(region, 0)
+    assert region.strips == [0, 22600, 21600 + 1600 + 18000]
+    assert region.channel_strips == {22600}
+
+
+def test_strips_in_channels_move_no_row_or_track():
+    placed = []
+    for reach in (REACH, 0):
+        rows = [tied_row(1000, [(0, 0, 2000, 1000)], 29, 30), tied_row(20000, [(0, 19000, 2000, 20000)], 0, 30)]
+        region = tied_region(*rows)
+        region.reach = reach
+        layout.stack_rows(region, 0)
+        placed.append([(row.base, row.channels["down"].y, row.channels["up"].y) for row in rows] + [region.top])
+    assert placed[0] == placed[1]
+
+
+def test_n_active_near_a_ring_side_needs_no_strip():
+    # The same row as the one that gets a strip under it, its device at the
+    # row's left, with its N+ Activ ending just within the reach of the ring's
+    # left side or just past it (side at 0 to 600, content from 1600).
+    for x2, expected in ((REACH + layout.TAP - layout.INNER, 2), (REACH + layout.TAP - layout.INNER + 10, 3)):
+        region = tied_region(tied_row(1000, [(x2 - 2000, 0, x2, 1000)], 29, 30, width=x2, x=0))
+        layout.stack_rows(region, 0)
+        assert len(region.strips) == expected
+
+
+def test_n_active_near_the_right_side_needs_no_strip():
+    # In a 60 um region the ring is 63.2 um wide, its right side's inner edge
+    # at 62.6 um, and content x 41 um lies just the reach from it.
+    for x1, expected in ((41000, 2), (40990, 3)):
+        region = tied_region(tied_row(1000, [(0, 0, 2000, 1000)], 29, 30, x=x1))
+        layout.stack_rows(region, 0)
+        assert len(region.strips) == expected
+
+
+def test_joined_rows_share_one_run_between_strips():
+    rows = [layout.Row([]) for _ in range(4)]
+    rows[0].joined = rows[2].joined = True
+    assert [len(run) for run in layout.bays(rows)] == [2, 2]
+    rows[2].joined = False
+    assert [len(run) for run in layout.bays(rows)] == [2, 1, 1]
+
+
+def test_row_out_of_reach_of_any_strip_fails():
+    region = tied_region(tied_row(45000, [(0, 0, 2000, 45000)], 0, 0))
+    with pytest.raises(layout.LayoutError, match="core: the N\\+ Activ of the row of XMN lies further than 20 um"):
+        layout.stack_rows(region, 0)
+
+
+def test_region_without_reach_gets_no_strip_for_its_n_active():
+    region = tied_region(tied_row(1000, [(0, 0, 2000, 1000)], 29, 30))
+    region.reach = 0
+    layout.stack_rows(region, 0)
+    assert len(region.strips) == 2
+
+
+def test_strip_under_a_shelved_row_stays_clear_of_the_shelf_s_first_strip():
+    row = tied_row(1000, [(0, 0, 2000, 1000)], 29, 30)
+    shelf_row = layout.Row([(part("R", "r", [], width=1000, height=500), 0)])
+    shelf_row.channels = {"down": layout.Channel([]), "up": layout.Channel([])}
+    row.shelf = layout.Region("core shelf", [shelf_row], "VSS", "pwell", 2000, nested=True, reach=REACH)
+    region = tied_region(row)
+    layout.stack_rows(region, 0)
+    # the down channel ends at 2800 + 600 * 29 - 400, where the shelf's first strip starts
+    assert region.strips[1] == 18600 and row.shelf.strips[0] == 19800
+    assert row.shelf.strips[0] - (region.strips[1] + layout.TAP) == 600
+
+
 def test_rows_a_period_apart_get_channels_of_one_height():
     rows = []
     for count in (2, 5, 3, 1):

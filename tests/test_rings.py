@@ -29,6 +29,7 @@ RING_WIDTH  = 500       # nm, unless a ring gives its own width
 WELL_MARGIN = 300       # nm, NWell band beyond each side of an n+ ring
 STACK_SIZE  = 300       # nm, side of each square of a via stack
 STACK_PITCH = 1000      # nm, between the stacks of one ring
+TIE_REACH   = 20000     # nm, the kit's LU.b distance from N+ Activ to a p+ tie
 
 
 # ==============================================================================
@@ -153,6 +154,7 @@ def write_layout(path, case):
         more_shapes, more_labels = ring_shapes(ring)
         shapes += more_shapes
         labels += more_labels
+    shapes += [(ACTIV, box) for box in case.get("n_active", [])]
     devices = [(device["name"], device["box"]) for device in case["devices"]]
     return write_gds(path, case["name"], shapes, labels, devices)
 
@@ -204,6 +206,13 @@ def swapped(case, first, second):
     case = copy.deepcopy(case)
     rings = case["rings"]
     rings[first]["box"], rings[second]["box"] = rings[second]["box"], rings[first]["box"]
+    return case
+
+
+def with_n_active(case, *boxes):
+    """A copy of a case with more N+ Activ boxes, drawn in the order given."""
+    case = copy.deepcopy(case)
+    case["n_active"] = case.get("n_active", []) + [list(box) for box in boxes]
     return case
 
 
@@ -272,6 +281,22 @@ def synthetic_layouts():
         for split, (left, right, _) in SPLITS.items():
             halves = [("core_left", left), ("core_right", right)]
             cases[f"{split}, {order}"] = with_rings(block("core"), *(halves if forward else halves[::-1]))
+
+    # N+ Activ above the core ring, whose top edge is at y = 4000, or beyond the
+    # top right corner (61000, 6000) of the outer ring of the other PMOS, on its
+    # diagonal; each is more than the reach from every other tie.
+    for name, top in (("just within", TIE_REACH - 10), ("just past", TIE_REACH + 10)):
+        cases[f"N+ {name} reach above"] = with_n_active(clean, (10000, 5000, 10500, 4000 + top))
+    # The box's far corner lies 14135 * sqrt(2) = 19990 nm or 14150 * sqrt(2) = 20011 nm from the ring's corner.
+    for name, step in (("just within", 14135), ("just past", 14150)):
+        corner = (61000 + step, 6000 + step)
+        cases[f"N+ {name} reach at a corner"] = with_n_active(clean, (corner[0] - 100, corner[1] - 100) + corner)
+    far = [(10000, 5000, 10500, 4000 + TIE_REACH + 500), (14000, 5000, 14500, 4000 + TIE_REACH + 300)]
+    for order, forward in ORDERS.items():
+        cases[f"two far N+, {order}"] = with_n_active(clean, *(far if forward else far[::-1]))
+    more = [(x, 5000, x + 500, 4000 + TIE_REACH + 200) for x in (10000, 11000, 12000, 13000)]
+    cases["four far N+"] = with_n_active(clean, *more)
+    cases["no N+"] = dict(copy.deepcopy(clean), n_active=[])
 
     layouts = {name: (case, case) for name, case in cases.items()}
     layouts["XMP4 not drawn"]  = (without(clean, "XMP4"), clean)
@@ -365,7 +390,7 @@ def test_ring_with_a_gap_fails(checked, case, message):
 @pytest.mark.parametrize("case", ["clean", "one unit overlap"])
 def test_closed_ring_of_abutting_pieces_passes(checked, case):
     assert problems(checked[case]) == []
-    assert len(checked[case]["lines"]) == 4
+    assert len(checked[case]["lines"]) == 5
 
 
 @pytest.mark.parametrize("case, message", [
@@ -433,12 +458,65 @@ def test_top_cell_of_another_name_fails(checked):
 
 
 # ==============================================================================
+# Substrate ties
+# ==============================================================================
+
+FAR = "substrate ties: {} of N+ Activ outside NWell further than 20 um from every p+ tie (LU.b), at {}"
+
+
+@pytest.mark.parametrize("case", ["N+ just within reach above", "N+ just within reach at a corner"])
+def test_n_active_just_within_the_reach_of_a_tie_passes(checked, case):
+    assert problems(checked[case]) == []
+    assert checked[case]["lines"][-1] == ("substrate ties: every part of N+ Activ outside NWell lies within "
+                                          "20 um of a p+ tie, 4 pieces")
+
+
+def test_n_active_just_past_the_reach_above_a_tie_is_located(checked):
+    # By hand: the box spans x 10000 to 10500 nm and reaches 10 nm above y = 4000 + 20000,
+    # so its far part is 10000..10500 by 24000..24010, centred on (10.25, 24.005) um.
+    assert problems(checked["N+ just past reach above"]) == [FAR.format("1 part", "(10.25, 24.005)")]
+
+
+def test_n_active_just_past_the_reach_at_a_corner_fails(checked):
+    # Only the box's far corner (75150, 20150) lies past the reach, so the part is near it.
+    found = problems(checked["N+ just past reach at a corner"])
+    assert len(found) == 1 and found[0].startswith(FAR.format("1 part", "(75.1"))
+    x, y = (float(value) for value in found[0].split("at (")[1].rstrip(")").split(", "))
+    assert 75.13 < x < 75.15 and 20.13 < y < 20.15
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_far_parts_are_listed_by_position_in_either_drawing_order(checked, order):
+    assert problems(checked[f"two far N+, {order}"]) == [FAR.format("2 parts", "(10.25, 24.25), (14.25, 24.15)")]
+
+
+def test_far_parts_past_the_shown_ones_are_counted(checked):
+    shown = "(10.25, 24.1), (11.25, 24.1), (12.25, 24.1) and 1 more"
+    assert problems(checked["four far N+"]) == [FAR.format("4 parts", shown)]
+
+
+def test_nmos_circuit_without_n_active_fails(checked):
+    assert problems(checked["no N+"]) == [
+        "substrate ties: the GDS has no N+ Activ outside NWell, though the circuit has NMOS devices (XMN1, XMN2, XMN3)"]
+
+
+def test_missing_or_garbled_rules_file_fails(tmp_path):
+    from jolt_bias import rings
+    with pytest.raises(rings.RingError, match="absent.json: cannot read the kit's rules"):
+        rings.tie_reach(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"techParams": {"LU_b": ')
+    with pytest.raises(rings.RingError, match="garbled.json: cannot read the kit's rules"):
+        rings.tie_reach(garbled)
+
+
+# ==============================================================================
 # Layouts of the generator
 # ==============================================================================
 
 REGIONS_DRAWN = {
-    "layout_small": ["HBT array", "core", "other PMOS"],
-    "layout_array": ["core", "leg array"],
+    "layout_small": ["HBT array", "core", "other PMOS", "substrate ties"],
+    "layout_array": ["core", "leg array", "substrate ties"],
 }
 
 
@@ -485,6 +563,7 @@ def test_clean_block_passes(tmp_path):
         "guard rings: core: p+ ring tied to VSS, 3 devices",
         "guard rings: leg array: n+ ring tied to VDD, p+ ring tied to VSS, 3 devices",
         "guard rings: other PMOS: n+ ring tied to VDD, p+ ring tied to VSS, 2 devices",
+        "guard rings: substrate ties: every part of N+ Activ outside NWell lies within 20 um of a p+ tie, 3 pieces",
         "guard rings: pass",
     ]
 

@@ -51,6 +51,7 @@ RULE_KEYS = {
     "thick_oxide_to_activ": "TGO_b",
     "thick_oxide_space":   "TGO_e",
     "latchup_reach":       "LU_a",
+    "substrate_tie_reach": "LU_b",
     "top_via_size":        "TV1_a",
     "metal5_over_top_via": "TV1_c",
     "top_metal_over_via":  "TV1_d",
@@ -63,6 +64,7 @@ LAYERS = {
     "GatPoly":     (5, 0),
     "Cont":        (6, 0),
     "pSD":         (14, 0),
+    "nSD.block":   (7, 21),
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
     "Metal1":      (8, 0),
@@ -554,19 +556,21 @@ def turned_box(turn, box):
 class Device:
     """A kit cell with its extra shapes, outline and terminals, relative to its origin."""
 
-    def __init__(self, instance, cell, outline, shapes, terminals, kind):
+    def __init__(self, instance, cell, outline, shapes, terminals, kind, n_active=()):
         self.instance = instance
         self.cell = cell
         self.outline = outline      # (x1, y1, x2, y2)
         self.shapes = shapes        # [(layer, (x1, y1, x2, y2))]
         self.terminals = terminals
         self.kind = kind
+        self.n_active = list(n_active)  # boxes of N+ Activ, which a p+ tie must reach
         self.turn = 0
 
     def transform(self, turn):
         """Turns or mirrors the device about its origin by a KLayout code."""
         self.outline = turned_box(turn, self.outline)
         self.shapes = [(layer, turned_box(turn, box)) for layer, box in self.shapes]
+        self.n_active = [turned_box(turn, box) for box in self.n_active]
         for terminal in self.terminals:
             terminal.x, terminal.y = apply(turn, terminal.x, terminal.y)
         self.turn = compose(turn, self.turn)
@@ -648,6 +652,14 @@ class Builder:
         box = cell.bbox()
         return (box.left, box.bottom, box.right, box.top)
 
+    def n_active(self, cell):
+        """Boxes of the cell's N+ Activ: Activ under neither pSD nor the nSD block."""
+        def region(layer):
+            return self.db.Region(cell.begin_shapes_rec(self.layer_index[layer]))
+
+        pieces = region("Activ") - region("pSD") - region("nSD.block")
+        return sorted((box.left, box.bottom, box.right, box.top) for box in (piece.bbox() for piece in pieces.each()))
+
     # ---- device kinds ----
 
     def device(self, instance):
@@ -692,7 +704,7 @@ class Builder:
             terminals.append(Terminal(pins["g"], x, y, "up", "Metal1", "g"))
 
         outline = union(self.outline(cell), *[box for _, box in shapes])
-        device = Device(instance, cell, outline, shapes, terminals, instance["device"])
+        device = Device(instance, cell, outline, shapes, terminals, instance["device"], self.n_active(cell))
         if is_long(instance):
             device.transform(R90)
             middle = (device.outline[1] + device.outline[3]) // 2
@@ -727,7 +739,7 @@ class Builder:
         terminals.append(Terminal(pins["e"], (emitter[0] + emitter[2]) // 2, emitter[1], "down", "Metal2"))
 
         outline = union(self.outline(cell), *[box for _, box in shapes])
-        return Device(instance, cell, outline, shapes, terminals, "npn13G2")
+        return Device(instance, cell, outline, shapes, terminals, "npn13G2", self.n_active(cell))
 
     def rppd(self, instance):
         params, pins = instance["params"], instance["pins"]
@@ -739,7 +751,7 @@ class Builder:
             Terminal(pins["p1"], (low[0] + low[2]) // 2, (low[1] + low[3]) // 2, "down", "Metal1"),
             Terminal(pins["p2"], (high[0] + high[2]) // 2, (high[1] + high[3]) // 2, "up", "Metal1"),
         ]
-        return Device(instance, cell, self.outline(cell), [], terminals, "rppd")
+        return Device(instance, cell, self.outline(cell), [], terminals, "rppd", self.n_active(cell))
 
     def stack(self, x, y):
         """Shapes of a via stack from Metal5 down to Metal2, pads centred on (x, y)."""
@@ -786,7 +798,7 @@ class Builder:
         terminals.append(Terminal(pins["m"], x, low_y, "down", "Metal2", "m"))
 
         outline = union(self.outline(cell), *[box for _, box in shapes])
-        return Device(instance, cell, outline, shapes, terminals, "cap_cmim")
+        return Device(instance, cell, outline, shapes, terminals, "cap_cmim", self.n_active(cell))
 
 
 # ==============================================================================
@@ -809,6 +821,12 @@ class Row:
         self.shelf = None
         self.joined = False               # its up channel is the next row's down channel, no tap strip between
         self.base = 0
+
+    def n_boxes(self):
+        """Each N+ Activ box of the row's devices, from the left of its first outline and from its base."""
+        return [(x + box[0] - device.outline[0], box[1] - device.outline[1],
+                 x + box[2] - device.outline[0], box[3] - device.outline[1])
+                for device, x in self.placed for box in device.n_active]
 
 
 class Channel:
@@ -835,10 +853,11 @@ class Region:
 
     A nested region is a shelf. Its strips end at the outer ring's right side,
     which it shares. An NWell region with a guard net has a second, p+ ring
-    around its NWell, band wide, tied to that net.
+    around its NWell, band wide, tied to that net. In a region with a reach,
+    every N+ Activ lies within reach of a tap strip.
     """
 
-    def __init__(self, name, rows, tie, well, width=None, nested=False, guard=None, band=0, period=0):
+    def __init__(self, name, rows, tie, well, width=None, nested=False, guard=None, band=0, period=0, reach=0):
         self.name = name
         self.rows = rows
         self.tie = tie
@@ -848,6 +867,8 @@ class Region:
         self.guard = guard
         self.band = band if guard else 0
         self.period = period              # rows this far apart get channels of one height
+        self.reach = reach                # nm from any N+ Activ to a tap strip at most, or 0
+        self.channel_strips = set()       # strips laid inside a channel, tied through the ring's sides
         self.x0 = 0                       # left edge of the outermost ring
         self.strips = []                  # bottom of each tap strip
         self.top = 0                      # top of the inner ring
@@ -1048,7 +1069,8 @@ def shelved_rows(tall, short, width, region):
                 break
             taken.append(candidate)
     if taken:
-        row.shelf = Region(f"{region.name} shelf", taken, region.tie, region.well, shelf_width, nested=True)
+        row.shelf = Region(f"{region.name} shelf", taken, region.tie, region.well, shelf_width, nested=True,
+                           reach=region.reach)
         row.width = width
         used = {id(device) for shelf_row in taken for device, _ in shelf_row.placed}
         short = [device for device in short if id(device) not in used]
@@ -1322,10 +1344,11 @@ def check_stubs(channel, name):
 class Contents:
     """The devices of each region in drawing order, ready to be packed at any row width."""
 
-    def __init__(self, devices, substrate, nwell, band=0):
+    def __init__(self, devices, substrate, nwell, band=0, reach=0):
         self.substrate = substrate
         self.nwell = nwell
         self.band = band
+        self.reach = reach
         kinds = {}
         for device in devices:
             kinds.setdefault(device.kind, []).append(device)
@@ -1358,12 +1381,12 @@ class Contents:
 
     def region(self, name, width):
         if name == "hbt":
-            return Region("hbt", placed_rows(self.hbt_placements), self.substrate, "pwell")
+            return Region("hbt", placed_rows(self.hbt_placements), self.substrate, "pwell", reach=self.reach)
         if name == "array":
             return Region("array", placed_rows(self.array_placements), self.nwell, "nwell",
                           guard=self.substrate, band=self.band, period=2)
         if name == "core":
-            region = Region("core", [], self.substrate, "pwell")
+            region = Region("core", [], self.substrate, "pwell", reach=self.reach)
             region.rows = shelved_rows(self.core_tall, self.core_short, width, region)
         else:
             region = Region("leg", [], self.nwell, "nwell", guard=self.substrate, band=self.band)
@@ -1673,15 +1696,24 @@ def even_channels(region):
                 row.channels[side].count = most
 
 
-def stack_rows(region, y0):
-    """Places the channels, rows, shelves and tap strips of a region from y0 up; returns its top."""
-    y0 += region.band
-    strips = [y0]
-    y = y0 + TAP
-    shared = False
-    for row in region.rows:
+def bays(rows):
+    """Runs of rows between two tap strips: a row joined to the next shares its run."""
+    runs, current = [], []
+    for row in rows:
+        current.append(row)
+        if not row.joined:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    return runs
+
+
+def stack_bay(rows, y):
+    """Places a run of rows above a strip whose top is y; returns the bottom of the strip that closes it."""
+    for index, row in enumerate(rows):
         down, up = row.channels["down"], row.channels["up"]
-        if shared:
+        if index:
             row.base = down.y + down.height + CHANNEL_EDGE
         else:
             down.y = y + CLEAR
@@ -1690,12 +1722,73 @@ def stack_rows(region, y0):
         if row.shelf:
             top = max(top, stack_rows(row.shelf, down.y + down.height))
         up.y = top + CHANNEL_EDGE
-        shared = row.joined
-        if shared:
-            continue
-        y = max(top + CLEAR, up.y + up.height + CHANNEL_EDGE) if up.stubs else top + CLEAR
-        strips.append(y)
-        y += TAP
+    up = rows[-1].channels["up"]
+    top = up.y - CHANNEL_EDGE
+    return max(top + CLEAR, up.y + up.height + CHANNEL_EDGE) if up.stubs else top + CLEAR
+
+
+def channel_strips(rows, under, over):
+    """Bottoms of the strips laid in a run's outer channels, or None where not laid.
+
+    With under, a strip lies in the first row's down channel CLEAR below the
+    row, and with over, one in the last row's up channel CLEAR above it, where
+    those channels have tracks. A channel with tracks is at least 1400 nm high,
+    so the strip stays clear of the strip below or above the channel, and no
+    row or track moves.
+    """
+    first, last = rows[0], rows[-1]
+    under_y = first.base - CLEAR - TAP if under and first.channels["down"].stubs else None
+    over_y = last.channels["up"].y - CHANNEL_EDGE + CLEAR if over and last.channels["up"].stubs else None
+    return under_y, over_y
+
+
+def far_rows(region, rows, low, high):
+    """Rows of a run with N+ Activ further than the region's reach from every tap of its ring.
+
+    The strip below has its top at low and the one above its bottom at high.
+    Both span the ring's width and its sides span the height between them, so
+    a point inside is further than the reach from all four only inside the
+    ring's inner box shrunk by the reach on each side. Taps of other rings
+    are not counted.
+    """
+    reach = region.reach
+    left = region.band + TAP + reach - region.inner
+    right = region.ring_width - region.band - TAP - reach - region.inner
+    return [row for row in rows
+            if any(x2 > left and x1 < right and row.base + y2 > low + reach and row.base + y1 < high - reach
+                   for x1, y1, x2, y2 in row.n_boxes())]
+
+
+def stack_rows(region, y0):
+    """Places the channels, rows, shelves and tap strips of a region from y0 up; returns its top.
+
+    In a region with a reach, a run of rows whose N+ Activ would lie further
+    than that from every tap of its ring gets a strip in the channel under its
+    first row, over its last row, or both, the first of these that brings
+    every N+ Activ within reach.
+    """
+    y0 += region.band
+    strips = [y0]
+    region.channel_strips = set()
+    y = y0 + TAP
+    options = ((False, False), (True, False), (False, True), (True, True)) if region.reach else ((False, False),)
+    for rows in bays(region.rows):
+        closing = stack_bay(rows, y)
+        for under, over in options:
+            under_y, over_y = channel_strips(rows, under, over)
+            low = y if under_y is None else under_y + TAP
+            high = closing if over_y is None else over_y
+            far = far_rows(region, rows, low, high) if region.reach else []
+            if not far:
+                break
+        else:
+            names = ", ".join(device.instance["name"] for device, _ in far[0].placed[:3])
+            raise LayoutError(f"{region.name}: the N+ Activ of the row of {names} lies further than "
+                              f"{region.reach / 1000:g} um from every tap strip")
+        laid = [strip for strip in (under_y, over_y) if strip is not None]
+        region.channel_strips.update(laid)
+        strips += laid + [closing]
+        y = closing + TAP
     region.strips = strips
     region.top = y
     return y + region.band
@@ -1724,7 +1817,7 @@ def build(circuit_path, gds_path):
     builder = Builder(layout, rules)
 
     devices = [builder.device(instance) for instance in circuit["instances"]]
-    contents = Contents(devices, substrate, nwell, guard_band(rules))
+    contents = Contents(devices, substrate, nwell, guard_band(rules), rules["substrate_tie_reach"])
     if "core" in contents.names and substrate is None:
         raise LayoutError(f"{circuit_path}: no NMOS, rppd or HBT names the substrate net of the core region")
     if "array" in contents.names and substrate is None:
@@ -1864,8 +1957,12 @@ def draw_region(drawing, region, spine_x, spine_points, rules):
         drawing.box("NWell", (left - edge, strips[0] - edge, right + edge, region.top + edge))
 
     # every strip to its tie spine
+    # A strip inside a channel is tied through the ring's sides alone, since a
+    # via stack at its spine would meet the channel's tracks that cross there.
     x = spine_x[region.tie]
     for strip in strips:
+        if strip in region.channel_strips:
+            continue
         middle = strip + TAP // 2
         # A p+ ring lies between the strips and the spine, so they cross it on Metal2.
         if region.guard:

@@ -1,8 +1,9 @@
 # ==============================================================================
-# rings.py    Guard-ring check of a drawn block
+# rings.py    Guard-ring and substrate-tie check of a drawn block
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -11,7 +12,7 @@ import sys
 from pathlib import Path
 
 from jolt_bias import JoltError, kit
-from jolt_bias.layout import LayoutError, read_circuit as read_layout_circuit
+from jolt_bias.layout import LayoutError, load_rules, read_circuit as read_layout_circuit
 
 
 class RingError(JoltError):
@@ -26,7 +27,9 @@ class RingError(JoltError):
 LAYERS = {
     "Activ":   (1, 0),
     "pSD":     (14, 0),
+    "nSD.block": (7, 21),
     "NWell":   (31, 0),
+    "PWell.block": (46, 21),
     "Cont":    (6, 0),
     "Metal1":  (8, 0),
     "Via1":    (19, 0),
@@ -42,6 +45,12 @@ CONDUCTORS    = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "
 NAME_PROPERTY = 1                       # GDS property that holds each device's instance name
 
 ARRAY_GROUPS    = ("pleg", "pleg_dummy")
+
+# The reach of a p+ tie is taken as a polygon of this many corners on the
+# circle of the kit's LU.b distance, which lies inside the circle, so that no
+# part further than that distance is counted as reached.
+DISC_CORNERS    = 64
+FAR_SHOWN       = 3         # far parts named in a failure
 
 
 def in_hbt_array(instance):
@@ -230,6 +239,64 @@ class Taps:
 
 
 # ==============================================================================
+# Substrate ties
+# ==============================================================================
+
+def tie_reach(path=None):
+    """The kit's LU.b distance in nm, from its technology file (path, or the kit's own)."""
+    try:
+        return load_rules(path)["substrate_tie_reach"]
+    except LayoutError as error:
+        raise RingError(one_line(error)) from None
+
+
+def far_from_ties(layout, top, reach):
+    """N+ Activ outside NWell and its parts further than reach nm from every p+ tie outside NWell.
+
+    Returns the region of N+ Activ and that of the far parts. Both count
+    Activ under neither pSD nor the nSD block, and the p+ ties are Activ under
+    pSD, each outside NWell and the p-well block, as in the kit's LU.b rule.
+    """
+    import klayout.db as db
+
+    def shapes(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    activ, implant = shapes("Activ"), shapes("pSD")
+    pwell = db.Region(top.bbox()) - shapes("NWell") - shapes("PWell.block")
+    n_active = (activ - implant - shapes("nSD.block")) & pwell
+    ties = (activ & implant) & pwell
+    disc = db.Polygon([db.Point(round(reach * math.cos(2 * math.pi * k / DISC_CORNERS)),
+                                round(reach * math.sin(2 * math.pi * k / DISC_CORNERS)))
+                       for k in range(DISC_CORNERS)])
+    # Each tie is cut into trapezoids first, so that the sum never closes a ring's hole.
+    pieces = db.Region([piece for polygon in ties.each_merged() for piece in polygon.decompose_trapezoids()])
+    reached = pieces.minkowski_sum(disc) if not pieces.is_empty() else db.Region()
+    return n_active, n_active - reached
+
+
+def check_ties(layout, top, circuit, reach):
+    """Problems of the substrate ties, or none, and the line of a passing check."""
+    n_active, far = far_from_ties(layout, top, reach)
+    distance = f"{reach / 1000:g} um"
+    nmos = [instance["name"] for instance in circuit["instances"] if instance["device"] == "sg13_hv_nmos"]
+    if n_active.is_empty():
+        if nmos:
+            return [f"substrate ties: the GDS has no N+ Activ outside NWell, though the circuit has "
+                    f"NMOS devices ({', '.join(sorted(nmos, key=natural)[:3])})"], ""
+        return [], "substrate ties: no N+ Activ outside NWell"
+    if far.is_empty():
+        count = n_active.count()
+        return [], (f"substrate ties: every part of N+ Activ outside NWell lies within {distance} of a p+ tie, "
+                    f"{count} piece{'s' if count != 1 else ''}")
+    centres = sorted((polygon.bbox().center() for polygon in far.each_merged()), key=lambda point: (point.x, point.y))
+    shown = ", ".join(f"({point.x * layout.dbu:g}, {point.y * layout.dbu:g})" for point in centres[:FAR_SHOWN])
+    more = f" and {len(centres) - FAR_SHOWN} more" if len(centres) > FAR_SHOWN else ""
+    return [f"substrate ties: {len(centres)} part{'s' if len(centres) != 1 else ''} of N+ Activ outside NWell "
+            f"further than {distance} from every p+ tie (LU.b), at {shown}{more}"], ""
+
+
+# ==============================================================================
 # Check
 # ==============================================================================
 
@@ -273,12 +340,13 @@ def check_region(taps, region, names, boxes, rings):
     return problems, line
 
 
-def check(gds_path, circuit_path):
-    """Problems of every region and the lines of those that pass.
+def check(gds_path, circuit_path, rules_path=None):
+    """Problems of every region and of the substrate ties, and the lines of those that pass.
 
     A file that cannot be read raises RingError.
     """
     circuit = read_circuit(circuit_path)
+    reach = tie_reach(rules_path)
     layout, top = read_gds(gds_path, circuit["name"])
     boxes = device_boxes(top, circuit, gds_path)
     layout.flatten(top.cell_index(), -1, True)
@@ -299,6 +367,10 @@ def check(gds_path, circuit_path):
         problems += found
         if not found:
             lines.append(line)
+    found, line = check_ties(layout, top, circuit, reach)
+    problems += found
+    if not found:
+        lines.append(line)
     return problems, lines
 
 
@@ -325,7 +397,7 @@ def run(gds_path, circuit_path, kit_name=kit.DEFAULT_KIT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jolt_bias.rings", description="Guard-ring check of a drawn block.")
+    parser = argparse.ArgumentParser(prog="python -m jolt_bias.rings", description="Guard-ring and substrate-tie check of a drawn block.")
     parser.add_argument("gds", metavar="GDS")
     parser.add_argument("circuit", metavar="CIRCUIT")
     parser.add_argument("--kit", default=kit.DEFAULT_KIT)

@@ -13,9 +13,9 @@ Two commands build and check the project from the repository's root.
 | Command | Action |
 |---|---|
 | `make` | Creates the virtual environment `.venv` if it is missing, installs the package with CACE, and runs the main job on `designs/dvbe_bias/spec.toml` (sizing, schematics, netlist, testbenches, CACE datasheet and layout). |
-| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, runs the guard-ring check on the layout, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report, netlist, schematics, testbenches and CACE datasheet equal the rebuilt ones. |
+| `make test` | Runs the unit tests, rebuilds every view and layout from source into `build/`, runs the guard-ring and substrate-tie check on the layout, and runs `signoff run signoff/dvbe_bias.toml` whole, which also checks that the committed sizing result, sizing report, netlist, schematics, testbenches and CACE datasheet equal the rebuilt ones. |
 
-`make datasheet` runs every parameter of the CACE datasheet with CACE and again with plain ngspice, and draws the datasheet's plots from the last sign-off run into `build/datasheet/` (about an hour). `make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make rings` runs the guard-ring check on `build/gds/dvbe_bias.gds`, `make redraw` remakes the circuit, netlist and layout from the committed sizing result without simulating (the build step of the planted faults), `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
+`make datasheet` runs every parameter of the CACE datasheet with CACE and again with plain ngspice, and draws the datasheet's plots from the last sign-off run into `build/datasheet/` (about an hour). `make characterise` rebuilds the device tables in `tables/`, `make signoff` runs sign-off alone, `make rings` runs the guard-ring and substrate-tie check on `build/gds/dvbe_bias.gds`, `make redraw` remakes the circuit, netlist and layout from the committed sizing result without simulating (the build step of the planted faults), `make bench` prints the tool's own wall time and peak memory for dvbe_bias and for a made-up tree of 48 legs (`designs/bench48/spec.toml`), and `make clean` removes `build/`. `make lock` copies the locked specification from the shared folder and is meant for maintainers only.
 
 The steps of `make` call the command line of the package, which is listed below.
 
@@ -28,7 +28,7 @@ The steps of `make` call the command line of the package, which is listed below.
 | `jolt-bias layout CIRCUIT --gds PATH` | GDS drawn by KLayout, with KLayout's exit status on failure |
 | `jolt-bias characterise` | Device tables in `tables/`, from at most three ngspice runs at a time |
 
-Every error is printed as one line starting with `jolt-bias:`, and the command exits with status 1. The guard-ring check is run as `python -m jolt_bias.rings GDS CIRCUIT` under KLayout. It prints one line for each region of the layout (HBT array, core, leg array and the other PMOS devices) and fails, naming the region, unless each is enclosed by closed rings of the right tap type tied to their supply labels.
+Every error is printed as one line starting with `jolt-bias:`, and the command exits with status 1. The guard-ring check is run as `python -m jolt_bias.rings GDS CIRCUIT` under KLayout. It prints one line for each region of the layout (HBT array, core, leg array and the other PMOS devices) and fails, naming the region, unless each is enclosed by closed rings of the right tap type tied to their supply labels. It prints one more line for the substrate ties, and fails where any part of N+ Activ outside NWell lies further than the kit's LU.b distance (20 µm) from every p+ tie, naming where.
 
 ## 3 Tools
 
