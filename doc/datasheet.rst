@@ -102,11 +102,9 @@ leg_current_spread.
 The table lists each row of the locked specification with its limit, the worst value of the
 sign-off run over every corner, temperature and sample, where it occurs, and the margin
 (negative where the limit is missed). It comes from the run of ``.ci/run`` on a clean clone of
-commit 26b5ad4 on 2026-12-24, on the extracted netlist, and is generated from that run's
+commit 416b4a3 on 2026-12-25, on the extracted netlist, and is generated from that run's
 ``spec/values.csv`` by ``python -m jolt_bias.specsheet`` into ``doc/specification.rst``. The
-run's spec check is OPEN, and its verdict SIGNOFF FAIL, because the patch of the planted fault
-short_mirror_l no longer applied to the changed circuit; the next commit repairs the patch
-alone, which changes no figure of the table. The rows that the block misses are those of
+run's spec check and its verdict are OPEN. The rows that the block misses are those of
 ``signoff/pending`` (leg_current_spread, tac_step_disturbance, supply_step_disturbance and
 output_crosstalk). The block misses output_crosstalk by a wide margin, because an edge on one
 output couples through the wiring into the other outputs. The project's bench for that row is
@@ -168,8 +166,8 @@ output whose final current is below a quarter of its own nominal current has not
 its settling time is reported as the whole 12 µs window. TAC_OUT sits at code 3 and is judged
 against 2.667 µA by three project rows.
 
-The figures below come from the run of ``.ci/run`` on a clean clone of commit 26b5ad4 on
-2026-12-24, on the extracted netlist at the five corners and -40, 27 and 85 °C.
+The figures below come from the run of ``.ci/run`` on a clean clone of commit 416b4a3 on
+2026-12-25, on the extracted netlist at the five corners and -40, 27 and 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +194,7 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit 26
      - fast_highres, -40 °C
    * - startup_time (project row)
      - at most 10 µs
-     - 8.45 µs
+     - 8.43 µs
      - slow_cold, -40 °C
    * - startup_tac_min, startup_tac_max (project rows)
      - 2.267 µA to 3.067 µA
@@ -207,7 +205,7 @@ The figures below come from the run of ``.ci/run`` on a clean clone of commit 26
      - 8.42 µs
      - tt, 27 °C
 
-The slowest case of the run is the brown-out to 0.3 V, which settles after 4.62 µs to 8.45 µs.
+The slowest case of the run is the brown-out to 0.3 V, which settles after 4.62 µs to 8.43 µs.
 With D held at VSS, D reaches the injector threshold 0.30 µs to 0.82 µs after release and the
 legs settle 2.79 µs to 3.85 µs after that (3.08 µs to 4.67 µs in all). The supply ramps settle
 within 3.44 µs and the brown-out to 2.0 V within 2.23 µs. In steady state the first detector's
@@ -231,24 +229,24 @@ on the faulted layout, has one rule (LU.b, the distance from NMOS N+ active to a
 reports no violation, and the sign-off DRC passes on the same layout.
 
 Rows of devices lie between horizontal tap strips of their ring, with a channel of tracks below
-and above each row. Where the strips around a row, with their ring's sides, would leave any
-N+ Activ further than the kit's LU.b distance of 20 µm from every tap, the layout generator
-lays one more strip inside the row's down channel, 1 µm below the row, or inside its up
-channel, or both. Such a strip lies under the channel's tracks and is tied to VSS through the
-ring's sides, so no row or track moves. In the present layout one row of the core has such a
-strip. The same check then measures the GDS:
-every part of N+ Activ outside NWell must lie within 20 µm of a p+ tie, the reach of each tie
-taken as a 64-sided polygon inside the 20 µm circle, and it fails naming where a part lies
-further. The kit's DRC deck, which the sign-off DRC runs, implements LU.b by growing the p+
-ties by 20 µm and flagging only an N+ Activ shape that no grown tie touches, so it does not
-flag a shape of which only a part lies out of reach.
+and above each row. Where the strips around a row, with their ring's sides, would leave any N+
+Activ further than the kit's LU.b distance of 20 µm from every tap, the layout generator lays
+one more strip inside the row's down channel, 1 µm below the row, or inside its up channel, or
+both. Such a strip lies under the channel's tracks and is tied to VSS through the ring's sides,
+so no row or track moves. In the present layout one row of the core has such a strip. The same
+check then measures the GDS: every part of N+ Activ outside NWell must lie within 20 µm of a p+
+tie, the reach of each tie taken as a 64-sided polygon inside the 20 µm circle, and it fails
+naming where a part lies further. In the run of section 4 it passes on all 191 pieces of N+
+Activ. The kit's DRC deck, which the sign-off DRC runs, implements LU.b by growing the p+ ties
+by 20 µm and flagging only an N+ Activ shape that no grown tie touches, so it does not flag a
+shape of which only a part lies out of reach.
 
 8 TAC current
 =============
 
 .. include:: tac_current.rst
 
-The capacitances that the extracted netlist of the sign-off run named above (commit 6187388)
+The capacitances that the extracted netlist of the sign-off run of section 4 (commit 416b4a3)
 lists on TAC_OUT sum to 154.0 fF, of which 133.4 fF is to the other outputs. The drain
 junctions of the four TAC cascodes, which the device models carry, are not in that sum. The
 ramp capacitor fitted outside the block is therefore 0.3 pF less TAC_OUT's own capacitance, at

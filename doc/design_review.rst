@@ -1143,6 +1143,13 @@ schematic or on extracted netlists of intermediate layouts.
      - Section 8 gives that capacitance and the capacitor to fit, and section 4 and
        ``signoff/pending`` write output_crosstalk as missed.
      - Datasheet sections 4 and 8.
+   * - B48
+     - Ten parts of the core's NMOS N+ Activ lay up to 20.9 µm from every p+ tie, past the
+       kit's LU.b distance of 20 µm; the kit's deck flags only whole shapes and passed them.
+     - high
+     - The layout generator lays a tap strip inside a row's channel where its ring's strips
+       and sides leave N+ Activ out of reach, so no row or track moves.
+     - ``make rings`` (substrate ties); ``tests/test_layout.py``, ``tests/test_rings.py``.
 
 Before the change was built into the tool, a description of its circuit part (items 1 to 5 of
 the CTAT generator, the start-up clamp, PCT's and PC's capacitors and the cascode sizes) was

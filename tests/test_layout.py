@@ -1066,6 +1066,52 @@ def test_close_stubs_of_two_nets_fail():
 # Rules
 # ==============================================================================
 
+N_ACTIVE_SCRIPT = """
+import json
+import sys
+
+sys.path.insert(0, source)
+from jolt_bias import layout
+import klayout.db as db
+
+circuit = layout.read_circuit(circuit_path)
+drawn = db.Layout()
+drawn.dbu = layout.DBU
+builder = layout.Builder(drawn, layout.load_rules())
+found = {}
+for instance in circuit["instances"]:
+    device = builder.device(instance)
+    found[instance["name"]] = [[x2 - x1, y2 - y1] for x1, y1, x2, y2 in device.n_active]
+with open(answers, "w") as handle:
+    json.dump(found, handle)
+"""
+
+
+def test_n_active_of_each_kit_cell(tmp_path):
+    script, answers = tmp_path / "n_active.py", tmp_path / "answers.json"
+    script.write_text(N_ACTIVE_SCRIPT)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    environment = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", PDK_ROOT=pdk_root)
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"source={ROOT / 'src'}",
+               "-rd", f"circuit_path={SMALL}", "-rd", f"answers={answers}"]
+    done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = json.loads(answers.read_text())
+    instances = {instance["name"]: instance for instance in small_circuit()["instances"]}
+    for name, boxes in found.items():
+        instance = instances[name]
+        if instance["device"] in ("sg13_hv_pmos", "rppd"):
+            assert boxes == [], name
+        elif instance["device"] == "sg13_hv_nmos":
+            # The channel's Activ is W across and longer than L, upright on a turned device.
+            width, length = round(instance["params"]["w_um"] * 1000), round(instance["params"]["l_um"] * 1000)
+            across = [box for box in boxes if width in box and max(box) > length]
+            assert len(across) == 1, (name, boxes)
+            assert (across[0][0] == width) == layout.is_long(instance), (name, boxes)
+        else:
+            assert boxes, name
+
+
 def test_rules_come_from_the_kit():
     rules = layout.load_rules()
     assert rules["latchup_reach"] == 20000
