@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from jolt_bias import layout
+from jolt_bias import kit, layout
 
 ROOT        = Path(__file__).resolve().parents[1]
 LAYOUT_MAIN = ROOT / "src" / "jolt_bias" / "layout_main.py"
@@ -573,7 +573,7 @@ def tied_region(*rows, width=60000):
     return layout.Region("core", list(rows), "VSS", "pwell", width=width, reach=REACH)
 
 
-# By hand, with TAP 600, CLEAR 1000 and CHANNEL_EDGE 400: the first strip's top
+# Worked out from TAP 600, CLEAR 1000 and CHANNEL_EDGE 400: the first strip's top
 # is at 600, a row of n down tracks has its base at 2800 + 600 n, and the strip
 # over a row of top t and m up tracks starts at t + 1600 + 600 m. With 28 down
 # tracks a 1000 nm row's N+ Activ ends at 20600, just the reach above 600; with
@@ -1090,8 +1090,7 @@ with open(answers, "w") as handle:
 def test_n_active_of_each_kit_cell(tmp_path):
     script, answers = tmp_path / "n_active.py", tmp_path / "answers.json"
     script.write_text(N_ACTIVE_SCRIPT)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    environment = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", PDK_ROOT=pdk_root)
+    environment = kit.find(kit.DEFAULT_KIT).klayout_env()
     command = ["klayout", "-zz", "-r", str(script), "-rd", f"source={ROOT / 'src'}",
                "-rd", f"circuit_path={SMALL}", "-rd", f"answers={answers}"]
     done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)

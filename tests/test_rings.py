@@ -472,8 +472,8 @@ def test_n_active_just_within_the_reach_of_a_tie_passes(checked, case):
 
 
 def test_n_active_just_past_the_reach_above_a_tie_is_located(checked):
-    # By hand: the box spans x 10000 to 10500 nm and reaches 10 nm above y = 4000 + 20000,
-    # so its far part is 10000..10500 by 24000..24010, centred on (10.25, 24.005) um.
+    # Worked out from the case: the box spans x 10000 to 10500 nm and reaches 10 nm above
+    # y = 4000 + 20000, so its far part is 10000..10500 by 24000..24010, centred on (10.25, 24.005) um.
     assert problems(checked["N+ just past reach above"]) == [FAR.format("1 part", "(10.25, 24.005)")]
 
 

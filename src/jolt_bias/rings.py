@@ -250,34 +250,31 @@ def tie_reach(path=None):
         raise RingError(one_line(error)) from None
 
 
-def far_from_ties(layout, top, reach):
+def far_from_ties(layout, top, taps, reach):
     """N+ Activ outside NWell and its parts further than reach nm from every p+ tie outside NWell.
 
-    Returns the region of N+ Activ and that of the far parts. Both count
-    Activ under neither pSD nor the nSD block, and the p+ ties are Activ under
-    pSD, each outside NWell and the p-well block, as in the kit's LU.b rule.
+    Returns the region of N+ Activ and that of the far parts. N+ Activ is
+    Activ under neither pSD nor the nSD block, and the p+ ties are the p+ taps
+    of taps, each taken outside NWell and the p-well block, as in the kit's
+    LU.b rule.
     """
     import klayout.db as db
 
     def shapes(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
-    activ, implant = shapes("Activ"), shapes("pSD")
     pwell = db.Region(top.bbox()) - shapes("NWell") - shapes("PWell.block")
-    n_active = (activ - implant - shapes("nSD.block")) & pwell
-    ties = (activ & implant) & pwell
+    n_active = (shapes("Activ") - shapes("pSD") - shapes("nSD.block")) & pwell
     disc = db.Polygon([db.Point(round(reach * math.cos(2 * math.pi * k / DISC_CORNERS)),
                                 round(reach * math.sin(2 * math.pi * k / DISC_CORNERS)))
                        for k in range(DISC_CORNERS)])
-    # Each tie is cut into trapezoids first, so that the sum never closes a ring's hole.
-    pieces = db.Region([piece for polygon in ties.each_merged() for piece in polygon.decompose_trapezoids()])
-    reached = pieces.minkowski_sum(disc) if not pieces.is_empty() else db.Region()
+    reached = (taps.regions["p+"] & pwell).minkowski_sum(disc)
     return n_active, n_active - reached
 
 
-def check_ties(layout, top, circuit, reach):
+def check_ties(layout, top, taps, circuit, reach):
     """Problems of the substrate ties, or none, and the line of a passing check."""
-    n_active, far = far_from_ties(layout, top, reach)
+    n_active, far = far_from_ties(layout, top, taps, reach)
     distance = f"{reach / 1000:g} um"
     nmos = [instance["name"] for instance in circuit["instances"] if instance["device"] == "sg13_hv_nmos"]
     if n_active.is_empty():
@@ -340,13 +337,13 @@ def check_region(taps, region, names, boxes, rings):
     return problems, line
 
 
-def check(gds_path, circuit_path, rules_path=None):
+def check(gds_path, circuit_path):
     """Problems of every region and of the substrate ties, and the lines of those that pass.
 
     A file that cannot be read raises RingError.
     """
     circuit = read_circuit(circuit_path)
-    reach = tie_reach(rules_path)
+    reach = tie_reach()
     layout, top = read_gds(gds_path, circuit["name"])
     boxes = device_boxes(top, circuit, gds_path)
     layout.flatten(top.cell_index(), -1, True)
@@ -367,7 +364,7 @@ def check(gds_path, circuit_path, rules_path=None):
         problems += found
         if not found:
             lines.append(line)
-    found, line = check_ties(layout, top, circuit, reach)
+    found, line = check_ties(layout, top, taps, circuit, reach)
     problems += found
     if not found:
         lines.append(line)
